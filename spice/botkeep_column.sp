@@ -1,0 +1,33 @@
+* One column: data latch, precharge, bitline keepers and write drivers
+.subckt botkeep_column pchb pch wclk d bl blb rbl vact vdd vss
+
+* DATA LATCH
+* transparent while pchb is low; on vact, since it holds nothing through standby
+xpass_n d pch d_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpass_p d pchb d_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdata_bar_n data_bar d_node vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdata_bar_p data_bar d_node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdata_n data data_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdata_p data data_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak feedback, overdriven by the pass gate
+xhold_n d_node data_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_p d_node data_bar vact vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PRECHARGE
+* on through standby, so lvt costs no leakage; off only in the high phase
+xprecharge_bl  bl  pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xprecharge_blb blb pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xprecharge_rbl rbl pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* BITLINE KEEPERS
+* the undriven bitline stays at vdd while the other one falls, so both access devices write
+xkeep_bl  bl  blb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkeep_blb blb bl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* WRITE DRIVERS
+* lvt at 0.25 um gives twice the current of 0.15 um at a quarter of the leakage
+xdrive_bl      bl      wclk drive_bl_mid  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xselect_bl     drive_bl_mid  data_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrive_blb     blb     wclk drive_blb_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xselect_blb    drive_blb_mid data     vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends botkeep_column

@@ -1,0 +1,89 @@
+* Control: ce and we latches, vact header, clocks, precharge and the replica wordline
+.subckt botkeep_ctrl clk ce we pchb pch wclk wclkb rclk rclkb sleep vact vdd vss
+
+* RULE FOR RAILS
+* A gate whose PMOS is off in standby sits on vact, where the header cuts its leakage.
+* A gate whose output is high in standby sits on vdd and may use lvt, since its PMOS is on there.
+
+* CLOCK INPUT
+xclock_bar_p clock_bar clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xclock_bar_n clock_bar clk vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclock_p clock clock_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xclock_n clock clock_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CE LATCH
+* on vdd, since it holds through standby; transparent while pchb is low
+xce_pass_n ce pch  ce_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_pass_p ce pchb ce_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sleep drives the header gate, so its NMOS is wide for a quick wake-up
+xsleep_p sleep ce_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsleep_n sleep ce_node vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* weak feedback; its PMOS is off in standby, so it is pfet_01v8
+xce_hold_p ce_node sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_hold_n ce_node sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_on_p ce_on sleep vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_on_n ce_on sleep vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WE LATCH
+xwe_pass_n we pch  we_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_pass_p we pchb we_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_bar_p we_bar we_node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_bar_n we_bar we_node vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_on_p we_on we_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_on_n we_on we_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_hold_p we_node we_bar vact vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_hold_n we_node we_bar vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WRITE CLOCK
+* write_pre = NAND3(clock, ce_on, we_on) on vdd
+xwrite_pre_p1 write_pre clock vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwrite_pre_p2 write_pre ce_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwrite_pre_p3 write_pre we_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwrite_pre_n1 write_pre clock write_pre_m1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwrite_pre_n2 write_pre_m1 ce_on write_pre_m2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwrite_pre_n3 write_pre_m2 we_on vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* wclk drives 32 write-driver gates
+xwclk_p wclk write_pre vact vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwclk_n wclk write_pre vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wclkb drives 16 wordline NOR gates; high in standby, so it holds every wwl low
+xwclkb_p wclkb wclk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwclkb_n wclkb wclk vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* READ CLOCK
+xread_pre_p1 read_pre clock vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xread_pre_p2 read_pre ce_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xread_pre_p3 read_pre we_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xread_pre_n1 read_pre clock read_pre_m1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xread_pre_n2 read_pre_m1 ce_on read_pre_m2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xread_pre_n3 read_pre_m2 we_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrclk_p rclk read_pre vact vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrclk_n rclk read_pre vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrclkb_p rclkb rclk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrclkb_n rclkb rclk vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* REPLICA WORDLINE
+* rises with either wordline clock and falls through a series stack, so it ends after every real wordline
+xreplica_p1 replica wclkb vact vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreplica_p2 replica rclkb vact vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreplica_n1 replica wclkb replica_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreplica_n2 replica_mid rclkb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* load of one wordline: 16 cells of gates and 67 um of wire
+xreplica_load replica vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+xreplica_bar_p replica_bar replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreplica_bar_n replica_bar replica vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PRECHARGE CLOCK
+* pchb = NAND(clock_bar, replica_bar): rises with clk and falls once the replica wordline is low
+xpchb_p1 pchb clock_bar   vact vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpchb_p2 pchb replica_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpchb_n1 pchb clock_bar pchb_mid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpchb_n2 pchb_mid replica_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpch_p pch pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpch_n pch pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* HEADER
+* pfet_01v8 at 0.18 um: about 0.8 uA at ss 0 C and 11 nA of leakage at ff 70 C
+xheader vact sleep vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 ad=29 as=29 pd=200.58 ps=200.58
+* reservoir for the wordline and clock edges, so the header carries only the cycle average
+xreservoir vact vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends botkeep_ctrl

@@ -1,0 +1,42 @@
+* Read sense inverter, output latch and output driver for one bit
+.subckt botkeep_sense rbl rclk pch sleep vact q vdd vss
+
+* SENSE INVERTER
+* the lvt PMOS is about four times the NMOS, so the trip point sits near 0.35 V at 0.6 V
+xsense_p sensed rbl vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsense_n sensed rbl vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreset   sensed pch vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamp_sensed sensed sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsensed_bar_p sensed_bar sensed vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsensed_bar_n sensed_bar sensed vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* SET ONE
+* pull_up_gate = NAND(rclk, sensed_bar) on vdd; its inputs are low in standby, so its
+* lvt PMOS are on there and cost no leakage
+xset_p1 pull_up_gate rclk       vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xset_p2 pull_up_gate sensed_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xset_n1 pull_up_gate rclk set_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_n2 set_mid sensed_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SET ZERO
+* pull_down_gate = AND(rclk, sensed) on vact, clamped low in standby
+xreset_p1 zero_bar rclk   vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreset_p2 zero_bar sensed vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreset_n1 zero_bar rclk reset_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_n2 reset_mid sensed vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzero_p pull_down_gate zero_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xzero_n pull_down_gate zero_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamp_zero pull_down_gate sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* OUTPUT DRIVER
+* q holds through standby on vdd; pfet_01v8 at 0.18 um keeps the off driver near 0.9 nA at ff 70 C
+xout_p q pull_up_gate   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout_n q pull_down_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* KEEPER
+xkeep_fwd_p q_bar q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeep_fwd_n q_bar q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long channels, so either driver overrides the keeper
+xkeep_back_p q q_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeep_back_n q q_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends botkeep_sense

@@ -1,0 +1,7 @@
+* Capacitor node with a weak regenerative element, flips when strike_q crosses vdd/2
+.subckt botkeep_tile wwl0 wwl1 wwl2 wwl3 rwl0 rwl1 rwl2 rwl3 bl0 bl1 bl2 blb0 blb1 blb2 rbl0 rbl1 rbl2 strike_q strike_qb vdd vss
+cnode strike_q vss 10f
+* regeneration with a 50 ns time constant at vdd/2, stable at vss and vdd
+bregen vss strike_q i = 4*10f/50n*(v(strike_q,vss)-v(vdd,vss)/2)*v(strike_q,vss)*(v(vdd,vss)-v(strike_q,vss))/(v(vdd,vss)*v(vdd,vss))
+bcomplement strike_qb vss v = v(vdd,vss) - v(strike_q,vss)
+.ends botkeep_tile

@@ -1,0 +1,211 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from botkeep import qcrit
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+# The include lines that signoff writes for tt.
+KIT_INCLUDES = [
+    "continuous/parameters_fet_tt.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/tt.spice",
+    "corners/tt/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
+
+CAPACITANCE_FF = 10.0
+VDD = 0.6
+
+
+# HELPERS
+def plain_header(folder):
+    path = folder / "header.spice"
+    path.write_text(f"* test header\n.temp 25\n.param vdd={VDD}\n")
+    return path
+
+
+def kit_header(folder):
+    missing = [name for name in KIT_INCLUDES if not (KIT / name).is_file()]
+    if missing:
+        pytest.skip(f"the sky130 kit is not under {KIT}")
+    lines = ["* tt vdd=0.6", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {KIT / name}" for name in KIT_INCLUDES]
+    lines += [".option seed=1 reltol=1e-4", ".temp 25", f".param vdd={VDD}"]
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_command(folder, netlist, header, *options):
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_")}
+    return subprocess.run(
+        [sys.executable, "-m", "botkeep.qcrit", "--netlist", str(netlist), "--header", str(header),
+         "--dir", str(folder), *options],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def run(folder, case, netlist, header, **options):
+    return qcrit.run_case(case, header, netlist, "botkeep_tile", "botkeep_bitcell", "strike_q",
+                          "strike_qb", folder, **options)
+
+
+# CAPACITOR NODE
+@pytest.mark.parametrize("case", ["q_high", "q_low"])
+def test_capacitor_node_flips_at_half_supply(tmp_path, case):
+    result = run(tmp_path, case, CASES / "qcrit_capacitor_tile.sp", plain_header(tmp_path))
+    expected = CAPACITANCE_FF * VDD / 2
+    assert abs(result.qcrit_fc - expected) < 0.03 * expected
+    assert result.quantum_fc < 0.01
+    for trial in result.trials:
+        charge = trial.units * result.quantum_fc
+        assert abs(trial.delivered_fc - charge) <= 0.01 * charge + 1e-6
+
+
+@pytest.mark.parametrize("case, start", [("q_high", VDD), ("q_low", 0.0)])
+def test_delivered_charge_steps_a_capacitor_by_q_over_c(tmp_path, case, start):
+    netlist = CASES / "qcrit_plain_capacitor_tile.sp"
+    header = plain_header(tmp_path)
+    subckts = qcrit.read_subckts(netlist)
+    ports = qcrit.tile_connections(subckts["botkeep_tile"]["ports"], "strike_q", "strike_qb")
+    deck = qcrit.build_deck(case, header, netlist, "botkeep_tile", ports, [], VDD)
+    charge_fc = 2.0
+    units = charge_fc / (qcrit.UPPER_FC / 2**qcrit.HALVINGS)
+    # Our own control block: one strike, and the node's last voltage.
+    control = f""".control
+alterparam charge_units={units:g}
+reset
+tran 10p 20n 0 1n
+let last = v(strike_q)[length(time) - 1]
+echo step last $&last
+.endc
+.end
+"""
+    deck = deck[:deck.index(".control")] + control
+    path = tmp_path / "step.sp"
+    path.write_text(deck)
+    output = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                            text=True, check=True).stdout
+    last = float(re.search(r"^step last (\S+)", output, re.MULTILINE).group(1))
+    step = abs(last - start)
+    assert abs(step - charge_fc / CAPACITANCE_FF) < 0.01 * charge_fc / CAPACITANCE_FF
+
+
+def test_command_prints_the_figures(tmp_path):
+    completed = run_command(tmp_path, CASES / "qcrit_capacitor_tile.sp", plain_header(tmp_path),
+                            "--cases", "q_high,q_low")
+    assert completed.returncode == 0, completed.stderr
+    figures = {}
+    for line in completed.stdout.splitlines():
+        name, value = re.fullmatch(r"(\w+) = (\S+)", line).groups()
+        figures[name] = float(value)
+    assert set(figures) == {"qcrit_q_high_fc", "qcrit_q_low_fc", "qcrit_fc"}
+    assert figures["qcrit_fc"] == min(figures["qcrit_q_high_fc"], figures["qcrit_q_low_fc"])
+
+
+# SMALLEST CASE
+@pytest.mark.parametrize("figures, weakest", [
+    ({"q_high": 1.5, "q_low": 2.0, "qb_high": 3.0, "qb_low": 4.0}, "q_high"),
+    ({"q_high": 4.0, "q_low": 3.0, "qb_high": 2.0, "qb_low": 1.5}, "qb_low"),
+])
+def test_smallest_case_in_either_order(figures, weakest):
+    assert qcrit.smallest(figures) == (weakest, 1.5)
+
+
+def test_smallest_of_nothing_is_an_error():
+    with pytest.raises(qcrit.QcritError):
+        qcrit.smallest({})
+
+
+# FAILURES
+def test_missing_netlist_fails(tmp_path):
+    completed = run_command(tmp_path, tmp_path / "absent.sp", plain_header(tmp_path))
+    assert completed.returncode != 0
+    assert "does not exist" in completed.stderr
+    assert completed.stdout == ""
+
+
+def test_garbled_netlist_fails(tmp_path):
+    completed = run_command(tmp_path, CASES / "qcrit_garbled_tile.sp", plain_header(tmp_path))
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+
+
+def test_garbled_header_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no supply here\n.temp 25\n")
+    completed = run_command(tmp_path, CASES / "qcrit_capacitor_tile.sp", header)
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+
+
+def test_unknown_model_fails(tmp_path):
+    completed = run_command(tmp_path, CASES / "qcrit_unknown_model_tile.sp", plain_header(tmp_path),
+                            "--cases", "q_high")
+    assert completed.returncode != 0
+    assert "ngspice" in completed.stderr
+    assert completed.stdout == ""
+
+
+def test_undecided_trial_fails(tmp_path):
+    # Without regeneration a node left near vdd/2 never settles.
+    completed = run_command(tmp_path, CASES / "qcrit_plain_capacitor_tile.sp",
+                            plain_header(tmp_path), "--cases", "q_high")
+    assert completed.returncode != 0
+    assert "undecided" in completed.stderr
+    assert completed.stdout == ""
+
+
+def test_upper_bracket_that_holds_fails(tmp_path):
+    completed = run_command(tmp_path, CASES / "qcrit_capacitor_tile.sp", plain_header(tmp_path),
+                            "--cases", "q_high", "--upper", "0.5")
+    assert completed.returncode != 0
+    assert "broken upper bracket" in completed.stderr
+    assert completed.stdout == ""
+
+
+def test_lower_bracket_that_flips_fails(tmp_path):
+    completed = run_command(tmp_path, CASES / "qcrit_leaky_tile.sp", plain_header(tmp_path),
+                            "--cases", "q_high")
+    assert completed.returncode != 0
+    assert "broken lower bracket" in completed.stderr
+    assert completed.stdout == ""
+
+
+# OFFSET CELL
+def test_weak_pull_down_lowers_the_low_node_charge(tmp_path):
+    # The weakened pull-down is the one that holds q at 0 against the added charge, so q struck
+    # while low flips with less charge. With q high it is off until qb has risen, so q struck
+    # while high hardly moves, and the gap between the two directions of q closes.
+    header = kit_header(tmp_path)
+    tile = (ROOT / "spice" / "botkeep_tile.sp").read_text()
+    figures = {}
+    for name, bitcell in (("nominal", ROOT / "spice" / "botkeep_bitcell.sp"),
+                          ("offset", CASES / "qcrit_offset_bitcell.sp")):
+        folder = tmp_path / name
+        folder.mkdir()
+        netlist = folder / "cells.spice"
+        netlist.write_text(bitcell.read_text() + tile)
+        for case in ("q_high", "q_low"):
+            figures[name, case] = run(folder, case, netlist, header, halvings=8).qcrit_fc
+    nominal_gap = figures["nominal", "q_low"] - figures["nominal", "q_high"]
+    offset_gap = figures["offset", "q_low"] - figures["offset", "q_high"]
+    assert figures["offset", "q_low"] < figures["nominal", "q_low"] - 3.0
+    assert offset_gap < nominal_gap - 3.0
