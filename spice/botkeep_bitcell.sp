@@ -2,17 +2,21 @@
 .subckt botkeep_bitcell wwl rwl bl blb rbl q qb vdd vss
 
 * LATCH
-* W L near 0.2 um2 keeps sigma(Vth) near 15 mV, which sets the critical-charge spread
-xpull_down_q  q  qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpull_down_qb qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* long enough to hold standby leakage down, wide enough to restore the written high node
-xpull_up_q  q  qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpull_up_qb qb q  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W L near 0.2 um2 keeps sigma(Vth) near 15 mV, which sets the critical-charge spread. The narrow
+* pull-down lets the source-follower access lift the rising node early in a write.
+xpull_down_q  q  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpull_down_qb qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A long lvt device has no DIBL, so it keeps its current as the written high node rises. It charges
+* node and MIM to 0.9 vdd within the cycle at ss 0 C, where pfet_01v8 at 0.20 um needs several us,
+* and leaks about 120 pA at ff 70 C.
+xpull_up_q  q  qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpull_up_qb qb q  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WRITE ACCESS
-* lvt at 0.25 um leaves the rising node high after the source-follower phase
-xaccess_q  bl  wwl q  vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.25 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xaccess_qb blb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.25 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* lvt at 0.25 um leaves the rising node high after the source-follower phase; the width moves
+* the MIM charge (about 11 fC) to the crossing within the write budget at ss 0 C
+xaccess_q  bl  wwl q  vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xaccess_qb blb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.10 ps=3.10
 
 * READ BUFFER
 * rbl discharges when qb is high, so a read never loads q or qb beyond a gate

@@ -15,9 +15,9 @@ xhold_p d_node data_bar vact vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as
 
 * PRECHARGE
 * on through standby, so lvt costs no leakage; off only in the high phase
-xprecharge_bl  bl  pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xprecharge_blb blb pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xprecharge_rbl rbl pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xprecharge_bl  bl  pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprecharge_blb blb pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprecharge_rbl rbl pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BITLINE KEEPERS
 * the undriven bitline stays at vdd while the other one falls, so both access devices write
@@ -26,8 +26,8 @@ xkeep_blb blb bl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0
 
 * WRITE DRIVERS
 * lvt at 0.25 um gives twice the current of 0.15 um at a quarter of the leakage
-xdrive_bl      bl      wclk drive_bl_mid  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xselect_bl     drive_bl_mid  data_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrive_blb     blb     wclk drive_blb_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xselect_blb    drive_blb_mid data     vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrive_bl      bl      wclk drive_bl_mid  vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xselect_bl     drive_bl_mid  data_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrive_blb     blb     wclk drive_blb_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xselect_blb    drive_blb_mid data     vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends botkeep_column

@@ -39,27 +39,32 @@ xwe_hold_n we_node we_bar vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 
 xwrite_pre_p1 write_pre clock vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwrite_pre_p2 write_pre ce_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwrite_pre_p3 write_pre we_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwrite_pre_n1 write_pre clock write_pre_m1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xwrite_pre_n2 write_pre_m1 ce_on write_pre_m2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xwrite_pre_n3 write_pre_m2 we_on vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* wclk drives 32 write-driver gates
-xwclk_p wclk write_pre vact vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwclk_n wclk write_pre vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwrite_pre_n1 write_pre clock write_pre_m1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwrite_pre_n2 write_pre_m1 ce_on write_pre_m2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwrite_pre_n3 write_pre_m2 we_on vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wclk drives 32 write-driver gates, and a branch of its own feeds wclkb, so that load does not
+* delay the wordlines
+xwclk_p wclk write_pre vact vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xwclk_n wclk write_pre vss  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwrite_branch_p write_branch write_pre vact vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwrite_branch_n write_branch write_pre vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wclkb drives 16 wordline NOR gates; high in standby, so it holds every wwl low
-xwclkb_p wclkb wclk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwclkb_n wclkb wclk vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xwclkb_p wclkb write_branch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwclkb_n wclkb write_branch vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * READ CLOCK
 xread_pre_p1 read_pre clock vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xread_pre_p2 read_pre ce_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xread_pre_p3 read_pre we_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xread_pre_n1 read_pre clock read_pre_m1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xread_pre_n2 read_pre_m1 ce_on read_pre_m2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xread_pre_n3 read_pre_m2 we_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xread_pre_n1 read_pre clock read_pre_m1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xread_pre_n2 read_pre_m1 ce_on read_pre_m2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xread_pre_n3 read_pre_m2 we_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrclk_p rclk read_pre vact vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrclk_n rclk read_pre vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrclkb_p rclkb rclk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrclkb_n rclkb rclk vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xread_branch_p read_branch read_pre vact vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xread_branch_n read_branch read_pre vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrclkb_p rclkb read_branch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrclkb_n rclkb read_branch vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * REPLICA WORDLINE
 * rises with either wordline clock and falls through a series stack, so it ends after every real wordline
@@ -67,8 +72,8 @@ xreplica_p1 replica wclkb vact vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.2
 xreplica_p2 replica rclkb vact vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplica_n1 replica wclkb replica_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreplica_n2 replica_mid rclkb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* load of one wordline: 16 cells of gates and 67 um of wire
-xreplica_load replica vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+* load of one write wordline: 16 cells of access gates and 56 um of wire, about 92 fF
+xreplica_load replica vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 xreplica_bar_p replica_bar replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xreplica_bar_n replica_bar replica vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -82,8 +87,9 @@ xpch_p pch pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 xpch_n pch pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * HEADER
-* pfet_01v8 at 0.18 um: about 0.8 uA at ss 0 C and 11 nA of leakage at ff 70 C
-xheader vact sleep vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.18 ad=29 as=29 pd=200.58 ps=200.58
+* A long lvt channel has no DIBL, so the header keeps its 3.4 uA at ss 0 C with only tens of mV
+* across it, where a short pfet_01v8 loses most of its current. It leaks about 19 nA at ff 70 C.
+xheader vact sleep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
 * reservoir for the wordline and clock edges, so the header carries only the cycle average
-xreservoir vact vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xreservoir vact vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends botkeep_ctrl
