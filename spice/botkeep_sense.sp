@@ -15,8 +15,8 @@ xsensed_bar_n sensed_bar sensed vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.
 * lvt PMOS are on there and cost no leakage
 xset_p1 pull_up_gate rclk       vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xset_p2 pull_up_gate sensed_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xset_n1 pull_up_gate rclk set_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xset_n2 set_mid sensed_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_n1 pull_up_gate rclk set_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xset_n2 set_mid sensed_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SET ZERO
 * pull_down_gate = AND(rclk, sensed) on vact, clamped low in standby
@@ -29,14 +29,15 @@ xzero_n pull_down_gate zero_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.
 xclamp_zero pull_down_gate sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT DRIVER
-* q holds through standby on vdd; pfet_01v8 at 0.18 um keeps the off driver near 0.9 nA at ff 70 C
-xout_p q pull_up_gate   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* q holds through standby on vdd. A long lvt pull-up keeps its current as q rises, where a short
+* pfet_01v8 loses most of it to DIBL, and leaks about 0.6 nA at ff 70 C with q low.
+xout_p q pull_up_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xout_n q pull_down_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * KEEPER
 xkeep_fwd_p q_bar q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkeep_fwd_n q_bar q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* long channels, so either driver overrides the keeper
+* long channels, so either driver overrides the keeper; nfet_01v8 only weakens past about 2 um
 xkeep_back_p q q_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkeep_back_n q q_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeep_back_n q q_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends botkeep_sense
