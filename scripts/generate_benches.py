@@ -97,7 +97,7 @@ class Timeline:
 
 
 def pwl(points):
-    text = " ".join(f"{t:g}n {'{vdd}' if v else '0'}" for t, v in points)
+    text = " ".join(f"{t:.1f}n {'{vdd}' if v else '0'}" for t, v in points)
     return f"pwl({text})"
 
 
@@ -120,7 +120,7 @@ def deck(title, timeline, stop, measures, supply="{vdd}", extra=""):
     for i in range(BITS):
         lines.append(f"xload{i} q{i} vbench 0 bench_load\n")
     lines.append(extra)
-    lines.append(f"\n.tran 1n {stop:g}n 0 {MAX_STEP:g}n\n")
+    lines.append(f"\n.tran 1n {stop:.1f}n 0 {MAX_STEP:.1f}n\n")
     lines.append(".control\nset num_threads=1\nrun\n")
     lines.append("* supply level at the end of the run, as a scalar\nlet level = v(vdd)[length(v(vdd)) - 1]\n")
     lines.append(measures)
@@ -136,7 +136,7 @@ def bit_checks(timeline):
             continue
         for i in range(BITS):
             bit = (expected >> i) & 1
-            lines.append(f"meas tran read{k}_q{i} find v(q{i}) at={edge + SAMPLE:g}n\n")
+            lines.append(f"meas tran read{k}_q{i} find v(q{i}) at={edge + SAMPLE:.1f}n\n")
             test = f"read{k}_q{i} < 0.5*level" if bit else f"read{k}_q{i} > 0.5*level"
             lines.append(f"if {test}\n  let bit_errors = bit_errors + 1\nend\n")
             lines.append("let bits_checked = bits_checked + 1\n")
@@ -151,13 +151,13 @@ def access_checks(timeline, reads=None):
     for k, (edge, address, expected, previous) in enumerate(timeline.reads):
         if expected is None or (reads is not None and k not in reads):
             continue
-        lines.append(f"meas tran edge{k} when v(clk)=0.5*level rise=1 td={edge - 50:g}n\n")
+        lines.append(f"meas tran edge{k} when v(clk)=0.5*level rise=1 td={edge - 50:.1f}n\n")
         for i in range(BITS):
             bit = (expected >> i) & 1
             if previous[i] is None or previous[i] == bit:
                 continue
             direction = "rise" if bit else "fall"
-            lines.append(f"meas tran cross{k}_q{i} when v(q{i})=0.5*level {direction}=1 td={edge - 20:g}n\n")
+            lines.append(f"meas tran cross{k}_q{i} when v(q{i})=0.5*level {direction}=1 td={edge - 20:.1f}n\n")
             lines.append(f"let access = (cross{k}_q{i} - edge{k})*1e9\n")
             lines.append("if access > t_access_ns\n  let t_access_ns = access\nend\n")
             count += 1
@@ -172,8 +172,8 @@ def precharge_gap(timeline):
     lines = ["\n* WORDLINE BEFORE PRECHARGE\n", "let precharge_gap_ns = 1e9\n"]
     for k, (edge, address, _) in enumerate(timeline.writes):
         fall = edge + HIGH - 20
-        lines.append(f"meas tran wordline_low{k} when v(xmacro.wwl{address})=0.5*level fall=1 td={fall:g}n\n")
-        lines.append(f"meas tran precharge_on{k} when v(xmacro.pchb)=0.5*level fall=1 td={fall:g}n\n")
+        lines.append(f"meas tran wordline_low{k} when v(xmacro.wwl{address})=0.5*level fall=1 td={fall:.1f}n\n")
+        lines.append(f"meas tran precharge_on{k} when v(xmacro.pchb)=0.5*level fall=1 td={fall:.1f}n\n")
         lines.append(f"let gap = (precharge_on{k} - wordline_low{k})*1e9\n")
         lines.append("if gap < precharge_gap_ns\n  let precharge_gap_ns = gap\nend\n")
     lines.append("echo \"precharge_gap_ns = $&precharge_gap_ns\"\n")
@@ -237,7 +237,7 @@ def read_bench():
     measures += "\n* SECOND READ OF A DISCHARGING WORD\n"
     measures += "let second_read_crossings = 0\n"
     for i in range(BITS):
-        measures += f"meas tran second_peak_q{i} max v(q{i}) from={second:g}n to={second + SAMPLE:g}n\n"
+        measures += f"meas tran second_peak_q{i} max v(q{i}) from={second:.1f}n to={second + SAMPLE:.1f}n\n"
         measures += f"if second_peak_q{i} > 0.5*level\n  let second_read_crossings = second_read_crossings + 1\nend\n"
     measures += "echo \"second_read_crossings = $&second_read_crossings\"\n"
     return deck("Botkeep read bench", timeline, stop, measures)
@@ -254,14 +254,14 @@ def write_bench():
     stop = timeline.finish()
     measures = ["\n* WRITE TIME AND RESTORE\n", "let t_write_ns = 0\n", "let t_restore_ns = 0\n"]
     for k, (edge, address, data) in enumerate(timeline.writes[1:], start=1):
-        measures.append(f"meas tran edge{k} when v(clk)=0.5*level rise=1 td={edge - 50:g}n\n")
+        measures.append(f"meas tran edge{k} when v(clk)=0.5*level rise=1 td={edge - 50:.1f}n\n")
         for i in range(BITS):
             q = f"v(xmacro.xarray.q_{address}_{i})"
             qb = f"v(xmacro.xarray.qb_{address}_{i})"
             high = q if (data >> i) & 1 else qb
             measures.append(f"let split{k}_{i} = {q} - {qb}\n")
-            measures.append(f"meas tran flip{k}_{i} when split{k}_{i}=0 cross=1 td={edge - 20:g}n\n")
-            measures.append(f"meas tran restore{k}_{i} when {high}=0.9*level rise=1 td={edge - 20:g}n\n")
+            measures.append(f"meas tran flip{k}_{i} when split{k}_{i}=0 cross=1 td={edge - 20:.1f}n\n")
+            measures.append(f"meas tran restore{k}_{i} when {high}=0.9*level rise=1 td={edge - 20:.1f}n\n")
             measures.append(f"let elapsed = (flip{k}_{i} - edge{k})*1e9\n")
             measures.append("if elapsed > t_write_ns\n  let t_write_ns = elapsed\nend\n")
             measures.append(f"let elapsed = (restore{k}_{i} - edge{k})*1e9\n")
@@ -281,7 +281,7 @@ def power_bench():
         data ^= 0xFFFF
     stop = timeline.finish()
     first = timeline.writes[1][0]
-    window = f"from={first - 100:g}n to={first - 100 + cycles * PERIOD:g}n"
+    window = f"from={first - 100:.1f}n to={first - 100 + cycles * PERIOD:.1f}n"
     measures = f"\n* AVERAGE POWER\nmeas tran supply_current avg i(vdd) {window}\n"
     measures += "let power_uw = -supply_current*level*1e6\necho \"power_uw = $&power_uw\"\n"
     return deck("Botkeep power bench", timeline, stop, measures + bit_checks(timeline))
@@ -298,7 +298,7 @@ def standby_bench():
     standby_start = timeline.last_edge + PERIOD
     timeline.standby(60_000)
     stop = standby_start + 60_000
-    window = f"from={standby_start + 40_000:g}n to={stop:g}n"
+    window = f"from={standby_start + 40_000:.1f}n to={stop:.1f}n"
     measures = ["\n* STANDBY LEAKAGE\n",
                 f"meas tran supply_current avg i(vdd) {window}\n",
                 "let leak_pa_per_bit = -supply_current*1e12/256\n",
@@ -309,7 +309,7 @@ def standby_bench():
                 "let leak_array_pa = -cell_current*1e12*128\necho \"leak_array_pa = $&leak_array_pa\"\n",
                 "let leak_rest_pa = -supply_current*1e12 - leak_ctrl_pa - leak_array_pa\n",
                 "echo \"leak_rest_pa = $&leak_rest_pa\"\n",
-                f"meas tran vact_standby find v(xmacro.vact) at={stop:g}n\n",
+                f"meas tran vact_standby find v(xmacro.vact) at={stop:.1f}n\n",
                 "echo \"vact_standby_v = $&vact_standby\"\n",
                 "\n* WRITTEN STATE AT THE START OF THE WINDOW\n",
                 "let least_split = 1e9\n"]
@@ -318,12 +318,12 @@ def standby_bench():
             q = f"v(xmacro.xarray.q_{row}_{i})"
             qb = f"v(xmacro.xarray.qb_{row}_{i})"
             measures.append(f"let difference_{row}_{i} = abs({q} - {qb})\n")
-            measures.append(f"meas tran split_{row}_{i} find difference_{row}_{i} at={standby_start + 40_000:g}n\n")
+            measures.append(f"meas tran split_{row}_{i} find difference_{row}_{i} at={standby_start + 40_000:.1f}n\n")
             measures.append(f"if split_{row}_{i} < least_split\n  let least_split = split_{row}_{i}\nend\n")
     measures.append("echo \"least_cell_split_v = $&least_split\"\n")
     measures.append("let output_errors = 0\n")
     for i in range(BITS):
-        measures.append(f"meas tran standby_q{i} find v(q{i}) at={stop:g}n\n")
+        measures.append(f"meas tran standby_q{i} find v(q{i}) at={stop:.1f}n\n")
         measures.append(f"if standby_q{i} < 0.5*level\n  let output_errors = output_errors + 1\nend\n")
     measures.append("echo \"output_errors = $&output_errors\"\n")
     extra = ("\n* BLOCK LEAKAGE\n"
@@ -353,8 +353,8 @@ def retention_bench():
     for address in words:
         timeline.read(address)
     stop = timeline.finish()
-    supply = (f"pwl(0 {{vdd}} {low_start:g}n {{vdd}} {low_start + 1000:g}n {{vhold}} "
-              f"{low_end:g}n {{vhold}} {low_end + 1000:g}n {{vdd}})")
+    supply = (f"pwl(0 {{vdd}} {low_start:.1f}n {{vdd}} {low_start + 1000:.1f}n {{vhold}} "
+              f"{low_end:.1f}n {{vhold}} {low_end + 1000:.1f}n {{vdd}})")
     header = ".param vhold=0.5\n"
     text = deck("Botkeep retention bench", timeline, stop, bit_checks(timeline), supply=supply)
     return text.replace(BANNER, BANNER + header, 1)

@@ -14,9 +14,9 @@ xpull_up_qb qb q  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12
 
 * WRITE ACCESS
 * lvt at 0.25 um leaves the rising node high after the source-follower phase; the width moves
-* the MIM charge (about 11 fC) to the crossing within the write budget at ss 0 C
-xaccess_q  bl  wwl q  vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.10 ps=3.10
-xaccess_qb blb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.10 ps=3.10
+* the MIM charge (about 11 fC) to the crossing within the write budget at ss and fs 0 C
+xaccess_q  bl  wwl q  vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xaccess_qb blb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * READ BUFFER
 * rbl discharges when qb is high, so a read never loads q or qb beyond a gate

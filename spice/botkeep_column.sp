@@ -9,9 +9,10 @@ xdata_bar_n data_bar d_node vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad
 xdata_bar_p data_bar d_node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdata_n data data_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdata_p data data_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weak feedback, overdriven by the pass gate
+* weak feedback, overdriven by the pass gate. A long pfet_01v8 gives only pA at 0 C, too little
+* to restore the node after the input edge couples through the pass gate, so the PMOS is long lvt.
 xhold_n d_node data_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_p d_node data_bar vact vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_p d_node data_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PRECHARGE
 * on through standby, so lvt costs no leakage; off only in the high phase
@@ -26,8 +27,8 @@ xkeep_blb blb bl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0
 
 * WRITE DRIVERS
 * lvt at 0.25 um gives twice the current of 0.15 um at a quarter of the leakage
-xdrive_bl      bl      wclk drive_bl_mid  vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xselect_bl     drive_bl_mid  data_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdrive_blb     blb     wclk drive_blb_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xselect_blb    drive_blb_mid data     vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrive_bl      bl      wclk drive_bl_mid  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xselect_bl     drive_bl_mid  data_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrive_blb     blb     wclk drive_blb_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xselect_blb    drive_blb_mid data     vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends botkeep_column

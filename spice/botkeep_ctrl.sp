@@ -18,8 +18,8 @@ xce_pass_p ce pchb ce_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12
 * sleep drives the header gate, so its NMOS is wide for a quick wake-up
 xsleep_p sleep ce_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsleep_n sleep ce_node vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* weak feedback; its PMOS is off in standby, so it is pfet_01v8
-xce_hold_p ce_node sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak feedback; its PMOS is off in standby, so it is a long lvt device that leaks about 0.1 nA at ff 70 C
+xce_hold_p ce_node sleep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_hold_n ce_node sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_on_p ce_on sleep vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_on_n ce_on sleep vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -31,7 +31,7 @@ xwe_bar_p we_bar we_node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0
 xwe_bar_n we_bar we_node vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwe_on_p we_on we_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwe_on_n we_on we_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwe_hold_p we_node we_bar vact vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_hold_p we_node we_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwe_hold_n we_node we_bar vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WRITE CLOCK
@@ -72,8 +72,8 @@ xreplica_p1 replica wclkb vact vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.2
 xreplica_p2 replica rclkb vact vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplica_n1 replica wclkb replica_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreplica_n2 replica_mid rclkb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* load of one write wordline: 16 cells of access gates and 56 um of wire, about 92 fF
-xreplica_load replica vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+* load of one write wordline: 16 cells of access gates and 56 um of wire, about 120 fF
+xreplica_load replica vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 xreplica_bar_p replica_bar replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xreplica_bar_n replica_bar replica vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

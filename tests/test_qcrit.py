@@ -190,22 +190,32 @@ def test_lower_bracket_that_flips_fails(tmp_path):
 
 
 # OFFSET CELL
+OFFSET_SPLIT_FC = 3.0
+PULL_DOWN_Q = "xpull_down_q  q  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42\n"
+WEAK_PULL_DOWN_Q = (
+    "xpull_down_q  q  qb weak_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42\n"
+    "xpull_down_q2 weak_mid qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42\n")
+
+
 def test_weak_pull_down_lowers_the_low_node_charge(tmp_path):
-    # The weakened pull-down is the one that holds q at 0 against the added charge, so q struck
-    # while low flips with less charge. With q high it is off until qb has risen, so q struck
-    # while high hardly moves, and the gap between the two directions of q closes.
+    # The pull-down of q becomes two devices in series, about half its current. It is the one that
+    # holds q at 0 against added charge, so q struck while low flips with less charge. With q high
+    # it is off until qb has risen, so q struck while high hardly moves, and the gap between the
+    # two directions of q closes.
     header = kit_header(tmp_path)
     tile = (ROOT / "spice" / "botkeep_tile.sp").read_text()
+    nominal = (ROOT / "spice" / "botkeep_bitcell.sp").read_text()
+    assert PULL_DOWN_Q in nominal
     figures = {}
-    for name, bitcell in (("nominal", ROOT / "spice" / "botkeep_bitcell.sp"),
-                          ("offset", CASES / "qcrit_offset_bitcell.sp")):
+    for name, bitcell in (("nominal", nominal), ("offset", nominal.replace(PULL_DOWN_Q, WEAK_PULL_DOWN_Q))):
         folder = tmp_path / name
         folder.mkdir()
         netlist = folder / "cells.spice"
-        netlist.write_text(bitcell.read_text() + tile)
+        netlist.write_text(bitcell + tile)
         for case in ("q_high", "q_low"):
             figures[name, case] = run(folder, case, netlist, header, halvings=8).qcrit_fc
+    print(figures)
     nominal_gap = figures["nominal", "q_low"] - figures["nominal", "q_high"]
     offset_gap = figures["offset", "q_low"] - figures["offset", "q_high"]
-    assert figures["offset", "q_low"] < figures["nominal", "q_low"] - 3.0
-    assert offset_gap < nominal_gap - 3.0
+    assert figures["offset", "q_low"] < figures["nominal", "q_low"] - OFFSET_SPLIT_FC
+    assert offset_gap < nominal_gap - OFFSET_SPLIT_FC

@@ -1,0 +1,10 @@
+# Data latch lost its state at fs 0 C
+
+## What we saw
+In the write bench at fs, 0 C and 0.6 V the column data latch followed d when d changed 60 ns after the rising edge, with pchb already high. The write drivers swapped bitlines in mid-cycle, and the written cell flipped back.
+
+## Cause
+The input edge coupled through the closed pass gate and moved the latch node by about 0.1 V. The feedback PMOS, pfet_01v8 at 0.42 x 1 um, gives about 8 pA at 0 C, so it could not restore the node. The pass gate's subthreshold leakage then discharged the node.
+
+## Fix
+Every latch feedback PMOS and the output keeper PMOS are now pfet_01v8_lvt at 0.42 x 3 um. This gives about 20 nA at ss 0 C, still far below the 0.9 uA of the pass gate, and leaks about 0.1 nA where it is off in standby.
