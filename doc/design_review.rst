@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan.
+Each row below is a failing case that they worked through, with its severity, the fix, and the
+test or run that covers it. Rows 14 to 18 come from a second reading of the plan. Where the design
+changed after the review, the fix column says what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - Write of opposite data at ss or fs 0 C and 0.6 V, then a read of the same word in the next
+       cycle. The new high node is left low by the NMOS access device, and a weak pull-up needs
+       microseconds to restore it through the MIM.
+     - serious
+     - Both bitlines work during a write, with cross-coupled bitline keepers holding the undriven
+       side at vdd. The cell pull-ups are pfet_01v8_lvt at 0.42 x 3 um, which keep their current
+       as the node rises. pfet_01v8 at 0.20 um was tried first and failed (doc/notes/cell-restore.md).
+     - pattern and march benches write and read the same word in consecutive cycles in both
+       polarities; the write bench prints t_restore_ns
+   * - 2
+     - Standby leakage at ff 70 C and 0.75 V against timing at ss 0 C, with 48 driver PMOS off in
+       standby.
+     - serious
+     - Every gate whose PMOS is off in standby sits on vact behind a header switched by the latched
+       ce. Gates whose output is high in standby sit on vdd and may use lvt. The header is
+       pfet_01v8_lvt at 100 x 4 um with a 1.8 pF MIM reservoir (doc/notes/vact-droop.md).
+     - standby bench at ff prints the leakage of the control block, the array and the rest; read and
+       write benches at ss use the same netlist; the pattern bench makes its first access after
+       100 us of standby
+   * - 3
+     - Reads at ss 0 C of discharging, non-discharging and discharging data. A strongly skewed sense
+       inverter cannot recover in the precharge phase.
+     - serious
+     - Moderate skew (lvt PMOS about four times the NMOS) and a reset of the sense node while pch is
+       high.
+     - read bench at ss reads discharging, non-discharging, discharging data and checks every bit
+   * - 4
+     - qcrit_spread judged 20 ns after the pulse, on a node still near balance.
+     - serious
+     - Each trial is decided on the settled state, with windows growing to 16 ms and an error on an
+       undecided trial. The bisection keeps its bracket invariant and runs in one ngspice session.
+     - tests/test_qcrit.py (capacitor node, bracket checks, offset cell); qcrit bench with 30
+       samples
+   * - 5
+     - End of a write at ss 0 C. Precharge returns while the wordline is still high, and the data
+       latch opens on new data.
+     - minor
+     - pchb is clk OR a replica wordline, which falls after every real wordline. Precharge and
+       every input latch follow pchb.
+     - pattern bench changes every input 60 ns after the rising edge and prints precharge_gap_ns
+   * - 6
+     - Repeated read of a discharging word. q glitches high until rbl discharges.
+     - minor
+     - q is specified by its access time after the read edge, as in synchronous SRAMs.
+     - read bench prints second_read_crossings for the second read of a discharging word
+   * - 7
+     - qcrit at ff with cap low. The MIM spans -19% to +22%.
+     - minor
+     - Sized for cap low at ff.
+     - qcrit bench at ff
+   * - 8
+     - The planted layout fault and the tile's drawn checks had no configuration, and a 4 x 3 core
+       has no centre cell.
+     - minor
+     - Struck cell at row 1, column 1 with strike_q and strike_qb as ports. The tile's own
+       configuration comes with its layout.
+     - not built yet; listed in signoff/pending
+   * - 9
+     - standby bench started from an unwritten operating point.
+     - minor
+     - The standby bench writes a pattern first.
+     - standby bench prints least_cell_split_v at the start of its window
+   * - 10
+     - Read access at ss 0 C estimated above 200 ns with pfet_01v8 rising stages.
+     - serious
+     - Rising stages on the access path are lvt on vact. The read stack is nfet_01v8_lvt at 0.25 um.
+       The output pull-up is pfet_01v8_lvt at 1.5 x 2 um on vdd (doc/notes/output-driver.md).
+     - read bench at ss
+   * - 11
+     - Planted fault "MIM between q and vss" would not fail qcrit.
+     - serious
+     - The planted circuit fault is "MIM instance left out", with its margin checked first.
+     - not built yet; listed in signoff/pending
+   * - 12
+     - CPU time of the whole sign-off.
+     - serious
+     - KLU, named maximum steps, one ngspice session a critical-charge case.
+     - CI wall time and the time of one qcrit run and one macro cycle, reported with each landing
+   * - 13
+     - qcrit_spread at tt with minimum latch devices.
+     - serious
+     - Latch devices have W L of 0.21 um2 or more.
+     - qcrit_spread row, 30 fixed-seed samples
+   * - 14
+     - Reads and writes never simulated with mismatch, so a weak cell of 256 can fail.
+     - serious
+     - Access, read stack and sense sized with margin at ss and fs.
+     - own rows read_access_mismatch, read_function_mismatch and write_time_mismatch, 3 samples of
+       the whole macro at ss and fs
+   * - 15
+     - Input latches open on clk while the old wordline is still high, so a write can reach the
+       next address.
+     - serious
+     - Every input latch, ce and we included, is transparent only while pchb is low, and pchb falls
+       after the replica wordline.
+     - pattern bench changes every input right after the hold time; precharge_gap_ns
+   * - 16
+     - No gating bench reads data back after standby and wake-up.
+     - serious
+     - The wordline NOR gates are held off by wclkb and rclkb, which sit on vdd and stay high while
+       vact ramps.
+     - pattern bench writes both polarities, spends 100 us in standby, wakes and reads every written
+       word before any write, at all five corners
+   * - 17
+     - A q held high in standby feeds current into the collapsed vact.
+     - serious
+     - The output driver, its gate logic and the keeper are on vdd with wells on vdd; nothing on the
+       output path connects q to vact.
+     - standby bench reads all ones first, then checks q (output_errors) and leakage
+   * - 18
+     - Wire loads removed from the macro once the cell is drawn.
+     - serious
+     - The array keeps its estimated wire loads; they are updated from the drawn cell's pitch.
+     - scripts/generate_netlists.py writes them into every array
