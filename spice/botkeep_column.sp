@@ -2,11 +2,13 @@
 .subckt botkeep_column pchb pch wclk d bl blb rbl vact vdd vss
 
 * DATA LATCH
-* transparent while pchb is low; on vact, since it holds nothing through standby
+* transparent while pchb is low; on vact, since it holds nothing through standby. The first
+* inverter has a long PMOS: with lvt at 0.35 um its trip point sits within 40 mV of vact at fs,
+* and an input edge coupled through the closed pass gate flipped the latch.
 xpass_n d pch d_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpass_p d pchb d_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdata_bar_n data_bar d_node vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdata_bar_p data_bar d_node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdata_bar_n data_bar d_node vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdata_bar_p data_bar d_node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdata_n data data_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdata_p data data_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * weak feedback, overdriven by the pass gate. A long pfet_01v8 gives only pA at 0 C, too little

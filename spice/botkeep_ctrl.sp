@@ -15,8 +15,9 @@ xclock_n clock clock_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58
 * on vdd, since it holds through standby; transparent while pchb is low
 xce_pass_n ce pch  ce_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_pass_p ce pchb ce_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* sleep drives the header gate, so its NMOS is wide for a quick wake-up
-xsleep_p sleep ce_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sleep drives the header gate, so its NMOS is wide for a quick wake-up; the long PMOS keeps the
+* trip point low, so an edge on ce coupled through the closed pass gate cannot reach the header
+xsleep_p sleep ce_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsleep_n sleep ce_node vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * weak feedback; its PMOS is off in standby, so it is a long lvt device that leaks about 0.1 nA at ff 70 C
 xce_hold_p ce_node sleep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -27,8 +28,8 @@ xce_on_n ce_on sleep vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 
 * WE LATCH
 xwe_pass_n we pch  we_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwe_pass_p we pchb we_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwe_bar_p we_bar we_node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwe_bar_n we_bar we_node vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_bar_p we_bar we_node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_bar_n we_bar we_node vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwe_on_p we_on we_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwe_on_n we_on we_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwe_hold_p we_node we_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42

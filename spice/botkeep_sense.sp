@@ -35,9 +35,13 @@ xout_p q pull_up_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0
 xout_n q pull_down_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * KEEPER
-xkeep_fwd_p q_bar q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkeep_fwd_n q_bar q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* long channels, so either driver overrides the keeper; nfet_01v8 only weakens past about 2 um
-xkeep_back_p q q_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkeep_back_n q q_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* q_bar carries only small gates, so the forward inverter follows q within tens of ns at ss 0 C
+xkeep_fwd_p q_bar q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeep_fwd_n q_bar q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* weak back inverter, so either driver overrides it; the NMOS is a stack because nfet_01v8 gets
+* stronger with length up to about 1 um
+xkeep_back_p q q_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeep_back_n1 q q_bar keep_mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeep_back_n2 keep_mid1 q_bar keep_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeep_back_n3 keep_mid2 q_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends botkeep_sense

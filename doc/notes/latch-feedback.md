@@ -8,3 +8,6 @@ The input edge coupled through the closed pass gate and moved the latch node by 
 
 ## Fix
 Every latch feedback PMOS and the output keeper PMOS are now pfet_01v8_lvt at 0.42 x 3 um. This gives about 20 nA at ss 0 C, still far below the 0.9 uA of the pass gate, and leaks about 0.1 nA where it is off in standby.
+
+## Second failure, under mismatch
+With three mismatch samples at fs the data latch still flipped in some columns. The first inverter after the pass gate had an lvt PMOS at 0.42 x 0.35 um against an lvt NMOS at 0.42 x 0.25 um. At fs the PMOS is about fifteen times stronger, so the trip point sat within 40 mV of vact. The 40 mV coupled from the input edge started the flip, and the feedback could not stop it. The first inverter of every input latch now has a PMOS at 0.42 x 1 um and an NMOS at 0.84 um, and so has the sleep inverter of the ce latch.
