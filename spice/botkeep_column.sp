@@ -11,10 +11,12 @@ xdata_bar_n data_bar d_node vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad
 xdata_bar_p data_bar d_node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdata_n data data_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdata_p data data_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weak feedback, overdriven by the pass gate. A long pfet_01v8 gives only pA at 0 C, too little
-* to restore the node after the input edge couples through the pass gate, so the PMOS is long lvt.
-xhold_n d_node data_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_p d_node data_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The feedback is clocked: off while the latch is transparent, so it can be strong and hold the
+* node against the closed pass gate, whose PMOS gate sits at vact and so is slightly on.
+xhold_n1 d_node data_bar hold_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_n2 hold_n_mid pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_p1 d_node data_bar hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_p2 hold_p_mid pch vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PRECHARGE
 * on through standby, so lvt costs no leakage; off only in the high phase

@@ -19,9 +19,12 @@ xce_pass_p ce pchb ce_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12
 * trip point low, so an edge on ce coupled through the closed pass gate cannot reach the header
 xsleep_p sleep ce_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsleep_n sleep ce_node vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* weak feedback; its PMOS is off in standby, so it is a long lvt device that leaks about 0.1 nA at ff 70 C
-xce_hold_p ce_node sleep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_hold_n ce_node sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* clocked feedback, off while the latch is transparent; its PMOS pair is off in standby, so one of
+* them is a long lvt device that leaks about 0.1 nA at ff 70 C
+xce_hold_n1 ce_node sleep ce_hold_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_hold_n2 ce_hold_n_mid pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_hold_p1 ce_node sleep ce_hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_hold_p2 ce_hold_p_mid pch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_on_p ce_on sleep vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_on_n ce_on sleep vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -32,8 +35,12 @@ xwe_bar_p we_bar we_node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12
 xwe_bar_n we_bar we_node vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwe_on_p we_on we_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwe_on_n we_on we_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwe_hold_p we_node we_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwe_hold_n we_node we_bar vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The feedback is clocked: off while the latch is transparent, so it can be strong and hold the
+* node against the closed pass gate, whose PMOS gate sits at vact and so is slightly on.
+xwe_hold_n1 we_node we_bar we_hold_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_hold_n2 we_hold_n_mid pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_hold_p1 we_node we_bar we_hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_hold_p2 we_hold_p_mid pch vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WRITE CLOCK
 * write_pre = NAND3(clock, ce_on, we_on) on vdd

@@ -48,10 +48,12 @@ xbar_p q_bar node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.1
 xbar_n q_bar node vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtrue_p q q_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtrue_n q q_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* weak feedback, overdriven by the pass gate. A long pfet_01v8 gives only pA at 0 C, too little
-* to restore the node after the input edge couples through the pass gate, so the PMOS is long lvt.
-xhold_p node q_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_n node q_bar vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The feedback is clocked: off while the latch is transparent, so it can be strong and hold the
+* node against the closed pass gate, whose PMOS gate sits at vact and so is slightly on.
+xhold_n1 node q_bar hold_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_n2 hold_n_mid pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_p1 node q_bar hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_p2 hold_p_mid pch vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends decoder_latch
 
 * Predecoder NOR2; the lvt PMOS carries about four times the NMOS current a um, so the series pair needs no upsizing

@@ -11,3 +11,6 @@ Every latch feedback PMOS and the output keeper PMOS are now pfet_01v8_lvt at 0.
 
 ## Second failure, under mismatch
 With three mismatch samples at fs the data latch still flipped in some columns. The first inverter after the pass gate had an lvt PMOS at 0.42 x 0.35 um against an lvt NMOS at 0.42 x 0.25 um. At fs the PMOS is about fifteen times stronger, so the trip point sat within 40 mV of vact. The 40 mV coupled from the input edge started the flip, and the feedback could not stop it. The first inverter of every input latch now has a PMOS at 0.42 x 1 um and an NMOS at 0.84 um, and so has the sleep inverter of the ce latch.
+
+## Third failure, under mismatch
+With the balanced inverters one data latch of sample 1 at fs still flipped about 180 ns after d rose. The closed pass gate's PMOS has its gate on pchb, which is on vact, while d comes from vdd. With vact 10 to 20 mV below vdd that lvt PMOS is slightly on, and its current beat the weak feedback NMOS. The feedback of every input latch is now clocked by pchb and pch. It is off while the latch is transparent, so it no longer fights the pass gate and can use normal lvt devices that hold the node firmly once the latch is closed.
