@@ -14,3 +14,6 @@ With three mismatch samples at fs the data latch still flipped in some columns. 
 
 ## Third failure, under mismatch
 With the balanced inverters one data latch of sample 1 at fs still flipped about 180 ns after d rose. The closed pass gate's PMOS has its gate on pchb, which is on vact, while d comes from vdd. With vact 10 to 20 mV below vdd that lvt PMOS is slightly on, and its current beat the weak feedback NMOS. The feedback of every input latch is now clocked by pchb and pch. It is off while the latch is transparent, so it no longer fights the pass gate and can use normal lvt devices that hold the node firmly once the latch is closed.
+
+## Fourth failure, and the fix at the cause
+The clocked feedback alone did not stop it: sample 1 at fs still flipped one data latch 20 ns after d rose. The cause is the level and not the feedback. pchb rises only to vact, while d came straight from vdd, so the closed pass PMOS saw its gate below its source. Every input latch on vact (data, address, we) now buffers its input with an inverter on vact, so the pass gate never sees a level above its gate. The ce latch stays on vdd and takes its pass PMOS gate from a vdd inverter of pch.
