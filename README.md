@@ -1,0 +1,79 @@
+# Botkeep
+
+Botkeep is a 256-bit (16 words of 16 bits) near-threshold SRAM macro for an always-on sensor chip on SKY130. It runs on a 0.6 to 0.75 V rail from 0 to 70 C and keeps frame statistics between wake-ups. Its cell is an 8T cell (a 6T latch and a two-transistor read buffer on its own read wordline and read bitline) with a cap_mim_m3_1 capacitor stacked over the cell between its two storage nodes. The capacitor couples the nodes, so a particle strike on one node has to drag the other with it, and it raises the critical charge.
+
+Every block is a hand-written SPICE subcircuit on the kit's transistors. The array, the tile and the whole-macro benches are typed out by short scripts, which are committed beside their output.
+
+```
+            clk ce we                a[3:0]                 d[15:0]
+               |                        |                       |
+        +--------------+        +---------------+     +-------------------+
+        | botkeep_ctrl |--pchb->| botkeep_      |     | botkeep_column x16|
+        | ce/we latches|--wclkb>| decoder       |     | data latch,       |
+        | vact header  |--rclkb>| latches, NOR2 |     | precharge, bitline|
+        | clocks,      |        | predecode,    |     | keepers, write    |
+        | replica wl   |--wclk--|---------------|---->| drivers           |
+        +--------------+        | NAND2 + NOR2  |     +-------------------+
+               | vact, sleep    | wl drivers    |        bl  blb  rbl
+               |                +---------------+         |    |    |
+               |                  wwl[16] rwl[16]    +-------------------+
+               |                        +----------->| botkeep_array     |
+               |                                     | 16 x 16 bitcells  |
+               |                                     | 8T + MIM q-qb     |
+               |                                     +-------------------+
+               |                                              rbl
+               |                                     +-------------------+
+               +--rclk, pch, sleep------------------>| botkeep_sense x16 |--> q[15:0]
+                                                     +-------------------+
+```
+
+## Results
+
+All figures are from the schematic (transistors with junction areas and estimated wire loads of 0.12 fF/um on a 3.5 x 4.5 um cell pitch). Each names the run that made it. No figure comes from a layout or the model yet, because neither is built.
+
+RESULTS_TABLE
+
+## Running it
+
+On a fresh machine, `bash .ci/run` installs what the project needs, rebuilds the generated files, runs the tests and the sign-off, and prints the pending list. In a prepared tree:
+
+| Command | What it does |
+|---|---|
+| `make test` | runs the project's own tests (pytest: the critical-charge tool and the bench measurements) |
+| `make signoff` | runs `signoff run` on each configuration in signoff/ |
+| `make devices` | prints the drain current a um of every device flavour and length used, at each corner |
+| `make check-generated` | regenerates the array, tile and benches and fails if they differ from the committed ones |
+
+The project needs the sign-off command `signoff`, which is installed on the project's machines, ngspice, the SKY130 kit under `PDK_ROOT`, and Python 3 with numpy, scipy and pytest. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. While designing, one bench at one corner runs with `signoff sim signoff/botkeep.toml BENCH --corner tt`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | clock; the low phase precharges and opens the input latches, the high phase reads or writes |
+| ce | in | chip enable, latched; low at a clock low phase puts the macro in standby |
+| we | in | write enable, latched |
+| a[3:0] | in | word address, latched |
+| d[15:0] | in | write data, latched |
+| q[15:0] | out | read data, held from the end of a read until the next read |
+| vdd, vss | supply | 0.6 to 0.75 V |
+
+## Timing
+
+| Parameter | Value | Condition |
+|---|---|---|
+| Setup of ce, we, a, d before the rising edge of clk | 900 ns used by the benches | inputs change 60 ns after each rising edge |
+| Hold after the rising edge | 60 ns used by the benches | |
+| Wake-up: ce high before the first rising edge after standby | 3 us used by the benches | vact recharges through the header |
+| Read access, rising edge to the last q crossing 50% | see results | q may glitch before its access time |
+
+## Design notes
+
+- Rails. Every gate whose PMOS is off in standby sits on vact, behind a pfet_01v8_lvt header (100 x 4 um) switched by the latched ce and backed by a 1.8 pF MIM reservoir. Gates whose output is high in standby sit on vdd and may use lvt, since their PMOS is on there. The outputs, their keepers and the ce latch stay on vdd.
+- Long lvt devices. pfet_01v8 at short lengths loses most of its current to DIBL at ss 0 C. The cell pull-ups (0.42 x 2 um), the output pull-ups and the header are long lvt devices, which keep their current with little voltage across them and leak little at ff 70 C.
+- Timing order. pchb is clk OR a replica write wordline, so precharge returns and every input latch opens only after every wordline has fallen.
+- Design failures met on the way and their fixes are in doc/notes/. The design review is in doc/design_review.rst.
+
+## Not built yet
+
+The tile layout and its analog configuration, the SystemVerilog model and its bench, the datasheet and the three planted faults are not built. Each stands in signoff/pending.
