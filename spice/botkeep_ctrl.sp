@@ -4,6 +4,8 @@
 * RULE FOR RAILS
 * A gate whose PMOS is off in standby sits on vact, where the header cuts its leakage.
 * A gate whose output is high in standby sits on vdd and may use lvt, since its PMOS is on there.
+* lvt PMOS off the access path are 0.5 um long, which leaks a ninth of 0.35 um at tt and keeps
+* active power inside its budget.
 
 * CLOCK INPUT
 xclock_bar_p clock_bar clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -28,7 +30,7 @@ xce_hold_n1 ce_node sleep ce_hold_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l
 xce_hold_n2 ce_hold_n_mid pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_hold_p1 ce_node sleep ce_hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_hold_p2 ce_hold_p_mid pch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_on_p ce_on sleep vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_on_p ce_on sleep vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_on_n ce_on sleep vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WE LATCH
@@ -36,15 +38,15 @@ xce_on_n ce_on sleep vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 
 xwe_in_p we_in_bar we vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwe_in_n we_in_bar we vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwe_pass_n we_in_bar pch  we_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwe_pass_p we_in_bar pchb we_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_pass_p we_in_bar pchb we_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwe_on_p we_on we_node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwe_on_n we_on we_node vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xwe_bar_p we_bar we_on vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_bar_p we_bar we_on vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwe_bar_n we_bar we_on vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwe_hold_n1 we_node we_on we_hold_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwe_hold_n2 we_hold_n_mid pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwe_hold_p1 we_node we_on we_hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwe_hold_p2 we_hold_p_mid pch vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwe_hold_p2 we_hold_p_mid pch vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WRITE CLOCK
 * write_pre = NAND3(clock, ce_on, we_on) on vdd
@@ -86,7 +88,7 @@ xreplica_n1 replica wclkb replica_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25
 xreplica_n2 replica_mid rclkb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * load of one write wordline: 16 cells of access gates and 56 um of wire, about 120 fF
 xreplica_load replica vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-xreplica_bar_p replica_bar replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreplica_bar_p replica_bar replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xreplica_bar_n replica_bar replica vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PRECHARGE CLOCK

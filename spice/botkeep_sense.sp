@@ -8,7 +8,7 @@ xsense_p sensed rbl vact vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 a
 xsense_n sensed rbl vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xreset   sensed pch vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclamp_sensed sensed sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsensed_bar_p sensed_bar sensed vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsensed_bar_p sensed_bar sensed vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsensed_bar_n sensed_bar sensed vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * SET ONE
@@ -21,8 +21,8 @@ xset_n2 set_mid sensed_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.5
 
 * SET ZERO
 * pull_down_gate = AND(rclk, sensed) on vact, clamped low in standby
-xreset_p1 zero_bar rclk   vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xreset_p2 zero_bar sensed vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreset_p1 zero_bar rclk   vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreset_p2 zero_bar sensed vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xreset_n1 zero_bar rclk reset_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreset_n2 reset_mid sensed vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xzero_p pull_down_gate zero_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
