@@ -21,8 +21,8 @@ xaccess_qb blb wwl qb vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.25 ad=0.49 as=0
 * READ BUFFER
 * rbl discharges when qb is high, so a read never loads q or qb beyond a gate. The width covers
 * the weakest of 256 cells within the read budget at ss 0 C.
-xread_data   read_mid qb  vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xread_access rbl      rwl read_mid vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xread_data   read_mid qb  vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xread_access rbl      rwl read_mid vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.10 ps=3.10
 
 * COUPLING CAPACITOR
 * top plate first, on qb; about 9.2 fF at the 2 x 2 um minimum
