@@ -32,9 +32,9 @@ xkeep_bl  bl  blb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0
 xkeep_blb blb bl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * WRITE DRIVERS
-* lvt at 0.25 um gives twice the current of 0.15 um at a quarter of the leakage. The data picks a
-* side at the bitline and one clocked device serves both, which halves the load on wclk.
-xselect_bl  bl  data_bar drive_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xselect_blb blb data     drive_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrive      drive_mid wclk vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt at 0.25 um gives twice the current of 0.15 um at a quarter of the leakage
+xdrive_bl   bl  wclk drive_bl_mid  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xselect_bl  drive_bl_mid  data_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrive_blb  blb wclk drive_blb_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xselect_blb drive_blb_mid data     vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends botkeep_column

@@ -56,7 +56,7 @@ xwrite_pre_p3 write_pre we_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 
 xwrite_pre_n1 write_pre clock write_pre_m1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwrite_pre_n2 write_pre_m1 ce_on write_pre_m2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwrite_pre_n3 write_pre_m2 we_on vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wclk drives 16 write-driver gates, and a branch of its own feeds wclkb, so that load does not
+* wclk drives 32 write-driver gates, and a branch of its own feeds wclkb, so that load does not
 * delay the wordlines
 xwclk_p wclk write_pre vact vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xwclk_n wclk write_pre vss  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
