@@ -1,0 +1,14 @@
+# Write time over 200 ns under mismatch at fs 0 C
+
+## What we saw
+The project's own mismatch row runs the write bench on three fixed-seed samples of the whole macro at ss and fs. At ss every sample meets 200 ns (161 to 171 ns). At fs one sample of three took 210 ns from the clock edge to the slowest cell's crossing. The nominal fs write is 151 ns.
+
+## Attempts
+| Attempt | Change | fs nominal | fs samples |
+|---|---|---|---|
+| 1 | write access 1.26 um, write drivers 3 um | 244 ns | some cells did not flip (data latch lost its state) |
+| 2 | write access 1.68 um, write drivers 4 um, input latches buffered on vact | 151 ns | 190 to 210 ns |
+| 3 | faster end of cycle (replica, wclkb), latch inverters 0.5 um | 151 ns | 191 to 210 ns |
+
+## Where it stands
+At fs a slow access NMOS fights a fast lvt pull-up, so the weakest cell of 256 sets the figure. Wider access devices load the wordline and raise active power, which sits at 0.99 uW. The row stays in signoff/pending with its best figure. The locked write-time row at ss is met.
