@@ -21,7 +21,7 @@ changed after the review, the fix column says what was built.
        microseconds to restore it through the MIM.
      - serious
      - Both bitlines work during a write, with cross-coupled bitline keepers holding the undriven
-       side at vdd. The cell pull-ups are pfet_01v8_lvt at 0.42 x 3 um, which keep their current
+       side at vdd. The cell pull-ups are pfet_01v8_lvt at 0.42 x 2 um, which keep their current
        as the node rises. pfet_01v8 at 0.20 um was tried first and failed (doc/notes/cell-restore.md).
      - pattern and march benches write and read the same word in consecutive cycles in both
        polarities; the write bench prints t_restore_ns

@@ -48,7 +48,7 @@ Run: `signoff run signoff/botkeep.toml`, whole, on this tree (schematic). Critic
 | Read access, 3 mismatch samples (own row) | at most 200 ns | 190 to 214 ns at ss, 119 to 121 ns at fs | missed, pending |
 | Write, 3 mismatch samples (own row) | at most 200 ns | 161 to 171 ns at ss, 191 to 210 ns at fs | missed, pending |
 
-Standby leakage splits into the array (78.6 nA, from one cell in each state times 128), the control block alone (7.2 nA) and the rest of the periphery (5.8 nA), from the standby bench at ff. The pattern bench measured read access of 30 ns at tt, 180 ns at ss, 10 ns at ff, 133 ns at sf and 108 ns at fs, and a least gap of 3.8 ns (ff) from a write wordline falling to precharge returning. One critical-charge run at tt (four cases) took 25 s on one core. The write bench at tt, 8.4 us of the whole macro, took 69 s on one core, so a 1 us cycle costs about 7 s after a netlist load of about 10 s. The whole sign-off took 10.4 minutes on 8 cores (78 core-minutes).
+Standby leakage splits into the array (78.6 nA, from one cell in each state times 128), the control block alone (7.2 nA) and the rest of the periphery (5.8 nA), from the standby bench at ff. The pattern bench measured read access of 30 ns at tt, 180 ns at ss, 10 ns at ff, 133 ns at sf and 108 ns at fs, and a least gap of 3.8 ns (ff) from a write wordline falling to precharge returning. One critical-charge run at tt (four cases) took 25 s on one core. The write bench at tt, 8.4 us of the whole macro, took 69 s on one core, so a 1 us cycle costs about 7 s after a netlist load of about 10 s. The whole sign-off took 10.4 minutes on 8 cores (78 core-minutes), and `bash .ci/run` in a fresh clone took 11 minutes.
 
 ## Running it
 

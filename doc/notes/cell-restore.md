@@ -14,3 +14,6 @@ The pull-ups are now pfet_01v8_lvt, 0.42 um wide and 3 um long. A long lvt chann
 We checked the alternatives on one cell first:
 - Boosting the write wordline to 0.85 V reached 0.48 V at 500 ns, at the cost of a boost circuit.
 - lvt at 2 um length restored faster but leaked 297 pA a cell.
+
+## Later change
+Under mismatch at ss, a 3 um pull-up left one cell short of 0.9 vdd within the cycle, so the pull-ups are now 2 um long. The write bench at ss then measured 562 ns to 0.9 vdd on the nominal netlist, and 654 to 757 ns over three mismatch samples. The whole-macro standby leakage at ff rose to 358 pA a bit, against 500 pA.
