@@ -116,9 +116,9 @@ changed after the review, the fix column says what was built.
      - No gating bench reads data back after standby and wake-up.
      - serious
      - The wordline NOR gates are held off by wclkb and rclkb, which sit on vdd and stay high while
-       vact ramps.
-     - pattern bench writes both polarities, spends 100 us in standby, wakes and reads every written
-       word before any write, at all five corners
+       vact ramps. A drain NMOS empties vact in standby, so every wake-up starts from 0 V.
+     - pattern bench writes both polarities, spends 100 us in standby, prints vact_before_wake_v,
+       wakes and reads every written word before any write, at all five corners
    * - 17
      - A q held high in standby feeds current into the collapsed vact.
      - serious

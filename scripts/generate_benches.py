@@ -204,10 +204,14 @@ def pattern_bench():
     timeline.read(15)
     # data must survive standby with vact discharged, and be read before any write
     timeline.standby(100_000)
+    wake = timeline.time
     for address in (0, 5, 10, 15):
         timeline.read(address)
     stop = timeline.finish()
     measures = bit_checks(timeline) + access_checks(timeline) + precharge_gap(timeline)
+    measures += "\n* VACT AT THE END OF STANDBY\n"
+    measures += f"meas tran vact_before_wake find v(xmacro.vact) at={wake - 10:.1f}n\n"
+    measures += "echo \"vact_before_wake_v = $&vact_before_wake\"\n"
     return deck("Botkeep pattern bench", timeline, stop, measures, max_step=LONG_MAX_STEP)
 
 

@@ -104,6 +104,9 @@ xpch_n pch pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 p
 * A long lvt channel has no DIBL, so the header keeps its 3.4 uA at ss 0 C with only tens of mV
 * across it, where a short pfet_01v8 loses most of its current. It leaks about 19 nA at ff 70 C.
 xheader vact sleep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+* In standby this drains vact within about 30 us at every corner, so each wake-up starts from 0 V
+* and its time does not depend on how long the macro slept.
+xvact_drain vact sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * reservoir for the wordline and clock edges, so the header carries only the cycle average
 xreservoir vact vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends botkeep_ctrl

@@ -164,28 +164,16 @@ def test_unknown_model_fails(tmp_path):
     assert completed.stdout == ""
 
 
-def test_undecided_trial_fails(tmp_path):
-    # Without regeneration a node left near vdd/2 never settles.
-    completed = run_command(tmp_path, CASES / "qcrit_plain_capacitor_tile.sp",
-                            plain_header(tmp_path), "--cases", "q_high")
+# Without regeneration a node left near vdd/2 never settles, so its trial is undecided.
+@pytest.mark.parametrize("tile, extra, message", [
+    ("qcrit_plain_capacitor_tile.sp", (), "undecided"),
+    ("qcrit_capacitor_tile.sp", ("--upper", "0.5"), "broken upper bracket"),
+    ("qcrit_leaky_tile.sp", (), "broken lower bracket"),
+])
+def test_search_failure_fails(tmp_path, tile, extra, message):
+    completed = run_command(tmp_path, CASES / tile, plain_header(tmp_path), "--cases", "q_high", *extra)
     assert completed.returncode != 0
-    assert "undecided" in completed.stderr
-    assert completed.stdout == ""
-
-
-def test_upper_bracket_that_holds_fails(tmp_path):
-    completed = run_command(tmp_path, CASES / "qcrit_capacitor_tile.sp", plain_header(tmp_path),
-                            "--cases", "q_high", "--upper", "0.5")
-    assert completed.returncode != 0
-    assert "broken upper bracket" in completed.stderr
-    assert completed.stdout == ""
-
-
-def test_lower_bracket_that_flips_fails(tmp_path):
-    completed = run_command(tmp_path, CASES / "qcrit_leaky_tile.sp", plain_header(tmp_path),
-                            "--cases", "q_high")
-    assert completed.returncode != 0
-    assert "broken lower bracket" in completed.stderr
+    assert message in completed.stderr
     assert completed.stdout == ""
 
 

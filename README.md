@@ -86,7 +86,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 
 ## Design notes
 
-- Rails. Every gate whose PMOS is off in standby sits on vact, behind a pfet_01v8_lvt header (100 x 4 um) switched by the latched ce and backed by a 1.8 pF MIM reservoir. Gates whose output is high in standby sit on vdd and may use lvt, since their PMOS is on there. The outputs, their keepers and the ce latch stay on vdd.
+- Rails. Every gate whose PMOS is off in standby sits on vact, behind a pfet_01v8_lvt header (100 x 4 um) switched by the latched ce and backed by a 1.8 pF MIM reservoir. A small NMOS drains vact in standby, so every wake-up starts from 0 V. Gates whose output is high in standby sit on vdd and may use lvt, since their PMOS is on there. The outputs, their keepers and the ce latch stay on vdd.
 - Long lvt devices. pfet_01v8 at short lengths loses most of its current to DIBL at ss 0 C. The cell pull-ups (0.42 x 2 um), the output pull-ups and the header are long lvt devices, which keep their current with little voltage across them and leak little at ff 70 C.
 - Timing order. pchb is clk OR a replica write wordline, so precharge returns and every input latch opens only after every wordline has fallen.
 - Design failures met on the way and their fixes are in doc/notes/. The design review is in doc/design_review.rst.
