@@ -31,7 +31,7 @@ Every block is a hand-written SPICE subcircuit on the kit's transistors. The arr
 
 All figures are from the schematic (transistors with junction areas and estimated wire loads of 0.12 fF/um on a 3.5 x 4.5 um cell pitch). Each names the run that made it. No figure comes from a layout or the model yet, because neither is built.
 
-Run: `signoff run signoff/botkeep.toml`, whole, on this tree (schematic). Critical charge comes from the tile schematic, not yet from an extracted tile.
+Run: `signoff run signoff/botkeep.toml`, whole, from `bash .ci/run` in a fresh clone of this tree (schematic). Critical charge comes from the tile schematic, not yet from an extracted tile.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -39,16 +39,16 @@ Run: `signoff run signoff/botkeep.toml`, whole, on this tree (schematic). Critic
 | Critical-charge spread, 30 fixed-seed samples | at most 10% | 1.7% | tt, tile schematic |
 | Read access, clock edge to the last q at 50% | at most 200 ns | 172 ns | ss, 0.6 V, 0 C |
 | Write, clock edge to the storage nodes crossing | at most 200 ns | 150 ns (restore to 0.9 vdd 562 ns) | ss, 0.6 V, 0 C |
-| Standby leakage a bit | at most 500 pA | 358 pA | ff, 0.75 V, 70 C |
-| Average power at 1 MHz, alternating reads and writes | at most 1 uW | 0.993 uW | tt, 0.65 V, 25 C |
+| Standby leakage a bit | at most 500 pA | 357 pA | ff, 0.75 V, 70 C |
+| Average power at 1 MHz, alternating reads and writes | at most 1 uW | 0.992 uW | tt, 0.65 V, 25 C |
 | March, every word both polarities | 0 bit errors | 0 of 512 | tt |
 | Pattern with 100 us standby before and between accesses | 0 bit errors | 0 of 176 at each of tt, ss, ff, sf, fs | five corners |
 | Retention at 0.5 V and 70 C (stretch) | 0 bit errors | 0 at each of five corners | five corners |
 | Model read access against the transistors | at most 15% | not built | pending |
-| Read access, 3 mismatch samples (own row) | at most 200 ns | 190 to 214 ns at ss, 119 to 121 ns at fs | missed, pending |
-| Write, 3 mismatch samples (own row) | at most 200 ns | 161 to 171 ns at ss, 191 to 210 ns at fs | missed, pending |
+| Read access, 3 mismatch samples (own row) | at most 200 ns | 193 to 213 ns at ss, 128 to 131 ns at fs | missed, pending |
+| Write, 3 mismatch samples (own row) | at most 200 ns | 153 to 165 ns at ss, 163 to 186 ns at fs | met |
 
-Standby leakage splits into the array (78.6 nA, from one cell in each state times 128), the control block alone (7.2 nA) and the rest of the periphery (5.8 nA), from the standby bench at ff. The pattern bench measured read access of 30 ns at tt, 180 ns at ss, 10 ns at ff, 133 ns at sf and 108 ns at fs, and a least gap of 3.8 ns (ff) from a write wordline falling to precharge returning. One critical-charge run at tt (four cases) took 25 s on one core. The write bench at tt, 8.4 us of the whole macro, took 69 s on one core, so a 1 us cycle costs about 7 s after a netlist load of about 10 s. The whole sign-off took 10.4 minutes on 8 cores (78 core-minutes), and `bash .ci/run` in a fresh clone took 11 minutes.
+Standby leakage splits into the array (78.6 nA, from one cell in each state times 128), the control block alone (7.6 nA) and the rest of the periphery (5.1 nA), from the standby bench at ff. The pattern bench measured read access of 30 ns at tt, 180 ns at ss, 10 ns at ff, 133 ns at sf and 108 ns at fs, and a least gap of 3.8 ns (ff) from a write wordline falling to precharge returning. vact was below 1 mV before the second wake-up at every corner. One critical-charge run at tt (four cases) took 25 s on one core. The write bench at tt, 8.4 us of the whole macro, took 69 s on one core, so a 1 us cycle costs about 7 s after a netlist load of about 10 s. `bash .ci/run` in a fresh clone took 12.5 minutes on 8 cores, about 80 core-minutes.
 
 ## Running it
 
