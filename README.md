@@ -48,7 +48,7 @@ Run: `signoff run signoff/botkeep.toml`, whole, from `bash .ci/run` in a fresh c
 | Read access, 3 mismatch samples (own row) | at most 200 ns | 193 to 213 ns at ss, 128 to 131 ns at fs | missed, pending |
 | Write, 3 mismatch samples (own row) | at most 200 ns | 153 to 165 ns at ss, 163 to 186 ns at fs | met |
 
-Standby leakage splits into the array (78.6 nA, from one cell in each state times 128), the control block alone (7.6 nA) and the rest of the periphery (5.1 nA), from the standby bench at ff. The pattern bench measured read access of 30 ns at tt, 180 ns at ss, 10 ns at ff, 133 ns at sf and 108 ns at fs, and a least gap of 3.8 ns (ff) from a write wordline falling to precharge returning. vact was below 1 mV before the second wake-up at every corner. One critical-charge run at tt (four cases) took 25 s on one core. The write bench at tt, 8.4 us of the whole macro, took 69 s on one core, so a 1 us cycle costs about 7 s after a netlist load of about 10 s. `bash .ci/run` in a fresh clone took 12.5 minutes on 8 cores, about 80 core-minutes.
+Standby leakage splits into the array (78.6 nA, from one cell in each state times 128), the control block alone (7.6 nA) and the rest of the periphery (5.1 nA), from the standby bench at ff. The pattern bench measured read access of 30 ns at tt, 180 ns at ss, 10 ns at ff, 133 ns at sf and 108 ns at fs, and a least gap of 3.8 ns (ff) from a write wordline falling to precharge returning. vact was below 1 mV before the second wake-up at every corner. One critical-charge run at tt (four cases) took 25 s on one core. The write bench at tt, 8.4 us of the whole macro, took 69 s on one core, so a 1 us cycle costs about 7 s after a netlist load of about 10 s. `bash .ci/run` in a fresh clone took 12.5 to 14 minutes on 8 cores over two runs, about 80 core-minutes each.
 
 ## Running it
 
