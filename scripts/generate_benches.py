@@ -130,6 +130,16 @@ def deck(title, timeline, stop, measures, supply="{vdd}", extra="", max_step=MAX
     return "".join(lines)
 
 
+def keep_worst(worst, value, larger=True):
+    """Control-language lines that keep the larger (or smaller) of two vectors in worst."""
+    sign = ">" if larger else "<"
+    return f"if {value} {sign} {worst}\n  let {worst} = {value}\nend\n"
+
+
+def cell_nodes(row, bit):
+    return f"v(xmacro.xarray.q_{row}_{bit})", f"v(xmacro.xarray.qb_{row}_{bit})"
+
+
 def bit_checks(timeline):
     """Samples every read bit after its access time and counts the wrong ones."""
     lines = ["\n* READ BACK\n", "let bit_errors = 0\n", "let bits_checked = 0\n"]
@@ -161,7 +171,7 @@ def access_checks(timeline, reads=None):
             direction = "rise" if bit else "fall"
             lines.append(f"meas tran cross{k}_q{i} when v(q{i})=0.5*level {direction}=1 td={edge - 20:.1f}n\n")
             lines.append(f"let access = (cross{k}_q{i} - edge{k})*1e9\n")
-            lines.append("if access > t_access_ns\n  let t_access_ns = access\nend\n")
+            lines.append(keep_worst("t_access_ns", "access"))
             count += 1
     if not count:
         raise ValueError("no read changes a bit, so access time is undefined")
@@ -177,7 +187,7 @@ def precharge_gap(timeline):
         lines.append(f"meas tran wordline_low{k} when v(xmacro.wwl{address})=0.5*level fall=1 td={fall:.1f}n\n")
         lines.append(f"meas tran precharge_on{k} when v(xmacro.pchb)=0.5*level fall=1 td={fall:.1f}n\n")
         lines.append(f"let gap = (precharge_on{k} - wordline_low{k})*1e9\n")
-        lines.append("if gap < precharge_gap_ns\n  let precharge_gap_ns = gap\nend\n")
+        lines.append(keep_worst("precharge_gap_ns", "gap", larger=False))
     lines.append("echo \"precharge_gap_ns = $&precharge_gap_ns\"\n")
     return "".join(lines)
 
@@ -262,16 +272,15 @@ def write_bench():
     for k, (edge, address, data) in enumerate(timeline.writes[1:], start=1):
         measures.append(f"meas tran edge{k} when v(clk)=0.5*level rise=1 td={edge - 50:.1f}n\n")
         for i in range(BITS):
-            q = f"v(xmacro.xarray.q_{address}_{i})"
-            qb = f"v(xmacro.xarray.qb_{address}_{i})"
+            q, qb = cell_nodes(address, i)
             high = q if (data >> i) & 1 else qb
             measures.append(f"let split{k}_{i} = {q} - {qb}\n")
             measures.append(f"meas tran flip{k}_{i} when split{k}_{i}=0 cross=1 td={edge - 20:.1f}n\n")
             measures.append(f"meas tran restore{k}_{i} when {high}=0.9*level rise=1 td={edge - 20:.1f}n\n")
             measures.append(f"let elapsed = (flip{k}_{i} - edge{k})*1e9\n")
-            measures.append("if elapsed > t_write_ns\n  let t_write_ns = elapsed\nend\n")
+            measures.append(keep_worst("t_write_ns", "elapsed"))
             measures.append(f"let elapsed = (restore{k}_{i} - edge{k})*1e9\n")
-            measures.append("if elapsed > t_restore_ns\n  let t_restore_ns = elapsed\nend\n")
+            measures.append(keep_worst("t_restore_ns", "elapsed"))
     measures.append("echo \"t_write_ns = $&t_write_ns\"\necho \"t_restore_ns = $&t_restore_ns\"\n")
     return deck("Botkeep write bench", timeline, stop, "".join(measures) + bit_checks(timeline))
 
@@ -321,11 +330,10 @@ def standby_bench():
                 "let least_split = 1e9\n"]
     for row in range(WORDS):
         for i in range(BITS):
-            q = f"v(xmacro.xarray.q_{row}_{i})"
-            qb = f"v(xmacro.xarray.qb_{row}_{i})"
+            q, qb = cell_nodes(row, i)
             measures.append(f"let difference_{row}_{i} = abs({q} - {qb})\n")
             measures.append(f"meas tran split_{row}_{i} find difference_{row}_{i} at={standby_start + 40_000:.1f}n\n")
-            measures.append(f"if split_{row}_{i} < least_split\n  let least_split = split_{row}_{i}\nend\n")
+            measures.append(keep_worst("least_split", f"split_{row}_{i}", larger=False))
     measures.append("echo \"least_cell_split_v = $&least_split\"\n")
     measures.append("let output_errors = 0\n")
     for i in range(BITS):

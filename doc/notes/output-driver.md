@@ -13,3 +13,6 @@ In the read bench at ss, 0 C and 0.6 V, a read of an all-ones word after an all-
 - The set NAND's NMOS pair is 2 um wide, to drive the larger gate.
 
 The read bench at ss then measured 178 ns of read access, with no bit errors.
+
+## Second failure, under mismatch
+With the 8 um back NMOS, a read of ones at ss in mismatch sample 1 left q high only while rclk was high. After that, q decayed to 0 within about 400 ns. q_bar carried the gates of the 0.42 x 8 um back NMOS and a 0.42 x 3 um back PMOS, about 40 fF. The forward inverter could not pull q_bar down in time, so the back NMOS stayed on and discharged q. The back NMOS is now a stack of three 0.42 x 0.5 um devices, and the forward and back PMOS are 2 um long. q_bar now carries about 12 fF, and the forward NMOS is an lvt device of 0.84 um.
