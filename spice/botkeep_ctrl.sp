@@ -8,10 +8,10 @@
 * active power inside its budget.
 
 * CLOCK INPUT
-xclock_bar_p clock_bar clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xclock_bar_n clock_bar clk vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclock_p clock clock_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xclock_n clock clock_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* on vact, so clk parked high or low in standby meets no off PMOS on a live rail; the wordline
+* clock gates take clk directly, which saves two stages on every access
+xclock_bar_p clock_bar clk vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xclock_bar_n clock_bar clk vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CE LATCH
 * on vdd, since it holds through standby; transparent while pchb is low. Its pass PMOS takes its
@@ -20,18 +20,23 @@ xce_pass_bar_p ce_pass_bar pch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.
 xce_pass_bar_n ce_pass_bar pch vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xce_pass_n ce pch  ce_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_pass_p ce ce_pass_bar ce_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* sleep drives the header gate, so its NMOS is wide for a quick wake-up; the long PMOS keeps the
-* trip point low, so an edge on ce coupled through the closed pass gate cannot reach the header
+* The clock gates take a fast copy of the latched ce. sleep charges the 400 um2 header gate
+* through a weak PMOS over several us, so a cycle gated by it would still access after ce fell.
+xce_fast_bar_p ce_fast_bar ce_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_fast_bar_n ce_fast_bar ce_node vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xce_on_p ce_on ce_fast_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_on_n ce_on ce_fast_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* clocked feedback from the fast copy, off while the latch is transparent; its PMOS pair is off
+* in standby, so one of them is a long lvt device that leaks about 0.1 nA at ff 70 C
+xce_hold_n1 ce_node ce_fast_bar ce_hold_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_hold_n2 ce_hold_n_mid pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_hold_p1 ce_node ce_fast_bar ce_hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_hold_p2 ce_hold_p_mid pch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sleep drives only the header, the vact drain and the clamps. Its NMOS is wide for a quick
+* wake-up; the long PMOS keeps the trip point low, so an edge on ce coupled through the closed
+* pass gate cannot reach the header.
 xsleep_p sleep ce_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsleep_n sleep ce_node vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* clocked feedback, off while the latch is transparent; its PMOS pair is off in standby, so one of
-* them is a long lvt device that leaks about 0.1 nA at ff 70 C
-xce_hold_n1 ce_node sleep ce_hold_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_hold_n2 ce_hold_n_mid pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_hold_p1 ce_node sleep ce_hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_hold_p2 ce_hold_p_mid pch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_on_p ce_on sleep vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_on_n ce_on sleep vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WE LATCH
 * buffered on vact like the other input latches, with clocked feedback
@@ -49,11 +54,11 @@ xwe_hold_p1 we_node we_on we_hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l
 xwe_hold_p2 we_hold_p_mid pch vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WRITE CLOCK
-* write_pre = NAND3(clock, ce_on, we_on) on vdd
-xwrite_pre_p1 write_pre clock vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* write_pre = NAND3(clk, ce_on, we_on) on vdd
+xwrite_pre_p1 write_pre clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwrite_pre_p2 write_pre ce_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwrite_pre_p3 write_pre we_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwrite_pre_n1 write_pre clock write_pre_m1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwrite_pre_n1 write_pre clk write_pre_m1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwrite_pre_n2 write_pre_m1 ce_on write_pre_m2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwrite_pre_n3 write_pre_m2 we_on vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wclk drives 32 write-driver gates, and a branch of its own feeds wclkb, so that load does not
@@ -67,10 +72,10 @@ xwclkb_p wclkb write_branch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.
 xwclkb_n wclkb write_branch vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * READ CLOCK
-xread_pre_p1 read_pre clock vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xread_pre_p1 read_pre clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xread_pre_p2 read_pre ce_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xread_pre_p3 read_pre we_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xread_pre_n1 read_pre clock read_pre_m1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xread_pre_n1 read_pre clk read_pre_m1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xread_pre_n2 read_pre_m1 ce_on read_pre_m2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xread_pre_n3 read_pre_m2 we_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrclk_p rclk read_pre vact vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -101,12 +106,16 @@ xpch_p pch pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 xpch_n pch pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * HEADER
-* A long lvt channel has no DIBL, so the header keeps its 3.4 uA at ss 0 C with only tens of mV
-* across it, where a short pfet_01v8 loses most of its current. It leaks about 19 nA at ff 70 C.
-xheader vact sleep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-* In standby this drains vact within about 30 us at every corner, so each wake-up starts from 0 V
+* A long lvt channel has no DIBL, so the header keeps its current with only tens of mV across it,
+* where a short pfet_01v8 loses most of it. At ss 0 C it gives about 2.7 uA at 40 mV, enough for
+* the 16 sense inverters' crowbar current during a read; half this width let vact sag by 40 mV
+* for the whole read. It leaks about 14 nA at ff 70 C.
+xheader vact sleep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
+* In standby this drains vact within about 60 us at every corner, so each wake-up starts from 0 V
 * and its time does not depend on how long the macro slept.
 xvact_drain vact sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* reservoir for the wordline and clock edges, so the header carries only the cycle average
-xreservoir vact vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* reservoir for the wordline and clock edges, 3.6 pF, so an edge takes about 20 mV from vact and
+* the header carries only the cycle average
+xreservoir1 vact vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xreservoir2 vact vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends botkeep_ctrl

@@ -2,8 +2,10 @@
 .subckt botkeep_sense rbl rclk pch sleep vact q vdd vss
 
 * SENSE INVERTER
-* the lvt PMOS is about nine times the NMOS at ss, so the trip point sits near 0.35 V at 0.6 V;
-* both are wide for matching
+* The lvt PMOS is about nine times the NMOS at ss, so the trip point sits near 0.7 vdd at ss and
+* 0.9 vdd at fs, where the PMOS is fast. A weaker NMOS lost to the PMOS's leakage with rbl at vdd
+* at fs. sensed is reset in precharge, so it never has to recover; both devices are wide for
+* matching.
 xsense_p sensed rbl vact vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xsense_n sensed rbl vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xreset   sensed pch vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -19,21 +21,14 @@ xset_p2 pull_up_gate sensed_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.3
 xset_n1 pull_up_gate rclk set_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xset_n2 set_mid sensed_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* SET ZERO
-* pull_down_gate = AND(rclk, sensed) on vact, clamped low in standby
-xreset_p1 zero_bar rclk   vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xreset_p2 zero_bar sensed vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xreset_n1 zero_bar rclk reset_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreset_n2 reset_mid sensed vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xzero_p pull_down_gate zero_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xzero_n pull_down_gate zero_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xclamp_zero pull_down_gate sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * OUTPUT DRIVER
 * q holds through standby on vdd. A long lvt pull-up keeps its current as q rises, where a short
 * pfet_01v8 loses most of it to DIBL, and leaks about 0.6 nA at ff 70 C with q low.
 xout_p q pull_up_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xout_n q pull_down_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sensed drives the pull-down stack itself, a stage sooner than a gate would; rclk at the
+* bottom arrives first and keeps a precharge-phase sensed from reaching q
+xout_n1 q sensed out_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xout_n2 out_mid rclk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * KEEPER
 * q_bar carries only small gates, so the forward inverter follows q within tens of ns at ss 0 C
