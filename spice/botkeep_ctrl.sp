@@ -111,8 +111,8 @@ xpch_n pch pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 p
 * the 16 sense inverters' crowbar current during a read; half this width let vact sag by 40 mV
 * for the whole read. It leaks about 14 nA at ff 70 C.
 xheader vact sleep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
-* In standby this drains vact within about 60 us at every corner, so each wake-up starts from 0 V
-* and its time does not depend on how long the macro slept.
+* In standby this drains vact to a few tens of mV within 100 us at every corner, so each wake-up
+* starts from near 0 V and its time does not depend on how long the macro slept.
 xvact_drain vact sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * reservoir for the wordline and clock edges, 3.6 pF, so an edge takes about 20 mV from vact and
 * the header carries only the cycle average
