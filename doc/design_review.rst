@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and the plan.
 Each row below is a failing case that they worked through, with its severity, the fix, and the
-test or run that covers it. Rows 14 to 18 come from a second reading of the plan. Where the design
+test or run that covers it. Rows 14 to 20 come from a reading of the first build against its
+netlists and waveforms, and rows 21 to 25 from a second reading of the plan. Where the design
 changed after the review, the fix column says what was built.
 
 .. list-table::
@@ -100,32 +101,88 @@ changed after the review, the fix column says what was built.
      - Latch devices have W L of 0.21 um2 or more.
      - qcrit_spread row, 30 fixed-seed samples
    * - 14
+     - Power bench at tt with 224 of 256 cells never written. ngspice settled them at the cell's
+       balance point, where they drew crowbar current through the averaging window (0.99 uW,
+       against 0.76 uW with every cell written).
+     - serious
+     - Every macro bench gives every cell a written state by an initial condition on q and qb, and
+       seeds its expected memory with the same words, so reads of unwritten words are checked too.
+     - every macro bench prints least_cell_split_v at the start of its measured window; active_power
+       rerun (doc/notes/unwritten-cells.md)
+   * - 15
+     - Read at ss with a 10 ns maximum step, within 13 ns of its limit.
+     - serious
+     - Every deck takes a maximum step divisor, and the timing figures were rerun with it at 5.
+     - read and write at ss and fs and power at tt with the step divided by five
+       (doc/notes/time-step.md)
+   * - 16
+     - A cycle with ce low and the clock running still wrote or read, because the clock gates
+       followed sleep, which charges the header gate over several us.
+     - serious
+     - The clock gates and the ce latch's feedback take a fast copy of the latched ce. sleep drives
+       only the header, the vact drain and the clamps (doc/notes/idle-cycles.md).
+     - pattern bench at every corner: two idle cycles with we high towards another word, an access
+       at once, both words read back, q checked through the idle cycles (idle_output_errors), ten
+       idle cycles then the wake-up
+   * - 17
+     - Write under mismatch at fs passed on three new samples after an unrelated change, not on a
+       fix.
+     - serious
+     - The write and read paths were sped up at their cause (two clock stages removed, a stiffer
+       vact). The whole-macro rows hold 180 ns, 10% inside the limit, and a one-column slice gives a
+       figure that the netlist order does not reshuffle.
+     - own rows read_access_mismatch and write_time_mismatch (180 ns, 3 samples at ss and fs); own
+       rows on the slice benches (mean plus 3 sigma of 30 samples at ss and fs)
+   * - 18
+     - Standby with clk parked high leaked 840 pA a bit at ff, through the clock input's lvt PMOS on
+       vdd.
+     - serious
+     - The clock input inverter sits on vact, and the clock gates take clk directly
+       (doc/notes/clock-standby-leak.md).
+     - standby bench with clk parked low and with clk parked high, leak_pa_per_bit the larger
+   * - 19
+     - Planted fault "MIM instance left out". The cell alone holds 3.1 to 5.4 fC, so it passes the
+       2.0 fC row.
+     - serious
+     - The fault is aimed at the datasheet's guaranteed critical charge, an own row of at least 8 fC
+       at every corner on the extracted tile.
+     - not built yet; listed in signoff/pending with the datasheet
+   * - 20
+     - Read under mismatch at ss, 213 ns. Most of the time went to rbl's swing to a trip near
+       0.35 V, and 48 ns to the clock-to-rwl path.
+     - serious
+     - The clock-to-rwl path lost two stages. The sense node drives the output stack itself. vact no
+       longer sags through the read (doc/notes/vact-sag.md). The sense trip stays near 0.7 vdd at ss,
+       because a weaker sense NMOS failed at fs (doc/notes/sense-path.md).
+     - own read rows at ss and fs with mismatch; own row read_hold_one, a read of non-discharging
+       data over the full high phase at ff and sf, at 0.6 and 0.75 V
+   * - 21
      - Reads and writes never simulated with mismatch, so a weak cell of 256 can fail.
      - serious
      - Access, read stack and sense sized with margin at ss and fs.
      - own rows read_access_mismatch, read_function_mismatch and write_time_mismatch, 3 samples of
        the whole macro at ss and fs
-   * - 15
+   * - 22
      - Input latches open on clk while the old wordline is still high, so a write can reach the
        next address.
      - serious
      - Every input latch, ce and we included, is transparent only while pchb is low, and pchb falls
        after the replica wordline.
      - pattern bench changes every input right after the hold time; precharge_gap_ns
-   * - 16
+   * - 23
      - No gating bench reads data back after standby and wake-up.
      - serious
      - The wordline NOR gates are held off by wclkb and rclkb, which sit on vdd and stay high while
        vact ramps. A drain NMOS empties vact in standby, so every wake-up starts from 0 V.
      - pattern bench writes both polarities, spends 100 us in standby, prints vact_before_wake_v,
        wakes and reads every written word before any write, at all five corners
-   * - 17
+   * - 24
      - A q held high in standby feeds current into the collapsed vact.
      - serious
      - The output driver, its gate logic and the keeper are on vdd with wells on vdd; nothing on the
        output path connects q to vact.
      - standby bench reads all ones first, then checks q (output_errors) and leakage
-   * - 18
+   * - 25
      - Wire loads removed from the macro once the cell is drawn.
      - serious
      - The array keeps its estimated wire loads; they are updated from the drawn cell's pitch.

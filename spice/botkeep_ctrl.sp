@@ -14,11 +14,18 @@ xclock_bar_p clock_bar clk vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad
 xclock_bar_n clock_bar clk vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CE LATCH
-* on vdd, since it holds through standby; transparent while pchb is low. Its pass PMOS takes its
-* gate from vdd, because pchb rises only to vact and would leave that PMOS slightly on.
-xce_pass_bar_p ce_pass_bar pch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xce_pass_bar_n ce_pass_bar pch vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xce_pass_n ce pch  ce_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* on vdd, since it holds through standby; transparent while clk and pchb are both low. pchb alone
+* would not do: once the header has turned off after a few idle cycles, pchb rises only to a
+* sagging vact, and a ce that rose after the edge then passed the open latch and started an
+* access in mid-cycle. ce_enable = NOR(pchb, clk) on vdd closes the latch at every rising edge
+* whatever vact does. Its clk PMOS is off with clk parked high in standby, so it is long.
+xce_enable_p1 ce_enable_mid clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_enable_p2 ce_enable pchb ce_enable_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_enable_n1 ce_enable pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_enable_n2 ce_enable clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_pass_bar_p ce_pass_bar ce_enable vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xce_pass_bar_n ce_pass_bar ce_enable vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xce_pass_n ce ce_enable ce_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_pass_p ce ce_pass_bar ce_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The clock gates take a fast copy of the latched ce. sleep charges the 400 um2 header gate
 * through a weak PMOS over several us, so a cycle gated by it would still access after ce fell.
@@ -29,9 +36,9 @@ xce_on_n ce_on ce_fast_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad
 * clocked feedback from the fast copy, off while the latch is transparent; its PMOS pair is off
 * in standby, so one of them is a long lvt device that leaks about 0.1 nA at ff 70 C
 xce_hold_n1 ce_node ce_fast_bar ce_hold_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_hold_n2 ce_hold_n_mid pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_hold_n2 ce_hold_n_mid ce_pass_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_hold_p1 ce_node ce_fast_bar ce_hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_hold_p2 ce_hold_p_mid pch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_hold_p2 ce_hold_p_mid ce_enable vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * sleep drives only the header, the vact drain and the clamps. Its NMOS is wide for a quick
 * wake-up; the long PMOS keeps the trip point low, so an edge on ce coupled through the closed
 * pass gate cannot reach the header.
