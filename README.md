@@ -68,7 +68,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | clock; the low phase precharges and opens the input latches, the high phase reads or writes |
-| ce | in | chip enable, latched; low at a clock low phase puts the macro in standby |
+| ce | in | chip enable, latched; a cycle with ce low is idle, and ce low for 40 us is standby |
 | we | in | write enable, latched |
 | a[3:0] | in | word address, latched |
 | d[15:0] | in | write data, latched |
@@ -79,10 +79,22 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Setup of ce, we, a, d before the rising edge of clk | 900 ns used by the benches | inputs change 60 ns after each rising edge |
+| Clock | 1 MHz, 500 ns high phase, used by every bench | a longer high phase with ce high is not characterised |
+| Setup of ce, we, a, d before the rising edge of clk | 940 ns used by the benches | inputs change 60 ns after each rising edge |
 | Hold after the rising edge | 60 ns used by the benches | |
-| Wake-up: ce high before the first rising edge after standby | 3 us used by the benches | vact recharges through the header |
 | Read access, rising edge to the last q crossing 50% | see results | q may glitch before its access time |
+| Idle cycles before an access at full speed | at most 2 | ce low at the rising edge, clock running |
+| Standby entry | ce low for 40 us | standby leakage holds from then on |
+| Wake-up | 3 us | ce high with clk low before the first rising edge |
+
+## Modes
+
+- A cycle whose latched ce is low is an idle cycle. It neither reads nor writes, whatever we, a and d do, and q keeps the last word read.
+- After one or two idle cycles the next cycle with ce high reads or writes at full speed. The read and write clocks take a fast copy of the latched ce, while the header for vact turns off over several microseconds, so vact is still up.
+- After more than two idle cycles the macro must be woken before its next access. ce rises while clk is low, and clk stays low for the wake-up time before the first rising edge. This holds from any state between three idle cycles and full standby.
+- Once ce has been low for 40 us the macro is in standby. vact is off and drained, every wordline is low, every bitline is precharged, and the latches and q hold.
+- In standby clk may be parked high, parked low, or keep running. Nothing on a live rail sees clk, so the leakage is the same at either level.
+- Data is undefined after power-up until it is written.
 
 ## Design notes
 
