@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := ss,0,0.6,0.6 ff,70,0.75,0 tt,25,0.65,0.65 fs,0,0.6,0.6 sf,70,0.6,0
 
-.PHONY: all netlists benches check-generated test signoff devices clean
+.PHONY: all netlists benches check-generated test signoff devices layout picture clean
 
 all: netlists benches
 
@@ -21,6 +21,10 @@ check-generated:
 	$(PYTHON) scripts/generate_benches.py --out build/generated/benches
 	for file in build/generated/spice/*.sp; do diff -q $$file spice/$$(basename $$file) || exit 1; done
 	for file in build/generated/benches/*.sp; do diff -q $$file benches/$$(basename $$file) || exit 1; done
+
+# LAYOUT
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/botkeep_tile.tcl
 
 test:
 	$(PYTHON) -m pytest -q tests
