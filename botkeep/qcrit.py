@@ -43,6 +43,7 @@ set ngbehavior=hsa
 """
 
 CASES = ("q_high", "q_low", "qb_high", "qb_low")
+MIM_MODEL = "cap_mim_m3"
 
 ERROR_PATTERN = re.compile(
     r"error|fatal|abort|timestep too small|singular|can't find|could not find|"
@@ -137,11 +138,16 @@ def tile_connections(ports, node_q, node_qb):
 
 
 def other_storage_nets(subckts, cell, bitcell, node_q, node_qb):
-    models = {model for _, _, model in subckts[cell]["instances"]}
+    instances = subckts[cell]["instances"]
+    models = {model for _, _, model in instances}
+    if bitcell in models:
+        return bitcell_storage_nets(subckts, cell, bitcell, node_q, node_qb)
+    return flat_storage_nets(instances, subckts[cell]["ports"], node_q, node_qb)
+
+
+def bitcell_storage_nets(subckts, cell, bitcell, node_q, node_qb):
     if bitcell not in subckts:
-        if bitcell in models:
-            raise QcritError(f"tile {cell} holds {bitcell} cells that the netlist lacks")
-        return []
+        raise QcritError(f"tile {cell} holds {bitcell} cells that the netlist lacks")
     bitcell_ports = subckts[bitcell]["ports"]
     if "q" not in bitcell_ports or "qb" not in bitcell_ports:
         raise QcritError(f"bit cell {bitcell} has no ports q and qb")
@@ -158,6 +164,43 @@ def other_storage_nets(subckts, cell, bitcell, node_q, node_qb):
             continue
         pairs.append((q, qb))
     return pairs
+
+
+# An extracted tile is flat, so its latches are found as pairs of nets that gate each other's
+# pull-downs. Ports are rails and lines, never storage nodes, except the struck pair.
+def flat_storage_nets(instances, ports, node_q, node_qb):
+    gates = {}
+    capacitors = []
+    for name, nets, model in instances:
+        if MIM_MODEL in model:
+            if len(nets) != 2:
+                raise QcritError(f"capacitor {name} has {len(nets)} nets, not 2")
+            capacitors.append(frozenset(nets))
+        elif "nfet" in model:
+            if len(nets) != 4:
+                raise QcritError(f"transistor {name} has {len(nets)} nets, not 4")
+            drain, gate, source, _ = nets
+            for node in (drain, source):
+                gates.setdefault(node, set()).add(gate)
+    if not gates:
+        return []
+    others = set(ports) - {node_q, node_qb}
+    pairs = set()
+    for node, gated in gates.items():
+        for gate in gated:
+            if gate != node and node in gates.get(gate, ()) and not {node, gate} & others:
+                pairs.add(frozenset((node, gate)))
+    struck = frozenset((node_q, node_qb))
+    if struck not in pairs:
+        raise QcritError(f"{node_q} and {node_qb} are not the two nodes of a latch")
+    nodes = [node for pair in pairs for node in pair]
+    shared = sorted({node for node in nodes if nodes.count(node) > 1})
+    if shared:
+        raise QcritError(f"nets {', '.join(shared)} belong to more than one latch")
+    if capacitors and sorted(map(sorted, capacitors)) != sorted(map(sorted, pairs)):
+        raise QcritError(f"{len(capacitors)} coupling capacitors do not sit on the "
+                         f"{len(pairs)} latches")
+    return sorted(tuple(sorted(pair)) for pair in pairs - {struck})
 
 
 # HEADER

@@ -43,7 +43,7 @@ def plain_header(folder):
 def kit_header(folder):
     missing = [name for name in KIT_INCLUDES if not (KIT / name).is_file()]
     if missing:
-        pytest.skip(f"the sky130 kit is not under {KIT}")
+        pytest.fail(f"the sky130 kit is not under {KIT}")
     lines = ["* tt vdd=0.6", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {KIT / name}" for name in KIT_INCLUDES]
@@ -207,3 +207,76 @@ def test_weak_pull_down_lowers_the_low_node_charge(tmp_path):
     offset_gap = figures["offset", "q_low"] - figures["offset", "q_high"]
     assert figures["offset", "q_low"] < figures["nominal", "q_low"] - OFFSET_SPLIT_FC
     assert offset_gap < nominal_gap - OFFSET_SPLIT_FC
+
+
+# FLAT NETLIST
+FLAT_TILE = CASES / "qcrit_flat_tile.sp"
+FLAT_OTHERS = [("dummy_q_m1_0", "dummy_qb_m1_0"), ("q_0_1", "qb_0_1")]
+
+
+def flat_others(netlist):
+    subckts = qcrit.read_subckts(netlist)
+    return qcrit.other_storage_nets(subckts, "botkeep_tile", "botkeep_bitcell", "strike_q",
+                                    "strike_qb")
+
+
+def test_flat_tile_finds_every_other_latch():
+    assert flat_others(FLAT_TILE) == FLAT_OTHERS
+
+
+def test_flat_tile_deck_writes_every_latch(tmp_path):
+    subckts = qcrit.read_subckts(FLAT_TILE)
+    ports = qcrit.tile_connections(subckts["botkeep_tile"]["ports"], "strike_q", "strike_qb")
+    deck = qcrit.build_deck("q_low", plain_header(tmp_path), FLAT_TILE, "botkeep_tile", ports,
+                            FLAT_OTHERS, VDD)
+    states = dict(re.findall(r"^\.ic v\((\S+)\)=(\S+)$", deck, re.MULTILINE))
+    assert states == {"tank": "1.0", "strike_q": "0", "strike_qb": str(VDD),
+                      "xtile.dummy_q_m1_0": str(VDD), "xtile.dummy_qb_m1_0": "0",
+                      "xtile.q_0_1": "0", "xtile.qb_0_1": str(VDD)}
+
+
+@pytest.mark.parametrize("tile, message", [
+    ("qcrit_flat_open_latch_tile.sp", "3 coupling capacitors do not sit on the 2 latches"),
+    ("qcrit_flat_unlabelled_tile.sp", "strike_q and strike_qb are not the two nodes of a latch"),
+])
+def test_garbled_flat_tile_fails(tmp_path, tile, message):
+    completed = run_command(tmp_path, CASES / tile, plain_header(tmp_path), "--cases", "q_high")
+    assert completed.returncode != 0
+    assert message in completed.stderr
+    assert completed.stdout == ""
+
+
+def test_flat_tile_cells_hold_their_written_state(tmp_path):
+    header = kit_header(tmp_path)
+    subckts = qcrit.read_subckts(FLAT_TILE)
+    ports = qcrit.tile_connections(subckts["botkeep_tile"]["ports"], "strike_q", "strike_qb")
+    deck = qcrit.build_deck("q_high", header, FLAT_TILE, "botkeep_tile", ports, FLAT_OTHERS, VDD)
+    # Our own control block: no strike, and every storage node at the end.
+    nodes = [node for pair in FLAT_OTHERS for node in pair]
+    control = ".control\ntran 10p 1u 0 10n\n" + "".join(
+        f"let last = v(xtile.{node})[length(time) - 1]\necho node {node} $&last\n" for node in nodes)
+    deck = deck[:deck.index(".save")] + control + ".endc\n.end\n"
+    path = tmp_path / "hold.sp"
+    path.write_text(deck)
+    output = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                            text=True, check=True).stdout
+    last = {node: float(value) for node, value in re.findall(r"^node (\S+) (\S+)$", output, re.MULTILINE)}
+    assert set(last) == set(nodes)
+    for index, (q, qb) in enumerate(FLAT_OTHERS):
+        high, low = (q, qb) if index % 2 == 0 else (qb, q)
+        assert last[high] > 0.95 * VDD and last[low] < 0.05 * VDD
+
+
+def test_flat_tile_matches_its_hierarchical_twin(tmp_path):
+    header = kit_header(tmp_path)
+    twin = tmp_path / "twin.spice"
+    twin.write_text((ROOT / "spice" / "botkeep_bitcell.sp").read_text()
+                    + (CASES / "qcrit_hierarchical_tile.sp").read_text())
+    assert flat_others(twin) == FLAT_OTHERS
+    results = {}
+    for name, netlist in (("flat", FLAT_TILE), ("twin", twin)):
+        folder = tmp_path / name
+        folder.mkdir()
+        results[name] = run(folder, "q_high", netlist, header, halvings=8)
+    quantum = results["flat"].quantum_fc
+    assert abs(results["flat"].qcrit_fc - results["twin"].qcrit_fc) <= 2 * quantum
