@@ -153,9 +153,9 @@ proc bitcell {} {
     # CAPACITOR PLATES
     # q reaches the bottom plate beside the capacitor. qb climbs to a metal3 pad kept 1.34 um
     # from the capacitor and joins the top plate through via3 and metal4.
-    cut via1 0.95 2.51 0.26
-    rect m2 0.82 2.3 1.43 2.72
-    cut via2 1.29 2.51 0.28
+    cut via1 1.15 2.51 0.26
+    rect m2 1.02 2.3 1.88 2.72
+    cut via2 1.72 2.51 0.28
     cut via1 2.2 2.935 0.26
     rect m2 2.03 2.77 2.69 3.1
     rect m2 2.41 2.77 2.69 4.14
@@ -205,10 +205,12 @@ proc wiring {} {
     set core_right [expr {($columns - 0.5) * $width}]
 
     # wordlines across the core
+    # Lines are at minimum width between the cells' pads, which keeps them apart and cuts
+    # their coupling to each other and to the rails.
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $height}]
-        rect m1 $core_left [expr {$y + 0.31}] $core_right [expr {$y + 0.57}]
-        rect m1 $core_left [expr {$y + 0.72}] $core_right [expr {$y + 0.98}]
+        rect m1 $core_left [expr {$y + 0.37}] $core_right [expr {$y + 0.51}]
+        rect m1 $core_left [expr {$y + 0.78}] $core_right [expr {$y + 0.92}]
         tag wwl$row m1 [expr {$core_left + 1}] [expr {$y + 0.44}] 1
         tag rwl$row m1 [expr {$core_left + 1}] [expr {$y + 0.85}] 1
     }
@@ -216,8 +218,8 @@ proc wiring {} {
     # bitlines down the core
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$column * $width}]
-        foreach {line offset} {bl -3.07 rbl 0.54 blb 3.07} {
-            rect m2 [expr {$x + $offset - 0.13}] 0 [expr {$x + $offset + 0.13}] [expr {$rows * $height}]
+        foreach {line offset} {bl -3.01 rbl 0.48 blb 3.01} {
+            rect m2 [expr {$x + $offset - 0.07}] 0 [expr {$x + $offset + 0.07}] [expr {$rows * $height}]
             tag $line$column m2 [expr {$x + $offset}] [expr {$height / 2}] 1
         }
     }

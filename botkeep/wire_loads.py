@@ -1,0 +1,81 @@
+import argparse
+import sys
+from pathlib import Path
+
+# LINES
+WORDLINES = ("wwl", "rwl")
+BITLINES = ("bl", "blb", "rbl")
+
+
+class LoadError(Exception):
+    pass
+
+
+def net_capacitance(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LoadError(f"netlist {path} does not exist")
+    totals = {}
+    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = raw.split()
+        if not words or words[0][0] not in "cC":
+            continue
+        if len(words) != 4:
+            raise LoadError(f"{path}:{number}: capacitor line is not NAME NET NET VALUE: {raw}")
+        try:
+            farads = float(words[3])
+        except ValueError:
+            raise LoadError(f"{path}:{number}: capacitance {words[3]} is not a number") from None
+        if not 0 <= farads < 1e-9:
+            raise LoadError(f"{path}:{number}: capacitance {farads} F is out of range")
+        # A coupling capacitor loads both of its nets.
+        for net in words[1:3]:
+            totals[net] = totals.get(net, 0.0) + farads
+    if not totals:
+        raise LoadError(f"netlist {path} holds no capacitor")
+    return totals
+
+
+def share_of_a_cell(totals, rows, columns):
+    shares = {}
+    for prefix, count, crossed in [(line, rows, columns) for line in WORDLINES] + \
+                                  [(line, columns, rows) for line in BITLINES]:
+        values = []
+        for index in range(count):
+            net = f"{prefix}{index}"
+            if net not in totals:
+                raise LoadError(f"the netlist has no capacitance on {net}")
+            values.append(totals[net] / crossed)
+        # The line of the largest load sets the figure.
+        shares[prefix] = max(values)
+    return shares
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m botkeep.wire_loads",
+                                     description="Wire capacitance a cell on each line of a tile")
+    parser.add_argument("netlist")
+    parser.add_argument("--rows", type=int, default=4)
+    parser.add_argument("--columns", type=int, default=3)
+    parser.add_argument("--nodes", default="strike_q,strike_qb",
+                        help="nets whose whole wire capacitance is printed too")
+    arguments = parser.parse_args(argv)
+    try:
+        totals = net_capacitance(arguments.netlist)
+        shares = share_of_a_cell(totals, arguments.rows, arguments.columns)
+        nodes = [node for node in arguments.nodes.split(",") if node]
+        for node in nodes:
+            if node not in totals:
+                raise LoadError(f"the netlist has no capacitance on {node}")
+    except (LoadError, OSError) as error:
+        print(f"wire_loads: {error}", file=sys.stderr)
+        return 1
+    for prefix, farads in shares.items():
+        print(f"{prefix}_ff_per_cell = {farads * 1e15:.3f}")
+    for node in nodes:
+        print(f"{node}_ff = {totals[node] * 1e15:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
