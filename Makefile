@@ -26,6 +26,10 @@ check-generated:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/botkeep_tile.tcl
 
+# The picture in the layout notes, from the GDS that make layout wrote
+picture:
+	klayout -zz -r scripts/tile_picture.py -rd gds=build/layout/botkeep_tile.gds -rd png=doc/tile.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 

@@ -88,8 +88,11 @@ proc bitcell {} {
     device xread_data sky130_fd_pr__nfet_01v8_lvt -0.27 1.745 w 1.26 l 0.25 botc 0 {*}$contacts
     device xread_access sky130_fd_pr__nfet_01v8_lvt 0.27 1.745 w 1.26 l 0.25 topc 0 {*}$contacts
 
-    # coupling capacitor, its bottom plate contact to the right
-    device xcouple sky130_fd_pr__cap_mim_m3_1 0.73 2.2 w 2 l 2
+    # coupling capacitor over the q half, its bottom plate contact turned to the left
+    device xcouple sky130_fd_pr__cap_mim_m3_1 -2.03 2.2 w 2 l 2
+    select cell xcouple
+    sideways
+    select clear
 
     # WELL AND TAPS
     set half [expr {$width / 2}]
@@ -151,20 +154,19 @@ proc bitcell {} {
     }
 
     # CAPACITOR PLATES
-    # q reaches the bottom plate beside the capacitor. qb climbs to a metal3 pad kept 1.34 um
-    # from the capacitor and joins the top plate through via3 and metal4.
-    cut via1 1.15 2.51 0.26
-    rect m2 1.02 2.3 1.88 2.72
-    cut via2 1.72 2.51 0.28
-    cut via1 2.2 2.935 0.26
-    rect m2 2.03 2.77 2.69 3.1
-    rect m2 2.41 2.77 2.69 4.14
-    cut via2 2.55 3.95 0.28
-    rect m3 2.36 3.7 2.86 4.2
-    rect m4 0.2 2.9 0.8 4.2
-    rect m4 0.2 3.7 2.86 4.2
+    # The plates stay clear of rbl, which they would otherwise load by about 0.2 fF a cell.
+    # q reaches the bottom plate on its contact end. qb climbs to a metal3 pad on its own
+    # side, kept 1.34 um from the capacitor, and joins the top plate through via3 and metal4.
+    cut via1 -2.17 2.51 0.26
+    rect m2 -2.74 2.3 -2.04 2.72
+    cut via2 -2.56 2.51 0.28
+    cut via1 1.9 2.935 0.26
+    rect m2 1.77 2.77 2.42 3.1
+    cut via2 2.19 2.935 0.28
+    rect m3 1.9 2.65 2.4 3.2
+    rect m4 -0.8 2.6 2.4 3.2
     # qb to the top plate
-    cut via3 2.61 3.95 0.32
+    cut via3 2.16 2.935 0.32
 }
 
 # ARRAY
@@ -209,10 +211,10 @@ proc wiring {} {
     # their coupling to each other and to the rails.
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $height}]
-        rect m1 $core_left [expr {$y + 0.37}] $core_right [expr {$y + 0.51}]
-        rect m1 $core_left [expr {$y + 0.78}] $core_right [expr {$y + 0.92}]
-        tag wwl$row m1 [expr {$core_left + 1}] [expr {$y + 0.44}] 1
-        tag rwl$row m1 [expr {$core_left + 1}] [expr {$y + 0.85}] 1
+        rect m1 $core_left [expr {$y + 0.43}] $core_right [expr {$y + 0.57}]
+        rect m1 $core_left [expr {$y + 0.95}] $core_right [expr {$y + 1.09}]
+        tag wwl$row m1 [expr {$core_left + 1}] [expr {$y + 0.5}] 1
+        tag rwl$row m1 [expr {$core_left + 1}] [expr {$y + 1.02}] 1
     }
 
     # bitlines down the core
@@ -249,13 +251,13 @@ proc wiring {} {
         foreach offset {-3.07 0.54 3.07} {
             rect m2 [expr {$x + $offset - 0.13}] $bottom [expr {$x + $offset + 0.13}] $top
         }
-        rect m2 [expr {$x - 2.0}] $bottom [expr {$x - 1.74}] $top
+        rect m2 [expr {$x - 1.3}] $bottom [expr {$x - 1.04}] $top
         for {set row -1} {$row <= $rows} {incr row} {
-            rail_via [expr {$x - 1.87}] [expr {$row * $height - 0.16}] [expr {$row * $height + 0.16}]
+            rail_via [expr {$x - 1.17}] [expr {$row * $height - 0.16}] [expr {$row * $height + 0.16}]
         }
     }
     tag vdd m2 [expr {-$width - 3.07}] [expr {$height / 2}] 1
-    tag vss m2 [expr {-$width - 1.87}] [expr {$height / 2}] 1
+    tag vss m2 [expr {-$width - 1.17}] [expr {$height / 2}] 1
 
     # storage nodes, on each cell's cross-coupling wires
     for {set row -1} {$row <= $rows} {incr row} {

@@ -11,7 +11,7 @@ ROWS, COLUMNS = 16, 16
 # python3 -m botkeep.wire_loads build/extracted/botkeep_tile.spice): the largest of the tile's
 # lines of each kind, on the 6.7 x 4.9 um cell pitch.
 CELL_WIDTH_UM, CELL_HEIGHT_UM = 6.7, 4.9
-WIRE_FF_PER_CELL = {"wwl": 1.977, "rwl": 1.471, "bl": 1.091, "blb": 1.226, "rbl": 1.154}
+WIRE_FF_PER_CELL = {"wwl": 1.833, "rwl": 1.451, "bl": 1.292, "blb": 1.224, "rbl": 0.993}
 
 TILE_ROWS, TILE_COLUMNS = 4, 3
 STRUCK_ROW, STRUCK_COLUMN = 1, 1
