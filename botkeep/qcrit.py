@@ -182,7 +182,7 @@ def flat_storage_nets(instances, ports, node_q, node_qb):
             drain, gate, source, _ = nets
             for node in (drain, source):
                 gates.setdefault(node, set()).add(gate)
-    if not gates:
+    if not gates and not capacitors:
         return []
     others = set(ports) - {node_q, node_qb}
     pairs = set()

@@ -48,6 +48,8 @@ Run: `signoff run signoff/botkeep.toml`, whole, from `bash .ci/run` in a fresh c
 | Read access, 3 mismatch samples (own row) | at most 200 ns | 193 to 213 ns at ss, 128 to 131 ns at fs | missed, pending |
 | Write, 3 mismatch samples (own row) | at most 200 ns | 153 to 165 ns at ss, 163 to 186 ns at fs | met |
 
+The tile is now drawn, and the table above predates it. The critical-charge rows now run on the extracted tile (16.39 fC worst, at sf), and the array's wire loads come from the tile's extraction. With those loads the schematic macro measured read access of 194.4 ns at ss and active power of 1.053 uW at tt, which misses its row. The runs are listed in the layout notes (Tile layout, Effect on the macro).
+
 Standby leakage splits into the array (78.6 nA, from one cell in each state times 128), the control block alone (7.6 nA) and the rest of the periphery (5.1 nA), from the standby bench at ff. The pattern bench measured read access of 30 ns at tt, 180 ns at ss, 10 ns at ff, 133 ns at sf and 108 ns at fs, and a least gap of 3.8 ns (ff) from a write wordline falling to precharge returning. vact was below 1 mV before the second wake-up at every corner. One critical-charge run at tt (four cases) took 25 s on one core. The write bench at tt, 8.4 us of the whole macro, took 69 s on one core, so a 1 us cycle costs about 7 s after a netlist load of about 10 s. `bash .ci/run` in a fresh clone took 12.5 to 14 minutes on 8 cores over two runs, about 80 core-minutes each.
 
 ## Running it
@@ -59,9 +61,11 @@ On a fresh machine, `bash .ci/run` installs what the project needs, rebuilds the
 | `make test` | runs the project's own tests (pytest: the critical-charge tool and the bench measurements) |
 | `make signoff` | runs `signoff run` on each configuration in signoff/ |
 | `make devices` | prints the drain current a um of every device flavour and length used, at each corner |
+| `make layout` | draws the tile in Magic, checks it with Magic's full rules and writes build/layout/botkeep_tile.gds |
+| `make picture` | renders doc/tile.png from that GDS with KLayout |
 | `make check-generated` | regenerates the array, tile and benches and fails if they differ from the committed ones |
 
-The project needs the sign-off command `signoff`, which is installed on the project's machines, ngspice, the SKY130 kit under `PDK_ROOT`, and Python 3 with numpy, scipy and pytest. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. While designing, one bench at one corner runs with `signoff sim signoff/botkeep.toml BENCH --corner tt`.
+The project needs the sign-off command `signoff`, which is installed on the project's machines, ngspice, Magic for the layout, KLayout for its picture, the SKY130 kit under `PDK_ROOT`, and Python 3 with numpy, scipy and pytest. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. While designing, one bench at one corner runs with `signoff sim signoff/botkeep.toml BENCH --corner tt`.
 
 ## Ports
 
@@ -93,4 +97,4 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 
 ## Not built yet
 
-The tile layout and its analog configuration, the SystemVerilog model and its bench, the datasheet and the three planted faults are not built. Each stands in signoff/pending.
+The SystemVerilog model and its bench, the datasheet and the two planted circuit faults are not built. Each stands in signoff/pending.

@@ -1,0 +1,97 @@
+# Tile layout
+
+The 4 x 3 tile and its ring of 18 dummy cells are drawn by one Magic Tcl script, layout/botkeep_tile.tcl, from the kit's device generators under the ordinary logic rules. `make layout` runs it in batch, checks the tile with Magic's full rules and writes build/layout/botkeep_tile.gds. `make picture` renders doc/tile.png from that GDS. Nothing built is committed.
+
+![The extracted tile: 4 x 3 cells inside the dummy ring](tile.png)
+
+## Bit cell
+
+The cell is 6.7 um wide and 4.9 um tall (32.8 um2). Its devices are the schematic cell's, each drawn by its generator without a guard ring and with its contacts on local interconnect only.
+
+| Device | Size (um) | Place |
+|---|---|---|
+| xaccess_q, xaccess_qb | nfet_01v8_lvt 1.68 / 0.25 | at the cell's left and right edges, gate contact at the bottom |
+| xpull_down_q, xpull_down_qb | nfet_01v8 0.42 / 0.5 | inside the access devices |
+| xpull_up_q, xpull_up_qb | pfet_01v8_lvt 0.42 / 2 | in an nwell band across the top of the cell |
+| xread_data, xread_access | nfet_01v8_lvt 1.26 / 0.25 | on the axis, sharing their middle contact |
+| xcouple | cap_mim_m3_1 2 / 2 | over the q half |
+
+- The q half lies left of the vertical axis and the qb half mirrors it device for device. Each pull-up gate joins its pull-down gate by a poly strip.
+- The cross-coupling wires run on metal1 at two heights so that they can pass each other. That is the one place where the halves differ.
+- Every cell carries its MIM in the same orientation. The bottom plate (metal3) is on q. The top plate (metal4) reaches qb through a via3 on a metal3 pad on the qb side, kept 1.34 um from the capacitor as capm.11 asks. The plates stay clear of rbl.
+- Each cell has two substrate taps on its vss rail and one nwell tap under its vdd rail, so the tile needs no taps outside its cells.
+
+| Layer | Carries |
+|---|---|
+| li1 | storage nodes, gate strips, device terminals |
+| metal1 | vss rail on the cell's bottom edge, vdd rail, wwl and rwl, the cross-coupling wires |
+| metal2 | bl, rbl and blb, running up the cell |
+| metal3 | the MIM's bottom plate |
+| metal4 | the MIM's top plate |
+
+## Tile
+
+Rows run upwards and columns to the right. The core holds rows 0 to 3 and columns 0 to 2, and the struck cell is row 1, column 1. The dummy ring takes rows -1 and 4 and columns -1 and 3, as in the tile schematic.
+
+- Core wordlines and bitlines run over the core only, at minimum width between the cells' pads.
+- Each dummy ties its wordlines to vss and its bitlines to vdd inside its own cell.
+- The dummy columns carry vertical metal2 straps that join every row's vdd and vss rails.
+- Every port is labelled on metal in the top cell, and so is every storage node (q_R_C and qb_R_C in the core, dummy_q_R_C and dummy_qb_R_C in the ring, with m for a minus sign). The extracted netlist keeps these names, and the critical-charge tool finds each latch there.
+
+## Checks
+
+Run: `signoff run signoff/botkeep_tile.toml` (extracted tile, capacitance only).
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 270 devices and 21 ports match |
+| PEX | 305.3 fF of wiring |
+| Layout fault, the via3 from qb to the top plate left out | caught by LVS, every top plate floats |
+| Critical charge, five corners | met, worst 16.39 fC at sf |
+
+`make layout` also counts Magic's errors and fails on any. It counted none.
+
+## Extracted capacitance
+
+Run: `signoff extract signoff/botkeep_tile.toml botkeep_tile`, then `python3 -m botkeep.wire_loads build/extracted/botkeep_tile.spice` (extracted tile). Each figure is wire capacitance with coupling to every other net included. The MIM itself (about 9.2 fF) is a device and is not counted.
+
+| Net | Extracted (fF) | Estimate before the layout (fF) |
+|---|---|---|
+| wwl, a cell | 1.833 | 0.42 |
+| rwl, a cell | 1.451 | 0.42 |
+| bl, a cell | 1.292 | 0.54 |
+| blb, a cell | 1.224 | 0.54 |
+| rbl, a cell | 0.993 | 0.54 |
+| q of the struck cell | 4.275 | |
+| qb of the struck cell | 3.657 | |
+
+A line's figure is the largest of the tile's lines of that kind. The outer columns lie next to the dummy columns' supply straps and carry a little more. q and qb couple to each other by 1.40 fF of wiring beside the MIM. The array netlist takes these loads in place of the estimate.
+
+## Critical charge
+
+Extracted tile: `signoff run signoff/botkeep_tile.toml`. Schematic tile: `signoff sim signoff/botkeep.toml qcrit --corner X --schematic --samples 0`. Both at 0.6 V with a 500 ps pulse, in fC.
+
+| Corner | Extracted tile | Schematic tile | Extracted over schematic |
+|---|---|---|---|
+| tt | 17.86 | 14.26 | 1.25 |
+| ss | 18.81 | 15.07 | 1.25 |
+| ff | 17.55 | 14.05 | 1.25 |
+| sf | 16.39 | 12.86 | 1.27 |
+| fs | 19.70 | 16.13 | 1.22 |
+
+The weakest case is q struck while high at every corner, on both netlists. The extracted tile holds about a quarter more charge, since the wiring adds about 4 fF to each storage node and 1.4 fF between them.
+
+The spread under mismatch was run on the extracted tile too: `signoff sim signoff/botkeep.toml qcrit --corner tt` drew 30 fixed-seed samples and gave sigma over mean of 1.86% against the 10% row. The macro's configuration gave the same 17.86 fC at tt for the nominal tile, so its critical-charge rows do run on the extraction.
+
+## Effect on the macro
+
+The macro's benches keep the schematic cell with the extracted loads. Each run below is `signoff sim signoff/botkeep.toml BENCH --corner X --samples 0` on the schematic macro, once with the array of the earlier estimate and once with the extracted loads.
+
+| Bench | Limit | Estimate | Extracted loads |
+|---|---|---|---|
+| read, t_access_ns at ss | at most 200 ns | 172.3 | 194.4 |
+| write, t_write_ns at ss and fs | at most 200 ns | 150.2 and 150.8 | 163.9 and 158.2 |
+| power, power_uw at tt | at most 1 uW | 0.992 | 1.053, missed |
+
+The active power row is missed with the drawn cell's loads (design note: Extracted wire loads slow the read and raise active power). The mismatch rows of read and write were not rerun.
