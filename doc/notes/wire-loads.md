@@ -1,7 +1,7 @@
 # Extracted wire loads slow the read and raise active power
 
 ## What we saw
-The first extraction of the drawn tile gave a cell's wire load as 2.31 fF on wwl, 1.77 fF on rwl, 1.22 fF on bl, 1.37 fF on blb and 1.28 fF on rbl, coupling included. The array had assumed 0.42 fF on each wordline and 0.54 fF on each bitline. With the extracted loads in the array, the read bench at ss measured 200.1 ns against the 200 ns row, where the same tree with the estimate measured 172.3 ns (`signoff sim signoff/botkeep.toml read --corner ss --samples 0`, schematic macro).
+The first extraction of the drawn tile (`signoff extract signoff/botkeep_tile.toml botkeep_tile`, extracted tile) gave a cell's wire load as 2.31 fF on wwl, 1.77 fF on rwl, 1.22 fF on bl, 1.37 fF on blb and 1.28 fF on rbl, coupling included. The array had assumed 0.42 fF on each wordline and 0.54 fF on each bitline. With the extracted loads in the array, the read bench at ss measured 200.1 ns against the 200 ns row, where the same tree with the estimate measured 172.3 ns (`signoff sim signoff/botkeep.toml read --corner ss --samples 0`, schematic macro).
 
 ## Cause
 - The cell is 6.7 x 4.9 um, not the assumed 3.5 x 4.5 um. The 2 um pull-ups side by side set its width, and the MIM's 1.34 um keep-out for other metal3 sets the least pitch of the capacitors.
