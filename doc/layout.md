@@ -1,6 +1,6 @@
 # Tile layout
 
-The 4 x 3 tile and its ring of 18 dummy cells are drawn by one Magic Tcl script, layout/botkeep_tile.tcl, from the kit's device generators under the ordinary logic rules. `make layout` runs it in batch, checks the tile with Magic's full rules and writes build/layout/botkeep_tile.gds. `make picture` renders doc/tile.png from that GDS. Nothing built is committed.
+The 4 x 3 tile and its ring of 18 dummy cells are drawn by one Magic Tcl script, layout/botkeep_tile.tcl, from the kit's device generators under the ordinary logic rules. `make layout` runs it in batch, checks the tile with Magic's full rules and writes build/layout/botkeep_tile.gds. `make picture` renders doc/tile.png from that GDS. Neither the GDS nor the extraction is committed.
 
 ![The tile as drawn: 4 x 3 cells inside the dummy ring](tile.png)
 
