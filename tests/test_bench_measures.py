@@ -11,8 +11,12 @@ benches = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(benches)
 
 BITS = benches.BITS
+WORDS = benches.WORDS
 HIGH = benches.HIGH
+PERIOD = benches.PERIOD
 SAMPLE = benches.SAMPLE
+WAKE = benches.WAKE
+INITIAL = benches.INITIAL
 VDD = 0.6
 # Slow edges, so that a wrong threshold moves a crossing by several ns.
 RAMP = 40.0
@@ -28,6 +32,8 @@ def timeline(*operations):
     for operation in operations:
         if operation[0] == "write":
             line.write(operation[1], operation[2])
+        elif operation[0] == "idle":
+            line.idle(*operation[1:])
         else:
             line.read(operation[1])
     return line
@@ -52,12 +58,12 @@ def outputs(line, supply=VDD, access=120.0, driven=None, delays=None, heights=No
     delays = delays or {}
     heights = heights or {}
     points = {bit: [(0.0, 0.0)] for bit in range(BITS)}
-    state = [0] * BITS
-    fraction = [0.0] * BITS
+    state = [(benches.INITIAL_OUTPUT >> bit) & 1 for bit in range(BITS)]
+    fraction = [float(value) for value in state]
+    for bit in range(BITS):
+        points[bit] = [(0.0, fraction[bit] * supply)]
     for k, (edge, _, expected, _) in enumerate(line.reads):
         word = driven.get(k, expected)
-        if word is None:
-            continue
         for bit in range(BITS):
             value = (word >> bit) & 1
             delay = delays.get((k, bit), access)
@@ -78,15 +84,16 @@ def sources(waveforms):
     return "".join(lines)
 
 
-def run_deck(folder, stop, waveforms, measures, supply=VDD, subckts=""):
+def run_deck(folder, stop, waveforms, measures, supply=VDD, subckts="", tran=None):
+    tran = tran or f".tran 1n {stop:.0f}n 0 1n\n"
     deck = (f"* synthetic bench\nvdd vdd 0 {supply}\n{sources(waveforms)}{subckts}"
-            f".tran 1n {stop:.0f}n 0 1n\n.control\nset num_threads=1\nrun\n"
+            f"{tran}.control\nset num_threads=1\nrun\n"
             "let level = v(vdd)[length(v(vdd)) - 1]\n"
             f"{measures}.endc\n.end\n")
     path = folder / "bench.sp"
     path.write_text(deck)
     return subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                          timeout=60)
+                          timeout=120)
 
 
 def figures(completed):
@@ -95,9 +102,10 @@ def figures(completed):
 
 
 def trouble(completed):
-    """The lines by which ngspice owns up to a failed command or measure."""
+    """The lines by which ngspice owns up to a failed command, measure or missing vector."""
     text = completed.stdout + completed.stderr
-    return [line for line in text.splitlines() if re.search(r"\berror\b|failed!", line, re.IGNORECASE)]
+    return [line for line in text.splitlines()
+            if re.search(r"\berror\b|failed!|not available", line, re.IGNORECASE)]
 
 
 def clean_figures(completed):
@@ -115,13 +123,223 @@ def run_reads(folder, line, measures, supply=VDD, **options):
     return run_deck(folder, line.finish(), waveforms, measures, supply)
 
 
+# TIMELINE
+def test_memory_starts_with_the_initial_words():
+    line = timeline(("write", 1, FIRST), ("read", 1), ("read", 3))
+    assert line.reads[1][2] == INITIAL[3]
+    assert line.reads[0][3] == benches.INITIAL_OUTPUT
+    assert len(set(INITIAL)) == WORDS
+    assert all(bin(word).count("1") == BITS // 2 for word in INITIAL)
+
+
+def test_idle_cycles_neither_write_nor_read():
+    line = timeline(("write", 1, FIRST), ("read", 1), ("idle", True, 2, SECOND), ("idle", False, 3),
+                    ("read", 2))
+    assert line.memory[2] == INITIAL[2]
+    assert [address for _, address, _, _ in line.reads] == [1, 2]
+    # the read after idle cycles still starts from the word read before them
+    assert line.reads[1][3] == FIRST
+
+
+def level_at(line, name, time):
+    """Input level of the timeline at a time, between its edges."""
+    level = 0
+    for point, value in line.points[name]:
+        if point <= time:
+            level = value
+    return level
+
+
+@pytest.mark.parametrize("idles, wake", [(1, False), (2, False), (3, True), (10, True)])
+def test_long_idle_needs_the_wake_up(idles, wake):
+    line = timeline(("write", 1, FIRST), ("read", 1), *[("idle", True, 2, SECOND)] * idles, ("read", 2))
+    last_idle = line.reads[0][0] + idles * PERIOD
+    edge = line.reads[1][0]
+    if wake:
+        assert edge == last_idle + PERIOD + WAKE
+        # ce rises while clk is low, and clk stays low until the edge
+        rise = edge - WAKE
+        assert level_at(line, "ce", rise - 1) == 0 and level_at(line, "ce", rise + benches.EDGE) == 1
+        assert all(level_at(line, "clk", time) == 0 for time in range(int(rise - 400), int(edge - 10), 50))
+    else:
+        assert edge == last_idle + PERIOD
+    # every idle cycle has its clock edge with ce low
+    for k in range(1, idles + 1):
+        assert level_at(line, "clk", line.reads[0][0] + k * PERIOD + 10) == 1
+        assert level_at(line, "ce", line.reads[0][0] + k * PERIOD) == 0
+
+
+def test_idle_window_runs_from_the_sample_to_the_next_access():
+    line = timeline(("write", 1, FIRST), ("read", 1), ("idle", True, 2, SECOND), ("idle", True, 2, 0),
+                    ("read", 2))
+    assert line.idle_windows == [(line.reads[0][0] + SAMPLE, line.reads[1][0], FIRST)]
+
+
+@pytest.mark.parametrize("clock_high", [False, True])
+def test_standby_parks_the_clock(clock_high):
+    line = timeline(("write", 1, FIRST), ("read", 1))
+    start = line.reads[0][0]
+    line.standby(20_000, clock_high=clock_high)
+    line.read(1)
+    edge = line.reads[1][0]
+    middle = start + 10_000
+    assert level_at(line, "clk", middle) == (1 if clock_high else 0)
+    assert level_at(line, "ce", middle) == 0
+    # clk falls before ce rises, and both stay put through the wake-up
+    rise = edge - WAKE
+    assert level_at(line, "clk", rise - 100) == 0
+    assert all(level_at(line, "clk", time) == 0 for time in range(int(rise - 100), int(edge - 10), 50))
+
+
+def test_pattern_bench_runs_every_case():
+    text = benches.pattern_bench()
+    assert "idle_output_errors" in text
+    assert "least_cell_split_v" in text
+    # two windows: two idle cycles, then ten
+    windows = re.search(r"set idle_ends = \( (.*) \)", text).group(1).split()
+    assert len(windows) == 2
+    clk = re.search(r"vsource_clk \S+ 0 pwl\((.*)\)", text).group(1).split()
+    levels = [(float(clk[k][:-1]), clk[k + 1]) for k in range(0, len(clk), 2)]
+    longest_high = max(levels[k + 1][0] - levels[k][0] for k in range(len(levels) - 1)
+                       if levels[k][1] == "{vdd}" and levels[k + 1][1] == "{vdd}")
+    assert longest_high > 90_000
+
+
+# WRITTEN START
+def array_names():
+    return set(re.findall(r"\b(q_\d+_\d+|qb_\d+_\d+)\b", (ROOT / "spice" / "botkeep_array.sp").read_text()))
+
+
+def test_initial_conditions_name_every_cell_and_keeper():
+    text = benches.initial_conditions()
+    named = set(re.findall(r"v\(xmacro\.xarray\.(\w+)\)", text))
+    assert named == array_names()
+    assert len(named) == 2 * WORDS * BITS
+    assert "q_bar" in (ROOT / "spice" / "botkeep_sense.sp").read_text()
+    assert set(re.findall(r"v\(xmacro\.xsense(\d+)\.q_bar\)", text)) == {str(bit) for bit in range(BITS)}
+
+
+def fake_array(values=None, absent=None, caps=False):
+    """xmacro.xarray with every q and qb; values maps (row, bit) to (q, qb) waveforms."""
+    values = values or {}
+    lines = [".subckt fake_array vdd\n"]
+    for row in range(WORDS):
+        for bit in range(BITS):
+            for side in ("q", "qb"):
+                node = f"{side}_{row}_{bit}"
+                if node == absent:
+                    continue
+                if caps:
+                    lines.append(f"c{node} {node} 0 1p\nr{node} {node} 0 1G\n")
+                    continue
+                one = (INITIAL[row] >> bit) & 1
+                default = [(0.0, VDD if one == (side == "q") else 0.0)]
+                points = values.get((row, bit), {}).get(side, default)
+                text = " ".join(f"{time:.3f}n {level:.6f}" for time, level in points)
+                lines.append(f"v{node} {node} 0 pwl({text})\n")
+    lines.append(".ends\n")
+    return "".join(lines)
+
+
+def test_initial_conditions_write_every_cell(tmp_path):
+    # capacitors keep the initial voltages, so a short run reads back what the deck sets
+    subckts = (fake_array(caps=True) + ".subckt fake_sense\ncq_bar q_bar 0 1p\nrq_bar q_bar 0 1G\n.ends\n"
+               + ".subckt fake_macro vdd\nxarray vdd fake_array\n"
+               + "".join(f"xsense{bit} fake_sense\n" for bit in range(BITS)) + ".ends\nxmacro vdd fake_macro\n"
+               + "".join(f"cq{bit} q{bit} 0 1p\nrq{bit} q{bit} 0 1G\n" for bit in range(BITS))
+               + benches.initial_conditions().replace("{vdd}", str(VDD)))
+    measures = (
+        "foreach row " + " ".join(str(row) for row in range(WORDS)) + "\n"
+        "  foreach bit " + " ".join(str(bit) for bit in range(BITS)) + "\n"
+        "    meas tran cell{$row}_$bit find v(xmacro.xarray.q_{$row}_$bit) at=1n\n"
+        "    meas tran bar{$row}_$bit find v(xmacro.xarray.qb_{$row}_$bit) at=1n\n"
+        "    let value = cell{$row}_$bit\n    let other = bar{$row}_$bit\n"
+        "    echo \"cell_{$row}_$bit = $&value\"\n    echo \"bar_{$row}_$bit = $&other\"\n"
+        "  end\nend\n"
+        "foreach bit " + " ".join(str(bit) for bit in range(BITS)) + "\n"
+        "  meas tran output$bit find v(q$bit) at=1n\n"
+        "  meas tran keeper$bit find v(xmacro.xsense{$bit}.q_bar) at=1n\n"
+        "  let value = output$bit\n  let other = keeper$bit\n"
+        "  echo \"output_$bit = $&value\"\n  echo \"keeper_$bit = $&other\"\n"
+        "end\n")
+    values = clean_figures(run_deck(tmp_path, 2, {}, measures, subckts=subckts))
+    for row in range(WORDS):
+        for bit in range(BITS):
+            one = (INITIAL[row] >> bit) & 1
+            assert abs(values[f"cell_{row}_{bit}"] - VDD * one) < 0.01
+            assert abs(values[f"bar_{row}_{bit}"] - VDD * (1 - one)) < 0.01
+    for bit in range(BITS):
+        one = (benches.INITIAL_OUTPUT >> bit) & 1
+        assert abs(values[f"output_{bit}"] - VDD * one) < 0.01
+        assert abs(values[f"keeper_{bit}"] - VDD * (1 - one)) < 0.01
+
+
+# LEAST SPLIT
+def split_macro(values=None, absent=None):
+    return fake_array(values, absent) + ".subckt fake_macro vdd\nxarray vdd fake_array\n.ends\nxmacro vdd fake_macro\n"
+
+
+def balanced(level_q, level_qb):
+    """q and qb written until 90 ns, then at the given levels from 100 ns on."""
+    return {"q": [(0.0, VDD), (90.0, VDD), (100.0, level_q)], "qb": [(0.0, 0.0), (90.0, 0.0), (100.0, level_qb)]}
+
+
+def run_split(folder, times, values=None, absent=None):
+    return run_deck(folder, 600, {}, benches.split_checks(times), subckts=split_macro(values, absent))
+
+
+def test_least_split_of_a_written_array(tmp_path):
+    values = clean_figures(run_split(tmp_path, [300.0]))
+    assert abs(values["least_cell_split_v"] - VDD) < 1e-3
+
+
+@pytest.mark.parametrize("cells", [((0, 0), (15, 15)), ((15, 15), (0, 0)), ((3, 12), (12, 3))])
+def test_least_split_is_the_smallest_cell(tmp_path, cells):
+    small, larger = cells
+    values = {small: balanced(0.4, 0.2), larger: balanced(0.45, 0.15)}
+    assert abs(clean_figures(run_split(tmp_path, [300.0], values))["least_cell_split_v"] - 0.2) < 1e-3
+
+
+def test_least_split_takes_the_magnitude(tmp_path):
+    # qb above q by 0.25 V is a split of 0.25, not a negative one
+    values = {(4, 4): balanced(0.1, 0.35), (5, 5): balanced(0.45, 0.15)}
+    assert abs(clean_figures(run_split(tmp_path, [300.0], values))["least_cell_split_v"] - 0.25) < 1e-3
+
+
+@pytest.mark.parametrize("time, least", [(50.0, VDD), (300.0, 0.1)])
+def test_least_split_is_judged_at_its_time(tmp_path, time, least):
+    # the cell closes to 0.1 V at 100 ns, so a split judged before then sees the full written state
+    values = {(7, 9): balanced(0.35, 0.25)}
+    assert abs(clean_figures(run_split(tmp_path, [time], values))["least_cell_split_v"] - least) < 2e-3
+
+
+@pytest.mark.parametrize("times", [(50.0, 300.0), (300.0, 50.0)])
+def test_least_split_over_two_times(tmp_path, times):
+    values = {(7, 9): balanced(0.35, 0.25)}
+    assert abs(clean_figures(run_split(tmp_path, list(times), values))["least_cell_split_v"] - 0.1) < 2e-3
+
+
+@pytest.mark.parametrize("absent", ["q_0_0", "qb_9_14", "q_15_15"])
+def test_least_split_with_a_missing_cell_fails(tmp_path, absent):
+    completed = run_split(tmp_path, [300.0], absent=absent)
+    assert failed(completed, "least_cell_split_v")
+    assert any(absent in text for text in trouble(completed))
+
+
 # BIT CHECKS
 def test_right_words_give_no_errors(tmp_path):
     line = timeline(("write", 1, FIRST), ("write", 2, SECOND), ("read", 1), ("read", 3), ("read", 2))
     values = clean_figures(run_reads(tmp_path, line, benches.bit_checks(line)))
-    # the read of the unwritten word is not checked
-    assert values["bits_checked"] == 2 * BITS
+    # the read of the unwritten word is checked against its initial word
+    assert values["bits_checked"] == 3 * BITS
     assert values["bit_errors"] == 0
+
+
+@pytest.mark.parametrize("word, errors", [(INITIAL[3], 0), (0x0000, 8), (INITIAL[3] ^ 0x8001, 2)])
+def test_unwritten_word_is_checked_against_its_initial_word(tmp_path, word, errors):
+    line = timeline(("write", 1, FIRST), ("read", 1), ("read", 3))
+    values = clean_figures(run_reads(tmp_path, line, benches.bit_checks(line), driven={1: word}))
+    assert values["bit_errors"] == errors
 
 
 @pytest.mark.parametrize("flips, errors", [
@@ -163,6 +381,7 @@ def test_missing_output_fails(tmp_path, broken):
         del waveforms["q5"]
     completed = run_deck(tmp_path, line.finish(), waveforms, benches.bit_checks(line))
     if broken:
+        assert failed(completed, "bit_errors")
         assert any("q5" in text for text in trouble(completed))
     else:
         assert clean_figures(completed)["bit_errors"] == 0
@@ -174,8 +393,65 @@ def test_sample_time_keeps_its_digits_on_a_long_timeline():
     line.write(1, FIRST)
     line.read(1)
     edge = line.reads[0][0]
-    times = {float(time) for time in re.findall(r" at=(\S+)n", benches.bit_checks(line))}
-    assert times == {edge + SAMPLE}
+    samples = re.search(r"set read_samples = \( (.*) \)", benches.bit_checks(line)).group(1).split()
+    assert [float(time[:-1]) for time in samples] == [edge + SAMPLE]
+
+
+# IDLE CYCLES
+IDLE_OPERATIONS = (("write", 1, FIRST), ("write", 2, SECOND), ("read", 1),
+                   ("idle", True, 2, 0x1234), ("idle", False, 2), ("read", 2), ("read", 1))
+
+
+def idle_run(folder, line, excursion=None):
+    """q as read, with one bit moved by excursion = (bit, time after the first idle edge, level)."""
+    waveforms = {"clk": clock(line, VDD)} | outputs(line)
+    if excursion:
+        bit, after, level = excursion
+        node = f"q{bit}"
+        start = line.reads[0][0] + PERIOD + after
+        held = VDD * ((FIRST >> bit) & 1)
+        waveforms[node] += [(start, held), (start + 20, level), (start + 200, level), (start + 220, held)]
+        waveforms[node].sort()
+    return run_deck(folder, line.finish(), waveforms, benches.bit_checks(line))
+
+
+def test_held_output_gives_no_idle_errors(tmp_path):
+    line = timeline(*IDLE_OPERATIONS)
+    values = clean_figures(idle_run(tmp_path, line))
+    assert values["idle_output_errors"] == 0
+    assert values["bit_errors"] == 0
+    assert values["bits_checked"] == 4 * BITS
+
+
+@pytest.mark.parametrize("excursion, errors", [
+    ((0, 100, 0.2), 1),     # a held one falls below half the supply
+    ((12, 1200, 0.4), 1),   # a held zero rises above half the supply, in the second idle cycle
+    ((0, 100, 0.4), 0),     # a dip that stays above half the supply
+    ((12, 100, 0.2), 0),    # a bump that stays below half the supply
+])
+def test_output_leaving_its_word_in_idle_cycles_is_counted(tmp_path, excursion, errors):
+    line = timeline(*IDLE_OPERATIONS)
+    values = clean_figures(idle_run(tmp_path, line, excursion))
+    assert values["idle_output_errors"] == errors
+    assert values["bit_errors"] == errors
+
+
+@pytest.mark.parametrize("delay, errors", [(30, 0), (-30, 1)])
+def test_idle_window_ends_at_the_next_access(tmp_path, delay, errors):
+    # bit 0 falls for the read after the idle cycles, 30 ns after its edge or 30 ns before it
+    line = timeline(*IDLE_OPERATIONS)
+    waveforms = {"clk": clock(line, VDD)} | outputs(line, delays={(1, 0): delay})
+    values = clean_figures(run_deck(tmp_path, line.finish(), waveforms, benches.bit_checks(line)))
+    assert values["idle_output_errors"] == errors
+
+
+def test_idle_check_with_a_missing_output_fails(tmp_path):
+    line = timeline(*IDLE_OPERATIONS)
+    waveforms = {"clk": clock(line, VDD)} | outputs(line)
+    del waveforms["q7"]
+    completed = run_deck(tmp_path, line.finish(), waveforms, benches.idle_checks(line))
+    assert failed(completed, "idle_output_errors")
+    assert any("q7" in text for text in trouble(completed))
 
 
 # ACCESS TIME
@@ -206,12 +482,12 @@ def test_access_time_is_the_slowest_bit(tmp_path, slow):
     assert abs(values["t_access_ns"] - 150) < 1
 
 
-def test_first_read_is_not_timed(tmp_path):
-    # q held nothing known before read 0, so its slow bits do not count
+def test_first_read_is_timed_from_the_initial_output(tmp_path):
+    # q starts at INITIAL_OUTPUT, so the bits of the first read that differ from it are timed
     line = timeline(*ALTERNATING)
     delays = {(0, bit): 300 for bit in range(BITS)}
     values = clean_figures(run_reads(tmp_path, line, benches.access_checks(line), delays=delays))
-    assert abs(values["t_access_ns"] - 120) < 1
+    assert abs(values["t_access_ns"] - 300) < 1
 
 
 def test_steady_bits_are_not_timed(tmp_path):
@@ -234,6 +510,13 @@ def test_only_the_chosen_reads_are_timed(tmp_path):
     assert abs(values["t_access_ns"] - 80) < 1
 
 
+def test_read_after_idle_cycles_is_timed(tmp_path):
+    line = timeline(*IDLE_OPERATIONS)
+    delays = {(1, bit): 170 for bit in range(BITS)}
+    values = clean_figures(run_reads(tmp_path, line, benches.access_checks(line, reads={1}), delays=delays))
+    assert abs(values["t_access_ns"] - 170) < 1
+
+
 @pytest.mark.parametrize("fault", [None, "still", "absent", "clock"])
 def test_broken_read_gives_no_valid_access_time(tmp_path, fault):
     # A failed meas leaves the figure at its last value, so ngspice's own messages must show it.
@@ -250,19 +533,46 @@ def test_broken_read_gives_no_valid_access_time(tmp_path, fault):
         assert abs(clean_figures(completed)["t_access_ns"] - 150) < 1
     else:
         assert failed(completed, "t_access_ns")
-        assert any(re.search(r"cross2_q3|edge\d", text) for text in trouble(completed))
+        assert any(re.search(r"cross3_q3|q3|edge\d", text) for text in trouble(completed))
 
 
 @pytest.mark.parametrize("operations, reads", [
-    ((("write", 1, FIRST), ("read", 1)), None),
-    ((("write", 1, FIRST), ("read", 1), ("read", 1)), None),
-    ((("write", 1, FIRST), ("write", 2, FIRST), ("read", 1), ("read", 2)), None),
-    ((("read", 4), ("read", 5)), None),
-    ((("write", 1, FIRST), ("write", 2, SECOND), ("read", 1), ("read", 2)), {0}),
+    ((("write", 1, 0x0000), ("read", 1)), None),
+    ((("write", 1, 0x0000), ("read", 1), ("read", 1)), None),
+    ((("write", 1, 0x0000), ("write", 2, 0x0000), ("read", 1), ("read", 2)), None),
+    ((("write", 1, FIRST), ("write", 2, FIRST), ("read", 1), ("read", 2)), {1}),
+    ((("write", 1, FIRST), ("write", 2, SECOND), ("read", 1), ("read", 2)), {5}),
 ])
 def test_access_time_without_a_changing_bit_is_refused(operations, reads):
     with pytest.raises(ValueError):
         benches.access_checks(timeline(*operations), reads=reads)
+
+
+# SECOND READ
+def second_read_run(folder, peaks, absent=None):
+    line = timeline(("write", 3, 0x0000), ("write", 12, 0xFFFF), ("read", 3), ("read", 12), ("read", 3),
+                    ("read", 3))
+    waveforms = {"clk": clock(line, VDD)} | outputs(line)
+    edge = line.reads[3][0]
+    for bit, peak in peaks.items():
+        ramp(waveforms[f"q{bit}"], edge + 60, 0, peak * VDD)
+        ramp(waveforms[f"q{bit}"], edge + 160, peak * VDD, 0)
+        waveforms[f"q{bit}"].sort()
+    waveforms.pop(absent, None)
+    return run_deck(folder, line.finish(), waveforms, benches.second_read_crossings(edge))
+
+
+@pytest.mark.parametrize("peaks, crossings", [({}, 0), ({4: 0.45}, 0), ({4: 0.55}, 1),
+                                              ({0: 0.7, 15: 0.6, 9: 0.3}, 2)])
+def test_second_read_crossings_are_counted(tmp_path, peaks, crossings):
+    values = clean_figures(second_read_run(tmp_path, peaks))
+    assert values["second_read_crossings"] == crossings
+
+
+def test_second_read_with_a_missing_output_fails(tmp_path):
+    completed = second_read_run(tmp_path, {}, absent="q11")
+    assert failed(completed, "second_read_crossings")
+    assert any("q11" in text for text in trouble(completed))
 
 
 # PRECHARGE GAP
@@ -272,9 +582,9 @@ SLOW = 60.0
 
 def macro(line, gaps, supply=VDD, absent=None):
     """xmacro with a write wordline per written address and pchb, gaps in write order."""
-    lines = {f"wwl{address}": [(0.0, 0.0)] for _, address, _ in line.writes}
+    lines = {f"wwl{address}": [(0.0, 0.0)] for _, address, _, _ in line.writes}
     lines["pchb"] = [(0.0, 0.0)]
-    operations = sorted([(edge, "write", address) for edge, address, _ in line.writes]
+    operations = sorted([(edge, "write", address) for edge, address, _, _ in line.writes]
                         + [(edge, "read", address) for edge, address, _, _ in line.reads])
     gaps = iter(gaps)
     for edge, kind, address in operations:
@@ -330,24 +640,20 @@ def write_timeline():
     return line
 
 
-def write_measures(line):
-    # write_bench types these measures inline, so we cut them out of its deck
-    text = benches.write_bench()
-    measures = text[text.index("\n* WRITE TIME AND RESTORE\n"):text.index("\n* READ BACK\n")]
-    for k, (edge, _, _) in enumerate(line.writes[1:], start=1):
-        assert f"meas tran edge{k} when v(clk)=0.5*level rise=1 td={edge - 50:.1f}n\n" in measures
-    assert f"v(xmacro.xarray.q_{ROW}_0)" in measures
-    return measures
+def test_write_bench_times_its_last_two_writes():
+    line = write_timeline()
+    assert benches.write_checks(line, writes=[1, 2]) in benches.write_bench()
 
 
 def cells(line, timing, supply=VDD, absent=None):
     """xmacro.xarray with the row's q and qb, timing mapping (write, bit) to (flip, restore)."""
     nodes = {}
+    state = INITIAL[ROW]
     for bit in range(BITS):
-        nodes[f"q_{ROW}_{bit}"] = [(0.0, supply)]
-        nodes[f"qb_{ROW}_{bit}"] = [(0.0, 0.0)]
-    state = 0xFFFF
-    for k, (edge, _, data) in enumerate(line.writes):
+        one = (state >> bit) & 1
+        nodes[f"q_{ROW}_{bit}"] = [(0.0, supply * one)]
+        nodes[f"qb_{ROW}_{bit}"] = [(0.0, supply * (1 - one))]
+    for k, (edge, _, data, _) in enumerate(line.writes):
         for bit in range(BITS):
             value = (data >> bit) & 1
             flip, restore = timing(k, bit)
@@ -367,7 +673,7 @@ def cells(line, timing, supply=VDD, absent=None):
 
 def run_write(folder, timing, absent=None):
     line = write_timeline()
-    return run_deck(folder, line.finish(), {"clk": clock(line, VDD)}, write_measures(line),
+    return run_deck(folder, line.finish(), {"clk": clock(line, VDD)}, benches.write_checks(line, writes=[1, 2]),
                     subckts=cells(line, timing, absent=absent))
 
 
@@ -405,4 +711,109 @@ def test_broken_write_gives_no_valid_write_time(tmp_path, fault):
         assert abs(clean_figures(completed)["t_write_ns"] - 140) < 1
     else:
         assert failed(completed, "t_write_ns")
-        assert any(re.search(r"(flip|restore|split)\d_5|_5\b", text) for text in trouble(completed))
+        assert any(re.search(r"(flip|restore)2_5|_5\)|split|high", text) for text in trouble(completed))
+
+
+def test_timed_write_must_flip_every_bit():
+    line = timeline(("write", ROW, 0x0000), ("write", ROW, 0x00FF))
+    with pytest.raises(ValueError):
+        benches.write_checks(line, writes=[1])
+
+
+# STANDBY LEAKAGE
+CLOCK_RISE = 600.0
+WINDOWS = [("clk_low", 200.0, CLOCK_RISE), ("clk_high", 800.0, 1200.0)]
+
+
+def leakage_sources(low, high, absent=None):
+    """Supply currents in A: low before the clock rises and high after, with spikes outside the windows."""
+    def current(name, node, scale):
+        spike = 1e-6
+        points = [(0, spike), (150, spike), (160, low * scale), (CLOCK_RISE, low * scale),
+                  (CLOCK_RISE + 10, spike), (700, spike), (710, high * scale), (1300, high * scale)]
+        text = " ".join(f"{time}n {value:.6e}" for time, value in points)
+        return f"i{name} {node} 0 pwl({text})\n"
+    lines = [current("supply", "vdd", 1.0)]
+    for name, node, scale in (("ctrl", "vdd_ctrl", 0.1), ("cells", "vdd_cells", 0.002)):
+        if f"v{name}" != absent:
+            lines.append(f"v{name} {node} 0 0.75\n" + current(name, node, scale))
+    return "".join(lines)
+
+
+def run_leakage(folder, low, high, absent=None):
+    return run_deck(folder, 1300, {}, benches.leakage_checks(WINDOWS), supply=0.75,
+                    subckts=leakage_sources(low, high, absent))
+
+
+@pytest.mark.parametrize("low, high", [(100e-9, 200e-9), (200e-9, 100e-9)])
+def test_leakage_of_both_clock_levels_and_the_worst(tmp_path, low, high):
+    values = clean_figures(run_leakage(tmp_path, low, high))
+    assert values["leak_clk_low_pa_per_bit"] == pytest.approx(low * 1e12 / 256, rel=1e-3)
+    assert values["leak_clk_high_pa_per_bit"] == pytest.approx(high * 1e12 / 256, rel=1e-3)
+    worst = max(low, high)
+    assert values["leak_pa_per_bit"] == pytest.approx(worst * 1e12 / 256, rel=1e-3)
+    # the split follows the worse window: ctrl a tenth, the array 128 pairs of a 0.2% pair
+    assert values["leak_ctrl_pa"] == pytest.approx(worst * 0.1e12, rel=1e-3)
+    assert values["leak_array_pa"] == pytest.approx(worst * 0.002e12 * 128, rel=1e-3)
+    assert values["leak_rest_pa"] == pytest.approx(worst * 1e12 * (1 - 0.1 - 0.256), rel=1e-3)
+    for name, current in (("clk_low", low), ("clk_high", high)):
+        assert values[f"leak_ctrl_{name}_pa"] == pytest.approx(current * 0.1e12, rel=1e-3)
+
+
+@pytest.mark.parametrize("absent", ["vctrl", "vcells"])
+def test_leakage_with_a_missing_supply_fails(tmp_path, absent):
+    completed = run_leakage(tmp_path, 100e-9, 200e-9, absent=absent)
+    assert failed(completed, "leak_pa_per_bit")
+    assert any(absent in text for text in trouble(completed))
+
+
+# OUTPUTS HELD
+@pytest.mark.parametrize("wrong, errors", [({}, 0), ({(1, 2): 0.2}, 1), ({(0, 3): 0.4, (1, 12): 0.2}, 2)])
+def test_outputs_held_at_each_time(tmp_path, wrong, errors):
+    # bits 2 and 12 hold ones and bit 3 a zero
+    word = 0xF0F7
+    times = [200.0, 400.0]
+    waveforms = {}
+    for bit in range(BITS):
+        held = VDD * ((word >> bit) & 1)
+        points = [(0.0, held)]
+        for (moment, wrong_bit), level in wrong.items():
+            if wrong_bit == bit:
+                points += [(times[moment] - 20, held), (times[moment] - 10, level),
+                           (times[moment] + 10, level), (times[moment] + 20, held)]
+        waveforms[f"q{bit}"] = sorted(points)
+    values = clean_figures(run_deck(tmp_path, 500, waveforms, benches.output_checks(times, word)))
+    assert values["output_errors"] == errors
+
+
+def test_outputs_held_with_a_missing_output_fails(tmp_path):
+    waveforms = {f"q{bit}": [(0.0, VDD)] for bit in range(BITS) if bit != 6}
+    completed = run_deck(tmp_path, 500, waveforms, benches.output_checks([200.0], 0xFFFF))
+    assert failed(completed, "output_errors")
+    assert any("q6" in text for text in trouble(completed))
+
+
+# POWER
+@pytest.mark.parametrize("supply", [0.65, 0.75])
+def test_power_of_a_known_current(tmp_path, supply):
+    # 1.5 uA inside the window and 10 uA outside it
+    load = "iload vdd 0 pwl(0 10u 190n 10u 200n 1.5u 800n 1.5u 810n 10u)\n"
+    completed = run_deck(tmp_path, 1000, {}, benches.power_checks(200.0, 800.0), supply=supply, subckts=load)
+    assert clean_figures(completed)["power_uw"] == pytest.approx(1.5 * supply, rel=2e-3)
+
+
+# MAXIMUM STEP
+@pytest.mark.parametrize("divisor", [1, 5])
+def test_maximum_step_is_divided(tmp_path, divisor):
+    # a flat signal lets ngspice take its largest step throughout
+    tran = f".param max_step_divisor={divisor}\n" + benches.transient(2000.0, 10.0)
+    measures = "let steps = length(time) - 1\necho \"steps = $&steps\"\n"
+    completed = run_deck(tmp_path, 2000, {"flat": [(0.0, 0.3)]}, measures, tran=tran)
+    assert clean_figures(completed)["steps"] == pytest.approx(200 * divisor, rel=0.05)
+
+
+def test_every_bench_names_its_maximum_step_and_the_divisor():
+    for name, build in benches.BENCHES.items():
+        text = build()
+        assert ".param max_step_divisor=1\n" in text, name
+        assert re.search(r"^\.tran 1n \S+n 0 \{\d+\.\dn/max_step_divisor\}$", text, re.MULTILINE), name

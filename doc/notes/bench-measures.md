@@ -8,3 +8,14 @@ The generated control code stored intermediate results with `let time = ...`. Th
 
 ## Fix
 The intermediate vector is now named `elapsed`. Comparisons use a scalar `level`, the supply at the end of the run, instead of the whole v(vdd) vector.
+
+# Least cell split read 1e9
+
+## What we saw
+The first read bench with measure loops printed least_cell_split_v = 1e9 at tt, and signoff voided the run on 256 warnings that a vector split{1}_{0}_0 was not available.
+
+## Cause
+The loops name each measure split{$moment}_{$row}_$bit. ngspice expands the braces in meas and let, but not in the condition of an if, which then reads a missing vector as false and goes on with only a warning.
+
+## Fix
+Every loop copies a braced measure into a plain vector with let before it tests it. The measure tests hold the least split to known values, which the broken loop failed.
