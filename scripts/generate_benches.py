@@ -14,7 +14,7 @@ HOLD = 60.0          # inputs change this long after each rising edge
 WAKE = 3000.0        # ce rises this long before the first edge after standby
 SAMPLE = HIGH - 20.0  # q is judged this long after its read edge
 LEAD = 50.0          # a measure looks for its edge from this long before it
-IDLE_LIMIT = 2       # idle cycles after which the next access needs no wake-up
+IDLE_LIMIT = 2       # an access after at most this many idle cycles needs no wake-up
 MAX_STEP = 10.0
 # standby-heavy benches take longer steps; their figures are bit counts and leakage
 LONG_MAX_STEP = 50.0
@@ -91,8 +91,8 @@ class Timeline:
 
     def idle(self, write=False, address=None, data=None):
         """A clock cycle whose latched ce is low, while we, a and d move."""
-        if self.last_edge is None:
-            raise ValueError("an idle cycle needs a clock edge before it")
+        if self.last_edge is None or self.time > self.last_edge + PERIOD:
+            raise ValueError("an idle cycle needs the clock running before it")
         if self.idle_start is None:
             self.idle_start = self.last_edge + SAMPLE
         self.set_inputs(self.last_edge + HOLD, ce=0, we=1 if write else 0, address=address, data=data)
@@ -172,7 +172,7 @@ def initial_conditions():
 def deck(title, timeline, stop, measures, supply="{vdd}", extra="", max_step=MAX_STEP):
     lines = [f"{title}\n", BANNER]
     lines.append(".include benches/bench_io.sp\n.include spice/botkeep_array.sp\n.include spice/botkeep.sp\n\n")
-    lines.append("* a study reruns the deck with --at max_step_divisor=5\n.param max_step_divisor=1\n\n")
+    lines.append("* signoff sim --at max_step_divisor=5 divides the maximum step by five\n.param max_step_divisor=1\n\n")
     lines.append("* SUPPLIES\n")
     lines.append(f"vdd vdd 0 {supply}\n")
     lines.append("* the bench buffers and loads draw from their own supply, so their current is not counted\n")
@@ -231,6 +231,8 @@ def keep_worst(worst, value, larger=True, indent=""):
 # MEASURES
 def bit_checks(timeline):
     """Samples every read bit after its access time, and q through idle cycles, and counts the wrong ones."""
+    if not timeline.reads:
+        raise ValueError("no read to check")
     lines = ["\n* READ BACK\n",
              text_list("read_samples", [nanoseconds(edge + SAMPLE) for edge, *_ in timeline.reads]),
              text_list("read_words", [expected for _, _, expected, _ in timeline.reads]),

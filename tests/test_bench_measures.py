@@ -169,6 +169,20 @@ def test_long_idle_needs_the_wake_up(idles, wake):
         assert level_at(line, "ce", line.reads[0][0] + k * PERIOD) == 0
 
 
+def test_idle_cycle_needs_a_running_clock():
+    with pytest.raises(ValueError):
+        timeline(("idle", True, 2, SECOND))
+    line = timeline(("write", 1, FIRST))
+    line.standby(5000)
+    with pytest.raises(ValueError):
+        line.idle(True, 2, SECOND)
+
+
+def test_bit_checks_without_a_read_are_refused():
+    with pytest.raises(ValueError):
+        benches.bit_checks(timeline(("write", 1, FIRST)))
+
+
 def test_idle_window_runs_from_the_sample_to_the_next_access():
     line = timeline(("write", 1, FIRST), ("read", 1), ("idle", True, 2, SECOND), ("idle", True, 2, 0),
                     ("read", 2))
