@@ -199,7 +199,9 @@ def deck(title, timeline, stop, measures, supply="{vdd}", extra="", max_step=MAX
 
 
 def transient(stop, max_step):
-    return f".tran 1n {nanoseconds(stop)} 0 {{{nanoseconds(max_step)}/max_step_divisor}}\n"
+    # uic skips the operating point, which takes over a minute with every cell forced by .ic.
+    # Nodes without an .ic start at 0 V and settle within the first standby.
+    return f".tran 1n {nanoseconds(stop)} 0 {{{nanoseconds(max_step)}/max_step_divisor}} uic\n"
 
 
 # CONTROL LANGUAGE

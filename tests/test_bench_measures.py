@@ -821,13 +821,14 @@ def test_power_of_a_known_current(tmp_path, supply):
 def test_maximum_step_is_divided(tmp_path, divisor):
     # a flat signal lets ngspice take its largest step throughout
     tran = f".param max_step_divisor={divisor}\n" + benches.transient(2000.0, 10.0)
-    measures = "let steps = length(time) - 1\necho \"steps = $&steps\"\n"
+    measures = ("let last = length(time) - 1\nlet steps = time[1,last] - time[0,last - 1]\n"
+                "let largest = vecmax(steps)*1e9\necho \"largest_step_ns = $&largest\"\n")
     completed = run_deck(tmp_path, 2000, {"flat": [(0.0, 0.3)]}, measures, tran=tran)
-    assert clean_figures(completed)["steps"] == pytest.approx(200 * divisor, rel=0.05)
+    assert clean_figures(completed)["largest_step_ns"] == pytest.approx(10 / divisor, rel=1e-3)
 
 
 def test_every_bench_names_its_maximum_step_and_the_divisor():
     for name, build in benches.BENCHES.items():
         text = build()
         assert ".param max_step_divisor=1\n" in text, name
-        assert re.search(r"^\.tran 1n \S+n 0 \{\d+\.\dn/max_step_divisor\}$", text, re.MULTILINE), name
+        assert re.search(r"^\.tran 1n \S+n 0 \{\d+\.\dn/max_step_divisor\} uic$", text, re.MULTILINE), name
