@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := ss,0,0.6,0.6 ff,70,0.75,0 tt,25,0.65,0.65 fs,0,0.6,0.6 sf,70,0.6,0
 
-.PHONY: all netlists benches check-generated test signoff devices clean
+.PHONY: all netlists benches slice check-generated test signoff devices crossings clean
 
 all: netlists benches
 
@@ -13,6 +13,10 @@ netlists:
 
 benches:
 	$(PYTHON) scripts/generate_benches.py --out benches
+
+# the slice follows spice/botkeep.sp and spice/botkeep_array.sp, so remake it after either
+slice:
+	$(PYTHON) scripts/generate_slice.py --out .
 
 # Regenerates into build/ and fails if a committed file differs.
 check-generated:
@@ -38,6 +42,30 @@ devices:
 	  echo "$$1 $$2 C, drain $$3 V, gate $$4 V"; \
 	  (cd build/devices && ngspice -b ../../benches/devices/device_check.sp 2>&1 | grep 'nA/um') || exit 1; \
 	done
+
+# CROSSINGS
+# qcrit, read, write and standby once at the crossings of the specification's ranges, outside CI.
+# A failed simulation leaves its case out of the table, so it fails the target after the others ran.
+CROSSINGS := crossings/botkeep_crossings.toml
+SUPPLY_CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_high
+PASSIVE_CROSSINGS := ss_low_passives ff_high_passives
+
+crossings:
+	rm -rf build/crossings && mkdir -p build/crossings
+	status=0; \
+	for corner in $(SUPPLY_CROSSINGS); do \
+	  signoff sim $(CROSSINGS) qcrit read write standby --corner $$corner -j 2 --out build/crossings/$$corner \
+	    > build/crossings/$$corner.log 2>&1 || status=1; \
+	done; \
+	for corner in $(PASSIVE_CROSSINGS); do \
+	  signoff sim $(CROSSINGS) qcrit write --corner $$corner -j 2 --out build/crossings/$$corner \
+	    > build/crossings/$$corner.log 2>&1 || status=1; \
+	done; \
+	for corner in $(SUPPLY_CROSSINGS) $(PASSIVE_CROSSINGS); do \
+	  printf '\n## %s\n\n' $$corner; cat build/crossings/$$corner/spec/table.md || status=1; \
+	done > build/crossings/table.md; \
+	echo "crossings on commit $$(git rev-parse --short HEAD)" | cat - build/crossings/table.md; \
+	exit $$status
 
 clean:
 	rm -rf build spec
