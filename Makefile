@@ -45,7 +45,8 @@ devices:
 
 # CROSSINGS
 # qcrit, read, write and standby once at the crossings of the specification's ranges, outside CI.
-# A failed simulation leaves its case out of the table, so it fails the target after the others ran.
+# signoff sim exits non-zero when a row is missed; the loops go on, so the table holds every corner
+# before the target fails.
 CROSSINGS := crossings/botkeep_crossings.toml
 SUPPLY_CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_high
 PASSIVE_CROSSINGS := ss_low_passives ff_high_passives
@@ -61,10 +62,11 @@ crossings:
 	  signoff sim $(CROSSINGS) qcrit write --corner $$corner -j 2 --out build/crossings/$$corner \
 	    > build/crossings/$$corner.log 2>&1 || status=1; \
 	done; \
+	echo "# Crossings on commit $$(git describe --always --dirty)" > build/crossings/table.md; \
 	for corner in $(SUPPLY_CROSSINGS) $(PASSIVE_CROSSINGS); do \
 	  printf '\n## %s\n\n' $$corner; cat build/crossings/$$corner/spec/table.md || status=1; \
-	done > build/crossings/table.md; \
-	echo "crossings on commit $$(git rev-parse --short HEAD)" | cat - build/crossings/table.md; \
+	done >> build/crossings/table.md; \
+	cat build/crossings/table.md; \
 	exit $$status
 
 clean:

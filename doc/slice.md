@@ -1,0 +1,70 @@
+# One-column slice
+
+Read and write time are set by the weakest of the 256 cells. A few fixed-seed samples of the whole macro do not size it, because a device added anywhere redraws the mismatch of every later device. The slice is the macro with its array cut down to one full column and one full row, so 30 samples of it are cheap, and their mean plus 3 sigma stands for the weakest cell however the netlist is ordered.
+
+## Netlist
+
+- spice/botkeep_slice.sp is typed out by scripts/generate_slice.py (`make slice`) from spice/botkeep.sp and spice/botkeep_array.sp. The subcircuit botkeep_slice has the macro's ports and its own instances of botkeep_ctrl, botkeep_decoder, 16 botkeep_column and 16 botkeep_sense, so every clock and wordline driver sees its real load and the slice follows every change inside those blocks.
+- Its array keeps the 16 cells of column 5 and the 15 other cells of row 7 (31 cells). The accessed wordlines carry their 16 cells. Every other column has its one cell of row 7.
+- Every wire load of the array netlist is copied as it stands, so each bitline carries the wire of a full column.
+- benches/slice_cells.sp, typed out by the same script, gives every slice cell and every q a written state by .ic. Row 7 holds 0 in every column, so all 16 read buffers discharge their rbl together, as in the macro read bench's word of zeros. The rest of column 5 holds 1.
+- tests/test_slice_benches.py fails when the committed slice differs from one typed out of the current macro and array. After `make netlists` or a change to the macro, run `make slice`.
+
+## Benches
+
+Both are plain decks with the whole-macro timing: 1 MHz, 500 ns high phase, inputs changed 60 ns after each rising edge through bench_driver on the bench supply, 10 ns edges, each q loaded with bench_load, and a 10 ns maximum step. ce rises 3 us before the first edge, and each run stops at 5.8 us.
+
+| Bench | Cycles at 3.2, 4.2 and 5.2 us | Prints |
+|---|---|---|
+| slice_read | read row 7, read row 8, read row 7 | t_access_ns, bit_errors, least_cell_split_v |
+| slice_write | write row 7 with ones, write it with zeros, read it | t_write_ns, t_restore_ns, bit_errors, least_cell_split_v |
+
+- t_access_ns is the clock edge to q5 crossing half of vdd, the larger of reads 2 (q5 rises) and 3 (q5 falls). Cell 7_5 changes only by a write, so the non-discharging read is of cell 8_5 in the same column, on a wordline that carries that one cell.
+- t_write_ns is the clock edge to q and qb of cell 7_5 crossing, and t_restore_ns the clock edge to its new high node at 0.9 vdd, the larger of the two writes.
+- bit_errors counts every q that is wrong 480 ns after each read edge. Row 8 has no cell outside column 5, so its other bits read 1.
+- least_cell_split_v is the least |q - qb| of the 31 cells at 3.15 us, before the first edge.
+
+## Rows
+
+| Row | Figure | Corners | Samples | Limit |
+|---|---|---|---|---|
+| slice_read_access | slice_read.t_access_ns, mean plus 3 sigma | ss, fs | 30 | 200 ns |
+| slice_read_function | slice_read.bit_errors, every sample | ss, fs | 30 | 0 |
+| slice_write_time | slice_write.t_write_ns, mean plus 3 sigma | ss, fs | 30 | 200 ns |
+| slice_write_function | slice_write.bit_errors, every sample | ss, fs | 30 | 0 |
+
+signoff's statistic "3sigma" holds mean plus 3 times the sample standard deviation (n - 1) to a max row, and prints mean minus 3 sigma as the least value. We read this from a short run of the slice write bench with 3 samples at ss: its three figures (154.584, 155.566 and 142.766 ns) give 172.343 ns, which is what signoff judged.
+
+## Results
+
+Schematic, commit 01425a2. Each corner is one run of `signoff sim signoff/botkeep.toml BENCH --corner CORNER --samples 30 -j 2`. Mean plus 3 sigma is signoff's figure, and the mean, sigma and worst sample come from the 30 printed figures.
+
+| Figure | Corner | Mean | Sigma | Mean + 3 sigma | Worst sample | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| t_access_ns | ss | 183.9 | 16.2 | 232.4 | 232.8 (8) | 200 | missed |
+| t_access_ns | fs | 109.6 | 7.6 | 132.3 | 126.1 (13) | 200 | met |
+| t_write_ns | ss | 154.3 | 7.9 | 178.1 | 168.9 (10) | 200 | met |
+| t_write_ns | fs | 166.0 | 21.4 | 230.2 | 212.7 (30) | 200 | missed |
+| t_restore_ns | ss | 589.6 | 47.7 | 732.7 | 672.1 (4) | no row | printed |
+| t_restore_ns | fs | 207.4 | 23.9 | 279.1 | 261.5 (30) | no row | printed |
+
+Every sample restored its new high node before the next edge, 1000 ns after the write. All 120 runs read back with no bit error, and least_cell_split_v was at least 0.5999 V in every run. The two misses stand in signoff/pending and are described in the note "Slice read at ss and write at fs over 200 ns under mismatch".
+
+## Checks of the bench
+
+- Nominal at ss (`signoff sim signoff/botkeep.toml slice_read slice_write --corner ss`): t_access_ns 184.8, t_write_ns 150.7, t_restore_ns 562.1. The same decks rerun in ngspice with a 2 ns maximum step gave 185.6, 150.4 and 562.6 (0.5%, 0.2% and 0.1% apart).
+- The whole-macro read bench at ss on the same circuit (`signoff sim signoff/botkeep.toml read --corner ss`) times q5 at 172.3 ns for its read of a word of zeros. Both reach rwl at 43.5 ns, but in the slice rbl5 reaches 0.3 V 6 ns later and q5 falls 6.5 ns after that. The other 15 columns carry one cell each on rbl, so they discharge about 28 ns sooner, and their sense and output stages draw from vact while column 5 is still discharging. With those 15 cells holding 1 the slice read gave 149 ns. The slice read figure is therefore about 12 ns above the macro's at ss.
+- The write figure agrees with the macro write bench at ss (150.7 against 150 ns).
+
+## CPU time
+
+| Run | CPU | Wall |
+|---|---|---|
+| slice_read, ss, nominal, one core | 20.5 s | 21 s |
+| slice_write, ss, nominal, one core | 22.5 s | 23 s |
+| slice_read, ss, 30 samples, -j 2 | 1337 s | 699 s |
+| slice_write, ss, 30 samples, -j 2 | 1209 s | 626 s |
+| slice_read, fs, 30 samples, -j 2 | 577 s | 298 s |
+| slice_write, fs, 30 samples, -j 2 | 548 s | 284 s |
+
+CPU time is the user time of signoff sim and its ngspice runs. The ss sample runs shared the machine with other work (load average near 8) and took 40 to 45 s of CPU a sample, against about 20 s for the nominal runs and the fs samples on a quieter machine. The four rows add 120 slice runs to a whole sign-off, about 40 to 90 core-minutes.
