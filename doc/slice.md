@@ -5,7 +5,7 @@ Read and write time are set by the weakest of the 256 cells. A few fixed-seed sa
 ## Netlist
 
 - spice/botkeep_slice.sp is typed out by scripts/generate_slice.py (`make slice`) from spice/botkeep.sp and spice/botkeep_array.sp. The subcircuit botkeep_slice has the macro's ports and its own instances of botkeep_ctrl, botkeep_decoder, 16 botkeep_column and 16 botkeep_sense, so every clock and wordline driver sees its real load and the slice follows every change inside those blocks.
-- Its array keeps the 16 cells of column 5 and the 15 other cells of row 7 (31 cells). The accessed wordlines carry their 16 cells. Every other column has its one cell of row 7.
+- Its array keeps the 16 cells of column 5 and the 15 other cells of row 7 (31 cells). The wordlines of row 7 carry their 16 cells. Every other column has its one cell of row 7.
 - Every wire load of the array netlist is copied as it stands, so each bitline carries the wire of a full column.
 - benches/slice_cells.sp, typed out by the same script, gives every slice cell and every q a written state by .ic. Row 7 holds 0 in every column, so all 16 read buffers discharge their rbl together, as in the macro read bench's word of zeros. The rest of column 5 holds 1.
 - tests/test_slice_benches.py fails when the committed slice differs from one typed out of the current macro and array. After `make netlists` or a change to the macro, run `make slice`.
@@ -33,7 +33,7 @@ Both are plain decks with the whole-macro timing: 1 MHz, 500 ns high phase, inpu
 | slice_write_time | slice_write.t_write_ns, mean plus 3 sigma | ss, fs | 30 | 200 ns |
 | slice_write_function | slice_write.bit_errors, every sample | ss, fs | 30 | 0 |
 
-signoff's statistic "3sigma" holds mean plus 3 times the sample standard deviation (n - 1) to a max row, and prints mean minus 3 sigma as the least value. We read this from a short run of the slice write bench with 3 samples at ss: its three figures (154.584, 155.566 and 142.766 ns) give 172.343 ns, which is what signoff judged.
+signoff's statistic "3sigma" holds mean plus 3 times the sample standard deviation (n - 1) to a max row, and prints mean minus 3 sigma as the least value. We read this from a short run of the slice write bench with 3 samples at ss, in a throwaway configuration under build/ with that one row: its three figures (154.584, 155.566 and 142.766 ns) give 172.343 ns, which is what signoff judged.
 
 ## Results
 
@@ -52,19 +52,20 @@ Every sample restored its new high node before the next edge, 1000 ns after the 
 
 ## Checks of the bench
 
-- Nominal at ss (`signoff sim signoff/botkeep.toml slice_read slice_write --corner ss`): t_access_ns 184.8, t_write_ns 150.7, t_restore_ns 562.1. The same decks rerun in ngspice with a 2 ns maximum step gave 185.6, 150.4 and 562.6 (0.5%, 0.2% and 0.1% apart).
-- The whole-macro read bench at ss on the same circuit (`signoff sim signoff/botkeep.toml read --corner ss`) times q5 at 172.3 ns for its read of a word of zeros. Both reach rwl at 43.5 ns, but in the slice rbl5 reaches 0.3 V 6 ns later and q5 falls 6.5 ns after that. The other 15 columns carry one cell each on rbl, so they discharge about 28 ns sooner, and their sense and output stages draw from vact while column 5 is still discharging. With those 15 cells holding 1 the slice read gave 149 ns. The slice read figure is therefore about 12 ns above the macro's at ss.
+- Nominal at ss (`signoff sim signoff/botkeep.toml slice_read slice_write --corner ss --samples 0 -j 2`): t_access_ns 184.8, t_write_ns 150.7, t_restore_ns 562.1. The same decks rerun in ngspice with a 2 ns maximum step gave 185.6, 150.4 and 562.6 (0.5%, 0.2% and 0.1% apart).
+- The whole-macro read bench at ss on the same circuit (`signoff sim signoff/botkeep.toml read --corner ss --samples 0`) times q5 at 172.3 ns for its read of a word of zeros. Both reach rwl at 43.5 ns, but in the slice rbl5 reaches 0.3 V 6 ns later and q5 falls 6.6 ns after that. The other 15 columns carry one cell each on rbl, so they discharge about 28 ns sooner, and their sense and output stages draw from vact while column 5 is still discharging. With those 15 cells holding 1 the slice read gave 149 ns. The slice read figure is therefore about 12 ns above the macro's at ss.
 - The write figure agrees with the macro write bench at ss (150.7 against 150 ns).
 
 ## CPU time
 
 | Run | CPU | Wall |
 |---|---|---|
-| slice_read, ss, nominal, one core | 20.5 s | 21 s |
+| slice_read, ss, nominal, one core | 20.5 to 26.1 s | 21 to 26 s |
 | slice_write, ss, nominal, one core | 22.5 s | 23 s |
+| slice_read, ss, two samples, one core | 89.2 s | 90 s |
 | slice_read, ss, 30 samples, -j 2 | 1337 s | 699 s |
 | slice_write, ss, 30 samples, -j 2 | 1209 s | 626 s |
 | slice_read, fs, 30 samples, -j 2 | 577 s | 298 s |
 | slice_write, fs, 30 samples, -j 2 | 548 s | 284 s |
 
-CPU time is the user time of signoff sim and its ngspice runs. The ss sample runs shared the machine with other work (load average near 8) and took 40 to 45 s of CPU a sample, against about 20 s for the nominal runs and the fs samples on a quieter machine. The four rows add 120 slice runs to a whole sign-off, about 40 to 90 core-minutes.
+CPU time is the user time of signoff sim and its ngspice runs, on a machine shared with other work. A mismatch sample at ss takes about 45 s, against 21 to 26 s for the nominal run, and a sample at fs about 19 s. The four rows add 120 slice runs, about 61 core-minutes, to a whole sign-off.
