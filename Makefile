@@ -23,6 +23,7 @@ check-generated:
 	rm -rf build/generated && mkdir -p build/generated/spice build/generated/benches
 	$(PYTHON) scripts/generate_netlists.py --out build/generated/spice
 	$(PYTHON) scripts/generate_benches.py --out build/generated/benches
+	$(PYTHON) scripts/generate_slice.py --out build/generated
 	for file in build/generated/spice/*.sp; do diff -q $$file spice/$$(basename $$file) || exit 1; done
 	for file in build/generated/benches/*.sp; do diff -q $$file benches/$$(basename $$file) || exit 1; done
 
