@@ -53,6 +53,7 @@ PASSIVE_CROSSINGS := ss_low_passives ff_high_passives
 
 crossings:
 	rm -rf build/crossings && mkdir -p build/crossings
+	echo "# Crossings on commit $$(git describe --always --dirty)" > build/crossings/table.md
 	status=0; \
 	for corner in $(SUPPLY_CROSSINGS); do \
 	  signoff sim $(CROSSINGS) qcrit read write standby --corner $$corner -j 2 --out build/crossings/$$corner \
@@ -62,7 +63,6 @@ crossings:
 	  signoff sim $(CROSSINGS) qcrit write --corner $$corner -j 2 --out build/crossings/$$corner \
 	    > build/crossings/$$corner.log 2>&1 || status=1; \
 	done; \
-	echo "# Crossings on commit $$(git describe --always --dirty)" > build/crossings/table.md; \
 	for corner in $(SUPPLY_CROSSINGS) $(PASSIVE_CROSSINGS); do \
 	  printf '\n## %s\n\n' $$corner; cat build/crossings/$$corner/spec/table.md || status=1; \
 	done >> build/crossings/table.md; \

@@ -70,7 +70,7 @@ end
 echo "least_cell_split_v = $&least_split"
 
 * ACCESS TIME OF COLUMN 5
-* read 1 follows q's unknown start, so only reads 2 (q5 rises) and 3 (q5 falls) are timed
+* read 1 follows the wake-up rather than a read, so only reads 2 (q5 rises) and 3 (q5 falls) are timed
 meas tran edge2 when v(clk)=0.5*level rise=1 td=4150n
 meas tran edge3 when v(clk)=0.5*level rise=1 td=5150n
 meas tran rise_q5 when v(q5)=0.5*level rise=1 td=4180n

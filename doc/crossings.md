@@ -21,7 +21,7 @@ crossings/botkeep_crossings.toml defines the crossings, the same cells and bench
 
 ## Results
 
-Schematic, `make crossings` on commit f6f2780, about 18 minutes on 2 cores. signoff judged each of the 38 cases, and every one met its row.
+Schematic, `make crossings` on commit 7014d80, 20 minutes on 2 cores. An earlier run of the same target on commit f6f2780, with the same circuits, gave the same figures. signoff judged each of the 38 cases, and every one met its row.
 
 | Corner | qcrit | read_access | write_time | standby_leakage | Bit errors | Status |
 |---|---|---|---|---|---|---|
