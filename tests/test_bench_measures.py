@@ -276,7 +276,8 @@ def test_initial_conditions_write_every_cell(tmp_path):
         "  let value = output$bit\n  let other = keeper$bit\n"
         "  echo \"output_$bit = $&value\"\n  echo \"keeper_$bit = $&other\"\n"
         "end\n")
-    values = clean_figures(run_deck(tmp_path, 2, {}, measures, subckts=subckts))
+    # the benches run with uic, which takes node voltages from .ic without an operating point
+    values = clean_figures(run_deck(tmp_path, 2, {}, measures, subckts=subckts, tran=".tran 0.1n 2n 0 0.1n uic\n"))
     for row in range(WORDS):
         for bit in range(BITS):
             one = (INITIAL[row] >> bit) & 1
