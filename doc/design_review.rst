@@ -40,8 +40,8 @@ changed after the review, the fix column says what was built.
      - Reads at ss 0 C of discharging, non-discharging and discharging data. A strongly skewed sense
        inverter cannot recover in the precharge phase.
      - serious
-     - Moderate skew (lvt PMOS about four times the NMOS) and a reset of the sense node while pch is
-       high.
+     - Moderate skew (the lvt PMOS about nine times the NMOS at ss, a DC trip near 0.7 vdd) and a
+       reset of the sense node while pch is high.
      - read bench at ss reads discharging, non-discharging, discharging data and checks every bit
    * - 4
      - qcrit_spread judged 20 ns after the pulse, on a node still near balance.
@@ -71,9 +71,11 @@ changed after the review, the fix column says what was built.
      - The planted layout fault and the tile's drawn checks had no configuration, and a 4 x 3 core
        has no centre cell.
      - minor
-     - Struck cell at row 1, column 1 with strike_q and strike_qb as ports. The tile's own
-       configuration comes with its layout.
-     - not built yet; listed in signoff/pending
+     - Struck cell at row 1, column 1 with strike_q and strike_qb as ports. The tile is drawn in
+       Magic (doc/layout.md) and has its own configuration of kind analog, with the five locked
+       corners.
+     - signoff run signoff/botkeep_tile.toml: DRC, LVS, extraction, qcrit on the extracted tile, and
+       the layout fault (via from qb to the MIM top plate left out), which LVS catches
    * - 9
      - standby bench started from an unwritten operating point.
      - minor
