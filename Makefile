@@ -60,7 +60,7 @@ CROSSINGS := crossings/botkeep_crossings.toml
 SUPPLY_CROSSINGS := ss_cold_high ss_hot_low ff_hot_low ff_cold_high
 PASSIVE_CROSSINGS := ss_low_passives ff_high_passives
 
-crossings:
+crossings: layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	echo "# Crossings on commit $$(git describe --always --dirty)" > build/crossings/table.md
 	status=0; \

@@ -50,7 +50,9 @@ xload15 q15 vbench 0 bench_load
 * CELL STATES
 .include benches/slice_cells.sp
 
-.tran 1n 5800n 0 10n
+* signoff sim --at max_step_divisor=5 divides the maximum step by five
+.param max_step_divisor=1
+.tran 1n 5800n 0 {10n/max_step_divisor}
 .control
 set num_threads=1
 run

@@ -15,7 +15,9 @@ WAKE = 3000.0        # ce rises this long before the first edge after standby
 SAMPLE = HIGH - 20.0  # q is judged this long after its read edge
 LEAD = 50.0          # a measure looks for its edge from this long before it
 IDLE_LIMIT = 2       # an access after at most this many idle cycles needs no wake-up
-MAX_STEP = 10.0
+# 5 ns keeps read and write at ss and fs and power at tt within 1% of a 1 ns step; 10 ns moved
+# the read at fs by 2.2%
+MAX_STEP = 5.0
 # standby-heavy benches take longer steps; their figures are bit counts and leakage
 LONG_MAX_STEP = 50.0
 
