@@ -21,19 +21,21 @@ crossings/botkeep_crossings.toml defines the crossings, the same cells and bench
 
 ## Results
 
-Schematic, `make crossings` on commit 7014d80, 20 minutes on 2 cores. An earlier run of the same target on commit f6f2780, with the same circuits, gave the same figures. signoff judged each of the 38 cases, and every one met its row.
+`make crossings` on commit 025717c, whose circuits are this build's, with the tile's layout entry added to the crossings configuration so that qcrit runs on the extracted tile (extracted tile for qcrit, schematic macro for the rest). The ss_cold_high and ss_hot_low runs took the read and write decks at a 10 ns maximum step and the others at 5 ns, because the decks changed during the run (doc/notes/time-step.md). signoff judged each of the 38 cases, and every one met its row.
 
 | Corner | qcrit | read_access | write_time | standby_leakage | Bit errors | Status |
 |---|---|---|---|---|---|---|
 | Limit | at least 2.0 fC | at most 200 ns | at most 200 ns | at most 500 pA a bit | 0 | |
-| ss_cold_high | 15.07 fC | 36.3 ns | 21.9 ns | 6.9 pA | 0 in read, write and standby | 8 of 8 met |
-| ss_hot_low | 15.68 fC | 60.1 ns | 50.3 ns | 16.0 pA | 0 in read, write and standby | 8 of 8 met |
-| ff_hot_low | 14.05 fC | 23.7 ns | 24.7 ns | 348.0 pA | 0 in read, write and standby | 8 of 8 met |
-| ff_cold_high | 13.19 fC | 13.2 ns | 8.3 ns | 11.8 pA | 0 in read, write and standby | 8 of 8 met |
-| ss_low_passives | 12.03 fC | | 145.0 ns | | 0 in write | 3 of 3 met |
-| ff_high_passives | 17.03 fC | | 7.5 ns | | 0 in write | 3 of 3 met |
+| ss_cold_high | 18.81 fC | 34.7 ns | 18.1 ns | 6.7 pA | 0 in read, write and standby | 8 of 8 met |
+| ss_hot_low | 19.34 fC | 47.1 ns | 39.0 ns | 16.7 pA | 0 in read, write and standby | 8 of 8 met |
+| ff_hot_low | 17.55 fC | 18.1 ns | 16.9 ns | 372.3 pA | 0 in read, write and standby | 8 of 8 met |
+| ff_cold_high | 16.72 fC | 12.7 ns | 6.6 ns | 12.4 pA | 0 in read, write and standby | 8 of 8 met |
+| ss_low_passives | 15.61 fC | | 99.6 ns | | 0 in write | 3 of 3 met |
+| ff_high_passives | 20.63 fC | | 6.1 ns | | 0 in write | 3 of 3 met |
 
 The bit errors are the rows on read.bit_errors, write.bit_errors, and the standby bench's read_errors and output_errors.
+
+An earlier run on commit 7014d80, with the first build's control and sense blocks and qcrit on the tile schematic, also met every row (qcrit 12.03 to 17.03 fC, read 13.2 to 60.1 ns, write 7.5 to 145.0 ns, standby 6.9 to 348.0 pA a bit).
 
 ## Misses
 
@@ -41,6 +43,6 @@ None. No block stopped working and no row was missed at a crossing.
 
 ## Other figures of the same runs
 
-- The write restored its new high node to 0.9 vdd within 463 ns at ss_low_passives and within 138 ns at every other crossing, before the next edge.
-- At ss_hot_low the second read of a word of zeros raised every q to 0.376 V (63% of vdd) about 45 ns after its edge, and the read bench printed second_read_crossings = 16. q was low again when sampled, so no row is missed. This is the glitch of finding 6 of the design review, which the other crossings keep below 0.18 V. A user who samples q before its access time would see a 1 at this corner.
-- The standby bench's least |q - qb| at the start of its window was within 0.1 mV of vdd at all four supply crossings, and vact was below 1 mV at the end of standby.
+- The write restored its new high node to 0.9 vdd within 415 ns at ss_low_passives and within 124 ns at every other crossing, before the next edge.
+- At ss_hot_low the second read of a word of zeros raised every q above half of vdd shortly after its edge, and the read bench printed second_read_crossings = 16. q was low again when sampled, so no row is missed. This is the glitch of finding 6 of the design review, which the other crossings keep below 0.17 V. A user who samples q before its access time would see a 1 at this corner.
+- The standby bench's least |q - qb| at the start of its window was within 0.1 mV of vdd at all four supply crossings, and vact was below 2 mV at the end of standby.

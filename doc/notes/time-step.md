@@ -1,0 +1,31 @@
+# Timing figures at a five times finer step
+
+Every deck takes a parameter max_step_divisor (1 by default), and `signoff sim ... --at max_step_divisor=N` divides its maximum step by N. We reran the timing figures with the step divided by five and kept the step at which each moved by less than 1%. Every run below is `signoff sim signoff/botkeep.toml BENCH --corner C --samples 0 --at max_step_divisor=...` on the schematic macro with the extracted array loads.
+
+## Read, write and power benches
+
+With the 10 ns maximum step of the first build, the read at fs moved by 2.2%, so these three decks now take 5 ns.
+
+| Figure | Corner | 10 ns | 5 ns | 2 ns | 1 ns | 5 ns against 1 ns |
+|---|---|---|---|---|---|---|
+| read t_access_ns | ss | 134.468 | 134.646 | 134.696 | 134.909 | 0.2% |
+| read t_access_ns | fs | 86.688 | 88.102 | 88.557 | 88.661 | 0.6% |
+| write t_write_ns | ss | 105.12 | 104.192 | 104.064 | 104.247 | 0.1% |
+| write t_write_ns | fs | 118.093 | 118.317 | 118.566 | 118.486 | 0.1% |
+| power power_uw | tt | | 0.81268 | | 0.808282 | 0.5% |
+
+The runs at ss with a 2 ns step ended with "Timestep too small" at the very last time point, after every measure had been taken. signoff voids such a run, so the 2 ns figures at ss are read from the run logs. The runs at 5 ns and 1 ns ended cleanly.
+
+## Slice benches
+
+The slice decks keep their 10 ns step. The step divided by five moved each figure by less than 1%.
+
+| Figure | Corner | 10 ns | 2 ns | Change |
+|---|---|---|---|---|
+| slice_read t_access_ns | ss | 140.668 | 140.717 | 0.03% |
+| slice_read t_access_ns | fs | 89.843 | 89.805 | 0.04% |
+| slice_write t_write_ns | ss | 105.09 | 104.295 | 0.8% |
+| slice_write t_write_ns | fs | 117.226 | 117.897 | 0.6% |
+
+## Not rerun
+The pattern, march, retention and standby benches take 50 ns steps through their long standbys. Their gating figures are bit counts and leakage, not times, and were not rerun at a finer step. The access times that the pattern bench prints gate nothing.
