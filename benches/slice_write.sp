@@ -52,7 +52,9 @@ xload15 q15 vbench 0 bench_load
 
 * signoff sim --at max_step_divisor=5 divides the maximum step by five
 .param max_step_divisor=1
-.tran 1n 5800n 0 {10n/max_step_divisor}
+* uic skips the operating point with its forced nodes; the periphery settles in the 3 us before the
+* first edge
+.tran 1n 5800n 0 {10n/max_step_divisor} uic
 .control
 set num_threads=1
 run

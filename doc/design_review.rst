@@ -156,8 +156,9 @@ changed after the review, the fix column says what was built.
      - The clock-to-rwl path lost two stages. The sense node drives the output stack itself. vact no
        longer sags through the read (doc/notes/vact-sag.md). The sense trip stays near 0.7 vdd at ss,
        because a weaker sense NMOS failed at fs (doc/notes/sense-path.md).
-     - own read rows at ss and fs with mismatch; own row read_hold_one, a read of non-discharging
-       data over the full high phase at ff and sf, at 0.6 and 0.75 V
+     - own read rows at ss and fs with mismatch and on the slice; own rows read_hold_one and
+       read_hold_one_sf, reads of non-discharging data over the full high phase at ff 70 C at 0.6
+       and 0.75 V and at sf
    * - 21
      - Reads and writes never simulated with mismatch, so a weak cell of 256 can fail.
      - serious

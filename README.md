@@ -29,28 +29,34 @@ Every block is a hand-written SPICE subcircuit on the kit's transistors. The arr
 
 ## Results
 
-All figures are from the schematic (transistors with junction areas and estimated wire loads of 0.12 fF/um on a 3.5 x 4.5 um cell pitch). Each names the run that made it. No figure comes from a layout or the model yet, because neither is built.
+Run: `bash .ci/run` in a fresh clone of commit ddde994 with an empty HOME, which runs `signoff run` on both configurations. Critical charge comes from the extracted tile. Every other figure comes from the schematic macro (transistors with junction areas), whose array carries the wire loads extracted from the drawn cell. No figure comes from the model, which is not built yet.
 
-Run: `signoff run signoff/botkeep.toml`, whole, from `bash .ci/run` in a fresh clone of this tree (schematic). Critical charge comes from the tile schematic, not yet from an extracted tile.
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| Critical charge, weakest of four cases, 500 ps pulse, 0.6 V | at least 2.0 fC | 16.39 fC (16.39 to 19.70 over the five corners) | sf | extracted tile |
+| Critical charge, stretch | at least 3.0 fC | 16.39 fC | sf | extracted tile |
+| Critical-charge spread, 30 fixed-seed samples | at most 10% | 1.86% | tt | extracted tile |
+| Read access, clock edge to the last q at 50% | at most 200 ns | 134.6 ns | ss, 0.6 V, 0 C | schematic |
+| Write, clock edge to the storage nodes crossing | at most 200 ns | 104.2 ns (restore to 0.9 vdd 507 ns) | ss, 0.6 V, 0 C | schematic |
+| Standby leakage a bit, the larger of clk parked low and high | at most 500 pA | 386.1 pA (384.9 with clk low) | ff, 0.75 V, 70 C | schematic |
+| Average power at 1 MHz, alternating reads and writes | at most 1 uW | 0.813 uW | tt, 0.65 V, 25 C | schematic |
+| March, every word both polarities | 0 bit errors | 0 of 512 | tt | schematic |
+| Pattern with idle cycles, standby at both clock levels and wake-ups | 0 bit errors | 0 of 272 at each corner | five corners | schematic |
+| Retention at 0.5 V and 70 C (stretch) | 0 bit errors | 0 of 80 at each corner | five corners | schematic |
+| Model read access against the transistors | at most 15% | not built | | pending |
+| Read access, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 101.1 to 164.0 ns | ss and fs | schematic |
+| Write, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 110.4 to 171.3 ns | ss and fs | schematic |
+| Read of ones over a full high phase (own rows) | 0 bit errors | 0 | ff at 0.6 and 0.75 V, sf | schematic |
+| Slice read access, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 178.4 ns | ss (fs lower) | schematic |
+| Slice write, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 175.8 ns | fs (ss lower) | schematic |
+| Tile DRC (KLayout and Magic's full rules), LVS, layout fault | clean, match, caught | clean, 270 devices and 21 ports match, caught | | drawn tile |
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Critical charge, weakest of four cases, 500 ps pulse, 0.6 V | at least 2.0 fC | 12.9 fC (14.3 at tt, 15.1 ss, 14.1 ff, 16.1 fs) | sf, tile schematic |
-| Critical-charge spread, 30 fixed-seed samples | at most 10% | 1.7% | tt, tile schematic |
-| Read access, clock edge to the last q at 50% | at most 200 ns | 172 ns | ss, 0.6 V, 0 C |
-| Write, clock edge to the storage nodes crossing | at most 200 ns | 150 ns (restore to 0.9 vdd 562 ns) | ss, 0.6 V, 0 C |
-| Standby leakage a bit | at most 500 pA | 357 pA | ff, 0.75 V, 70 C |
-| Average power at 1 MHz, alternating reads and writes | at most 1 uW | 0.992 uW | tt, 0.65 V, 25 C |
-| March, every word both polarities | 0 bit errors | 0 of 512 | tt |
-| Pattern with 100 us standby before and between accesses | 0 bit errors | 0 of 176 at each of tt, ss, ff, sf, fs | five corners |
-| Retention at 0.5 V and 70 C (stretch) | 0 bit errors | 0 at each of five corners | five corners |
-| Model read access against the transistors | at most 15% | not built | pending |
-| Read access, 3 mismatch samples (own row) | at most 200 ns | 193 to 213 ns at ss, 128 to 131 ns at fs | missed, pending |
-| Write, 3 mismatch samples (own row) | at most 200 ns | 153 to 165 ns at ss, 163 to 186 ns at fs | met |
+The macro's own rows hold the whole-macro mismatch samples 10% inside the specification's 200 ns, because new samples move them by 20 ns or more. The one-column slice (doc/slice.md) gives a figure for the weakest of 256 cells that the netlist order does not reshuffle.
 
-The tile is now drawn, and the table above predates it. The critical-charge rows now run on the extracted tile (16.39 fC worst, at sf), and the array's wire loads come from the tile's extraction. With those loads the schematic macro measured read access of 194.4 ns at ss and active power of 1.053 uW at tt, which misses its row. The runs are listed in the layout notes (Tile layout, Effect on the macro).
-
-Standby leakage splits into the array (78.6 nA, from one cell in each state times 128), the control block alone (7.6 nA) and the rest of the periphery (5.1 nA), from the standby bench at ff. The pattern bench measured read access of 30 ns at tt, 180 ns at ss, 10 ns at ff, 133 ns at sf and 108 ns at fs, and a least gap of 3.8 ns (ff) from a write wordline falling to precharge returning. vact was below 1 mV before the second wake-up at every corner. One critical-charge run at tt (four cases) took 25 s on one core. The write bench at tt, 8.4 us of the whole macro, took 69 s on one core, so a 1 us cycle costs about 7 s after a netlist load of about 10 s. `bash .ci/run` in a fresh clone took 12.5 to 14 minutes on 8 cores over two runs, about 80 core-minutes each.
+- Standby leakage at ff splits into the array (78.6 nA, one cell in each state times 128), the control block alone (14.5 nA) and the rest of the periphery (5.7 nA), with clk parked high.
+- The pattern bench measured read access of 24.3 ns at tt, 137.7 ns at ss, 9.3 ns at ff, 132.1 ns at sf and 100.8 ns at fs, and a least gap of 3.7 ns (ff) from a write wordline falling to precharge returning. Every cell's |q - qb| was within 0.4 mV of vdd at the start of every bench's measured window.
+- Read and write figures hold within 1% with the maximum step divided by five (doc/notes/time-step.md). Each block's shortest bench met every row at the crossings of the supply, temperature and passive ranges (doc/crossings.md).
+- The whole CI took about 26 minutes on 8 cores for that commit, 1505 s of it from the tests onward. The slice decks have since skipped their operating point, which saved about a sixth of their time in a trial run.
 
 ## Running it
 
@@ -63,7 +69,9 @@ On a fresh machine, `bash .ci/run` installs what the project needs, rebuilds the
 | `make devices` | prints the drain current a um of every device flavour and length used, at each corner |
 | `make layout` | draws the tile in Magic, checks it with Magic's full rules and writes build/layout/botkeep_tile.gds |
 | `make picture` | renders doc/tile.png from that GDS with KLayout |
-| `make check-generated` | regenerates the array, tile and benches and fails if they differ from the committed ones |
+| `make check-generated` | regenerates the array, tile, slice and benches and fails if they differ from the committed ones |
+| `make slice` | types out the one-column slice from the macro and the array |
+| `make crossings` | runs the shortest benches once at the crossings of the specification's ranges, outside CI |
 
 The project needs the sign-off command `signoff`, which is installed on the project's machines, ngspice, Magic for the layout, KLayout for its picture, the SKY130 kit under `PDK_ROOT`, and Python 3 with numpy, scipy and pytest. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. While designing, one bench at one corner runs with `signoff sim signoff/botkeep.toml BENCH --corner tt`.
 
@@ -102,9 +110,10 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 
 ## Design notes
 
-- Rails. Every gate whose PMOS is off in standby sits on vact, behind a pfet_01v8_lvt header (100 x 4 um) switched by the latched ce and backed by a 1.8 pF MIM reservoir. A small NMOS drains vact in standby, so every wake-up starts from 0 V. Gates whose output is high in standby sit on vdd and may use lvt, since their PMOS is on there. The outputs, their keepers and the ce latch stay on vdd.
+- Rails. Every gate whose PMOS is off in standby sits on vact, behind a pfet_01v8_lvt header (200 x 4 um) switched by the latched ce and backed by a 3.6 pF MIM reservoir. A small NMOS drains vact in standby, so every wake-up starts from near 0 V. Gates whose output is high in standby sit on vdd and may use lvt, since their PMOS is on there. The outputs, their keepers and the ce latch stay on vdd.
 - Long lvt devices. pfet_01v8 at short lengths loses most of its current to DIBL at ss 0 C. The cell pull-ups (0.42 x 2 um), the output pull-ups and the header are long lvt devices, which keep their current with little voltage across them and leak little at ff 70 C.
-- Timing order. pchb is clk OR a replica write wordline, so precharge returns and every input latch opens only after every wordline has fallen.
+- Timing order. pchb is clk OR a replica write wordline, so precharge returns and every input latch opens only after every wordline has fallen. The ce latch also needs clk low, so it closes at every rising edge even when vact has sagged after idle cycles.
+- Idle cycles. The read and write clock gates take clk directly and a fast copy of the latched ce, while sleep, which turns the header off, rises over microseconds.
 - Design failures met on the way and their fixes are in doc/notes/. The design review is in doc/design_review.rst.
 
 ## Not built yet

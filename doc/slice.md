@@ -12,7 +12,7 @@ Read and write time are set by the weakest of the 256 cells. A few fixed-seed sa
 
 ## Benches
 
-Both are plain decks with the whole-macro timing: 1 MHz, 500 ns high phase, inputs changed 60 ns after each rising edge through bench_driver on the bench supply, 10 ns edges, each q loaded with bench_load, and a 10 ns maximum step. ce rises 3 us before the first edge, and each run stops at 5.8 us.
+Both are plain decks with the whole-macro timing: 1 MHz, 500 ns high phase, inputs changed 60 ns after each rising edge through bench_driver on the bench supply, 10 ns edges, each q loaded with bench_load, and a 10 ns maximum step. ce rises 3 us before the first edge, and each run stops at 5.8 us. The transient takes uic and skips the operating point, as the macro benches do, so the periphery settles from 0 V in those 3 us while the cells start at their written states.
 
 | Bench | Cycles at 3.2, 4.2 and 5.2 us | Prints |
 |---|---|---|

@@ -18,7 +18,7 @@ The runs at ss with a 2 ns step ended with "Timestep too small" at the very last
 
 ## Slice benches
 
-The slice decks keep their 10 ns step. The step divided by five moved each figure by less than 1%.
+The slice decks keep their 10 ns step. The step divided by five moved each figure by less than 1%. These runs predate the uic on the slice decks, which moved no figure by more than 0.2% in a rerun of the same four cases.
 
 | Figure | Corner | 10 ns | 2 ns | Change |
 |---|---|---|---|---|

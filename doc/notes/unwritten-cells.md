@@ -9,6 +9,6 @@ A symmetric latch with no mismatch has no reason to leave its balance point, and
 ## Fix
 - Every macro bench gives every cell a written state by an .ic on q and qb, and every output keeper a defined start, and its expected memory starts with the same words, so reads of words never written are checked too.
 - 544 forced nodes made the operating point about twenty times slower, so every transient takes uic and the periphery settles during the standby that opens every bench (doc/notes/bench-measures.md).
-- Every bench prints least_cell_split_v, the least |q - qb| of the array at the start of its measured window. It was within 0.1 mV of vdd in every run we read.
+- Every bench prints least_cell_split_v, the least |q - qb| of the array at the start of its measured window. It was within 0.4 mV of vdd in every run we read.
 
 The power bench at tt then measured 0.775 uW on the first build's circuits (`signoff sim signoff/botkeep.toml power --corner tt`, schematic, estimated loads) and 0.813 uW on this build's with the extracted array loads (doc/notes/time-step.md).
