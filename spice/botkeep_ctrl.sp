@@ -27,7 +27,7 @@ xce_pass_bar_p ce_pass_bar ce_enable vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3
 xce_pass_bar_n ce_pass_bar ce_enable vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xce_pass_n ce ce_enable ce_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_pass_p ce ce_pass_bar ce_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The clock gates take a fast copy of the latched ce. sleep charges the 400 um2 header gate
+* The clock gates take a fast copy of the latched ce. sleep charges the 800 um2 header gate
 * through a weak PMOS over several us, so a cycle gated by it would still access after ce fell.
 xce_fast_bar_p ce_fast_bar ce_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_fast_bar_n ce_fast_bar ce_node vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26

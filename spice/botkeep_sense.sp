@@ -26,7 +26,7 @@ xset_n2 set_mid sensed_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.5
 * pfet_01v8 loses most of it to DIBL, and leaks about 0.6 nA at ff 70 C with q low.
 xout_p q pull_up_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * sensed drives the pull-down stack itself, a stage sooner than a gate would; rclk at the
-* bottom arrives first and keeps a precharge-phase sensed from reaching q
+* bottom arrives first and keeps a sense node that rises outside a read away from q
 xout_n1 q sensed out_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xout_n2 out_mid rclk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

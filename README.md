@@ -29,7 +29,7 @@ Every block is a hand-written SPICE subcircuit on the kit's transistors. The arr
 
 ## Results
 
-Run: `bash .ci/run` in a fresh clone of commit ddde994 with an empty HOME, which runs `signoff run` on both configurations. Critical charge comes from the extracted tile. Every other figure comes from the schematic macro (transistors with junction areas), whose array carries the wire loads extracted from the drawn cell. No figure comes from the model, which is not built yet.
+Run: `bash .ci/run` in a fresh clone of commit a30e068 with an empty HOME, which runs `signoff run` on both configurations. Critical charge comes from the extracted tile. Every other figure comes from the schematic macro (transistors with junction areas), whose array carries the wire loads extracted from the drawn cell. No figure comes from the model, which is not built yet.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ The macro's own rows hold the whole-macro mismatch samples 10% inside the specif
 - Standby leakage at ff splits into the array (78.6 nA, one cell in each state times 128), the control block alone (14.5 nA) and the rest of the periphery (5.7 nA), with clk parked high.
 - The pattern bench measured read access of 24.3 ns at tt, 137.7 ns at ss, 9.3 ns at ff, 132.1 ns at sf and 100.8 ns at fs, and a least gap of 3.7 ns (ff) from a write wordline falling to precharge returning. Every cell's |q - qb| was within 0.4 mV of vdd at the start of every bench's measured window.
 - Read and write figures hold within 1% with the maximum step divided by five (doc/notes/time-step.md). Each block's shortest bench met every row at the crossings of the supply, temperature and passive ranges (doc/crossings.md).
-- The whole CI took about 26 minutes on 8 cores for that commit, 1505 s of it from the tests onward. The slice decks have since skipped their operating point, which saved about a sixth of their time in a trial run.
+- The whole CI took 18.5 minutes on 8 cores for that commit, 1106 s of it from the tests onward. An earlier run on commit ddde994, sharing the machine with a long study, took 26 minutes.
 
 ## Running it
 
