@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from ngspice_output import clean_figures, figures, trouble
+
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("generate_benches", ROOT / "scripts" / "generate_benches.py")
 benches = importlib.util.module_from_spec(SPEC)
@@ -94,24 +96,6 @@ def run_deck(folder, stop, waveforms, measures, supply=VDD, subckts="", tran=Non
     path.write_text(deck)
     return subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
                           timeout=120)
-
-
-def figures(completed):
-    return {name: float(value)
-            for name, value in re.findall(r"^(\w+) = (\S+)$", completed.stdout, re.MULTILINE)}
-
-
-def trouble(completed):
-    """The lines by which ngspice owns up to a failed command, measure or missing vector."""
-    text = completed.stdout + completed.stderr
-    return [line for line in text.splitlines()
-            if re.search(r"\berror\b|failed!|not available", line, re.IGNORECASE)]
-
-
-def clean_figures(completed):
-    assert completed.returncode == 0, completed.stderr
-    assert trouble(completed) == []
-    return figures(completed)
 
 
 def failed(completed, figure):

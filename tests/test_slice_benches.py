@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from ngspice_output import clean_figures, figures, trouble
+
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("generate_slice", ROOT / "scripts" / "generate_slice.py")
 generator = importlib.util.module_from_spec(SPEC)
@@ -126,23 +128,6 @@ def run_bench(folder, deck, outputs, cells, supply=VDD):
     path.write_text(f"{title}\n.param vdd={supply}\n{rest}")
     return subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
                           timeout=120)
-
-
-def figures(completed):
-    return {name: float(value)
-            for name, value in re.findall(r"^(\w+) = (\S+)$", completed.stdout, re.MULTILINE)}
-
-
-def trouble(completed):
-    """The lines by which ngspice owns up to a failed command or measure."""
-    text = completed.stdout + completed.stderr
-    return [line for line in text.splitlines() if re.search(r"\berror\b|failed!", line, re.IGNORECASE)]
-
-
-def clean_figures(completed):
-    assert completed.returncode == 0, completed.stderr
-    assert trouble(completed) == []
-    return figures(completed)
 
 
 def failed(completed, figure):
