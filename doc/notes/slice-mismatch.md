@@ -25,4 +25,4 @@ We reran the slowest and the fastest sample of each miss in ngspice with probes 
 - In the write at fs the bitline falls to 0.3 V about 60 ns after the edge in both samples (30 and 3). The cell then takes 153 ns (sample 30) against 72 ns (sample 3) to its crossing. That is the slow access NMOS of one cell against its fast pull-up, the case already seen on the whole macro in "Write time over 200 ns under mismatch at fs 0 C".
 
 ## Fix
-None in this change, which leaves every circuit as it was. Both rows stand in signoff/pending with these figures. The read path needs less rbl swing before the trip (a sense trip nearer vdd, as finding 20 of the design review proposes) or a stronger read stack, which the note "Read access over 200 ns under mismatch at ss 0 C" found costs active power. The write needs more access current or a weaker pull-up at fs, within the critical-charge and restore margins.
+The slice only measured; the fix came in the control block. Two clock stages were taken off the way to the wordlines, the header was doubled and the reservoir doubled, so vact no longer sags through an access (doc/notes/vact-sag.md). With the array's extracted wire loads, `bash .ci/run` in a fresh clone of commit a30e068 gave mean plus 3 sigma of 178.4 ns for the slice read at ss and 175.8 ns for the slice write at fs, both met, and both rows have left signoff/pending. The figures above are kept as they were measured on commit 01425a2.
