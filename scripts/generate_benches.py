@@ -152,22 +152,22 @@ def cell_node(row, bit, side="q"):
     return f"v(xmacro.xarray.{side}_{row}_{bit})"
 
 
+def written(word, true_node, false_node):
+    """An .ic line that puts each bit of word on a latch, its true node high for a one."""
+    terms = []
+    for bit in range(BITS):
+        one = (word >> bit) & 1
+        terms.append(f"{true_node(bit)}={'{vdd}' if one else 0}")
+        terms.append(f"{false_node(bit)}={0 if one else '{vdd}'}")
+    return ".ic " + " ".join(terms) + "\n"
+
+
 def initial_conditions():
     """Every cell at its word of INITIAL and every output keeper at INITIAL_OUTPUT."""
     lines = ["\n* WRITTEN START\n"]
     for row, word in enumerate(INITIAL):
-        terms = []
-        for bit in range(BITS):
-            one = (word >> bit) & 1
-            terms.append(f"{cell_node(row, bit)}={'{vdd}' if one else 0}")
-            terms.append(f"{cell_node(row, bit, 'qb')}={0 if one else '{vdd}'}")
-        lines.append(".ic " + " ".join(terms) + "\n")
-    terms = []
-    for bit in range(BITS):
-        one = (INITIAL_OUTPUT >> bit) & 1
-        terms.append(f"v(q{bit})={'{vdd}' if one else 0}")
-        terms.append(f"v(xmacro.xsense{bit}.q_bar)={0 if one else '{vdd}'}")
-    lines.append(".ic " + " ".join(terms) + "\n")
+        lines.append(written(word, lambda bit: cell_node(row, bit), lambda bit: cell_node(row, bit, "qb")))
+    lines.append(written(INITIAL_OUTPUT, lambda bit: f"v(q{bit})", lambda bit: f"v(xmacro.xsense{bit}.q_bar)"))
     return "".join(lines)
 
 
