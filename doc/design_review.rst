@@ -91,7 +91,7 @@ changed after the review, the fix column says what was built.
      - Planted fault "MIM between q and vss" would not fail qcrit.
      - serious
      - The planted circuit fault is "MIM instance left out", with its margin checked first.
-     - not built yet; listed in signoff/pending
+     - fault mim_left_out in signoff/botkeep.toml, caught by qcrit_guaranteed (see row 19)
    * - 12
      - CPU time of the whole sign-off.
      - serious
@@ -148,7 +148,8 @@ changed after the review, the fix column says what was built.
      - serious
      - The fault is aimed at the datasheet's guaranteed critical charge, an own row of at least 8 fC
        at every corner on the extracted tile.
-     - not built yet; listed in signoff/pending with the datasheet
+     - own row qcrit_guaranteed and fault mim_left_out; without the MIM the extracted tile held
+       4.78 to 7.10 fC over the five corners (doc/notes/fault-mim-left-out.md)
    * - 20
      - Read under mismatch at ss, 213 ns. Most of the time went to rbl's swing to a trip near
        0.35 V, and 48 ns to the clock-to-rwl path.
