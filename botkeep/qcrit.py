@@ -8,12 +8,13 @@ from pathlib import Path
 
 # STRIKE
 TAU = 500e-12
+# The whole pulse must sit well inside the first window.
+LONGEST_TAU = 100e-9
 # The tank is an RC node that decays with the pulse's time constant and drives the strike
 # source. Any integration formula moves the same charge out of the tank as into the cell, so
 # the injected charge is exact at any step size. Its charge sits far above chgtol, so the
 # truncation-error control keeps steps fine while the pulse lasts.
 TANK_CAPACITANCE = 1e-9
-TANK_RESISTANCE = TAU / TANK_CAPACITANCE
 TANK_VOLTAGE = 1.0
 
 # SEARCH
@@ -221,9 +222,19 @@ def read_vdd(path):
     return vdd
 
 
+def read_tau(text):
+    try:
+        tau = float(text)
+    except (TypeError, ValueError):
+        raise QcritError(f"time constant {text!r} is not a number in seconds") from None
+    if not 0 < tau <= LONGEST_TAU:
+        raise QcritError(f"time constant {tau!r} s is not between 0 and {LONGEST_TAU!r} s")
+    return tau
+
+
 # DECK
 def build_deck(case, header, netlist, cell, ports, other_nets, vdd, node_q="strike_q",
-               node_qb="strike_qb", upper_fc=UPPER_FC, halvings=HALVINGS):
+               node_qb="strike_qb", upper_fc=UPPER_FC, halvings=HALVINGS, tau=TAU):
     struck, state = case.split("_")
     struck_node = node_q if struck == "q" else node_qb
     q_high = (struck == "q") == (state == "high")
@@ -231,7 +242,7 @@ def build_deck(case, header, netlist, cell, ports, other_nets, vdd, node_q="stri
     quantum_fc = upper_fc / 2**halvings
     # A struck high node loses charge, so the current leaves it; a low node gains charge.
     terminals = f"{struck_node} probe" if state == "high" else f"probe {struck_node}"
-    gain = f"{{charge_fc*1e-15/({TAU!r}*{TANK_VOLTAGE!r})}}"
+    gain = f"{{charge_fc*1e-15/({tau!r}*{TANK_VOLTAGE!r})}}"
 
     initial = [f"v(tank)={TANK_VOLTAGE!r}",
                f"v({node_q})={vdd if q_high else 0!r}",
@@ -244,7 +255,7 @@ def build_deck(case, header, netlist, cell, ports, other_nets, vdd, node_q="stri
     initial_lines = "\n".join(f".ic {entry}" for entry in initial)
 
     threshold = SETTLED_FRACTION * vdd
-    return f"""* qcrit {case}
+    return f"""* qcrit {case}, tau {tau!r} s
 .include "{Path(header).resolve()}"
 .include "{Path(netlist).resolve()}"
 
@@ -257,7 +268,7 @@ xtile {' '.join(ports)} {cell}
 
 * STRIKE
 ctank tank 0 {TANK_CAPACITANCE!r}
-rtank tank 0 {TANK_RESISTANCE!r}
+rtank tank 0 {tau / TANK_CAPACITANCE!r}
 gstrike {terminals} tank 0 {gain}
 vprobe probe 0 0
 
@@ -341,7 +352,7 @@ while stage lt 3
   end
 
   * PULSE RESOLUTION
-  let pulse_points = mean(time lt {5 * TAU!r}) * points
+  let pulse_points = mean(time lt {5 * tau!r}) * points
   if pulse_points lt {PULSE_POINTS}
     echo qcrit: coarse pulse has $&pulse_points points in five time constants
     let failed = 1
@@ -491,7 +502,7 @@ def run_ngspice(deck_path, log_path, quantum_fc, halvings=HALVINGS):
 
 
 def run_case(case, header, netlist, cell, bitcell, node_q, node_qb, directory,
-             upper_fc=UPPER_FC, halvings=HALVINGS):
+             upper_fc=UPPER_FC, halvings=HALVINGS, tau=TAU):
     subckts = read_subckts(netlist)
     if cell not in subckts:
         raise QcritError(f"netlist {netlist} has no subckt {cell}")
@@ -499,7 +510,7 @@ def run_case(case, header, netlist, cell, bitcell, node_q, node_qb, directory,
     other_nets = other_storage_nets(subckts, cell, bitcell, node_q, node_qb)
     vdd = read_vdd(header)
     deck = build_deck(case, header, netlist, cell, ports, other_nets, vdd, node_q, node_qb,
-                      upper_fc, halvings)
+                      upper_fc, halvings, tau)
     directory = Path(directory)
     (directory / ".spiceinit").write_text(SPICEINIT)
     deck_path = directory / f"qcrit_{case}.sp"
@@ -531,12 +542,18 @@ def parse_arguments(argv):
     parser.add_argument("--cases", default=",".join(CASES))
     parser.add_argument("--upper", type=float, default=UPPER_FC, help="first upper bracket in fC")
     parser.add_argument("--halvings", type=int, default=HALVINGS)
+    parser.add_argument("--tau", default=os.environ.get("SIGNOFF_TAU", repr(TAU)),
+                        help="time constant of the strike in s")
     arguments = parser.parse_args(argv)
     for name in ("netlist", "header", "dir"):
         if not getattr(arguments, name):
             parser.error(f"--{name} is not given and its SIGNOFF_ variable is not set")
     if arguments.upper <= 0 or not 1 <= arguments.halvings <= 16:
         parser.error("--upper must be positive and --halvings between 1 and 16")
+    try:
+        arguments.tau = read_tau(arguments.tau)
+    except QcritError as error:
+        parser.error(str(error))
     arguments.cases = arguments.cases.split(",")
     for case in arguments.cases:
         if case not in CASES:
@@ -557,7 +574,7 @@ def main(argv=None):
             result = run_case(case, arguments.header, arguments.netlist, arguments.cell.lower(),
                               arguments.bitcell.lower(), arguments.node_q.lower(),
                               arguments.node_qb.lower(), arguments.dir, arguments.upper,
-                              arguments.halvings)
+                              arguments.halvings, arguments.tau)
             print(f"{case}: {len(result.trials)} trials, longest window "
                   f"{max(trial.window for trial in result.trials):g} s", file=sys.stderr)
             figures[case] = result.qcrit_fc
@@ -565,7 +582,7 @@ def main(argv=None):
         print(f"qcrit: {error}", file=sys.stderr)
         return 1
     weakest, value = smallest(figures)
-    print(f"weakest case: {weakest}", file=sys.stderr)
+    print(f"weakest case: {weakest}, tau {arguments.tau:g} s", file=sys.stderr)
     for name, figure in figures.items():
         print(f"qcrit_{name}_fc = {figure:.4f}")
     print(f"qcrit_fc = {value:.4f}")

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -53,9 +54,9 @@ def kit_header(folder):
     return path
 
 
-def run_command(folder, netlist, header, *options):
-    environment = {name: value for name, value in os.environ.items()
-                   if not name.startswith("SIGNOFF_")}
+def run_command(folder, netlist, header, *options, environment=None):
+    environment = {**{name: value for name, value in os.environ.items()
+                      if not name.startswith("SIGNOFF_")}, **(environment or {})}
     return subprocess.run(
         [sys.executable, "-m", "botkeep.qcrit", "--netlist", str(netlist), "--header", str(header),
          "--dir", str(folder), *options],
@@ -118,6 +119,73 @@ def test_command_prints_the_figures(tmp_path):
         figures[name] = float(value)
     assert set(figures) == {"qcrit_q_high_fc", "qcrit_q_low_fc", "qcrit_fc"}
     assert figures["qcrit_fc"] == min(figures["qcrit_q_high_fc"], figures["qcrit_q_low_fc"])
+
+
+# TIME CONSTANT
+@pytest.mark.parametrize("tau", [250e-12, 750e-12])
+def test_pulse_decays_with_its_time_constant(tmp_path, tau):
+    netlist = CASES / "qcrit_plain_capacitor_tile.sp"
+    subckts = qcrit.read_subckts(netlist)
+    ports = qcrit.tile_connections(subckts["botkeep_tile"]["ports"], "strike_q", "strike_qb")
+    deck = qcrit.build_deck("q_low", plain_header(tmp_path), netlist, "botkeep_tile", ports, [],
+                            VDD, tau=tau)
+    charge_fc = 1.0
+    units = charge_fc / (qcrit.UPPER_FC / 2**qcrit.HALVINGS)
+    # Our own control block: the strike current one and two time constants in.
+    control = f""".control
+alterparam charge_units={units:g}
+reset
+tran 1p {10 * tau!r} 0 {tau / 50!r}
+meas tran first find i(vprobe) at={tau!r}
+meas tran second find i(vprobe) at={2 * tau!r}
+echo pulse first $&first second $&second
+.endc
+.end
+"""
+    deck = deck[:deck.index(".control")] + control
+    path = tmp_path / "pulse.sp"
+    path.write_text(deck)
+    output = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                            text=True, check=True).stdout
+    first, second = map(float, re.search(r"^pulse first (\S+) second (\S+)", output,
+                                         re.MULTILINE).groups())
+    expected = charge_fc * 1e-15 / tau * math.exp(-1)
+    assert abs(abs(first) - expected) < 0.02 * expected
+    assert abs(second / first - math.exp(-1)) < 0.01
+
+
+def deck_strike(folder):
+    deck = (folder / "qcrit_q_high.sp").read_text()
+    resistance = float(re.search(r"^rtank tank 0 (\S+)$", deck, re.MULTILINE).group(1))
+    gain = re.search(r"^gstrike .* \{charge_fc\*1e-15/\((\S+)\*", deck, re.MULTILINE).group(1)
+    return resistance * qcrit.TANK_CAPACITANCE, float(gain)
+
+
+@pytest.mark.parametrize("options, environment, tau", [
+    ((), {}, 500e-12),
+    ((), {"SIGNOFF_TAU": "2.5e-10"}, 250e-12),
+    (("--tau", "7.5e-10"), {}, 750e-12),
+    (("--tau", "7.5e-10"), {"SIGNOFF_TAU": "2.5e-10"}, 750e-12),
+])
+def test_time_constant_reaches_the_deck(tmp_path, options, environment, tau):
+    completed = run_command(tmp_path, CASES / "qcrit_capacitor_tile.sp", plain_header(tmp_path),
+                            "--cases", "q_high", "--halvings", "4", *options,
+                            environment=environment)
+    assert completed.returncode == 0, completed.stderr
+    tank_tau, gain_tau = deck_strike(tmp_path)
+    assert tank_tau == pytest.approx(tau, rel=1e-9)
+    assert gain_tau == pytest.approx(tau, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["250p", "", "tau", "0", "-2.5e-10", "nan", "inf", "1e-6"])
+def test_bad_time_constant_fails(tmp_path, text):
+    for options, environment in (((), {"SIGNOFF_TAU": text}), ((f"--tau={text}",), {})):
+        completed = run_command(tmp_path, CASES / "qcrit_capacitor_tile.sp",
+                                plain_header(tmp_path), *options, environment=environment)
+        assert completed.returncode != 0
+        assert "time constant" in completed.stderr
+        assert completed.stdout == ""
+        assert not (tmp_path / "qcrit_q_high.sp").exists()
 
 
 # SMALLEST CASE
