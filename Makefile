@@ -3,7 +3,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := ss,0,0.6,0.6 ff,70,0.75,0 tt,25,0.65,0.65 fs,0,0.6,0.6 sf,70,0.6,0
 
-.PHONY: all netlists benches slice check-generated test signoff devices layout picture crossings clean
+.PHONY: all netlists benches slice check-generated test signoff devices layout picture crossings \
+	qcrit-without-mim qcrit-with-mim datasheet-runs plots clean
 
 all: netlists benches
 
@@ -77,6 +78,82 @@ crossings: layout
 	done >> build/crossings/table.md; \
 	cat build/crossings/table.md; \
 	exit $$status
+
+# DATASHEET
+# Sweeps for the datasheet, outside CI. Each sweep has its own signoff --out folder under
+# build/datasheet, with the commit it ran on, and the plot script reads its spec/values.csv.
+# signoff sim exits non-zero when a row is missed, which is expected off the specification's rail,
+# so a sweep goes on and the plot script's check fails the target if any point lacks its figure.
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := tt,ss,ff,sf,fs
+SWEEP := signoff sim signoff/botkeep.toml -j 3 --samples 0
+WITHOUT_MIM := $(DATASHEET)/without_mim
+COMMIT := $(shell git describe --always --dirty)
+
+# The copy keeps every transistor and every extracted wiring capacitance and loses the 30 MIM
+# devices of the core and the dummy ring. The configuration takes the locked corners and rows.
+define WITHOUT_MIM_CONFIG
+include = "signoff/botkeep.limits.toml"
+
+[library]
+cells = ["botkeep_tile"]
+schematic = "$(WITHOUT_MIM)/{cell}.spice"
+
+[[bench]]
+name = "qcrit"
+command = "python3 -m botkeep.qcrit"
+cell = ["botkeep_tile"]
+endef
+export WITHOUT_MIM_CONFIG
+
+qcrit-without-mim: layout
+	signoff extract signoff/botkeep_tile.toml botkeep_tile
+	rm -rf $(WITHOUT_MIM) && mkdir -p $(WITHOUT_MIM)
+	awk '/^[^+]/ {skip = /cap_mim_m3_1/} !skip' build/extracted/botkeep_tile.spice > $(WITHOUT_MIM)/botkeep_tile.spice
+	with=$$(grep -ci cap_mim build/extracted/botkeep_tile.spice); \
+	without=$$(grep -ci cap_mim $(WITHOUT_MIM)/botkeep_tile.spice); \
+	transistors=$$(grep -ci 'fet_01v8' $(WITHOUT_MIM)/botkeep_tile.spice); \
+	echo "MIM devices: $$with extracted, $$without in the copy; transistors in the copy: $$transistors" \
+	  | tee $(WITHOUT_MIM)/devices.txt; \
+	[ "$$with" -eq 30 ] && [ "$$without" -eq 0 ] && [ "$$transistors" -eq 240 ]
+	echo "$$WITHOUT_MIM_CONFIG" > $(DATASHEET)/without_mim.toml
+	signoff sim $(DATASHEET)/without_mim.toml qcrit -j 3 --samples 0 --corner $(DATASHEET_CORNERS) \
+	  --out $(DATASHEET)/qcrit_without_mim > $(DATASHEET)/qcrit_without_mim.log 2>&1 || true
+	echo $(COMMIT) > $(DATASHEET)/qcrit_without_mim/commit
+	$(PYTHON) scripts/plot_datasheet.py --check qcrit_without_mim
+
+qcrit-with-mim: layout
+	mkdir -p $(DATASHEET)
+	$(SWEEP) qcrit --corner $(DATASHEET_CORNERS) --out $(DATASHEET)/qcrit_with_mim \
+	  > $(DATASHEET)/qcrit_with_mim.log 2>&1 || true
+	echo $(COMMIT) > $(DATASHEET)/qcrit_with_mim/commit
+	$(PYTHON) scripts/plot_datasheet.py --check qcrit_with_mim
+
+# read is a whole-macro transient of a few core-minutes at each supply. At ss and 0.55 V, below
+# the specification's rail, reads fail and signoff voids the run, which leaves a sweep's whole row
+# without values, so that point runs alone and its log is printed.
+datasheet-runs: qcrit-with-mim qcrit-without-mim
+	$(SWEEP) qcrit --corner tt --at tau=250e-12,500e-12,750e-12 --out $(DATASHEET)/qcrit_tau \
+	  > $(DATASHEET)/qcrit_tau.log 2>&1 || true
+	echo $(COMMIT) > $(DATASHEET)/qcrit_tau/commit
+	$(SWEEP) qcrit --corner tt --at vdd=0.5,0.55,0.6,0.65,0.7,0.75 --out $(DATASHEET)/qcrit_supply \
+	  > $(DATASHEET)/qcrit_supply.log 2>&1 || true
+	echo $(COMMIT) > $(DATASHEET)/qcrit_supply/commit
+	$(SWEEP) read --corner ss --at vdd=0.6,0.65,0.7,0.75 --out $(DATASHEET)/read_supply \
+	  > $(DATASHEET)/read_supply.log 2>&1 || true
+	echo $(COMMIT) > $(DATASHEET)/read_supply/commit
+	$(SWEEP) read --corner ss --at vdd=0.55 --out $(DATASHEET)/read_supply_low \
+	  > $(DATASHEET)/read_supply_low.log 2>&1 || true
+	echo $(COMMIT) > $(DATASHEET)/read_supply_low/commit
+	grep -h '^t_access_ns\|^bit_errors\|^least_cell_split_v' $(DATASHEET)/read_supply_low/spec/read/*/run.log
+	$(SWEEP) standby --corner ff --at temp=0,25,50,70 --out $(DATASHEET)/standby_temperature \
+	  > $(DATASHEET)/standby_temperature.log 2>&1 || true
+	echo $(COMMIT) > $(DATASHEET)/standby_temperature/commit
+	$(PYTHON) scripts/plot_datasheet.py --check qcrit_tau qcrit_supply read_supply standby_temperature
+
+# matplotlib is needed here alone, not in CI
+plots:
+	$(PYTHON) scripts/plot_datasheet.py --out doc
 
 clean:
 	rm -rf build spec
