@@ -146,13 +146,13 @@ def new_figure(pyplot, title, footnote):
     axes.set_title(title, fontsize=10)
     axes.grid(True, linewidth=0.4, alpha=0.5)
     figure.text(0.01, 0.01, footnote, fontsize=6.5, color="0.3")
-    figure.subplots_adjust(left=0.12, right=0.97, top=0.91, bottom=0.23)
+    figure.subplots_adjust(left=0.12, right=0.97, top=0.91, bottom=0.25)
     return figure, axes
 
 
-def footnote(folder, names, command):
+def footnote(folder, names, command, remark=None):
     runs = [f"build/datasheet/{name} on commit {run_commit(folder, name)}" for name in names]
-    return "\n".join([f"Run: {command}"] + runs)
+    return "\n".join([f"Run: {command}"] + runs + ([remark] if remark else []))
 
 
 def plot_corners(pyplot, folder, out):
@@ -179,12 +179,12 @@ def plot_corners(pyplot, folder, out):
 
 
 def plot_line(pyplot, folder, out, name, title, xlabel, ylabel, scale=1.0, limit=None,
-              limit_label=None):
+              limit_label=None, remark=None):
     sweep = SWEEPS[name]
     values = sweep_values(folder, name)
     corner = sweep.corners[0]
     figure, axes = new_figure(pyplot, f"{title}, {sweep.source}",
-                              footnote(folder, [name], "make datasheet-runs"))
+                              footnote(folder, [name], "make datasheet-runs", remark))
     points = [point * scale for point in sweep.points]
     axes.plot(points, [values[corner, point] for point in sweep.points], marker="o",
               color="tab:blue")
@@ -193,7 +193,7 @@ def plot_line(pyplot, folder, out, name, title, xlabel, ylabel, scale=1.0, limit
         axes.legend(fontsize=7)
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
-    axes.set_ylim(bottom=0)
+    axes.set_ylim(0, 1.2 * max([*values.values(), limit or 0]))
     figure.savefig(out / f"{name}.png")
 
 
@@ -209,7 +209,8 @@ def plot_all(folder, out):
     plot_line(pyplot, folder, out, "qcrit_supply", "Critical charge against supply, tt, 500 ps",
               "vdd (V)", "critical charge (fC)", limit=2.0, limit_label="specification, 2 fC")
     plot_line(pyplot, folder, out, "read_supply", "Read access against supply, ss, 0 C",
-              "vdd (V)", "read access (ns)", limit=200, limit_label="specification, 200 ns")
+              "vdd (V)", "read access (ns)", limit=200, limit_label="specification, 200 ns",
+              remark="0.55 V is left out: reads fail there (build/datasheet/read_supply_low)")
     plot_line(pyplot, folder, out, "standby_temperature",
               "Standby leakage a bit against temperature, ff, 0.75 V", "temperature (C)",
               "leakage a bit (pA)", limit=500, limit_label="specification, 500 pA")

@@ -1,0 +1,152 @@
+# Botkeep datasheet
+
+Botkeep is a 256-bit SRAM macro (16 words of 16 bits) for an always-on sensor chip on SKY130. It runs near threshold, on a 0.6 to 0.75 V rail from 0 to 70 C. Its cell is an 8T cell, a 6T latch with a two-transistor read buffer on its own read wordline and read bitline, so a read never touches the storage nodes. A cap_mim_m3_1 capacitor of 2 x 2 um is stacked over each cell between its two storage nodes. A particle strike on one node must drag the other node with it, so the capacitor raises the critical charge two to three times. Reads and writes are synchronous to the rising edge of clk, and the macro drops into a low-leakage standby on its own when ce stays low.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | clock. The low phase precharges and opens the input latches, and the high phase reads or writes. |
+| ce | in | chip enable, latched at the rising edge. A cycle with ce low is idle. |
+| we | in | write enable, latched |
+| a[3:0] | in | word address, latched |
+| d[15:0] | in | write data, latched |
+| q[15:0] | out | read data, held from the end of a read until the next read |
+| vdd, vss | supply | 0.6 to 0.75 V |
+
+## Timing
+
+The clock, setup and hold figures are those that every bench uses. A longer high phase with ce high is not characterised.
+
+| Parameter | Value | Condition |
+|---|---|---|
+| Clock period | 1 us | 500 ns high |
+| Setup of ce, we, a and d before the rising edge of clk | 940 ns | inputs change 60 ns after each rising edge |
+| Hold after the rising edge | 60 ns | |
+| Read access, rising edge to the last q at 50% | 134.6 ns (CI run, schematic), limit 200 ns | ss, 0.6 V, 0 C |
+| Write, rising edge to the storage nodes crossing | 104.2 ns (CI run, schematic), limit 200 ns | ss, 0.6 V, 0 C |
+| Idle cycles before an access at full speed | at most 2 | ce low at the rising edge, clock running |
+| Standby entry | ce low for 40 us | |
+| Wake-up | 3 us | ce high with clk low before the first rising edge |
+
+### Read output window
+
+- q is valid from the read access time after the rising edge of a read until the rising edge of the next read. Idle cycles and writes leave q unchanged.
+- Between a read's rising edge and its access time q may glitch, and it must not be sampled there (design review, row 6). In the read bench's second read of a word of zeros at ss and 0.6 V, every q rose past half of vdd before it fell back (make datasheet-runs, schematic). The same read at 0.65 V and above showed no glitch.
+
+### Idle cycles, standby and wake-up
+
+- A cycle whose latched ce is low neither reads nor writes, whatever we, a and d do.
+- After one or two idle cycles the next cycle with ce high works at full speed.
+- After more than two idle cycles the macro must be woken before its next access. ce rises while clk is low, and clk stays low for 3 us before the first rising edge. The rule holds from any state between three idle cycles and full standby.
+- Once ce has been low for 40 us the macro is in standby. clk may then be parked at either level or keep running.
+- Data is undefined after power-up until it is written.
+
+## Operating conditions
+
+| Condition | Range | Note |
+|---|---|---|
+| Supply for reads and writes | 0.6 to 0.75 V | reads and writes fail at ss and 0.55 V |
+| Supply for holding data | 0.5 V and up | retention stretch row at 70 C and the five corners, no access |
+| Temperature | 0 to 70 C | |
+| Clock | 1 MHz, 500 ns high phase | |
+| Output load | 10 fF and one kit inverter on each q | as in every bench |
+
+## Results
+
+The signed-off figures come from `bash .ci/run` in a fresh clone of commit a30e068, which runs `signoff run` on both configurations (the CI run). Critical charge comes from the extracted tile. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. No figure here comes from the model.
+
+| Figure | Condition | Value | Run | Source |
+|---|---|---|---|---|
+| Critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.39 fC (sf), up to 19.70 fC | CI run | extracted tile |
+| Critical-charge spread, sigma over mean of 30 samples | tt, 0.6 V | 1.86% | CI run | extracted tile |
+| Read access | ss, 0.6 V, 0 C | 134.6 ns | CI run | schematic |
+| Write to the storage nodes crossing | ss, 0.6 V, 0 C | 104.2 ns | CI run | schematic |
+| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 507 ns | CI run | schematic |
+| Standby leakage a bit | ff, 0.75 V, 70 C | 386.1 pA | CI run | schematic |
+| Average power, alternating reads and writes | tt, 0.65 V, 25 C, 1 MHz | 0.813 uW | CI run | schematic |
+| March, every word in both polarities | tt | 0 of 512 bits wrong | CI run | schematic |
+| Pattern with idle cycles, standby and wake-ups | five corners | 0 of 272 bits wrong at each | CI run | schematic |
+| Retention | 0.5 V, 70 C, five corners | 0 of 80 bits wrong at each | CI run | schematic |
+| Read access, 3 mismatch samples | ss and fs | 101.1 to 164.0 ns | CI run | schematic |
+| Write, 3 mismatch samples | ss and fs | 110.4 to 171.3 ns | CI run | schematic |
+| Slice read access, mean plus 3 sigma of 30 samples | ss | 178.4 ns | CI run | schematic |
+| Slice write, mean plus 3 sigma of 30 samples | fs | 175.8 ns | CI run | schematic |
+| Critical charge with the MIM removed | 500 ps, 0.6 V, five corners | 6.56 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
+| Critical charge against strike time constant | tt, 0.6 V, 250 to 750 ps | 17.41 to 18.39 fC | make datasheet-runs | extracted tile |
+| Critical charge against supply | tt, 500 ps, 0.5 to 0.75 V | 14.70 to 22.98 fC | make datasheet-runs | extracted tile |
+| Read access against supply | ss, 0 C, 0.6 to 0.75 V | 134.6 down to 35.0 ns | make datasheet-runs | schematic |
+| Standby leakage a bit against temperature | ff, 0.75 V, 0 to 70 C | 12.4 up to 386.1 pA | make datasheet-runs | schematic |
+
+The last five rows come from the datasheet's own runs on commit c5621ef, whose circuits, benches and critical-charge tool are those of the CI run. The critical-charge tool there only gained the option for the strike's time constant, and the run at 500 ps repeats the CI run's figures to the last digit.
+
+## The cell with and without its MIM
+
+We compare the cell with the same cell without its capacitor, at the same 0.6 V rail and with the same 500 ps strike. Both figures come from the extracted tile. `make qcrit-without-mim` copies the extraction of the drawn tile (`signoff extract signoff/botkeep_tile.toml botkeep_tile`) with every cap_mim_m3_1 removed, checks that the copy has 0 of the 30 MIM devices and all 240 transistors, and runs the critical-charge bench on the copy at the five sign-off corners. `make qcrit-with-mim` runs the same bench on the extraction itself, which `signoff sim signoff/botkeep.toml qcrit` simulates unchanged.
+
+| Corner | Temperature | With MIM | Weakest case | MIM removed | Weakest case | Ratio |
+|---|---|---|---|---|---|---|
+| tt | 25 C | 17.86 fC | q_high | 7.25 fC | q_high | 2.5 |
+| ss | 0 C | 18.81 fC | q_high | 6.56 fC | q_high | 2.9 |
+| ff | 70 C | 17.55 fC | q_high | 8.86 fC | q_high | 2.0 |
+| sf | 70 C | 16.39 fC | q_high | 6.89 fC | q_high | 2.4 |
+| fs | 0 C | 19.70 fC | q_high | 8.15 fC | q_low | 2.4 |
+
+![Critical charge by corner with and without the MIM](qcrit_corners.png)
+
+- The MIM raises the critical charge 2.0 to 2.9 times. Without it the weakest corner is ss, and with it sf.
+- Both cells meet the specification's 2.0 fC at every corner. Only the cell with its MIM meets the guaranteed 8 fC below.
+- The copy keeps every extracted wiring capacitance, including 1.40 fF between the struck cell's two storage nodes. Part of it may come from the edges of the plates, which a cell drawn without its MIM would lack, so the figures without the MIM may read a little high.
+- The first build's schematic cell without its MIM held 3.1 to 5.4 fC (design review, row 19). This build's extracted cell holds more. We have not split the gain between the changes to the cell since then and the extracted wiring.
+
+## Plots
+
+Each plot names in its footnote the make target and the run folder it comes from, with the commit. The title says whether it comes from the extracted tile or the schematic macro.
+
+![Critical charge against the strike's time constant](qcrit_tau.png)
+
+Critical charge at tt and 0.6 V rises from 17.41 fC at 250 ps to 17.86 fC at 500 ps and 18.39 fC at 750 ps. A slower pulse leaves the restoring transistor more time to carry charge away while the pulse lasts, so the figure rises, by 6% from 250 to 750 ps.
+
+![Critical charge against supply](qcrit_supply.png)
+
+Critical charge at tt with a 500 ps strike grows almost in proportion to the rail, from 14.70 fC at 0.5 V to 22.98 fC at 0.75 V, because the strike must move the storage nodes through a swing that scales with vdd.
+
+![Read access against supply at ss](read_supply.png)
+
+Read access at ss and 0 C falls from 134.6 ns at 0.6 V to 64.3, 44.3 and 35.0 ns at 0.65, 0.7 and 0.75 V. At 0.55 V, below the specification's rail, writes no longer finish and reads no longer trip the sense within the high phase, so that run read 32 of 64 bits wrong and gave no valid access time (note "Reads and writes fail at ss, 0 C and 0.55 V").
+
+![Standby leakage against temperature at ff](standby_temperature.png)
+
+Standby leakage at ff and 0.75 V is 12.4, 36.8, 141.6 and 386.1 pA a bit at 0, 25, 50 and 70 C, 31 times more from 0 to 70 C. The array is most of it at every temperature (2.2 of 3.2 nA for the macro at 0 C, 78.6 of 98.8 nA at 70 C).
+
+The tile's layout is shown in "Tile layout".
+
+## Guaranteed critical charge
+
+We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps strike at 0.6 V, on the extracted tile. It is an own sign-off row, qcrit_guaranteed, of the critical-charge bench.
+
+- With the MIM the weakest corner holds 16.39 fC (sf), twice the guarantee.
+- Without the MIM the cell falls below 8 fC at tt, ss and sf (6.56 to 7.25 fC), so the row fails for a cell whose capacitor is missing, which the specification's 2.0 fC row cannot see. At ff and fs the cell without its MIM still holds 8.86 and 8.15 fC, so those two corners alone would not catch it.
+
+## Model
+
+The macro has a real-number SystemVerilog model, module botkeep in model/botkeep.sv. Its parameters come from block simulations at each corner. Its figures and its agreement with the transistors are not part of this datasheet yet.
+
+## Runs
+
+Every datasheet run is `signoff sim` with `-j 3 --samples 0` and its own `--out` folder under build/datasheet/, whose spec/values.csv and spec/table.md hold the figures. `make plots` reads those files and writes the PNG files here. `make datasheet-runs` on commit c5621ef, which runs every line below, took 17.0 minutes and 34.2 CPU minutes on a machine shared with other runs, and gave the same figures as a first pass of the same commands. The CPU time of each command below is the user time of that first pass.
+
+| Target | Command | Folder | CPU time |
+|---|---|---|---|
+| make qcrit-with-mim | `signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs` | qcrit_with_mim | 2.4 min |
+| make qcrit-without-mim | `signoff sim build/datasheet/without_mim.toml qcrit --corner tt,ss,ff,sf,fs` | qcrit_without_mim | 2.0 min |
+| make datasheet-runs | `signoff sim signoff/botkeep.toml qcrit --corner tt --at tau=250e-12,500e-12,750e-12` | qcrit_tau | 1.4 min |
+| make datasheet-runs | `signoff sim signoff/botkeep.toml qcrit --corner tt --at vdd=0.5,0.55,0.6,0.65,0.7,0.75` | qcrit_supply | 2.7 min |
+| make datasheet-runs | `signoff sim signoff/botkeep.toml read --corner ss --at vdd=0.6,0.65,0.7,0.75` | read_supply | 10.1 min with 0.55 V |
+| make datasheet-runs | `signoff sim signoff/botkeep.toml read --corner ss --at vdd=0.55` | read_supply_low | in the line above |
+| make datasheet-runs | `signoff sim signoff/botkeep.toml standby --corner ff --at temp=0,25,50,70` | standby_temperature | 11.0 min |
+
+- signoff passes a parameter given with --at to a command bench as SIGNOFF_<PARAMETER>, so tau reaches the critical-charge tool as SIGNOFF_TAU. Without it the tool keeps its 500 ps.
+- The configuration without the MIM is written into build/datasheet/ by the make target. It includes the locked corners and rows and lists the copy as the tile's schematic, so signoff labels those figures "schematic" although they come from the extraction.
+- signoff voids a run on any failed measure and then leaves the whole row of a sweep without values, so the read at 0.55 V runs in its own folder. Its log holds the bit errors.
+- The critical-charge rows read "500 ps pulse" in signoff's own table whatever the time constant. The run folder's name and the deck's title line give the real one.
