@@ -122,6 +122,21 @@ qcrit-without-mim: layout
 	echo $(COMMIT) > $(DATASHEET)/qcrit_without_mim/commit
 	$(PYTHON) scripts/plot_datasheet.py --check qcrit_without_mim
 
+# The cell drawn without its MIM: the planted fault's patch, applied to a copy of the committed
+# files, takes the capacitor, its plates and their vias out of the schematic and the layout alike.
+DRAWN_WITHOUT_MIM := $(DATASHEET)/drawn_without_mim
+
+qcrit-drawn-without-mim:
+	rm -rf $(DRAWN_WITHOUT_MIM) && mkdir -p $(DRAWN_WITHOUT_MIM)
+	git ls-files -z | xargs -0 cp --parents -t $(DRAWN_WITHOUT_MIM)
+	patch -p1 -d $(DRAWN_WITHOUT_MIM) < tests/faults/mim_left_out.patch
+	$(MAKE) -C $(DRAWN_WITHOUT_MIM) layout
+	cd $(DRAWN_WITHOUT_MIM) && signoff sim signoff/botkeep.toml qcrit -j 3 --samples 0 \
+	  --corner $(DATASHEET_CORNERS) --out ../qcrit_drawn_without_mim \
+	  > ../qcrit_drawn_without_mim.log 2>&1 || true
+	echo $(COMMIT) > $(DATASHEET)/qcrit_drawn_without_mim/commit
+	$(PYTHON) scripts/plot_datasheet.py --check qcrit_drawn_without_mim
+
 qcrit-with-mim: layout
 	mkdir -p $(DATASHEET)
 	$(SWEEP) qcrit --corner $(DATASHEET_CORNERS) --out $(DATASHEET)/qcrit_with_mim \
@@ -132,7 +147,7 @@ qcrit-with-mim: layout
 # read is a whole-macro transient of a few core-minutes at each supply. At ss and 0.55 V, below
 # the specification's rail, reads fail and signoff voids the run, which leaves a sweep's whole row
 # without values, so that point runs alone and its log is printed.
-datasheet-runs: qcrit-with-mim qcrit-without-mim
+datasheet-runs: qcrit-with-mim qcrit-without-mim qcrit-drawn-without-mim
 	$(SWEEP) qcrit --corner tt --at tau=250e-12,500e-12,750e-12 --out $(DATASHEET)/qcrit_tau \
 	  > $(DATASHEET)/qcrit_tau.log 2>&1 || true
 	echo $(COMMIT) > $(DATASHEET)/qcrit_tau/commit

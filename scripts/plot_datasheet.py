@@ -45,12 +45,14 @@ class Sweep:
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 # SWEEPS
-# Each folder is one signoff --out folder that make qcrit-with-mim, qcrit-without-mim or
-# datasheet-runs wrote.
+# Each folder is one signoff --out folder that make qcrit-with-mim, qcrit-without-mim,
+# qcrit-drawn-without-mim or datasheet-runs wrote.
 SWEEPS = {
     "qcrit_with_mim": Sweep("qcrit", "fC", CORNERS, "vdd", (0.6,), "extracted tile"),
     "qcrit_without_mim": Sweep("qcrit", "fC", CORNERS, "vdd", (0.6,),
                                "extracted tile, MIM removed"),
+    "qcrit_drawn_without_mim": Sweep("qcrit", "fC", CORNERS, "vdd", (0.6,),
+                                     "extracted tile, drawn without MIM"),
     "qcrit_tau": Sweep("qcrit", "fC", ("tt",), "tau", (250e-12, 500e-12, 750e-12),
                        "extracted tile"),
     "qcrit_supply": Sweep("qcrit", "fC", ("tt",), "vdd", (0.5, 0.55, 0.6, 0.65, 0.7, 0.75),
@@ -156,25 +158,27 @@ def footnote(folder, names, command, remark=None):
 
 
 def plot_corners(pyplot, folder, out):
-    with_mim = sweep_values(folder, "qcrit_with_mim")
-    without_mim = sweep_values(folder, "qcrit_without_mim")
+    series = [("qcrit_with_mim", "with MIM", "tab:blue"),
+              ("qcrit_without_mim", "MIM removed from the extraction", "tab:orange"),
+              ("qcrit_drawn_without_mim", "drawn without MIM", "tab:green")]
+    values = {name: sweep_values(folder, name) for name, _, _ in series}
     figure, axes = new_figure(
         pyplot, "Critical charge by corner, 500 ps, 0.6 V, extracted tile",
-        footnote(folder, ["qcrit_with_mim", "qcrit_without_mim"],
-                 "make qcrit-with-mim qcrit-without-mim (MIM removed from a copy)"))
+        footnote(folder, [name for name, _, _ in series],
+                 "make qcrit-with-mim qcrit-without-mim qcrit-drawn-without-mim"))
     positions = range(len(CORNERS))
-    width = 0.38
-    axes.bar([x - width / 2 for x in positions], [with_mim[corner, 0.6] for corner in CORNERS],
-             width, label="with MIM", color="tab:blue")
-    axes.bar([x + width / 2 for x in positions], [without_mim[corner, 0.6] for corner in CORNERS],
-             width, label="MIM removed", color="tab:orange")
+    width = 0.27
+    for index, (name, label, color) in enumerate(series):
+        offset = (index - 1) * width
+        axes.bar([x + offset for x in positions], [values[name][corner, 0.6] for corner in CORNERS],
+                 width, label=label, color=color)
     axes.axhline(8.0, color="tab:red", linewidth=1, linestyle="--", label="guaranteed, 8 fC")
     axes.axhline(2.0, color="0.3", linewidth=1, linestyle=":", label="specification, 2 fC")
     axes.set_xticks(list(positions), CORNERS)
     axes.set_xlabel("corner")
     axes.set_ylabel("critical charge (fC)")
     axes.legend(fontsize=7, loc="upper right", ncols=2)
-    axes.set_ylim(0, 1.25 * max(with_mim.values()))
+    axes.set_ylim(0, 1.35 * max(values["qcrit_with_mim"].values()))
     figure.savefig(out / "qcrit_corners.png")
 
 
