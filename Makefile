@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := ss,0,0.6,0.6 ff,70,0.75,0 tt,25,0.65,0.65 fs,0,0.6,0.6 sf,70,0.6,0
 
-.PHONY: all netlists benches slice check-generated test signoff devices layout picture crossings clean
+.PHONY: all netlists benches slice check-generated test model-test signoff devices layout picture crossings clean
 
 all: netlists benches
 
@@ -37,6 +37,17 @@ picture:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# MODEL
+# the testbench reads the committed tt parameters; vvp exits non-zero on $fatal
+MODEL_PARAMETERS := tests/cases/model_params_tt.txt
+
+model-test:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/botkeep_tb.vvp model/botkeep.sv model/botkeep_tb.sv
+	vvp -n build/model/botkeep_tb.vvp +botkeep_params=$(MODEL_PARAMETERS) > build/model/botkeep_tb.log; \
+	status=$$?; cat build/model/botkeep_tb.log; \
+	test $$status -eq 0 && grep -q '^botkeep_tb: PASS' build/model/botkeep_tb.log
 
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

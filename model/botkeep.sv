@@ -1,0 +1,251 @@
+// Real-number model of the Botkeep 16 x 16 SRAM macro, timed from block parameters of one corner.
+`timescale 1ns / 1ps
+
+module botkeep (
+  input  logic        clk,
+  input  logic        ce,
+  input  logic        we,
+  input  logic [3:0]  a,
+  input  logic [15:0] d,
+  output logic [15:0] q,
+  input  real         vdd,              // V
+  output real         standby_current,  // A, whole macro with ce low past the standby entry
+  output real         write_time,       // ns, clock edge to the storage nodes crossing
+  output logic        standby
+);
+
+  // PARAMETERS
+  localparam int SUPPLY                    = 0;
+  localparam int CLOCK_TO_READ_CLOCK       = 1;
+  localparam int CLOCK_TO_READ_CLOCK_BAR   = 2;
+  localparam int READ_WORDLINE             = 3;
+  localparam int READ_BITLINE_CAPACITANCE  = 4;
+  localparam int SENSE_TRIP                = 5;
+  localparam int SENSE_ZERO                = 6;
+  localparam int SET_ONE                   = 7;
+  localparam int CLOCK_TO_WRITE_CLOCK_BAR  = 8;
+  localparam int WRITE_WORDLINE            = 9;
+  localparam int CELL_WRITE                = 10;
+  localparam int LEAKAGE_PER_BIT           = 11;
+  localparam int WAKE                      = 12;
+  localparam int STANDBY_ENTRY             = 13;
+  localparam int IDLE_LIMIT                = 14;
+  localparam int CLOCK_PERIOD              = 15;
+  localparam int COUNT                     = 16;
+  localparam int TABLE_SIZE                = 64;
+  localparam int WORDS                     = 16;
+  localparam int BITS                      = 16;
+
+  // Icarus compares strings in a case statement as vectors of unequal width, so an if chain is used.
+  function automatic int parameter_index(input string name);
+    if (name == "vdd_v") return SUPPLY;
+    if (name == "t_clock_to_read_clock_ns") return CLOCK_TO_READ_CLOCK;
+    if (name == "t_clock_to_read_clock_bar_ns") return CLOCK_TO_READ_CLOCK_BAR;
+    if (name == "t_read_wordline_ns") return READ_WORDLINE;
+    if (name == "c_read_bitline_ff") return READ_BITLINE_CAPACITANCE;
+    if (name == "v_sense_trip_v") return SENSE_TRIP;
+    if (name == "t_sense_zero_ns") return SENSE_ZERO;
+    if (name == "t_set_one_ns") return SET_ONE;
+    if (name == "t_clock_to_write_clock_bar_ns") return CLOCK_TO_WRITE_CLOCK_BAR;
+    if (name == "t_write_wordline_ns") return WRITE_WORDLINE;
+    if (name == "t_cell_write_ns") return CELL_WRITE;
+    if (name == "leakage_pa_per_bit") return LEAKAGE_PER_BIT;
+    if (name == "t_wake_ns") return WAKE;
+    if (name == "t_standby_entry_ns") return STANDBY_ENTRY;
+    if (name == "idle_limit_cycles") return IDLE_LIMIT;
+    if (name == "t_clock_period_ns") return CLOCK_PERIOD;
+    return -1;
+  endfunction
+
+  real value [0:COUNT-1];
+  bit  found [0:COUNT-1];
+  real table_voltage [0:TABLE_SIZE-1];  // V on rbl
+  real table_current [0:TABLE_SIZE-1];  // nA through the selected read stack
+  int  table_points;
+
+  // A token is a number only when all of it reads as one.
+  task automatic parse_number(input string text, output bit ok, output real result);
+    string rest;
+    rest = "";
+    result = 0.0;
+    ok = $sscanf(text, "%f%s", result, rest) == 1;
+  endtask
+
+  task automatic read_parameters(input string path);
+    int file, count, line_number, index;
+    string line, name, equals, first, second, extra;
+    real first_value, second_value;
+    bit first_ok, second_ok;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "botkeep: cannot open parameter file %s", path);
+    line_number = 0;
+    table_points = 0;
+    while ($fgets(line, file) != 0) begin
+      line_number++;
+      name = "";
+      equals = "";
+      first = "";
+      second = "";
+      extra = "";
+      count = $sscanf(line, "%s %s %s %s %s", name, equals, first, second, extra);
+      if (count <= 0 || name.substr(0, 0) == "#") continue;
+      parse_number(first, first_ok, first_value);
+      parse_number(second, second_ok, second_value);
+      if (equals != "=" || count < 3 || count > 4 || !first_ok)
+        $fatal(1, "botkeep: %s:%0d: unparsed line: %s", path, line_number, line);
+      if (name == "read_current") begin
+        if (count != 4 || !second_ok)
+          $fatal(1, "botkeep: %s:%0d: read_current needs a voltage and a current: %s", path, line_number, line);
+        if (table_points == TABLE_SIZE)
+          $fatal(1, "botkeep: %s:%0d: more than %0d read_current points", path, line_number, TABLE_SIZE);
+        if (second_value <= 0.0)
+          $fatal(1, "botkeep: %s:%0d: read current %g nA is not positive", path, line_number, second_value);
+        if (table_points > 0 && first_value <= table_voltage[table_points - 1])
+          $fatal(1, "botkeep: %s:%0d: read_current voltages do not rise", path, line_number);
+        table_voltage[table_points] = first_value;
+        table_current[table_points] = second_value;
+        table_points++;
+      end else begin
+        index = parameter_index(name);
+        if (index < 0) $fatal(1, "botkeep: %s:%0d: unknown parameter %s", path, line_number, name);
+        if (count != 3) $fatal(1, "botkeep: %s:%0d: unparsed line: %s", path, line_number, line);
+        if (found[index]) $fatal(1, "botkeep: %s:%0d: %s given twice", path, line_number, name);
+        if (first_value <= 0.0) $fatal(1, "botkeep: %s:%0d: %s = %g is not positive", path, line_number, name, first_value);
+        value[index] = first_value;
+        found[index] = 1'b1;
+      end
+    end
+    $fclose(file);
+    for (int k = 0; k < COUNT; k++)
+      if (!found[k]) $fatal(1, "botkeep: %s: parameter %0d of %0d is missing (see parameter_index)", path, k, COUNT);
+    if (table_points < 2) $fatal(1, "botkeep: %s: fewer than two read_current points", path);
+    if (value[SENSE_TRIP] >= value[SUPPLY]) $fatal(1, "botkeep: %s: sense trip at or above vdd", path);
+    if (table_voltage[0] > value[SENSE_TRIP] || table_voltage[table_points - 1] < value[SUPPLY])
+      $fatal(1, "botkeep: %s: read_current does not span the sense trip to vdd", path);
+  endtask
+
+  // READ BITLINE
+  // t = C_rbl * integral of dV / I_read(V) from the sense trip to vdd, trapezoids on 1/I.
+  // fF V / nA is us, so the result is scaled by 1e3 to ns.
+  function automatic real current_at(input real voltage);
+    for (int k = 1; k < table_points; k++)
+      if (voltage <= table_voltage[k])
+        return table_current[k - 1] + (table_current[k] - table_current[k - 1])
+               * (voltage - table_voltage[k - 1]) / (table_voltage[k] - table_voltage[k - 1]);
+    return table_current[table_points - 1];
+  endfunction
+
+  function automatic real bitline_time();
+    real integral, low, high;
+    integral = 0.0;
+    for (int k = 1; k < table_points; k++) begin
+      low = (table_voltage[k - 1] > value[SENSE_TRIP]) ? table_voltage[k - 1] : value[SENSE_TRIP];
+      high = (table_voltage[k] < value[SUPPLY]) ? table_voltage[k] : value[SUPPLY];
+      if (high > low)
+        integral += (high - low) * 0.5 * (1.0 / current_at(low) + 1.0 / current_at(high));
+    end
+    return value[READ_BITLINE_CAPACITANCE] * integral * 1.0e3;
+  endfunction
+
+  // ACCESS TIMES
+  real bitline_delay;   // ns, rwl at 50% to rbl at the sense trip
+  real zero_delay;      // ns, clock edge to q falling for a bit that discharges rbl
+  real one_delay;       // ns, clock edge to q rising through the set-one gate
+
+  string parameter_file;
+  initial begin
+    if (!$value$plusargs("botkeep_params=%s", parameter_file))
+      $fatal(1, "botkeep: no +botkeep_params=FILE");
+    read_parameters(parameter_file);
+    bitline_delay = bitline_time();
+    zero_delay = value[CLOCK_TO_READ_CLOCK_BAR] + value[READ_WORDLINE] + bitline_delay + value[SENSE_ZERO];
+    one_delay = value[CLOCK_TO_READ_CLOCK] + value[SET_ONE];
+    write_time = value[CLOCK_TO_WRITE_CLOCK_BAR] + value[WRITE_WORDLINE] + value[CELL_WRITE];
+    standby_current = value[LEAKAGE_PER_BIT] * WORDS * BITS * 1.0e-12;
+    $display("botkeep: read access %0.3f ns for a zero, %0.3f ns for a one; write %0.3f ns; rbl %0.3f ns",
+             zero_delay, one_delay, write_time, bitline_delay);
+  end
+
+  function automatic real access_time();
+    return (zero_delay > one_delay) ? zero_delay : one_delay;
+  endfunction
+
+  // MODES
+  real ce_rise_time, ce_fall_time, clock_fall_time;
+  int  idle_cycles;
+  bit  awake;
+
+  initial begin
+    awake = 1'b0;            // power-up counts as standby
+    standby = 1'b0;
+    idle_cycles = 0;
+    ce_rise_time = 0.0;
+    ce_fall_time = 0.0;
+    clock_fall_time = 0.0;
+    q = 'x;
+  end
+
+  always @(negedge clk) clock_fall_time = $realtime;
+
+  always @(posedge ce) begin
+    ce_rise_time = $realtime;
+    standby = 1'b0;
+    if (ce_rise_time - ce_fall_time > value[IDLE_LIMIT] * value[CLOCK_PERIOD]) awake = 1'b0;
+  end
+
+  always @(negedge ce) begin
+    ce_fall_time = $realtime;
+    fork
+      begin
+        #(value[STANDBY_ENTRY]);
+        if (ce === 1'b0 && $realtime - ce_fall_time >= value[STANDBY_ENTRY] - 1.0e-3) begin
+          standby = 1'b1;
+          awake = 1'b0;
+        end
+      end
+    join_none
+  end
+
+  // ARRAY
+  logic [BITS-1:0] memory [0:WORDS-1];
+  initial for (int k = 0; k < WORDS; k++) memory[k] = 'x;
+
+  // ACCESS
+  // ce, we, a and d are latched at the rising edge.
+  bit valid;
+  always @(posedge clk) begin
+    if (ce === 1'b0) begin
+      idle_cycles++;
+      if (idle_cycles > value[IDLE_LIMIT]) awake = 1'b0;
+    end else begin
+      valid = (ce === 1'b1) && !$isunknown(we) && !$isunknown(a);
+      if (!awake && ($realtime - ce_rise_time < value[WAKE] - 1.0e-3
+                     || $realtime - clock_fall_time < value[WAKE] - 1.0e-3)) begin
+        $error("botkeep: access at %0.1f ns without the %0.0f ns wake-up (ce high with clk low)",
+               $realtime, value[WAKE]);
+        valid = 1'b0;
+      end
+      if (vdd < value[SUPPLY] * 0.999 || vdd > value[SUPPLY] * 1.001) begin
+        $error("botkeep: access at %0.1f ns with vdd %0.3f V; the timing holds at %0.3f V",
+               $realtime, vdd, value[SUPPLY]);
+        valid = 1'b0;
+      end
+      idle_cycles = 0;
+      awake = 1'b1;
+      if (!valid) begin
+        if (we !== 1'b0 && !$isunknown(a)) memory[a] <= #(write_time) 'x;
+        if (we !== 1'b1) q <= #(access_time()) 'x;
+      end else if (we) begin
+        memory[a] <= #(write_time) d;
+      end else begin
+        for (int bit_index = 0; bit_index < BITS; bit_index++)
+          case (memory[a][bit_index])
+            1'b1:    q[bit_index] <= #(one_delay) 1'b1;
+            1'b0:    q[bit_index] <= #(zero_delay) 1'b0;
+            default: q[bit_index] <= #(access_time()) 1'bx;
+          endcase
+      end
+    end
+  end
+
+endmodule

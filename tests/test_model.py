@@ -1,0 +1,240 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from botkeep import model_bench as bench
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model" / "botkeep.sv"
+TESTBENCH = ROOT / "model" / "botkeep_tb.sv"
+READ_TESTBENCH = ROOT / "model" / "botkeep_read_tb.sv"
+PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+CHECKS = ROOT / "tests" / "cases" / "model_params_checks.txt"
+
+
+# HELPERS
+def simulate(tmp_path, parameters, model=MODEL, testbench=TESTBENCH, extra=()):
+    binary = tmp_path / "model.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model), str(testbench)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    arguments = ["vvp", "-n", str(binary)]
+    if parameters is not None:
+        arguments.append(f"+botkeep_params={parameters}")
+    return subprocess.run(arguments + list(extra), capture_output=True, text=True, cwd=tmp_path)
+
+
+def edited(tmp_path, old, new, source=PARAMETERS):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / "params.txt"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def read_run(tmp_path, parameters):
+    completed = simulate(tmp_path, parameters, testbench=READ_TESTBENCH,
+                         extra=(f"+zero_word={bench.ZERO_WORD}", f"+one_word={bench.ONE_WORD}"))
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    return completed.stdout
+
+
+# TESTBENCH
+def test_testbench_passes_on_committed_parameters(tmp_path):
+    completed = simulate(tmp_path, PARAMETERS)
+    assert completed.returncode == 0, completed.stdout
+    assert "botkeep_tb: PASS" in completed.stdout
+    assert "ERROR" not in completed.stdout
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    completed = simulate(tmp_path, tmp_path / "absent.txt")
+    assert completed.returncode != 0
+    assert "cannot open parameter file" in completed.stdout
+
+
+def test_no_plusarg_fails(tmp_path):
+    completed = simulate(tmp_path, None)
+    assert completed.returncode != 0
+    assert "no +botkeep_params" in completed.stdout
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("t_set_one_ns = ", "t_set_one_ns == ", "unparsed line"),
+    ("t_set_one_ns = ", "t_set_one_ns = 12x ", "unparsed line"),
+    ("t_set_one_ns = ", "t_set_one_ns 12 = ", "unparsed line"),
+    ("t_set_one_ns = ", "# t_set_one_ns = ", "is missing"),
+    ("t_set_one_ns = ", "t_set_one_ns = -", "is not positive"),
+    ("t_set_one_ns = ", "t_set_one_ns = 0 # ", "unparsed line"),
+    ("t_set_one_ns = ", "t_set_once_ns = ", "unknown parameter"),
+    ("c_read_bitline_ff = ", "c_read_bitline_ff = 0*", "unparsed line"),
+    ("read_current = 0.195 ", "read_current = 0.195 -", "is not positive"),
+    ("read_current = 0.195 ", "read_current = 0.01 ", "do not rise"),
+    ("read_current = 0.195 ", "read_current = 0.195", "unparsed line"),
+])
+def test_garbled_parameter_file_fails(tmp_path, old, new, message):
+    completed = simulate(tmp_path, edited(tmp_path, old, new))
+    assert completed.returncode != 0
+    assert message in completed.stdout
+
+
+def test_repeated_parameter_fails(tmp_path):
+    text = PARAMETERS.read_text() + "t_set_one_ns = 3\n"
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    completed = simulate(tmp_path, path)
+    assert completed.returncode != 0
+    assert "given twice" in completed.stdout
+
+
+# PLANTED BUGS
+# Each is a patch applied to a copy of the model, whose first line says that it is a test bug.
+@pytest.mark.parametrize("old, new, caught", [
+    ("1'b1:    q[bit_index] <= #(one_delay) 1'b1;",
+     "1'b1:    q[bit_index] <= #(one_delay) (bit_index != 5);", "expected"),
+    ("1'b0:    q[bit_index] <= #(zero_delay) 1'b0;",
+     "1'b0:    q[bit_index] <= #(zero_delay) ((bit_index == 3) ? 1'bz : 1'b0);", "unknown or floating"),
+    ("memory[a] <= #(write_time) d;", "memory[a] <= #(write_time) {d[15:1], 1'b1};", "expected"),
+    ("if (ce === 1'b0) begin", "if (ce === 1'b0 && 0) begin", "changed outside a read"),
+])
+def test_planted_bug_is_caught(tmp_path, old, new, caught):
+    text = MODEL.read_text()
+    assert old in text
+    copy = tmp_path / "botkeep.sv"
+    copy.write_text("// Deliberate test bug: the testbench must fail on this copy.\n" + text.replace(old, new, 1))
+    completed = simulate(tmp_path, PARAMETERS, model=copy)
+    assert completed.returncode != 0
+    assert caught in completed.stdout
+
+
+# MODEL EQUATIONS
+# model_params_checks.txt has round numbers: a constant 1000 nA against 30 fF gives
+# 30 fF x 0.2 V / 1000 nA = 6 ns on rbl, so a zero takes 5 + 4 + 6 + 6 = 21 ns and a one 5 + 12 = 17 ns.
+def test_bitline_and_access_equations(tmp_path):
+    output = read_run(tmp_path, CHECKS)
+    figures = bench.model_figures(output)
+    assert figures["t_rbl_model_ns"] == pytest.approx(6.0, abs=1e-3)
+    assert figures["t_write_model_ns"] == pytest.approx(5.0 + 5.0 + 20.0, abs=1e-3)
+    assert figures["standby_current_a"] == pytest.approx(100e-12 * 256, rel=1e-4)
+    assert bench.model_access(output) == pytest.approx(21.0, abs=1e-3)
+
+
+def test_one_path_sets_access_when_slower(tmp_path):
+    output = read_run(tmp_path, edited(tmp_path, "t_set_one_ns = 12", "t_set_one_ns = 22", CHECKS))
+    assert bench.model_access(output) == pytest.approx(27.0, abs=1e-3)
+
+
+def test_bitline_integral_follows_current(tmp_path):
+    # I = 5000 V nA from 0.45 to 0.65 V: t = C / k ln(0.65 / 0.45) = 30 / 5000 x 0.3677 us = 2.206 ns
+    lines = [line for line in CHECKS.read_text().splitlines() if not line.startswith("read_current")]
+    lines += [f"read_current = {0.45 + 0.005 * k:.3f} {5000 * (0.45 + 0.005 * k):.6g}" for k in range(41)]
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    figures = bench.model_figures(read_run(tmp_path, path))
+    assert figures["t_rbl_model_ns"] == pytest.approx(30 / 5000 * 1e3 * 0.367725, rel=2e-3)
+
+
+# ICARUS OUTPUT
+def model_output(changes, edges=((1000, "write"), (2000, "read"), (3000, "read"), (4000, "read"))):
+    lines = [f"edge {time:.3f} {kind} 3" for time, kind in edges]
+    lines += [f"q {time:.3f} {bits}" for time, bits in changes]
+    return "\n".join(sorted(lines, key=lambda line: float(line.split()[1]))) + "\n"
+
+
+ONES, ZEROS = "1" * 16, "0" * 16
+
+
+def test_model_access_takes_last_change_of_each_timed_read():
+    output = model_output([(2010, ZEROS), (3020, "0" * 8 + "1" * 8), (3035, ONES), (4012, ZEROS)])
+    assert bench.model_access(output) == pytest.approx(35.0)
+
+
+def test_model_access_worst_in_either_order():
+    output = model_output([(2010, ZEROS), (3012, ONES), (4020, "1" * 8 + "0" * 8), (4041, ZEROS)])
+    assert bench.model_access(output) == pytest.approx(41.0)
+
+
+def test_model_access_ignores_changes_before_the_edge():
+    output = model_output([(2010, ZEROS), (2995, ONES), (3012, ZEROS), (4020, ONES)])
+    assert bench.model_access(output) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([(2010, ZEROS), (3020, ONES)], "does not change"),
+    ([(2010, ZEROS), (3020, "x" * 16), (4010, ZEROS)], "unknown"),
+    ([(2010, ZEROS), (3020, ONES[:15]), (4010, ZEROS)], "garbled"),
+])
+def test_model_access_refuses_bad_runs(changes, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.model_access(model_output(changes))
+
+
+def test_model_access_needs_every_read():
+    output = model_output([(2010, ZEROS), (3020, ONES)], edges=((1000, "write"), (2000, "read"), (3000, "read")))
+    with pytest.raises(bench.BenchError, match="reads"):
+        bench.model_access(output)
+
+
+def test_model_figures_refuse_missing_and_garbled():
+    with pytest.raises(bench.BenchError, match="printed no"):
+        bench.model_figures("figure t_rbl_model_ns 3\nfigure t_write_model_ns 4\n")
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.model_figures("figure t_rbl_model_ns three\n")
+
+
+# ERROR FIGURE
+def test_error_is_absolute_percent_of_the_transistors():
+    assert bench.error_percent(110.0, 100.0) == pytest.approx(10.0)
+    assert bench.error_percent(90.0, 100.0) == pytest.approx(10.0)
+    assert bench.error_percent(100.0, 110.0) == pytest.approx(100 * 10 / 110)
+    with pytest.raises(bench.BenchError):
+        bench.error_percent(10.0, 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.error_percent(-10.0, 20.0)
+
+
+# NGSPICE OUTPUT
+def test_ngspice_figures_known_answer():
+    output = "Circuit: x\nt_set_one_ns = 13.179\nzero_trip = 2.0e-06\nc_read_bitline_ff = 3.3e+01\n"
+    assert bench.ngspice_figures(output, ["t_set_one_ns", "c_read_bitline_ff"]) == {
+        "t_set_one_ns": 13.179, "c_read_bitline_ff": 33.0}
+
+
+@pytest.mark.parametrize("output, message", [
+    ("t_set_one_ns = 13.1\n", "printed no"),
+    ("t_set_one_ns = 13.1\nc_read_bitline_ff = nan\n", "printed no"),
+    ("t_set_one_ns = 13.1\nc_read_bitline_ff = 3\nc_read_bitline_ff = 4\n", "twice"),
+    ("meas tran zero_trip when v(rbl)=0.4 fall=1 failed!\nt_set_one_ns = 1\nc_read_bitline_ff = 3\n", "failed"),
+    ("Error: no such vector rbl\nt_set_one_ns = 1\nc_read_bitline_ff = 3\n", "ngspice"),
+])
+def test_ngspice_figures_refuse_bad_output(output, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.ngspice_figures(output, ["t_set_one_ns", "c_read_bitline_ff"])
+
+
+def test_read_current_table_known_answer():
+    output = "read_current 0 -1.2\nread_current 0.3 1500\nread_current 0.6 2000\n"
+    assert bench.read_current_table(output, 0.6) == [(0.0, -1.2), (0.3, 1500.0), (0.6, 2000.0)]
+
+
+@pytest.mark.parametrize("output, message", [
+    ("read_current 0 0\nread_current 0.3 -1500\nread_current 0.6 -2000\n", "wrong way"),
+    ("read_current 0 0\nread_current 0.6 1500\nread_current 0.3 2000\n", "do not rise"),
+    ("read_current 0 0\nread_current 0.3 1500\n", "not 0 to"),
+    ("read_current 0 0\nread_current 0.3 15OO\nread_current 0.6 2000\n", "garbled"),
+    ("read_current 0.6 2000\n", "fewer than two"),
+])
+def test_read_current_table_refuses_bad_output(output, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_current_table(output, 0.6)
+
+
+def test_edge_samples_known_answer_and_count():
+    lines = [f"edge_sample {offset}n {0.01 * offset:g} {0.02 * offset:g}" for offset in bench.SAMPLE_OFFSETS]
+    samples = bench.edge_samples("\n".join(lines))
+    assert samples[5] == (5, pytest.approx(0.05), pytest.approx(0.10))
+    with pytest.raises(bench.BenchError, match="edge samples"):
+        bench.edge_samples("\n".join(lines[:-1]))
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.edge_samples("\n".join(lines + ["edge_sample 3n high 0.1"]))
