@@ -325,7 +325,11 @@ def front_deck(header, netlist, divisor):
         "  let moment = sample + $offset\n",
         "  meas tran rwl_sample find v(rwl0) at=$&moment\n",
         "  meas tran rclk_sample find v(rclk) at=$&moment\n",
-        "  echo \"edge_sample $offset $&rwl_sample $&rclk_sample\"\n",
+        "  meas tran write_sample when v(clk)=half rise=1 td=" + f"{write_edge - LEAD:.1f}n\n",
+        "  let moment = write_sample + $offset\n",
+        "  meas tran wwl_sample find v(wwl0) at=$&moment\n",
+        "  let offset_ns = $offset*1e9\n",
+        "  echo \"edge_sample $&offset_ns $&rwl_sample $&rclk_sample $&wwl_sample\"\n",
         "end\n",
         "let t_clock_to_read_clock_ns = (read_clock - read_edge)*1e9\n",
         "let t_clock_to_read_clock_bar_ns = (read_clock_bar - read_edge)*1e9\n",
@@ -349,26 +353,27 @@ FRONT_FIGURES = ("t_clock_to_read_clock_ns", "t_clock_to_read_clock_bar_ns", "t_
                  "t_precharge_off_ns", "t_clock_to_write_clock_ns", "t_clock_to_write_clock_bar_ns",
                  "t_write_wordline_ns", "t_write_wordline_high_ns", "t_read_wordline_half_ns",
                  "v_active_read_v")
-# rwl and rclk after the timed read edge, in ns, replayed on the column's inputs
+# rwl and rclk after the timed read edge and wwl after the write edge, in ns, replayed on the
+# column's inputs
 SAMPLE_OFFSETS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 12, 14, 16, 18, 20, 23, 26, 30, 35, 40, 45, 50, 60,
                   70, 80, 100, 120, 150, 200, 250)
-SAMPLE_LINE = re.compile(rf"^edge_sample ({NUMBER})n? ({NUMBER}) ({NUMBER})$")
+SAMPLE_LINE = re.compile(rf"^edge_sample ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})$")
 
 
 def edge_samples(output):
-    """(offset in ns, rwl, rclk) after the timed read edge, one for each of SAMPLE_OFFSETS."""
+    """(offset in ns, rwl, rclk, wwl) after their edges, one for each of SAMPLE_OFFSETS."""
     samples = []
     for line in output.splitlines():
         if line.startswith("edge_sample"):
             match = SAMPLE_LINE.match(line.strip())
             if not match:
                 raise BenchError(f"garbled edge sample: {line}")
-            samples.append(tuple(float(match[k]) for k in (1, 2, 3)))
-    offsets = [offset * 1e9 if offset < 1e-3 else offset for offset, _, _ in samples]
+            samples.append(tuple(float(match[k]) for k in (1, 2, 3, 4)))
+    offsets = [offset for offset, *_ in samples]
     if len(samples) != len(SAMPLE_OFFSETS) or any(abs(found - wanted) > 1e-6
                                                   for found, wanted in zip(offsets, SAMPLE_OFFSETS)):
         raise BenchError(f"{len(samples)} edge samples, not the {len(SAMPLE_OFFSETS)} asked for")
-    return [(wanted, rwl, rclk) for wanted, (_, rwl, rclk) in zip(SAMPLE_OFFSETS, samples)]
+    return [(wanted, *levels) for wanted, (_, *levels) in zip(SAMPLE_OFFSETS, samples)]
 
 
 # COLUMN, CELLS AND SENSE
@@ -382,8 +387,7 @@ def replay(name, samples, column, edges, high_time):
     """A PWL source that repeats a sampled rising edge after each edge and falls after high_time."""
     points = [(0.0, 0.0)]
     for edge in edges:
-        points += [(edge + offset, sample[column]) for offset, *sample in
-                   [(offset, rwl, rclk) for offset, rwl, rclk in samples] if offset < high_time]
+        points += [(edge + offset, levels[column]) for offset, *levels in samples if offset < high_time]
         points += [(edge + high_time, points[-1][1]), (edge + high_time + EDGE, 0.0)]
     text = " ".join(f"{time:.3f}n {level:.6g}" for time, level in points)
     return f"vreplay_{name} {name} 0 pwl({text})\n"
@@ -405,8 +409,8 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
     read_clock_high = front["t_clock_to_read_clock_ns"] + front["t_read_clock_high_ns"]
     read_wordline_high = (front["t_clock_to_read_clock_bar_ns"] + front["t_read_wordline_half_ns"]
                           + front["t_read_wordline_high_ns"])
-    write_rise = front["t_clock_to_write_clock_bar_ns"] + front["t_write_wordline_ns"]
-    write_fall = write_rise + front["t_write_wordline_high_ns"]
+    write_fall = (front["t_clock_to_write_clock_bar_ns"] + front["t_write_wordline_ns"]
+                  + front["t_write_wordline_high_ns"])
     write_clock = pulses((write_edge,), front["t_clock_to_write_clock_ns"], write_fall)
     stop = write_edge + PERIOD - 100
     lines = [heading("Botkeep model: column, cells and sense", header, netlist), "\n* INPUTS\n",
@@ -414,7 +418,7 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
              replay("rclk", samples, 1, (CHARGE_START, *read_edges), read_clock_high),
              replay("rwl0", samples, 0, (zero_edge,), read_wordline_high),
              replay("rwl1", samples, 0, (one_edge,), read_wordline_high),
-             driven("wwl0", pulses((write_edge,), write_rise, write_fall)),
+             replay("wwl0", samples, 2, (write_edge,), write_fall),
              driven("data", [(0.0, 1)]),
              f"vact vact 0 {front['v_active_read_v']!r}\nvsleep sleep 0 0\n",
              f"* test current for the rbl capacitance, on from {CHARGE_START + precharge_off + 20:.1f} ns"
@@ -452,8 +456,8 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
         f"meas tran one_clock when v(rclk)=half rise=1 td={one_edge:.1f}n\n",
         f"meas tran one_output when v(q)=half rise=1 td={one_edge:.1f}n\n",
         "let t_set_one_ns = (one_output - one_clock)*1e9\n",
-        "* ZERO: read wordline to the sense trip, and on to q falling\n",
-        f"meas tran zero_wordline when v(rwl0)=half rise=1 td={zero_edge:.1f}n\n",
+        "* ZERO: read wordline at 90% of vact to the sense trip, and the trip to q falling\n",
+        f"meas tran zero_wordline when v(rwl0)={0.9 * front['v_active_read_v']!r} rise=1 td={zero_edge:.1f}n\n",
         f"meas tran zero_trip when v(rbl)={trip!r} fall=1 td={zero_edge:.1f}n\n",
         f"meas tran zero_output when v(q)=half fall=1 td={zero_edge:.1f}n\n",
         "let t_sense_zero_ns = (zero_output - zero_trip)*1e9\n",

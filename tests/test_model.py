@@ -231,9 +231,9 @@ def test_read_current_table_refuses_bad_output(output, message):
 
 
 def test_edge_samples_known_answer_and_count():
-    lines = [f"edge_sample {offset}n {0.01 * offset:g} {0.02 * offset:g}" for offset in bench.SAMPLE_OFFSETS]
+    lines = [f"edge_sample {offset} {0.01 * offset:g} {0.02 * offset:g} {0.03 * offset:g}" for offset in bench.SAMPLE_OFFSETS]
     samples = bench.edge_samples("\n".join(lines))
-    assert samples[5] == (5, pytest.approx(0.05), pytest.approx(0.10))
+    assert samples[5] == (5, pytest.approx(0.05), pytest.approx(0.10), pytest.approx(0.15))
     with pytest.raises(bench.BenchError, match="edge samples"):
         bench.edge_samples("\n".join(lines[:-1]))
     with pytest.raises(bench.BenchError, match="garbled"):
