@@ -53,7 +53,7 @@ set ngbehavior=hsa
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
-TABLE_LINE = re.compile(rf"^read_current ({NUMBER}) ({NUMBER})$")
+TABLE_LINE = re.compile(rf"^(read_current|read_gate) ({NUMBER}) ({NUMBER})$")
 ERROR_PATTERN = re.compile(r"\berror\b|failed|not available|timestep too small|singular|"
                            r"can't find|could not find|no such|cannot|undefined|aborted",
                            re.IGNORECASE)
@@ -86,17 +86,20 @@ def ngspice_figures(output, names):
     return found
 
 
-def read_current_table(output, vdd):
-    """(voltage, current in nA) points of the read stack, rising in voltage from 0 to vdd."""
+def read_current_table(output, vdd, name="read_current"):
+    """(voltage, current in nA) points of the read stack, rising in voltage from 0 to vdd.
+
+    read_current sweeps rbl with rwl high, read_gate sweeps rwl with rbl at vdd.
+    """
     points = []
     for line in output.splitlines():
-        if line.startswith("read_current"):
+        if line.startswith(name):
             match = TABLE_LINE.match(line.strip())
-            if not match:
-                raise BenchError(f"garbled read current line: {line}")
-            points.append((float(match[1]), float(match[2])))
+            if not match or match[1] != name:
+                raise BenchError(f"garbled {name} line: {line}")
+            points.append((float(match[2]), float(match[3])))
     if len(points) < 2:
-        raise BenchError("fewer than two read current points")
+        raise BenchError(f"fewer than two {name} points")
     voltages = [voltage for voltage, _ in points]
     if any(later <= earlier for earlier, later in zip(voltages, voltages[1:])):
         raise BenchError("read current voltages do not rise")
@@ -235,7 +238,8 @@ def stack_deck(header, netlist, vdd, active):
     """rbl swept from vss to vdd against one column, row 0 selected and holding a zero.
 
     The read wordline and the sense inverter sit on vact, which sags below vdd during a read, so
-    both take the level that the control block gives them in the same read.
+    both take the level that the control block gives them in the same read. A second sweep moves
+    rwl with rbl at vdd.
     """
     step = vdd / READ_POINTS
     cells = []
@@ -244,12 +248,13 @@ def stack_deck(header, netlist, vdd, active):
         # row 0 reads a zero (qb high); the others hold alternate data with rwl low
         qb_high = selected or row % 2 == 1
         q, qb = ("0", "vdd") if qb_high else ("vdd", "0")
-        cells.append(f"xcell{row} 0 {'vact' if selected else 0} vdd vdd rbl {q} {qb} vdd 0 botkeep_bitcell\n")
+        cells.append(f"xcell{row} 0 {'rwl' if selected else 0} vdd vdd rbl {q} {qb} vdd 0 botkeep_bitcell\n")
     return "".join([
         heading("Botkeep model: read stack and sense trip", header, netlist),
         "\n* COLUMN\n",
         "vrbl rbl 0 {vdd}\n",
         f"vact vact 0 {active!r}\n",
+        f"vrwl rwl 0 {active!r}\n",
         *cells,
         "* precharge off, write drivers off\n",
         "xcolumn vdd 0 0 0 bl blb rbl vact vdd 0 botkeep_column\n",
@@ -265,6 +270,14 @@ def stack_deck(header, netlist, vdd, active):
         "end\n",
         f"meas dc trip when v(xsense.sensed)={0.5 * active!r} cross=1\n",
         "echo \"v_sense_trip_v = $&trip\"\n",
+        "* rwl swept with rbl at vdd\n",
+        f"dc vrwl 0 {vdd!r} {step!r}\n",
+        "let gate_current = -i(vrbl)*1e9\n",
+        "foreach point " + " ".join(str(k) for k in range(READ_POINTS + 1)) + "\n",
+        "  let voltage = v(rwl)[$point]\n",
+        "  let current = gate_current[$point]\n",
+        "  echo \"read_gate $&voltage $&current\"\n",
+        "end\n",
         ".endc\n.end\n"])
 
 
@@ -317,7 +330,6 @@ def front_deck(header, netlist, divisor):
         f"meas tran write_wordline_low when v(wwl0)=half fall=1 td={write_edge:.1f}n\n",
         f"meas tran active_read avg v(vact) from={timed_edge:.1f}n to={timed_edge + HIGH / 2:.1f}n\n",
         "let v_active_read_v = active_read\n",
-        f"meas tran rwl_high_mark when v(rwl0)={0.9!r}*active_read rise=1 td={timed_edge - LEAD:.1f}n\n",
         "* EDGES FOR THE COLUMN\n",
         benches.text_list("offsets", [f"{offset:g}n" for offset in SAMPLE_OFFSETS]),
         f"foreach offset $offsets\n",
@@ -333,8 +345,7 @@ def front_deck(header, netlist, divisor):
         "end\n",
         "let t_clock_to_read_clock_ns = (read_clock - read_edge)*1e9\n",
         "let t_clock_to_read_clock_bar_ns = (read_clock_bar - read_edge)*1e9\n",
-        "let t_read_wordline_ns = (rwl_high_mark - read_clock_bar)*1e9\n",
-        "let t_read_wordline_half_ns = (read_wordline - read_clock_bar)*1e9\n",
+        "let t_read_wordline_ns = (read_wordline - read_clock_bar)*1e9\n",
         "let t_clock_to_precharge_off_ns = (precharge_off - read_edge)*1e9\n",
         "let t_read_clock_high_ns = (read_clock_low - read_clock)*1e9\n",
         "let t_read_wordline_high_ns = (read_wordline_low - read_wordline)*1e9\n",
@@ -351,12 +362,11 @@ def front_deck(header, netlist, divisor):
 FRONT_FIGURES = ("t_clock_to_read_clock_ns", "t_clock_to_read_clock_bar_ns", "t_read_wordline_ns",
                  "t_clock_to_precharge_off_ns", "t_read_clock_high_ns", "t_read_wordline_high_ns",
                  "t_precharge_off_ns", "t_clock_to_write_clock_ns", "t_clock_to_write_clock_bar_ns",
-                 "t_write_wordline_ns", "t_write_wordline_high_ns", "t_read_wordline_half_ns",
-                 "v_active_read_v")
+                 "t_write_wordline_ns", "t_write_wordline_high_ns", "v_active_read_v")
 # rwl and rclk after the timed read edge and wwl after the write edge, in ns, replayed on the
 # column's inputs
-SAMPLE_OFFSETS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 12, 14, 16, 18, 20, 23, 26, 30, 35, 40, 45, 50, 60,
-                  70, 80, 100, 120, 150, 200, 250)
+SAMPLE_OFFSETS = (tuple(0.5 * k for k in range(25)) + tuple(range(13, 21)) + tuple(range(22, 41, 2))
+                  + tuple(range(45, 81, 5)) + (90, 100, 120, 150, 200, 250))
 SAMPLE_LINE = re.compile(rf"^edge_sample ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})$")
 
 
@@ -407,7 +417,7 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
     precharge = pulses(every, precharge_off, precharge_off + precharge_high)
     precharge_bar = pulses(every, precharge_off, precharge_off + precharge_high, start=1)
     read_clock_high = front["t_clock_to_read_clock_ns"] + front["t_read_clock_high_ns"]
-    read_wordline_high = (front["t_clock_to_read_clock_bar_ns"] + front["t_read_wordline_half_ns"]
+    read_wordline_high = (front["t_clock_to_read_clock_bar_ns"] + front["t_read_wordline_ns"]
                           + front["t_read_wordline_high_ns"])
     write_fall = (front["t_clock_to_write_clock_bar_ns"] + front["t_write_wordline_ns"]
                   + front["t_write_wordline_high_ns"])
@@ -456,8 +466,8 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
         f"meas tran one_clock when v(rclk)=half rise=1 td={one_edge:.1f}n\n",
         f"meas tran one_output when v(q)=half rise=1 td={one_edge:.1f}n\n",
         "let t_set_one_ns = (one_output - one_clock)*1e9\n",
-        "* ZERO: read wordline at 90% of vact to the sense trip, and the trip to q falling\n",
-        f"meas tran zero_wordline when v(rwl0)={0.9 * front['v_active_read_v']!r} rise=1 td={zero_edge:.1f}n\n",
+        "* ZERO: read wordline to the sense trip, and the trip to q falling\n",
+        f"meas tran zero_wordline when v(rwl0)=half rise=1 td={zero_edge:.1f}n\n",
         f"meas tran zero_trip when v(rbl)={trip!r} fall=1 td={zero_edge:.1f}n\n",
         f"meas tran zero_output when v(q)=half fall=1 td={zero_edge:.1f}n\n",
         "let t_sense_zero_ns = (zero_output - zero_trip)*1e9\n",
@@ -569,9 +579,9 @@ def macro_deck(header, netlist, divisor):
 
 
 # MODEL RUN
-def parameter_text(vdd, corner, front, column, stack, trip, leakage):
+def parameter_text(vdd, corner, front, samples, column, stack, gate, trip, leakage):
     lines = [f"# Botkeep block parameters at corner {corner}, written by python3 -m botkeep.model_bench\n",
-             f"vdd_v = {vdd!r}\n"]
+             f"vdd_v = {vdd!r}\n", f"v_read_wordline_v = {front['v_active_read_v']:.6g}\n"]
     for name in ("t_clock_to_read_clock_ns", "t_clock_to_read_clock_bar_ns", "t_read_wordline_ns",
                  "t_clock_to_write_clock_bar_ns", "t_write_wordline_ns"):
         lines.append(f"{name} = {front[name]:.6g}\n")
@@ -581,10 +591,18 @@ def parameter_text(vdd, corner, front, column, stack, trip, leakage):
     lines.append(f"leakage_pa_per_bit = {leakage:.6g}\n")
     for name, value in RULES.items():
         lines.append(f"{name} = {value:.6g}\n")
-    lines.append("# read current of the selected cell against rbl: volts, nA\n")
+    lines.append("# read current of the selected cell against rbl, rwl at v_read_wordline_v: volts, nA\n")
     for voltage, current in stack:
         if current > 0:
             lines.append(f"read_current = {voltage:.6g} {current:.6g}\n")
+    lines.append("# read current against rwl, rbl at vdd: volts, nA\n")
+    for voltage, current in gate:
+        if current > 0:
+            lines.append(f"read_gate = {voltage:.6g} {current:.6g}\n")
+    lines.append("# rwl after it crosses 50%: ns, volts\n")
+    middle = front["t_clock_to_read_clock_bar_ns"] + front["t_read_wordline_ns"]
+    for offset, rwl, _, _ in samples:
+        lines.append(f"read_wordline = {offset - middle:.6g} {rwl:.6g}\n")
     return "".join(lines)
 
 
@@ -658,6 +676,7 @@ def main(argv=None):
         samples = edge_samples(output)
         output = run_ngspice(stack_deck(header, netlist, vdd, front["v_active_read_v"]), "stack", directory)
         stack = read_current_table(output, vdd)
+        gate = read_current_table(output, vdd, "read_gate")
         trip = ngspice_figures(output, ["v_sense_trip_v"])["v_sense_trip_v"]
         if not 0 < trip < vdd:
             raise BenchError(f"sense trip {trip} V lies outside the rail")
@@ -674,7 +693,8 @@ def main(argv=None):
 
         # MODEL
         parameters = directory / "botkeep_params.txt"
-        parameters.write_text(parameter_text(vdd, arguments.corner, front, column, stack, trip, leakage))
+        parameters.write_text(parameter_text(vdd, arguments.corner, front, samples, column, stack, gate,
+                                             trip, leakage))
         model_output = run_model(parameters, directory)
         model = model_access(model_output)
         figures = model_figures(model_output)

@@ -70,7 +70,10 @@ def test_no_plusarg_fails(tmp_path):
     ("t_set_one_ns = ", "t_set_once_ns = ", "unknown parameter"),
     ("c_read_bitline_ff = ", "c_read_bitline_ff = 0*", "unparsed line"),
     ("read_current = 0.195 ", "read_current = 0.195 -", "is not positive"),
-    ("read_current = 0.195 ", "read_current = 0.01 ", "do not rise"),
+    ("read_current = 0.195 ", "read_current = 0.01 ", "points do not rise"),
+    ("read_wordline = ", "read_wordline = x", "unparsed line"),
+    ("read_gate = ", "read_gate = 0.1 0 # ", "unparsed line"),
+    ("v_read_wordline_v = ", "v_read_wordline_v = -", "is not positive"),
     ("read_current = 0.195 ", "read_current = 0.195", "unparsed line"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, old, new, message):
@@ -123,6 +126,19 @@ def test_bitline_and_access_equations(tmp_path):
 def test_one_path_sets_access_when_slower(tmp_path):
     output = read_run(tmp_path, edited(tmp_path, "t_set_one_ns = 12", "t_set_one_ns = 22", CHECKS))
     assert bench.model_access(output) == pytest.approx(27.0, abs=1e-3)
+
+
+def test_rising_wordline_delays_the_discharge(tmp_path):
+    # rwl ramps from 0 to 0.65 V over 10 ns from its 50% point and the stack current follows rwl
+    # linearly, so the ramp counts for 5 ns of full current and rbl trips at 10 + (6 - 5) = 11 ns.
+    lines = [line for line in CHECKS.read_text().splitlines()
+             if not line.startswith(("read_wordline", "read_gate"))]
+    lines += ["read_gate = 0 0.001"] + [f"read_gate = {0.065 * k:.3f} {1000 * k / 10:.6g}" for k in range(1, 11)]
+    lines += [f"read_wordline = {k} {0.065 * k:.3f}" for k in range(11)] + ["read_wordline = 1000 0.65"]
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    figures = bench.model_figures(read_run(tmp_path, path))
+    assert figures["t_rbl_model_ns"] == pytest.approx(11.0, abs=0.02)
 
 
 def test_bitline_integral_follows_current(tmp_path):
@@ -233,8 +249,42 @@ def test_read_current_table_refuses_bad_output(output, message):
 def test_edge_samples_known_answer_and_count():
     lines = [f"edge_sample {offset} {0.01 * offset:g} {0.02 * offset:g} {0.03 * offset:g}" for offset in bench.SAMPLE_OFFSETS]
     samples = bench.edge_samples("\n".join(lines))
-    assert samples[5] == (5, pytest.approx(0.05), pytest.approx(0.10), pytest.approx(0.15))
+    assert samples[bench.SAMPLE_OFFSETS.index(5)] == (5, pytest.approx(0.05), pytest.approx(0.10),
+                                                      pytest.approx(0.15))
     with pytest.raises(bench.BenchError, match="edge samples"):
         bench.edge_samples("\n".join(lines[:-1]))
     with pytest.raises(bench.BenchError, match="garbled"):
         bench.edge_samples("\n".join(lines + ["edge_sample 3n high 0.1"]))
+
+
+# WAKE-UP
+WAKE_TESTBENCH = ROOT / "tests" / "cases" / "model_wake_tb.sv"
+
+
+def test_wake_violations_are_reported_and_give_unknown_q(tmp_path):
+    completed = simulate(tmp_path, PARAMETERS, testbench=WAKE_TESTBENCH)
+    assert completed.returncode == 0, completed.stdout
+    assert completed.stdout.count("without the 3000 ns wake-up") == 2
+    assert "model_wake_tb: 0 misses" in completed.stdout
+
+
+def test_wake_testbench_sees_a_model_without_the_rule(tmp_path):
+    old = "if (!awake && ("
+    copy = tmp_path / "botkeep.sv"
+    copy.write_text("// Deliberate test bug: the wake-up rule is never checked.\n"
+                    + MODEL.read_text().replace(old, "if (0 && !awake && (", 1))
+    completed = simulate(tmp_path, PARAMETERS, model=copy, testbench=WAKE_TESTBENCH)
+    assert "model_wake_tb: 2 misses" in completed.stdout
+
+
+# COMMAND
+def test_command_fails_without_its_header(tmp_path):
+    assert bench.main(["--netlist", str(tmp_path / "cells.spice"), "--header", str(tmp_path / "absent.spice"),
+                       "--dir", str(tmp_path)]) == 1
+
+
+def test_failed_ngspice_deck_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        output = bench.run_ngspice("broken deck\nx1 a 0 no_such_cell\n.control\nrun\n.endc\n.end\n", "broken",
+                                   tmp_path)
+        bench.ngspice_figures(output, ["t_access_ns"])
