@@ -27,9 +27,11 @@ HOLD = benches.HOLD
 EDGE = benches.EDGE
 MAX_STEP = benches.MAX_STEP
 LEAD = benches.LEAD
-WIRE_FF = {line: benches_rows * netlists.WIRE_FF_PER_CELL[line]
-           for line, benches_rows in (("wwl", netlists.COLUMNS), ("rwl", netlists.COLUMNS),
-                                      ("bl", netlists.ROWS), ("blb", netlists.ROWS), ("rbl", netlists.ROWS))}
+# WIRE LOADS
+# a wordline crosses every column and a bitline every row, as in the array
+WIRE_FF = {line: cells * netlists.WIRE_FF_PER_CELL[line]
+           for line, cells in (("wwl", netlists.COLUMNS), ("rwl", netlists.COLUMNS),
+                               ("bl", netlists.ROWS), ("blb", netlists.ROWS), ("rbl", netlists.ROWS))}
 
 # MODES
 # The timing rules of the README's Timing table, passed to the model with the block figures.
@@ -57,7 +59,7 @@ TABLE_LINE = re.compile(rf"^(read_current|read_gate) ({NUMBER}) ({NUMBER})$")
 ERROR_PATTERN = re.compile(r"\berror\b|failed|not available|timestep too small|singular|"
                            r"can't find|could not find|no such|cannot|undefined|aborted",
                            re.IGNORECASE)
-QUEUE_LINE = re.compile(rf"^q ({NUMBER}) ([01xz]{{{BITS}}})$")
+OUTPUT_LINE = re.compile(rf"^q ({NUMBER}) ([01xz]{{{BITS}}})$")
 EDGE_LINE = re.compile(rf"^edge ({NUMBER}) (read|write) (\d+)$")
 MODEL_FIGURE_LINE = re.compile(rf"^figure (\w+) ({NUMBER})$")
 MODEL_FIGURES = ("t_rbl_model_ns", "t_write_model_ns", "standby_current_a")
@@ -141,7 +143,7 @@ def model_access(output, reads=TIMED_READS):
                 raise BenchError(f"garbled edge line: {line}")
             edges.append((float(match[1]), match[2]))
         elif line.startswith("q "):
-            match = QUEUE_LINE.match(line)
+            match = OUTPUT_LINE.match(line)
             if not match:
                 raise BenchError(f"garbled output line: {line}")
             changes.append((float(match[1]), match[2]))
@@ -606,16 +608,12 @@ def parameter_text(vdd, corner, front, samples, column, stack, gate, trip, leaka
     return "".join(lines)
 
 
-def model_testbench():
-    """An Icarus testbench that writes the two words, reads them as the macro deck does, and prints q."""
-    return (ROOT / "model" / "botkeep_read_tb.sv")
-
-
 def run_model(parameters, directory):
     directory = Path(directory)
     binary = directory.resolve() / "model_read.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "botkeep.sv"),
-                               str(model_testbench())], capture_output=True, text=True, errors="replace")
+                               str(ROOT / "model" / "botkeep_read_tb.sv")],
+                              capture_output=True, text=True, errors="replace")
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {compiled.stdout}{compiled.stderr}")
     completed = subprocess.run(["vvp", "-n", str(binary), f"+botkeep_params={Path(parameters).resolve()}",

@@ -1,0 +1,103 @@
+# Botkeep real-number model
+
+`botkeep` in botkeep.sv is a SystemVerilog model of the macro for an integrator's simulation. It stores 16 words of 16 bits in a word array written from clocked always blocks, and times q from block parameters that the model bench extracts at one corner. It reads them from a text file named by the plusarg `+botkeep_params=FILE`, so no electrical figure is typed into the model. It runs in Icarus Verilog 13 (`iverilog -g2012`).
+
+## Ports
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| clk | in | logic | clock; ce, we, a and d are latched at its rising edge |
+| ce | in | logic | chip enable; a cycle with ce low is idle |
+| we | in | logic | write enable |
+| a | in | logic [3:0] | word address |
+| d | in | logic [15:0] | write data |
+| q | out | logic [15:0] | read data, held until the next read |
+| vdd | in | real | supply in V; an access is unknown unless it is within 0.1% of the file's vdd_v |
+| standby_current | out | real | the macro's standby leakage in A |
+| write_time | out | real | clock edge to the storage nodes crossing, in ns |
+| standby | out | logic | asserted once ce has been low for t_standby_entry_ns |
+
+Icarus 13 carries a real port (`input real`, `output real`) between modules, so the supply and the two figures are plain real ports.
+
+## Behaviour
+
+- A read puts each bit on q at its own time: a one after `t_one`, a zero after `t_zero`. q holds its old value until then. A word never written reads as unknown.
+- A write stores d after `write_time`, so a read of that word sees it only from then on.
+- An idle cycle changes nothing and q keeps the last word read. After one or two idle cycles the next access runs at full speed.
+- After more than two idle cycles, after ce low for longer than two clock periods, after standby and after power-up, the next access needs ce high with clk low for t_wake_ns before its edge. If the rule is broken the model reports `$error`, q of that read becomes unknown and the word of that write becomes unknown.
+- A missing file, a line that does not parse, an unknown, repeated or missing parameter, and a value that must be positive but is not, end the run with `$fatal`, which makes vvp exit with 1.
+
+## Timing
+
+For a bit that reads zero, rbl must discharge to the sense trip:
+
+    t_zero = t_clock_to_read_clock_bar + t_read_wordline + t_rbl + t_sense_zero
+
+    t_full = C_rbl * integral of dV / I_read(V), from v_sense_trip to vdd
+    t_rbl:   integral of I_gate(rwl(t)) / I_gate(v_read_wordline) dt, from the start of the rwl edge, = t_full
+
+t_full is the discharge with rwl at its full level. While rwl rises the stack carries only the share I_gate(rwl) / I_gate(v_read_wordline) of that current, so t_rbl runs from rwl at 50% along the sampled rwl edge until the accumulated time reaches t_full.
+
+A bit that reads one does not wait for rbl. q rises through the set-one gate as soon as rclk rises:
+
+    t_one = t_clock_to_read_clock + t_set_one
+
+The read access is the larger of the two when the word holds both. The write time is
+
+    write_time = t_clock_to_write_clock_bar + t_write_wordline + t_cell_write
+
+and the standby current is 256 x leakage_pa_per_bit.
+
+## Parameter file
+
+One `name = value` a line, `#` for comments. Three tables give two numbers a line.
+
+| Name | Unit | Block bench | Meaning |
+|---|---|---|---|
+| vdd_v | V | | supply of the corner |
+| v_read_wordline_v | V | control and decoder | mean of vact over the first half of a read |
+| t_clock_to_read_clock_ns | ns | control and decoder | clk to rclk, both at 50% |
+| t_clock_to_read_clock_bar_ns | ns | control and decoder | clk to rclkb falling through 50% |
+| t_read_wordline_ns | ns | control and decoder | rclkb to rwl at 50% |
+| c_read_bitline_ff | fF | column | rbl charge from vdd to the trip over the swing, from a test current |
+| v_sense_trip_v | V | read stack | rbl where the sense node crosses half of vact |
+| t_sense_zero_ns | ns | column | rbl at the trip to q falling through 50% |
+| t_set_one_ns | ns | column | rclk to q rising through 50% |
+| t_clock_to_write_clock_bar_ns | ns | control and decoder | clk to wclkb falling through 50% |
+| t_write_wordline_ns | ns | control and decoder | wclkb to wwl at 50% |
+| t_cell_write_ns | ns | column | wwl at 50% to q and qb crossing |
+| leakage_pa_per_bit | pA | standby | periphery with vact drained, worse of clk low and high, and one cell of each state, over 256 bits |
+| t_wake_ns, t_standby_entry_ns, idle_limit_cycles, t_clock_period_ns | | | the README's timing rules |
+| read_current = V I | V, nA | read stack | selected cell against rbl, rwl at v_read_wordline_v |
+| read_gate = V I | V, nA | read stack | selected cell against rwl, rbl at vdd |
+| read_wordline = t V | ns, V | control and decoder | rwl after its 50% point |
+
+## Model bench
+
+`python3 -m botkeep.model_bench` is the command bench `model` in signoff/botkeep.toml. At each corner it runs five ngspice decks in its run folder, one after the other:
+
+- control and decoder: botkeep_ctrl and botkeep_decoder driving one row of 16 cells, 16 column blocks and 16 sense blocks with bench loads on q, with the array's wire loads on every line; a read, a write and a timed read;
+- read stack: one column of 16 cells with its column block and sense block, swept against rbl and against rwl;
+- column: the same column with the sampled rwl, rclk and wwl edges and vact at its read level; a test current on rbl, a read of a one, a read of a zero and a write;
+- standby: the periphery with ce low and vact drained, and one cell of each state;
+- whole macro: spice/botkeep.sp with spice/botkeep_array.sp and benches/bench_io.sp from a written state (.ic on every cell and output keeper, uic), reads of word 3 (zeros), word 12 (ones) and word 3 again, with a 5 ns maximum step divided by max_step_divisor.
+
+It then writes botkeep_params.txt, runs model/botkeep_read_tb.sv in Icarus on the same reads after writing the two words, and takes the model's access time from the last change of q after each timed edge in that run. It prints `read_error_pct`, the absolute difference as a percent of the transistors' access time, and exits with 1 on any failed simulation or garbled line.
+
+## Results
+
+Each row comes from `signoff sim signoff/botkeep.toml model --corner CORNER --samples 0 -j 1 --out build/signoff/model_CORNER` on commit 620c88e, with every block from its schematic.
+
+| Corner | t_access_model_ns | t_access_transistors_ns | read_error_pct | t_rbl_model_ns | t_rbl_column_ns | t_write_model_ns | standby_pa_per_bit_model |
+|---|---|---|---|---|---|---|---|
+| tt, 0.65 V, 25 C | 22.920 | 23.868 | 3.97 | 7.742 | 7.960 | 18.935 | 36.22 |
+| ss, 0.6 V, 0 C | 136.51 | 134.70 | 1.34 | 47.404 | 48.639 | 97.465 | 224.99 |
+| ff, 0.75 V, 70 C | 9.172 | 9.228 | 0.61 | 2.232 | 2.481 | 6.005 | 419.76 |
+| sf, 0.6 V, 70 C | 136.07 | 135.52 | 0.41 | 10.852 | 11.202 | 27.479 | 105.09 |
+| fs, 0.6 V, 0 C | 88.287 | 88.027 | 0.30 | 18.124 | 19.148 | 108.96 | 49.64 |
+
+The ss run took 83 s of CPU time on one core (/usr/bin/time), 61 s of it in the whole-macro read.
+
+## Testbench
+
+`make model-test` runs botkeep_tb.sv on tests/cases/model_params_tt.txt. It writes and reads every word in both polarities, runs idle cycles with we, a and d moving, reads at full speed after one and two idle cycles, wakes the macro after ten idle cycles and after standby with clk parked low and then high, and checks the standby flag and the two real outputs. It fails on a wrong bit, on q unknown or floating after the first read, and on any change of q outside a read's access time. tests/test_model.py runs it again, with garbled parameter files and with planted bugs in copies of the model.
