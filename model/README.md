@@ -98,6 +98,8 @@ Each row comes from `signoff sim signoff/botkeep.toml model --corner CORNER --sa
 
 The ss run took 83 s of CPU time on one core (/usr/bin/time), 61 s of it in the whole-macro read.
 
+With the maximum step divided by five (`--at max_step_divisor=5`, same commit) the tt figures read 22.323, 23.173 and 3.67%, and the ss figures 136.64, 134.97 and 1.24%. At tt both access times move by about 3%, since a 23 ns access is short against the 5 ns step, while the error moves by 0.3 points. At ss every figure moves by less than 0.3%.
+
 ## Testbench
 
 `make model-test` runs botkeep_tb.sv on tests/cases/model_params_tt.txt. It writes and reads every word in both polarities, runs idle cycles with we, a and d moving, reads at full speed after one and two idle cycles, wakes the macro after ten idle cycles and after standby with clk parked low and then high, and checks the standby flag and the two real outputs. It fails on a wrong bit, on q unknown or floating after the first read, and on any change of q outside a read's access time. tests/test_model.py runs it again, with garbled parameter files and with planted bugs in copies of the model.
