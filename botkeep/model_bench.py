@@ -490,7 +490,9 @@ COLUMN_FIGURES = ("c_read_bitline_ff", "t_set_one_ns", "t_sense_zero_ns", "t_rbl
 
 
 # STANDBY
-STANDBY_STOP = 6000.0
+# Nodes that start at 0 V under uic settle over tens of microseconds at ss 0 C, so each clock
+# level is held for 50 us before its window.
+STANDBY_STOP = 100_000.0
 
 
 def standby_deck(header, netlist):
