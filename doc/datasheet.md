@@ -72,32 +72,37 @@ The signed-off figures come from `bash .ci/run` in a fresh clone of commit a30e0
 | Write, 3 mismatch samples | ss and fs | 110.4 to 171.3 ns | CI run | schematic |
 | Slice read access, mean plus 3 sigma of 30 samples | ss | 178.4 ns | CI run | schematic |
 | Slice write, mean plus 3 sigma of 30 samples | fs | 175.8 ns | CI run | schematic |
-| Critical charge with the MIM removed | 500 ps, 0.6 V, five corners | 6.56 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
+| Critical charge with the MIM removed from the extraction | 500 ps, 0.6 V, five corners | 6.56 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
+| Critical charge of the cell drawn without its MIM | 500 ps, 0.6 V, five corners | 4.78 fC (ss), up to 7.10 fC | make qcrit-drawn-without-mim | extracted tile, drawn without MIM |
 | Critical charge against strike time constant | tt, 0.6 V, 250 to 750 ps | 17.41 to 18.39 fC | make datasheet-runs | extracted tile |
 | Critical charge against supply | tt, 500 ps, 0.5 to 0.75 V | 14.70 to 22.98 fC | make datasheet-runs | extracted tile |
 | Read access against supply | ss, 0 C, 0.6 to 0.75 V | 134.6 down to 35.0 ns | make datasheet-runs | schematic |
 | Standby leakage a bit against temperature | ff, 0.75 V, 0 to 70 C | 12.4 up to 386.1 pA | make datasheet-runs | schematic |
 
-The last five rows come from the datasheet's own runs on commit c5621ef, whose circuits, benches and critical-charge tool are those of the CI run. The critical-charge tool there only gained the option for the strike's time constant, and the run at 500 ps repeats the CI run's figures to the last digit.
+The last six rows come from the datasheet's own runs. The cell drawn without its MIM ran on commit 1a069f6 (with the model bench's standby change not yet committed, which the critical-charge bench does not use), and the others on commit c5621ef, whose circuits, benches and critical-charge tool are those of the CI run. The critical-charge tool there only gained the option for the strike's time constant, and the run at 500 ps repeats the CI run's figures to the last digit.
 
 ## The cell with and without its MIM
 
-We compare the cell with the same cell without its capacitor, at the same 0.6 V rail and with the same 500 ps strike. Both figures come from the extracted tile. `make qcrit-without-mim` copies the extraction of the drawn tile (`signoff extract signoff/botkeep_tile.toml botkeep_tile`) with every cap_mim_m3_1 removed, checks that the copy has 0 of the 30 MIM devices and all 240 transistors, and runs the critical-charge bench on the copy at the five sign-off corners. `make qcrit-with-mim` runs the same bench on the extraction itself, which `signoff sim signoff/botkeep.toml qcrit` simulates unchanged.
+We compare the cell with the same cell without its capacitor, at the same 0.6 V rail and with the same 500 ps strike, on the extracted tile at the five sign-off corners. The cell without its MIM is taken two ways.
 
-| Corner | Temperature | With MIM | Weakest case | MIM removed | Weakest case | Ratio |
-|---|---|---|---|---|---|---|
-| tt | 25 C | 17.86 fC | q_high | 7.25 fC | q_high | 2.5 |
-| ss | 0 C | 18.81 fC | q_high | 6.56 fC | q_high | 2.9 |
-| ff | 70 C | 17.55 fC | q_high | 8.86 fC | q_high | 2.0 |
-| sf | 70 C | 16.39 fC | q_high | 6.89 fC | q_high | 2.4 |
-| fs | 0 C | 19.70 fC | q_high | 8.15 fC | q_low | 2.4 |
+- MIM removed from the extraction. `make qcrit-without-mim` copies the extraction of the drawn tile (`signoff extract signoff/botkeep_tile.toml botkeep_tile`) with every cap_mim_m3_1 removed, checks that the copy has 0 of the 30 MIM devices and all 240 transistors, and runs the critical-charge bench on the copy. The copy keeps every extracted wiring capacitance, including 1.40 fF between the struck cell's two storage nodes, part of which comes from the capacitor's plates and straps.
+- Cell drawn without its MIM. `make qcrit-drawn-without-mim` applies the planted fault's patch (tests/faults/mim_left_out.patch) to a copy of the project, which takes the capacitor, its plate pads, the metal4 strap and their vias out of the cell's schematic and layout script alike, draws and extracts that tile and runs the same bench. This is the cell that a designer would draw without the MIM.
+
+`make qcrit-with-mim` runs the bench on the extraction of the drawn tile itself, which is what `signoff sim signoff/botkeep.toml qcrit` simulates.
+
+| Corner | Temperature | With MIM | MIM removed from the extraction | Drawn without MIM | Ratio, with to drawn without |
+|---|---|---|---|---|---|
+| tt | 25 C | 17.86 fC (q_high) | 7.25 fC (q_high) | 5.47 fC (q_high) | 3.3 |
+| ss | 0 C | 18.81 fC (q_high) | 6.56 fC (q_high) | 4.78 fC (q_high) | 3.9 |
+| ff | 70 C | 17.55 fC (q_high) | 8.86 fC (q_high) | 7.10 fC (q_high) | 2.5 |
+| sf | 70 C | 16.39 fC (q_high) | 6.89 fC (q_high) | 5.11 fC (q_high) | 3.2 |
+| fs | 0 C | 19.70 fC (q_high) | 8.15 fC (q_low) | 6.12 fC (q_low) | 3.2 |
 
 ![Critical charge by corner with and without the MIM](qcrit_corners.png)
 
-- The MIM raises the critical charge 2.0 to 2.9 times. Without it the weakest corner is ss, and with it sf.
+- The MIM raises the critical charge 2.5 to 3.9 times over the cell drawn without it. Without it the weakest corner is ss, and with it sf.
 - Both cells meet the specification's 2.0 fC at every corner. Only the cell with its MIM meets the guaranteed 8 fC below.
-- The copy keeps every extracted wiring capacitance, including 1.40 fF between the struck cell's two storage nodes. Part of it may come from the edges of the plates, which a cell drawn without its MIM would lack, so the figures without the MIM may read a little high.
-- The first build's schematic cell without its MIM held 3.1 to 5.4 fC (design review, row 19). This build's extracted cell holds more. We have not split the gain between the changes to the cell since then and the extracted wiring.
+- The first build's schematic cell without its MIM held 3.1 to 5.4 fC (design review, row 19). The cell drawn without its MIM holds 4.78 to 7.10 fC. We have not split the difference between the changes to the cell since then and the extracted wiring.
 
 ## Plots
 
@@ -126,7 +131,8 @@ The tile's layout is shown in "Tile layout".
 We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps strike at 0.6 V, on the extracted tile. It is an own sign-off row, qcrit_guaranteed, of the critical-charge bench.
 
 - With the MIM the weakest corner holds 16.39 fC (sf), twice the guarantee.
-- Without the MIM the cell falls below 8 fC at tt, ss and sf (6.56 to 7.25 fC), so the row fails for a cell whose capacitor is missing, which the specification's 2.0 fC row cannot see. At ff and fs the cell without its MIM still holds 8.86 and 8.15 fC, so those two corners alone would not catch it.
+- The cell drawn without its MIM falls below 8 fC at all five corners (4.78 to 7.10 fC), so the row fails for a cell whose capacitor is missing, which the specification's 2.0 fC row cannot see. The sign-off plants this as a fault and checks that the row fails.
+- With only the MIM device removed from the extraction and its plates' wiring kept, ff and fs still hold 8.86 and 8.15 fC. The guarantee has 0.9 fC of margin over a cell drawn without its MIM at ff.
 
 ## Model
 
@@ -140,6 +146,7 @@ Every datasheet run is `signoff sim` with `-j 3 --samples 0` and its own `--out`
 |---|---|---|---|
 | make qcrit-with-mim | `signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs` | qcrit_with_mim | 2.4 min |
 | make qcrit-without-mim | `signoff sim build/datasheet/without_mim.toml qcrit --corner tt,ss,ff,sf,fs` | qcrit_without_mim | 2.0 min |
+| make qcrit-drawn-without-mim | `signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs` in a patched copy | qcrit_drawn_without_mim | not timed |
 | make datasheet-runs | `signoff sim signoff/botkeep.toml qcrit --corner tt --at tau=250e-12,500e-12,750e-12` | qcrit_tau | 1.4 min |
 | make datasheet-runs | `signoff sim signoff/botkeep.toml qcrit --corner tt --at vdd=0.5,0.55,0.6,0.65,0.7,0.75` | qcrit_supply | 2.7 min |
 | make datasheet-runs | `signoff sim signoff/botkeep.toml read --corner ss --at vdd=0.6,0.65,0.7,0.75` | read_supply | 10.1 min with 0.55 V |
