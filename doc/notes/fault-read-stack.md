@@ -37,4 +37,13 @@ All on copies of commit d4ab1b6.
 - `signoff run signoff/botkeep_tile.toml --only lvs,drc` on the patched copy after `make layout`, which passed both, and `--only lvs` with the schematic changed alone, which failed.
 - `signoff run signoff/botkeep.toml --only faults -j 2`. It planted the patch, ran read_access alone at ss and found it failed at 430.3 ns. It then started the whole specification on a clean copy, at one process, and we stopped it during the qcrit samples, so that run gave no verdict.
 
-The model's read access is meant to follow this fault as well. The model and its bench are not built yet, so no fault entry is aimed at model_agreement.
+## The model under the fault
+
+The model takes its read timing from block runs on the same netlists, so its access time moves with the fault. `signoff sim signoff/botkeep.toml model --corner ss,tt --samples 0 -j 2` on a copy of commit 1a069f6 with the patch applied and the tile redrawn gave these figures (schematic blocks, model in Icarus):
+
+| Corner | Model, as designed | Model, with the fault | Transistors, as designed | Transistors, with the fault | Model error with the fault |
+|---|---|---|---|---|---|
+| ss | 136.51 ns | 443.84 ns | 134.70 ns | 430.43 ns | 3.12% |
+| tt | 22.92 ns | 53.48 ns | 23.87 ns | 54.01 ns | 0.99% |
+
+The as-designed figures come from the same command on the unpatched tree. The model's rbl time at ss went from 47.4 ns to 217.5 ns. The fault moves the model's access time, and the model still tracks the transistors, so model_agreement does not catch it. read_access does.
