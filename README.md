@@ -29,13 +29,14 @@ Every block is a hand-written SPICE subcircuit on the kit's transistors. The arr
 
 ## Results
 
-Run: `bash .ci/run` in a fresh clone of commit a30e068 with an empty HOME, which runs `signoff run` on both configurations. Critical charge comes from the extracted tile. Every other figure comes from the schematic macro (transistors with junction areas), whose array carries the wire loads extracted from the drawn cell. No figure comes from the model, which is not built yet.
+Run: `bash .ci/run` in a fresh clone of commit 7f1163a with an empty HOME, which runs `signoff run` on both configurations and ends in SIGNOFF PASS for each. Critical charge comes from the extracted tile. Every other figure comes from the schematic macro (transistors with junction areas), whose array carries the wire loads extracted from the drawn cell. The model's row compares the model with a whole-macro read on transistors at each corner.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | Critical charge, weakest of four cases, 500 ps pulse, 0.6 V | at least 2.0 fC | 16.39 fC (16.39 to 19.70 over the five corners) | sf | extracted tile |
 | Critical charge, stretch | at least 3.0 fC | 16.39 fC | sf | extracted tile |
 | Critical-charge spread, 30 fixed-seed samples | at most 10% | 1.86% | tt | extracted tile |
+| Guaranteed critical charge (own row, datasheet) | at least 8 fC | 16.39 fC | sf | extracted tile |
 | Read access, clock edge to the last q at 50% | at most 200 ns | 134.6 ns | ss, 0.6 V, 0 C | schematic |
 | Write, clock edge to the storage nodes crossing | at most 200 ns | 104.2 ns (restore to 0.9 vdd 507 ns) | ss, 0.6 V, 0 C | schematic |
 | Standby leakage a bit, the larger of clk parked low and high | at most 500 pA | 386.1 pA (384.9 with clk low) | ff, 0.75 V, 70 C | schematic |
@@ -43,20 +44,21 @@ Run: `bash .ci/run` in a fresh clone of commit a30e068 with an empty HOME, which
 | March, every word both polarities | 0 bit errors | 0 of 512 | tt | schematic |
 | Pattern with idle cycles, standby at both clock levels and wake-ups | 0 bit errors | 0 of 272 at each corner | five corners | schematic |
 | Retention at 0.5 V and 70 C (stretch) | 0 bit errors | 0 of 80 at each corner | five corners | schematic |
-| Model read access against the transistors | at most 15% | not built | | pending |
+| Model read access against the transistors | at most 15% | 3.97% (22.92 against 23.87 ns), 0.30 to 1.34% at the other corners | tt | model against schematic |
 | Read access, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 101.1 to 164.0 ns | ss and fs | schematic |
 | Write, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 110.4 to 171.3 ns | ss and fs | schematic |
 | Read of ones over a full high phase (own rows) | 0 bit errors | 0 | ff at 0.6 and 0.75 V, sf | schematic |
 | Slice read access, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 178.4 ns | ss (fs lower) | schematic |
 | Slice write, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 175.8 ns | fs (ss lower) | schematic |
 | Tile DRC (KLayout and Magic's full rules), LVS, layout fault | clean, match, caught | clean, 270 devices and 21 ports match, caught | | drawn tile |
+| Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.78 fC (ss) and fails, with the slow read stack read access reads 430.3 ns (ss) against 134.6 and fails | ss | extracted tile, schematic |
 
 The macro's own rows hold the whole-macro mismatch samples 10% inside the specification's 200 ns, because new samples move them by 20 ns or more. The one-column slice (doc/slice.md) gives a figure for the weakest of 256 cells that the netlist order does not reshuffle.
 
 - Standby leakage at ff splits into the array (78.6 nA, one cell in each state times 128), the control block alone (14.5 nA) and the rest of the periphery (5.7 nA), with clk parked high.
 - The pattern bench measured read access of 24.3 ns at tt, 137.7 ns at ss, 9.3 ns at ff, 132.1 ns at sf and 100.8 ns at fs, and a least gap of 3.7 ns (ff) from a write wordline falling to precharge returning. Every cell's |q - qb| was within 0.4 mV of vdd at the start of every bench's measured window.
 - Read and write figures hold within 1% with the maximum step divided by five (doc/notes/time-step.md). Each block's shortest bench met every row at the crossings of the supply, temperature and passive ranges (doc/crossings.md).
-- The whole CI took 18.5 minutes on 8 cores for that commit, 1106 s of it from the tests onward. An earlier run on commit ddde994, sharing the machine with a long study, took 26 minutes.
+- The whole CI took 26.2 minutes on 8 cores for that commit, 1557 s of it from the tests onward. The macro's rows took 1368 s and its two planted faults 139 s.
 
 ## Running it
 
@@ -64,7 +66,8 @@ On a fresh machine, `bash .ci/run` installs what the project needs, rebuilds the
 
 | Command | What it does |
 |---|---|
-| `make test` | runs the project's own tests (pytest: the critical-charge tool and the bench measurements) |
+| `make test` | runs the model's self-checking testbench (`make model-test`) and the project's own tests (pytest: the critical-charge tool, the bench measurements, the model bench and the datasheet's reader) |
+| `make model-test` | runs the model's self-checking testbench in Icarus Verilog |
 | `make signoff` | runs `signoff run` on each configuration in signoff/ |
 | `make devices` | prints the drain current a um of every device flavour and length used, at each corner |
 | `make layout` | draws the tile in Magic, checks it with Magic's full rules and writes build/layout/botkeep_tile.gds |
@@ -72,8 +75,11 @@ On a fresh machine, `bash .ci/run` installs what the project needs, rebuilds the
 | `make check-generated` | regenerates the array, tile, slice and benches and fails if they differ from the committed ones |
 | `make slice` | types out the one-column slice from the macro and the array |
 | `make crossings` | runs the shortest benches once at the crossings of the specification's ranges, outside CI |
+| `make qcrit-with-mim`, `make qcrit-without-mim`, `make qcrit-drawn-without-mim` | critical charge of the extracted tile at the five corners, as drawn, with the MIM removed from a copy of the extraction, and drawn without its MIM, outside CI |
+| `make datasheet-runs` | the datasheet's sweeps of critical charge, read access and standby leakage, outside CI |
+| `make plots` | draws the datasheet's plots into doc/ from those runs (needs matplotlib) |
 
-The project needs the sign-off command `signoff`, which is installed on the project's machines, ngspice, Magic for the layout, KLayout for its picture, the SKY130 kit under `PDK_ROOT`, and Python 3 with numpy, scipy and pytest. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. While designing, one bench at one corner runs with `signoff sim signoff/botkeep.toml BENCH --corner tt`.
+The project needs the sign-off command `signoff`, which is installed on the project's machines, ngspice, Magic for the layout, KLayout for its picture, the SKY130 kit under `PDK_ROOT`, Icarus Verilog 13 for the model, and Python 3 with numpy, scipy and pytest (matplotlib for the datasheet's plots only). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. While designing, one bench at one corner runs with `signoff sim signoff/botkeep.toml BENCH --corner tt`.
 
 ## Ports
 
@@ -116,6 +122,9 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 - Idle cycles. The read and write clock gates take clk directly and a fast copy of the latched ce, while sleep, which turns the header off, rises over microseconds.
 - Design failures met on the way and their fixes are in doc/notes/. The design review is in doc/design_review.rst.
 
-## Not built yet
+## Model and datasheet
 
-The SystemVerilog model and its bench, the datasheet and the two planted circuit faults are not built. Each stands in signoff/pending.
+- model/botkeep.sv is a real-number SystemVerilog model of the macro (module botkeep), for an integrator's simulation. Its read, write and standby figures come from a parameter file that the command bench `model` writes from block simulations at each corner. model/README.md gives its equations and parameters.
+- doc/datasheet.md is the datasheet. It sets the cell against the same cell without its MIM and shows the main curves.
+
+The macro holds no synthesised logic, so no OpenROAD flow or logic fault applies. Its control, decoder and sense blocks are hand-written transistor circuits.

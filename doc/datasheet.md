@@ -54,12 +54,13 @@ The clock, setup and hold figures are those that every bench uses. A longer high
 
 ## Results
 
-The signed-off figures come from `bash .ci/run` in a fresh clone of commit a30e068, which runs `signoff run` on both configurations (the CI run). Critical charge comes from the extracted tile. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. No figure here comes from the model.
+The signed-off figures come from `bash .ci/run` in a fresh clone of commit 7f1163a, which runs `signoff run` on both configurations (the CI run). Critical charge comes from the extracted tile. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. The model's figures are in "Model" below.
 
 | Figure | Condition | Value | Run | Source |
 |---|---|---|---|---|
 | Critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.39 fC (sf), up to 19.70 fC | CI run | extracted tile |
 | Critical-charge spread, sigma over mean of 30 samples | tt, 0.6 V | 1.86% | CI run | extracted tile |
+| Guaranteed critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.39 fC (sf), at least 8 fC guaranteed | CI run | extracted tile |
 | Read access | ss, 0.6 V, 0 C | 134.6 ns | CI run | schematic |
 | Write to the storage nodes crossing | ss, 0.6 V, 0 C | 104.2 ns | CI run | schematic |
 | Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 507 ns | CI run | schematic |
@@ -72,6 +73,7 @@ The signed-off figures come from `bash .ci/run` in a fresh clone of commit a30e0
 | Write, 3 mismatch samples | ss and fs | 110.4 to 171.3 ns | CI run | schematic |
 | Slice read access, mean plus 3 sigma of 30 samples | ss | 178.4 ns | CI run | schematic |
 | Slice write, mean plus 3 sigma of 30 samples | fs | 175.8 ns | CI run | schematic |
+| Model read access against the transistors | five corners | 3.97% at tt, at most 1.34% elsewhere | CI run | model against schematic |
 | Critical charge with the MIM removed from the extraction | 500 ps, 0.6 V, five corners | 6.56 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
 | Critical charge of the cell drawn without its MIM | 500 ps, 0.6 V, five corners | 4.78 fC (ss), up to 7.10 fC | make qcrit-drawn-without-mim | extracted tile, drawn without MIM |
 | Critical charge against strike time constant | tt, 0.6 V, 250 to 750 ps | 17.41 to 18.39 fC | make datasheet-runs | extracted tile |
@@ -136,7 +138,20 @@ We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps s
 
 ## Model
 
-The macro has a real-number SystemVerilog model, module botkeep in model/botkeep.sv. Its parameters come from block simulations at each corner. Its figures and its agreement with the transistors are not part of this datasheet yet.
+The macro has a real-number SystemVerilog model, module botkeep in model/botkeep.sv, for an integrator's simulation. Its ports are the macro's, with the supply as a real input and the standby current and write time as real outputs. At each corner the command bench `model` simulates the blocks alone with their loads, writes the model's parameter file from them, and compares the model's read in Icarus with a whole-macro read on transistors from the same written state. model/README.md gives the equations.
+
+| Corner | Model access | Transistor access | Error | Model write | Model standby a bit |
+|---|---|---|---|---|---|
+| tt, 0.65 V, 25 C | 22.92 ns | 23.87 ns | 3.97% | 18.94 ns | 9.15 pA |
+| ss, 0.6 V, 0 C | 136.51 ns | 134.70 ns | 1.34% | 97.47 ns | 7.08 pA |
+| ff, 0.75 V, 70 C | 9.17 ns | 9.23 ns | 0.61% | 6.01 ns | 402.78 pA |
+| sf, 0.6 V, 70 C | 136.08 ns | 135.52 ns | 0.41% | 27.48 ns | 56.60 pA |
+| fs, 0.6 V, 0 C | 88.29 ns | 88.03 ns | 0.30% | 108.96 ns | 30.66 pA |
+
+- Every figure comes from the CI run. The specification holds the model within 15% of the transistors, and the worst corner is tt at 3.97%.
+- The transistor access here is the model bench's own whole-macro read of two words, so it is not the read-access row's figure (134.65 ns at ss), though the two agree within 0.05 ns there.
+- The model's standby at ff is 402.78 pA a bit against 386.05 pA from the standby bench on the whole macro, 4.3% higher. Its deck holds the periphery alone and one cell of each state (model/README.md). We have not split the difference.
+- The model's write time at ss is 97.47 ns against 104.19 ns from the write bench on the whole macro, 6.5% lower. Its column deck replays the wordline edge sampled in the control and decoder deck. No row holds the model's write time or standby, and we have not split these differences either.
 
 ## Runs
 

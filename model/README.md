@@ -86,19 +86,19 @@ It then writes botkeep_params.txt, runs model/botkeep_read_tb.sv in Icarus on th
 
 ## Results
 
-Each row comes from `signoff sim signoff/botkeep.toml model --corner CORNER --samples 0 -j 1 --out build/signoff/model_CORNER` on commit 620c88e, with every block from its schematic.
+Each row comes from the CI run, `bash .ci/run` in a fresh clone of commit 7f1163a, whose `signoff run` runs the bench at the five corners with every block from its schematic. The figures are the last lines of build/signoff/botkeep/spec/model/CORNER/command.log.
 
 | Corner | t_access_model_ns | t_access_transistors_ns | read_error_pct | t_rbl_model_ns | t_rbl_column_ns | t_write_model_ns | standby_pa_per_bit_model |
 |---|---|---|---|---|---|---|---|
-| tt, 0.65 V, 25 C | 22.920 | 23.868 | 3.97 | 7.742 | 7.960 | 18.935 | 36.22 |
-| ss, 0.6 V, 0 C | 136.51 | 134.70 | 1.34 | 47.404 | 48.639 | 97.465 | 224.99 |
-| ff, 0.75 V, 70 C | 9.172 | 9.228 | 0.61 | 2.232 | 2.481 | 6.005 | 419.76 |
-| sf, 0.6 V, 70 C | 136.07 | 135.52 | 0.41 | 10.852 | 11.202 | 27.479 | 105.09 |
-| fs, 0.6 V, 0 C | 88.287 | 88.027 | 0.30 | 18.124 | 19.148 | 108.96 | 49.64 |
+| tt, 0.65 V, 25 C | 22.920 | 23.868 | 3.97 | 7.742 | 7.960 | 18.935 | 9.15 |
+| ss, 0.6 V, 0 C | 136.51 | 134.70 | 1.34 | 47.404 | 48.639 | 97.465 | 7.08 |
+| ff, 0.75 V, 70 C | 9.172 | 9.228 | 0.61 | 2.232 | 2.481 | 6.005 | 402.78 |
+| sf, 0.6 V, 70 C | 136.07 | 135.52 | 0.41 | 10.852 | 11.202 | 27.479 | 56.60 |
+| fs, 0.6 V, 0 C | 88.287 | 88.027 | 0.30 | 18.124 | 19.148 | 108.96 | 30.66 |
 
-The ss run took 83 s of CPU time on one core (/usr/bin/time), 61 s of it in the whole-macro read.
+On commit 620c88e, before the standby deck held each clock level for 50 us (doc/notes/model-standby-settling.md), the same access and write figures came out and the ss run took 83 s of CPU time on one core (/usr/bin/time), 61 s of it in the whole-macro read.
 
-With the maximum step divided by five (`--at max_step_divisor=5`, same commit) the tt figures read 22.323, 23.173 and 3.67%, and the ss figures 136.64, 134.97 and 1.24%. At tt both access times move by about 3%, since a 23 ns access is short against the 5 ns step, while the error moves by 0.3 points. At ss every figure moves by less than 0.3%.
+With the maximum step divided by five (`--at max_step_divisor=5`, on commit 620c88e) the tt figures read 22.323, 23.173 and 3.67%, and the ss figures 136.64, 134.97 and 1.24%. At tt both access times move by about 3%, since a 23 ns access is short against the 5 ns step, while the error moves by 0.3 points. At ss every figure moves by less than 0.3%.
 
 ## Testbench
 
