@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from botkeep.qcrit import SPICEINIT, QcritError, corner_vdd
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -46,12 +48,6 @@ READS = (ZERO_WORD, ONE_WORD, ZERO_WORD)
 TIMED_READS = (1, 2)
 START = 1000.0           # first edge; vact starts charged, so no wake-up is needed
 READ_POINTS = 40         # read current table, vss to vdd
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
@@ -647,27 +643,13 @@ def parse_arguments(argv):
     return arguments
 
 
-def header_vdd(path):
-    values = re.findall(r"^\s*\.param\s+vdd\s*=\s*(\S+)", Path(path).read_text(errors="replace"),
-                        re.IGNORECASE | re.MULTILINE)
-    if len(values) != 1:
-        raise BenchError(f"header {path} holds {len(values)} lines .param vdd=, not one")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise BenchError(f"header {path}: vdd {values[0]} is not a number") from None
-
-
 def main(argv=None):
     arguments = parse_arguments(argv)
     try:
         directory = Path(arguments.dir)
         directory.mkdir(parents=True, exist_ok=True)
         (directory / ".spiceinit").write_text(SPICEINIT)
-        vdd = header_vdd(arguments.header)
-        expected = os.environ.get("SIGNOFF_VDD")
-        if expected and abs(float(expected) - vdd) > 1e-9:
-            raise BenchError(f"header vdd {vdd} differs from SIGNOFF_VDD {expected}")
+        vdd = corner_vdd(arguments.header)
         header, netlist, divisor = arguments.header, arguments.netlist, arguments.max_step_divisor
 
         # BLOCKS
@@ -703,7 +685,7 @@ def main(argv=None):
         transistors = ngspice_figures(run_ngspice(macro_deck(header, netlist, divisor), "macro", directory),
                                       ["t_access_ns"])["t_access_ns"]
         error = error_percent(model, transistors)
-    except (BenchError, OSError, ValueError) as error_text:
+    except (BenchError, QcritError, OSError, ValueError) as error_text:
         print(f"model_bench: {error_text}", file=sys.stderr)
         return 1
     print(f"t_access_model_ns = {model:.3f}")

@@ -222,6 +222,15 @@ def read_vdd(path):
     return vdd
 
 
+def corner_vdd(path):
+    """The header's vdd, which must agree with signoff's SIGNOFF_VDD where that is set."""
+    vdd = read_vdd(path)
+    expected = os.environ.get("SIGNOFF_VDD")
+    if expected and abs(float(expected) - vdd) > 1e-9:
+        raise QcritError(f"header vdd {vdd} differs from SIGNOFF_VDD {expected}")
+    return vdd
+
+
 def read_tau(text):
     try:
         tau = float(text)
@@ -564,10 +573,7 @@ def parse_arguments(argv):
 def main(argv=None):
     arguments = parse_arguments(argv)
     try:
-        vdd = read_vdd(arguments.header)
-        expected = os.environ.get("SIGNOFF_VDD")
-        if expected and abs(float(expected) - vdd) > 1e-9:
-            raise QcritError(f"header vdd {vdd} differs from SIGNOFF_VDD {expected}")
+        vdd = corner_vdd(arguments.header)
         Path(arguments.dir).mkdir(parents=True, exist_ok=True)
         figures = {}
         for case in arguments.cases:
