@@ -41,6 +41,19 @@ def plain_header(folder):
     return path
 
 
+def run_own_control(folder, case, control, **options):
+    """The strike deck on the plain capacitor tile, run with our own control block."""
+    netlist = CASES / "qcrit_plain_capacitor_tile.sp"
+    subckts = qcrit.read_subckts(netlist)
+    ports = qcrit.tile_connections(subckts["botkeep_tile"]["ports"], "strike_q", "strike_qb")
+    deck = qcrit.build_deck(case, plain_header(folder), netlist, "botkeep_tile", ports, [], VDD,
+                            **options)
+    path = folder / f"own_{case}.sp"
+    path.write_text(deck[:deck.index(".control")] + control)
+    return subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
+                          text=True, check=True).stdout
+
+
 def kit_header(folder):
     missing = [name for name in KIT_INCLUDES if not (KIT / name).is_file()]
     if missing:
@@ -82,11 +95,6 @@ def test_capacitor_node_flips_at_half_supply(tmp_path, case):
 
 @pytest.mark.parametrize("case, start", [("q_high", VDD), ("q_low", 0.0)])
 def test_delivered_charge_steps_a_capacitor_by_q_over_c(tmp_path, case, start):
-    netlist = CASES / "qcrit_plain_capacitor_tile.sp"
-    header = plain_header(tmp_path)
-    subckts = qcrit.read_subckts(netlist)
-    ports = qcrit.tile_connections(subckts["botkeep_tile"]["ports"], "strike_q", "strike_qb")
-    deck = qcrit.build_deck(case, header, netlist, "botkeep_tile", ports, [], VDD)
     charge_fc = 2.0
     units = charge_fc / (qcrit.UPPER_FC / 2**qcrit.HALVINGS)
     # Our own control block: one strike, and the node's last voltage.
@@ -99,11 +107,7 @@ echo step last $&last
 .endc
 .end
 """
-    deck = deck[:deck.index(".control")] + control
-    path = tmp_path / "step.sp"
-    path.write_text(deck)
-    output = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
-                            text=True, check=True).stdout
+    output = run_own_control(tmp_path, case, control)
     last = float(re.search(r"^step last (\S+)", output, re.MULTILINE).group(1))
     step = abs(last - start)
     assert abs(step - charge_fc / CAPACITANCE_FF) < 0.01 * charge_fc / CAPACITANCE_FF
@@ -124,11 +128,6 @@ def test_command_prints_the_figures(tmp_path):
 # TIME CONSTANT
 @pytest.mark.parametrize("tau", [250e-12, 750e-12])
 def test_pulse_decays_with_its_time_constant(tmp_path, tau):
-    netlist = CASES / "qcrit_plain_capacitor_tile.sp"
-    subckts = qcrit.read_subckts(netlist)
-    ports = qcrit.tile_connections(subckts["botkeep_tile"]["ports"], "strike_q", "strike_qb")
-    deck = qcrit.build_deck("q_low", plain_header(tmp_path), netlist, "botkeep_tile", ports, [],
-                            VDD, tau=tau)
     charge_fc = 1.0
     units = charge_fc / (qcrit.UPPER_FC / 2**qcrit.HALVINGS)
     # Our own control block: the strike current one and two time constants in.
@@ -142,11 +141,7 @@ echo pulse first $&first second $&second
 .endc
 .end
 """
-    deck = deck[:deck.index(".control")] + control
-    path = tmp_path / "pulse.sp"
-    path.write_text(deck)
-    output = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
-                            text=True, check=True).stdout
+    output = run_own_control(tmp_path, "q_low", control, tau=tau)
     first, second = map(float, re.search(r"^pulse first (\S+) second (\S+)", output,
                                          re.MULTILINE).groups())
     expected = charge_fc * 1e-15 / tau * math.exp(-1)
@@ -222,6 +217,30 @@ def test_garbled_header_fails(tmp_path):
     completed = run_command(tmp_path, CASES / "qcrit_capacitor_tile.sp", header)
     assert completed.returncode != 0
     assert completed.stdout == ""
+
+
+def test_corner_vdd_reads_the_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert qcrit.corner_vdd(plain_header(tmp_path)) == VDD
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert qcrit.corner_vdd(plain_header(tmp_path)) == VDD
+
+
+@pytest.mark.parametrize("text, environment, message", [
+    (".param vdd=0.6\n.param vdd=0.75\n", None, "2 lines"),
+    (".param vdd=high\n", None, "not a number"),
+    (".param vdd=0.6\n", "0.75", "differs from SIGNOFF_VDD"),
+])
+def test_corner_vdd_garbled_or_disagreeing_fails(tmp_path, monkeypatch, text, environment, message):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    if environment:
+        monkeypatch.setenv("SIGNOFF_VDD", environment)
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(qcrit.QcritError, match=message):
+        qcrit.corner_vdd(header)
+    with pytest.raises(qcrit.QcritError, match="does not exist"):
+        qcrit.corner_vdd(tmp_path / "absent.spice")
 
 
 def test_unknown_model_fails(tmp_path):
