@@ -1,11 +1,11 @@
 * Botkeep macro: 16 words of 16 bits
-.subckt botkeep clk ce we a0 a1 a2 a3
+.subckt botkeep clk ce we sleep a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd vss
 
 * CONTROL
-xctrl clk ce we pchb pch wclk wclkb rclk rclkb sleep vact vdd vss botkeep_ctrl
+xctrl clk ce we sleep pchb pch wclk wclkb rclk rclkb asleep vact vdd vss botkeep_ctrl
 
 * DECODER
 xdecoder pchb pch wclkb rclkb vact a0 a1 a2 a3
@@ -41,20 +41,20 @@ xcolumn14 pchb pch wclk d14 bl14 blb14 rbl14 vact vdd vss botkeep_column
 xcolumn15 pchb pch wclk d15 bl15 blb15 rbl15 vact vdd vss botkeep_column
 
 * SENSE
-xsense0  rbl0  rclk pch sleep vact q0  vdd vss botkeep_sense
-xsense1  rbl1  rclk pch sleep vact q1  vdd vss botkeep_sense
-xsense2  rbl2  rclk pch sleep vact q2  vdd vss botkeep_sense
-xsense3  rbl3  rclk pch sleep vact q3  vdd vss botkeep_sense
-xsense4  rbl4  rclk pch sleep vact q4  vdd vss botkeep_sense
-xsense5  rbl5  rclk pch sleep vact q5  vdd vss botkeep_sense
-xsense6  rbl6  rclk pch sleep vact q6  vdd vss botkeep_sense
-xsense7  rbl7  rclk pch sleep vact q7  vdd vss botkeep_sense
-xsense8  rbl8  rclk pch sleep vact q8  vdd vss botkeep_sense
-xsense9  rbl9  rclk pch sleep vact q9  vdd vss botkeep_sense
-xsense10 rbl10 rclk pch sleep vact q10 vdd vss botkeep_sense
-xsense11 rbl11 rclk pch sleep vact q11 vdd vss botkeep_sense
-xsense12 rbl12 rclk pch sleep vact q12 vdd vss botkeep_sense
-xsense13 rbl13 rclk pch sleep vact q13 vdd vss botkeep_sense
-xsense14 rbl14 rclk pch sleep vact q14 vdd vss botkeep_sense
-xsense15 rbl15 rclk pch sleep vact q15 vdd vss botkeep_sense
+xsense0  rbl0  rclk pch asleep vact q0  vdd vss botkeep_sense
+xsense1  rbl1  rclk pch asleep vact q1  vdd vss botkeep_sense
+xsense2  rbl2  rclk pch asleep vact q2  vdd vss botkeep_sense
+xsense3  rbl3  rclk pch asleep vact q3  vdd vss botkeep_sense
+xsense4  rbl4  rclk pch asleep vact q4  vdd vss botkeep_sense
+xsense5  rbl5  rclk pch asleep vact q5  vdd vss botkeep_sense
+xsense6  rbl6  rclk pch asleep vact q6  vdd vss botkeep_sense
+xsense7  rbl7  rclk pch asleep vact q7  vdd vss botkeep_sense
+xsense8  rbl8  rclk pch asleep vact q8  vdd vss botkeep_sense
+xsense9  rbl9  rclk pch asleep vact q9  vdd vss botkeep_sense
+xsense10 rbl10 rclk pch asleep vact q10 vdd vss botkeep_sense
+xsense11 rbl11 rclk pch asleep vact q11 vdd vss botkeep_sense
+xsense12 rbl12 rclk pch asleep vact q12 vdd vss botkeep_sense
+xsense13 rbl13 rclk pch asleep vact q13 vdd vss botkeep_sense
+xsense14 rbl14 rclk pch asleep vact q14 vdd vss botkeep_sense
+xsense15 rbl15 rclk pch asleep vact q15 vdd vss botkeep_sense
 .ends botkeep

@@ -2,7 +2,7 @@
 .subckt botkeep_column pchb pch wclk d bl blb rbl vact vdd vss
 
 * DATA LATCH
-* transparent while pchb is low; on vact, since it holds nothing through standby
+* transparent while pchb is low; on vact, since it holds nothing through sleep
 * The input is buffered on vact first. The pass gate's PMOS gate, pchb, rises only to vact, and
 * with d straight from vdd that PMOS stayed slightly on and flipped the closed latch at fs.
 xin_p d_bar d vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -20,7 +20,7 @@ xhold_p1 d_node data hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.
 xhold_p2 hold_p_mid pch vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PRECHARGE
-* on through standby, so lvt costs no leakage; off only in the high phase
+* on through sleep, so lvt costs no leakage; off only in the high phase
 xprecharge_bl  bl  pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xprecharge_blb blb pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xprecharge_rbl rbl pchb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,49 +1,75 @@
-* Control: ce and we latches, vact header, clocks, precharge and the replica wordline
-.subckt botkeep_ctrl clk ce we pchb pch wclk wclkb rclk rclkb sleep vact vdd vss
+* Control: sleep, ce and we latches, vact header, clocks, precharge and the replica wordline
+.subckt botkeep_ctrl clk ce we sleep pchb pch wclk wclkb rclk rclkb asleep vact vdd vss
 
 * RULE FOR RAILS
-* A gate whose PMOS is off in standby sits on vact, where the header cuts its leakage.
-* A gate whose output is high in standby sits on vdd and may use lvt, since its PMOS is on there.
+* A gate whose PMOS is off in sleep sits on vact, where the header cuts its leakage.
+* A gate whose output is high in sleep sits on vdd and may use lvt, since its PMOS is on there.
 * lvt PMOS off the access path are 0.5 um long, which leaks a ninth of 0.35 um at tt and keeps
 * active power inside its budget.
 
 * CLOCK INPUT
-* on vact, so clk parked high or low in standby meets no off PMOS on a live rail; the wordline
+* on vact, so clk parked high or low in sleep meets no off PMOS on a live rail; the wordline
 * clock gates take clk directly, which saves two stages on every access
 xclock_bar_p clock_bar clk vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xclock_bar_n clock_bar clk vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* SLEEP LATCH
+* on vdd, since it holds through sleep; transparent while clk is low, like the other input latches,
+* so a sleep edge never acts as a clock edge and never cuts an access short. Its PMOS side takes
+* clk itself and its NMOS side open = NOR(pchb, clk), so only this small gate sees a clock that
+* runs in sleep.
+xopen_p1 open_mid clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xopen_p2 open pchb open_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xopen_n1 open pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xopen_n2 open clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* clocked input inverter; the sleep PMOS is off through sleep, so it is long
+xsleep_in_p1 sleep_in_p_mid sleep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsleep_in_p2 sleep_node_bar clk sleep_in_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsleep_in_n2 sleep_node_bar open sleep_in_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsleep_in_n1 sleep_in_n_mid sleep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsleep_node_p sleep_node sleep_node_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsleep_node_n sleep_node sleep_node_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* clocked feedback, off while the latch is transparent
+xsleep_hold_p1 sleep_node_bar sleep_node sleep_hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsleep_hold_p2 sleep_hold_p_mid open vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsleep_hold_n1 sleep_node_bar sleep_node sleep_hold_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsleep_hold_n2 sleep_hold_n_mid clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* asleep drives the header, the vact drain and the clamps. Its NMOS is wide for a quick wake-up
+* through the header's gate; the PMOS of asleep_bar is off through sleep, so it is long.
+xasleep_bar_p asleep_bar sleep_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xasleep_bar_n asleep_bar sleep_node vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xasleep_p asleep asleep_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xasleep_n asleep asleep_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * CE LATCH
-* on vdd, since it holds through standby; transparent while clk and pchb are both low. pchb alone
-* would not do: once the header has turned off after a few idle cycles, pchb rises only to a
-* sagging vact, and a ce that rose after the edge then passed the open latch and started an
-* access in mid-cycle. ce_enable = NOR(pchb, clk) on vdd closes the latch at every rising edge
-* whatever vact does. Its clk PMOS is off with clk parked high in standby, so it is long.
+* on vdd; transparent while clk and pchb are both low and the macro is awake. ce_enable =
+* NOR(pchb, clk, sleep_node) closes it at every rising edge whatever vact does, and holds it
+* closed in sleep, so a running clock does not swing its large pass-gate inverter there. Its clk
+* PMOS is off with clk parked high, so it is long.
 xce_enable_p1 ce_enable_mid clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_enable_p2 ce_enable pchb ce_enable_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_enable_p3 ce_enable_mid2 sleep_node ce_enable_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_enable_p2 ce_enable pchb ce_enable_mid2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_enable_n1 ce_enable pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_enable_n2 ce_enable clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_enable_n3 ce_enable sleep_node vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_pass_bar_p ce_pass_bar ce_enable vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xce_pass_bar_n ce_pass_bar ce_enable vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xce_pass_n ce ce_enable ce_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_pass_p ce ce_pass_bar ce_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The clock gates take a fast copy of the latched ce. sleep charges the 800 um2 header gate
-* through a weak PMOS over several us, so a cycle gated by it would still access after ce fell.
+* The clock gates take a fast copy of the latched ce, forced low in sleep by the fast copy of the
+* latched sleep, so the first rising edge after sleep is entered is already gated.
 xce_fast_bar_p ce_fast_bar ce_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_fast_bar_n ce_fast_bar ce_node vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xce_on_p ce_on ce_fast_bar vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_on_n ce_on ce_fast_bar vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xce_on_p1 ce_on_mid sleep_node vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xce_on_p2 ce_on ce_fast_bar ce_on_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xce_on_n1 ce_on ce_fast_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xce_on_n2 ce_on sleep_node vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * clocked feedback from the fast copy, off while the latch is transparent; its PMOS pair is off
-* in standby, so one of them is a long lvt device that leaks about 0.1 nA at ff 70 C
+* in sleep, so one of them is a long lvt device that leaks about 0.1 nA at ff 70 C
 xce_hold_n1 ce_node ce_fast_bar ce_hold_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_hold_n2 ce_hold_n_mid ce_pass_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_hold_p1 ce_node ce_fast_bar ce_hold_p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_hold_p2 ce_hold_p_mid ce_enable vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* sleep drives only the header, the vact drain and the clamps. Its NMOS is wide for a quick
-* wake-up; the long PMOS keeps the trip point low, so an edge on ce coupled through the closed
-* pass gate cannot reach the header.
-xsleep_p sleep ce_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsleep_n sleep ce_node vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WE LATCH
 * buffered on vact like the other input latches, with clocked feedback
@@ -74,7 +100,7 @@ xwclk_p wclk write_pre vact vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 a
 xwclk_n wclk write_pre vss  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwrite_branch_p write_branch write_pre vact vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwrite_branch_n write_branch write_pre vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wclkb drives 16 wordline NOR gates; high in standby, so it holds every wwl low
+* wclkb drives 16 wordline NOR gates; high in sleep, so it holds every wwl low
 xwclkb_p wclkb write_branch vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwclkb_n wclkb write_branch vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -117,10 +143,10 @@ xpch_n pch pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 p
 * where a short pfet_01v8 loses most of it. At ss 0 C it gives about 2.7 uA at 40 mV, enough for
 * the 16 sense inverters' crowbar current during a read; half this width let vact sag by 40 mV
 * for the whole read. It leaks about 14 nA at ff 70 C.
-xheader vact sleep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
-* In standby this drains vact to a few tens of mV within 100 us at every corner, so each wake-up
-* starts from near 0 V and its time does not depend on how long the macro slept.
-xvact_drain vact sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xheader vact asleep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
+* In sleep this drains vact within about 10 us at every corner, so each wake-up starts from near
+* 0 V and its time does not depend on how long the macro slept.
+xvact_drain vact asleep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reservoir for the wordline and clock edges, 3.6 pF, so an edge takes about 20 mV from vact and
 * the header carries only the cycle average
 xreservoir1 vact vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -40,7 +40,7 @@ xrow14 low2 high3 wclkb rclkb wwl14 rwl14 vact vdd vss decoder_row
 xrow15 low3 high3 wclkb rclkb wwl15 rwl15 vact vdd vss decoder_row
 .ends botkeep_decoder
 
-* Transparent while pchb is low. Nothing here holds through standby, so it sits on vact.
+* Transparent while pchb is low. Nothing here holds through sleep, so it sits on vact.
 * The input is buffered on vact, so the closed pass gate never sees a level above its gate.
 .subckt decoder_latch d pchb pch q q_bar vact vdd vss
 xin_p d_bar d vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -67,7 +67,7 @@ xn2 y b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.2
 .ends decoder_nor2_small
 
 * One row: select_bar = NAND(low, high); each wordline = NOR(select_bar, clock_bar).
-* The wordline clocks are high in standby, so the NOR's NMOS holds both wordlines low with vact off.
+* The wordline clocks are high in sleep, so the NOR's NMOS holds both wordlines low with vact off.
 .subckt decoder_row low high wclkb rclkb wwl rwl vact vdd vss
 xselect_p1 select_bar low  vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xselect_p2 select_bar high vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,5 +1,5 @@
 * Read sense inverter, output latch and output driver for one bit
-.subckt botkeep_sense rbl rclk pch sleep vact q vdd vss
+.subckt botkeep_sense rbl rclk pch asleep vact q vdd vss
 
 * SENSE INVERTER
 * The lvt PMOS is about nine times the NMOS at ss, so the trip point sits near 0.7 vdd at ss and
@@ -9,12 +9,12 @@
 xsense_p sensed rbl vact vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xsense_n sensed rbl vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xreset   sensed pch vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xclamp_sensed sensed sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamp_sensed sensed asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsensed_bar_p sensed_bar sensed vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsensed_bar_n sensed_bar sensed vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * SET ONE
-* pull_up_gate = NAND(rclk, sensed_bar) on vdd; its inputs are low in standby, so its
+* pull_up_gate = NAND(rclk, sensed_bar) on vdd; its inputs are low in sleep, so its
 * lvt PMOS are on there and cost no leakage
 xset_p1 pull_up_gate rclk       vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xset_p2 pull_up_gate sensed_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -22,7 +22,7 @@ xset_n1 pull_up_gate rclk set_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=
 xset_n2 set_mid sensed_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT DRIVER
-* q holds through standby on vdd. A long lvt pull-up keeps its current as q rises, where a short
+* q holds through sleep on vdd. A long lvt pull-up keeps its current as q rises, where a short
 * pfet_01v8 loses most of it to DIBL, and leaks about 0.6 nA at ff 70 C with q low.
 xout_p q pull_up_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * sensed drives the pull-down stack itself, a stage sooner than a gate would; rclk at the

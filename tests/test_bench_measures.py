@@ -30,7 +30,6 @@ SECOND = 0xFF00
 # HELPERS
 def timeline(*operations):
     line = benches.Timeline()
-    line.standby(1000)
     for operation in operations:
         if operation[0] == "write":
             line.write(operation[1], operation[2])
@@ -134,30 +133,28 @@ def level_at(line, name, time):
     return level
 
 
-@pytest.mark.parametrize("idles, wake", [(1, False), (2, False), (3, True), (10, True)])
-def test_long_idle_needs_the_wake_up(idles, wake):
+@pytest.mark.parametrize("idles", [1, 2, 3, 10, 40])
+def test_idle_cycles_at_any_count_need_no_wake_up(idles):
     line = timeline(("write", 1, FIRST), ("read", 1), *[("idle", True, 2, SECOND)] * idles, ("read", 2))
-    last_idle = line.reads[0][0] + idles * PERIOD
-    edge = line.reads[1][0]
-    if wake:
-        assert edge == last_idle + PERIOD + WAKE
-        # ce rises while clk is low, and clk stays low until the edge
-        rise = edge - WAKE
-        assert level_at(line, "ce", rise - 1) == 0 and level_at(line, "ce", rise + benches.EDGE) == 1
-        assert all(level_at(line, "clk", time) == 0 for time in range(int(rise - 400), int(edge - 10), 50))
-    else:
-        assert edge == last_idle + PERIOD
-    # every idle cycle has its clock edge with ce low
+    assert line.reads[1][0] == line.reads[0][0] + (idles + 1) * PERIOD
+    # every idle cycle has its clock edge with ce low, and sleep stays low
     for k in range(1, idles + 1):
         assert level_at(line, "clk", line.reads[0][0] + k * PERIOD + 10) == 1
         assert level_at(line, "ce", line.reads[0][0] + k * PERIOD) == 0
+    assert line.points["sleep"] == [(0.0, 0)]
+
+
+def test_first_edge_waits_for_the_wake_up():
+    line = timeline(("write", 1, FIRST))
+    assert line.writes[0][0] == benches.START + WAKE
+    assert level_at(line, "ce", benches.START + benches.EDGE) == 1
 
 
 def test_idle_cycle_needs_a_running_clock():
     with pytest.raises(ValueError):
         timeline(("idle", True, 2, SECOND))
     line = timeline(("write", 1, FIRST))
-    line.standby(5000)
+    line.stop()
     with pytest.raises(ValueError):
         line.idle(True, 2, SECOND)
 
@@ -173,34 +170,93 @@ def test_idle_window_runs_from_the_sample_to_the_next_access():
     assert line.idle_windows == [(line.reads[0][0] + SAMPLE, line.reads[1][0], FIRST)]
 
 
-@pytest.mark.parametrize("clock_high", [False, True])
-def test_standby_parks_the_clock(clock_high):
+def edges_between(line, start, stop):
+    """Rising clock edges strictly between two times."""
+    points = line.points["clk"]
+    return [time + benches.EDGE / 2 for (time, before), (end, after) in zip(points, points[1:])
+            if before == 0 and after == 1 and end - time == benches.EDGE and start < time + benches.EDGE / 2 < stop]
+
+
+@pytest.mark.parametrize("clock", ["low", "high", "running"])
+def test_sleep_drives_the_clock_and_the_pin(clock):
     line = timeline(("write", 1, FIRST), ("read", 1))
-    start = line.reads[0][0]
-    line.standby(20_000, clock_high=clock_high)
-    line.read(1)
+    line.sleep(20_000, clock=clock, moving=(2, SECOND))
+    line.read(2)
+    entry, exit_time, wake, kind = line.sleeps[0]
     edge = line.reads[1][0]
-    middle = start + 10_000
-    assert level_at(line, "clk", middle) == (1 if clock_high else 0)
-    assert level_at(line, "ce", middle) == 0
-    # clk falls before ce rises, and both stay put through the wake-up
-    rise = edge - WAKE
-    assert level_at(line, "clk", rise - 100) == 0
-    assert all(level_at(line, "clk", time) == 0 for time in range(int(rise - 100), int(edge - 10), 50))
+    assert kind == clock
+    assert level_at(line, "sleep", entry + 20) == 1 and level_at(line, "sleep", exit_time + 20) == 0
+    middle = (entry + exit_time) / 2
+    # ce and we ask for a write to word 2 through the sleep, which must not happen
+    assert level_at(line, "ce", middle) == 1 and level_at(line, "we", middle) == 1
+    assert line.memory[2] == INITIAL[2]
+    assert edge - wake >= WAKE
+    if clock == "low":
+        assert wake == exit_time
+        assert all(level_at(line, "clk", time) == 0 for time in range(int(entry), int(edge - 10), 50))
+    elif clock == "high":
+        # sleep falls with clk still high and ce and we high; the macro wakes when clk falls
+        assert wake == exit_time + PERIOD
+        assert level_at(line, "clk", middle) == 1 and level_at(line, "clk", exit_time + 20) == 1
+        assert level_at(line, "ce", exit_time + 20) == 1 and level_at(line, "we", exit_time + 20) == 1
+        assert level_at(line, "clk", wake + 20) == 0
+        assert all(level_at(line, "clk", time) == 0 for time in range(int(wake + 20), int(edge - 10), 50))
+    else:
+        # the clock runs through the sleep and the wake-up, with ce low from the exit on
+        assert len(edges_between(line, entry, exit_time)) >= 15
+        wake_edges = edges_between(line, exit_time, edge)
+        assert wake_edges and all(level_at(line, "ce", time) == 0 for time in wake_edges)
+        assert edge - wake < WAKE + PERIOD
+    # ce falls a hold time after the last access edge, before sleep acts
+    assert level_at(line, "ce", line.reads[0][0] + 2 * HOLD_TIME) == 0
+
+
+HOLD_TIME = benches.HOLD
+
+
+def test_sleep_after_a_write_edge_lands_in_its_high_phase():
+    line = timeline(("write", 4, FIRST))
+    line.sleep(10_000, after_write_edge=True)
+    entry = line.sleeps[0][0]
+    assert entry == line.writes[0][0] + benches.SLEEP_AFTER_EDGE
+    assert level_at(line, "clk", entry + 5) == 1
+    with pytest.raises(ValueError):
+        timeline(("write", 4, FIRST), ("read", 4)).sleep(10_000, after_write_edge=True)
+
+
+def test_unknown_clock_in_sleep_is_refused():
+    with pytest.raises(ValueError):
+        timeline(("write", 4, FIRST)).sleep(10_000, clock="stopped")
+
+
+def test_long_read_keeps_clk_high_and_samples_at_its_end():
+    line = timeline(("write", 4, FIRST), ("read", 4))
+    line.read(4, high=20_000)
+    line.read(4)
+    edge = line.reads[1][0]
+    assert level_at(line, "clk", edge + 19_000) == 1 and level_at(line, "clk", edge + 20_100) == 0
+    assert line.samples[1] == edge + 20_000 - 20
+    # the next edge keeps a whole low phase after the long high one
+    assert line.reads[2][0] == edge + 20_000 + PERIOD - HIGH
+    with pytest.raises(ValueError):
+        line.read(4, high=100)
 
 
 def test_pattern_bench_runs_every_case():
     text = benches.pattern_bench()
     assert "idle_output_errors" in text
     assert "least_cell_split_v" in text
-    # two windows: two idle cycles, then ten
+    # windows: two idle cycles, ten idle cycles, and the three sleeps
     windows = re.search(r"set idle_ends = \( (.*) \)", text).group(1).split()
-    assert len(windows) == 2
+    assert len(windows) == 5
+    assert "vact_before_wake_v" in text
     clk = re.search(r"vsource_clk \S+ 0 pwl\((.*)\)", text).group(1).split()
     levels = [(float(clk[k][:-1]), clk[k + 1]) for k in range(0, len(clk), 2)]
     longest_high = max(levels[k + 1][0] - levels[k][0] for k in range(len(levels) - 1)
                        if levels[k][1] == "{vdd}" and levels[k + 1][1] == "{vdd}")
-    assert longest_high > 90_000
+    assert longest_high > benches.SLEEP - PERIOD
+    sleep = re.search(r"vsource_sleep \S+ 0 pwl\((.*)\)", text).group(1).split()
+    assert len(sleep) == 2 + 3 * 8
 
 
 # WRITTEN START
@@ -388,7 +444,8 @@ def test_missing_output_fails(tmp_path, broken):
 
 def test_sample_time_keeps_its_digits_on_a_long_timeline():
     line = benches.Timeline()
-    line.standby(10_000_000)
+    line.write(9, FIRST)
+    line.sleep(10_000_000)
     line.write(1, FIRST)
     line.read(1)
     edge = line.reads[0][0]
@@ -631,7 +688,6 @@ ROW = 7
 def write_timeline():
     # the operations of write_bench
     line = benches.Timeline()
-    line.standby(1000)
     line.write(ROW, 0x0000)
     line.write(ROW, 0xFFFF)
     line.write(ROW, 0x0000)
@@ -817,3 +873,136 @@ def test_every_bench_names_its_maximum_step_and_the_divisor():
         text = build()
         assert ".param max_step_divisor=1\n" in text, name
         assert re.search(r"^\.tran 1n \S+n 0 \{\d+\.\dn/max_step_divisor\} uic$", text, re.MULTILINE), name
+
+
+# SAVED VECTORS
+def test_saves_expand_bit_and_row_loops():
+    vectors = benches.saved_vectors("meas tran a find v(q$bit) at=1n\n"
+                                    "let s = v(xmacro.xarray.q_{$row}_$bit) - v(xmacro.wwl$row)\n"
+                                    "meas tran b avg i(vctrl) from=1n to=2n\n")
+    assert {f"v(q{bit})" for bit in range(BITS)} <= vectors
+    assert "v(xmacro.xarray.q_15_0)" in vectors and "v(xmacro.xarray.q_0_15)" in vectors
+    assert {f"v(xmacro.wwl{row})" for row in range(WORDS)} <= vectors
+    assert {"i(vctrl)", "v(vdd)"} <= vectors
+    assert len(vectors) == BITS + WORDS * BITS + WORDS + 2
+
+
+def test_saves_refuse_a_loop_they_cannot_expand():
+    with pytest.raises(ValueError):
+        benches.saved_vectors("meas tran a find v(q$word) at=1n\n")
+
+
+def test_every_bench_saves_what_it_measures():
+    for name, build in benches.BENCHES.items():
+        text = build()
+        control = text[text.index(".control"):]
+        saved = set(" ".join(line[6:] if line.startswith(".save ") else line[2:]
+                             for line in text.splitlines() if line.startswith((".save ", "+ v(", "+ i("))).split())
+        assert benches.saved_vectors(control) == saved, name
+
+
+# VACT BEFORE WAKE-UP
+def sleep_timeline():
+    line = timeline(("write", 1, FIRST), ("read", 1))
+    line.sleep(8_000)
+    line.read(1)
+    line.sleep(8_000)
+    line.read(1)
+    return line
+
+
+def vact_macro(line, levels, absent=None):
+    """xmacro with vact drained to a level in each sleep and back at vdd after it."""
+    points = [(0.0, VDD)]
+    for (entry, exit_time, _, _), level in zip(line.sleeps, levels):
+        ramp(points, entry + 1000, VDD, level, width=500)
+        ramp(points, exit_time + 300, level, VDD, width=200)
+    nodes = {} if absent == "vact" else {"vact": points}
+    return f".subckt fake_macro vdd\n{sources(nodes)}.ends\nxmacro vdd fake_macro\n"
+
+
+@pytest.mark.parametrize("levels, worst", [((0.02, 0.05), 0.05), ((0.05, 0.02), 0.05), ((0.01, 0.01), 0.01)])
+def test_vact_before_wake_is_the_highest(tmp_path, levels, worst):
+    line = sleep_timeline()
+    completed = run_deck(tmp_path, line.finish(), {}, benches.vact_before_wake(line), subckts=vact_macro(line, levels))
+    assert clean_figures(completed)["vact_before_wake_v"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_vact_before_wake_without_vact_fails(tmp_path):
+    line = sleep_timeline()
+    completed = run_deck(tmp_path, line.finish(), {}, benches.vact_before_wake(line),
+                         subckts=vact_macro(line, (0.02, 0.02), absent="vact"))
+    assert failed(completed, "vact_before_wake_v")
+
+
+# WAKE-UP
+def run_wake(folder, line, ready, absent=None):
+    """sleep and clk from the timeline, vact back at vdd a time after each exit."""
+    waveforms = {"clk": clock(line, VDD), "sleep": [(time, level * VDD) for time, level in line.points["sleep"]]}
+    points = [(0.0, VDD)]
+    for (entry, exit_time, _, _), delay in zip(line.sleeps, ready):
+        ramp(points, entry + 1000, VDD, 0.0, width=200)
+        # a straight rise that reaches 95% of vdd exactly delay after sleep falls halfway
+        start = exit_time + benches.EDGE / 2
+        points += [(start, 0.0), (start + delay / 0.95, VDD)]
+    nodes = {} if absent == "vact" else {"vact": points}
+    if absent == "sleep":
+        waveforms.pop("sleep")
+    wakes = [wake for _, _, wake, _ in line.sleeps]
+    first_edges = [line.reads[1][0], line.reads[2][0]]
+    return run_deck(folder, line.finish(), waveforms, benches.wake_checks(wakes, first_edges),
+                    subckts=f".subckt fake_macro vdd\n{sources(nodes)}.ends\nxmacro vdd fake_macro\n")
+
+
+@pytest.mark.parametrize("ready, worst", [((600.0, 900.0), 900.0), ((900.0, 600.0), 900.0)])
+def test_wake_time_and_vact_recovery(tmp_path, ready, worst):
+    line = sleep_timeline()
+    values = clean_figures(run_wake(tmp_path, line, ready))
+    # the edge comes WAKE after sleep starts to fall; its 50% point is half an edge later
+    assert values["t_wake_ns"] == pytest.approx(WAKE - benches.EDGE / 2, abs=1)
+    assert values["t_vact_ready_ns"] == pytest.approx(worst, abs=2)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_wake_time_is_the_longest(tmp_path, late):
+    line = timeline(("write", 1, FIRST), ("read", 1))
+    for k in range(2):
+        line.sleep(8_000)
+        if k == late:
+            line.time += 1500
+        line.read(1)
+    values = clean_figures(run_wake(tmp_path, line, (500.0, 500.0)))
+    exit_time = line.sleeps[late][1]
+    assert values["t_wake_ns"] == pytest.approx(line.reads[1 + late][0] - exit_time - benches.EDGE / 2, abs=1)
+    assert values["t_wake_ns"] > WAKE + 500
+
+
+@pytest.mark.parametrize("absent", ["vact", "sleep"])
+def test_wake_with_a_missing_node_fails(tmp_path, absent):
+    completed = run_wake(tmp_path, sleep_timeline(), (600.0, 600.0), absent=absent)
+    assert failed(completed, "t_wake_ns") or failed(completed, "t_vact_ready_ns")
+    assert any(absent in text for text in trouble(completed))
+
+
+# READ BITLINE DROOP
+def run_droop(folder, droops, absent=None):
+    nodes = {}
+    for bit in range(BITS):
+        if f"rbl{bit}" == absent:
+            continue
+        low = VDD - droops.get(bit, 0.0)
+        nodes[f"rbl{bit}"] = [(0.0, VDD), (100.0, VDD), (900.0, low), (1000.0, VDD)]
+    return run_deck(folder, 1200, {}, benches.droop_checks(100.0, 950.0),
+                    subckts=f".subckt fake_macro vdd\n{sources(nodes)}.ends\nxmacro vdd fake_macro\n")
+
+
+@pytest.mark.parametrize("droops, worst", [({}, 0.0), ({3: 0.002, 12: 0.004}, 4.0), ({3: 0.004, 12: 0.002}, 4.0)])
+def test_droop_is_the_largest_fall(tmp_path, droops, worst):
+    values = clean_figures(run_droop(tmp_path, droops))
+    assert values["rbl_droop_mv"] == pytest.approx(worst, abs=0.05)
+
+
+def test_droop_with_a_missing_bitline_fails(tmp_path):
+    completed = run_droop(tmp_path, {}, absent="rbl7")
+    assert failed(completed, "rbl_droop_mv")
+    assert any("rbl7" in text for text in trouble(completed))
