@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had only the specification and the plan.
 Each row below is a failing case that they worked through, with its severity, the fix, and the
 test or run that covers it. Rows 14 to 20 come from a reading of the first build against its
-netlists and waveforms, and rows 21 to 25 from a second reading of the plan. Where the design
+netlists and waveforms. Rows 21 to 30 come from a reading of the built macro against its
+netlists, benches and model, and of the plan for the sleep pin, deep retention, the CI budget
+and the floorplan. Rows 31 to 35 come from a second reading of the first plan. Where the design
 changed after the review, the fix column says what was built.
 
 .. list-table::
@@ -161,32 +163,108 @@ changed after the review, the fix column says what was built.
        read_hold_one_sf, reads of non-discharging data over the full high phase at ff 70 C at 0.6
        and 0.75 V and at sf
    * - 21
+     - Power bench at tt. The address alternated between words 0 and 1 while the data alternated
+       between 0x5555 and 0xAAAA, so only the first write of the window flipped any cell. The
+       figure read 0.813 uW as benched and 0.894 uW with every write flipping its word.
+     - serious
+     - Every write in the window flips all 16 bits of its word: the bench writes the complement of
+       the word's last value.
+     - active_power on the power bench
+   * - 22
+     - Standby with the clock running. ce_enable = NOR(pchb, clk) on vdd swung every cycle into a
+       1 x 3 um PMOS gate, 458 pA a bit against 386 with clk parked.
+     - serious
+     - The sleep pin is latched by a small gate of its own. The ce latch's enable also takes the
+       latched sleep, so it stays closed and still in sleep, and only the sleep latch sees a
+       running clock.
+     - standby bench in sleep with clk parked low, parked high and running at 1 MHz while ce, we,
+       a and d move; it prints each and standby_leakage takes the worst
+   * - 23
+     - A read of ones with clk then held high. rbl floats with precharge off and could droop to the
+       sense trip.
+     - not a fault as found
+     - No keeper. The off lvt precharge device holds rbl, and the clock range is stated as a
+       stopped clock to 1 MHz.
+     - hold_one bench, a read of ones with a 20 us high phase at ff 70 C at 0.6 and 0.75 V, fs
+       70 C and sf (rows read_hold_one, read_hold_one_sf, read_hold_one_fs); it prints
+       rbl_droop_mv
+   * - 24
+     - The model samples q only at the access time, while the transistors move q on a second read
+       of zeros.
+     - minor
+     - The model drives q to X from the read edge plus clk to rclk until the access time on the
+       reads where the transistors can glitch.
+     - the model's self-checking testbench
+   * - 25
+     - The critical-charge tests took a fixed kit path when PDK_ROOT was unset.
+     - minor
+     - The tests read PDK_ROOT and fail when it is unset.
+     - a test that runs them with PDK_ROOT removed and expects a failure
+   * - 26
+     - Sleep falling with clk parked high and ce and we high, and sleep rising just after a write
+       edge. With a sleep gate of plain logic the first case writes the bus data into the
+       addressed word and the second ends the write before its crossing.
+     - serious
+     - sleep is latched while clk is low, as the other inputs are, and the header, the vact drain,
+       the clamps and the clock gates follow the latched copy. With clk parked low it acts at once.
+     - pattern bench at all five corners: sleep left with clk parked high while ce and we are high
+       with other data, sleep entered 50 ns after a write edge, sleep with the clock running while
+       ce and we ask for a write, then every word read back; wake bench at all five corners
+   * - 27
+     - CI budget. The measured total was 170 to 198 core-minutes of CPU, 85 to 100 minutes on 2
+       cores.
+     - serious
+     - Budget of 150 core-minutes of CPU for everything CI runs, counted from the runs. The sleep
+       pin replaces the 40 us standby entry, so the sleep windows shrink to about 12 us, and the
+       first edge of every bench comes 2 us after the start instead of 4.2. No corner, sample,
+       row or fault was dropped.
+     - CI prints the CPU minutes of each bench and configuration and the largest run's memory
+   * - 28
+     - Area. The reservoir plates in the corner put the macro over 80 um2 a bit.
+     - minor
+     - The reservoir goes over the column and sense strip.
+     - not covered yet: the area of the assembled macro, once the array and the macro are drawn
+   * - 29
+     - Deep retention against 250 pA a bit. The off cell pull-up leaks about 180 pA at ff 70 C
+       with Vgs at 0, which neither a lowered array rail nor a raised source rail cuts alone.
+     - serious
+     - Measured on the schematic before the array is drawn (doc/notes/deep-retention.md); 250 pA
+       stays an own goal row until a run meets it.
+     - own row standby_goal on the standby bench, and the study benches of the deep-retention note
+   * - 30
+     - The tile's dummy cells tie their wordline and bitline pads to the rails on the tracks that
+       real lines would cross.
+     - serious
+     - The macro's dummy ring uses a variant without those ties.
+     - not covered yet: LVS of the drawn array, once it is drawn
+   * - 31
      - Reads and writes never simulated with mismatch, so a weak cell of 256 can fail.
      - serious
      - Access, read stack and sense sized with margin at ss and fs.
      - own rows read_access_mismatch, read_function_mismatch and write_time_mismatch, 3 samples of
        the whole macro at ss and fs
-   * - 22
+   * - 32
      - Input latches open on clk while the old wordline is still high, so a write can reach the
        next address.
      - serious
      - Every input latch, ce and we included, is transparent only while pchb is low, and pchb falls
        after the replica wordline.
      - pattern bench changes every input right after the hold time; precharge_gap_ns
-   * - 23
+   * - 33
      - No gating bench reads data back after standby and wake-up.
      - serious
      - The wordline NOR gates are held off by wclkb and rclkb, which sit on vdd and stay high while
-       vact ramps. A drain NMOS empties vact in standby, so every wake-up starts from 0 V.
-     - pattern bench writes both polarities, spends 100 us in standby, prints vact_before_wake_v,
-       wakes and reads every written word before any write, at all five corners
-   * - 24
-     - A q held high in standby feeds current into the collapsed vact.
+       vact ramps. A drain NMOS empties vact in sleep, so every wake-up starts from 0 V.
+     - pattern bench writes both polarities, sleeps three times with the clock running, parked low
+       and parked high, prints vact_before_wake_v, wakes and reads every written word, at all
+       five corners
+   * - 34
+     - A q held high in sleep feeds current into the collapsed vact.
      - serious
      - The output driver, its gate logic and the keeper are on vdd with wells on vdd; nothing on the
        output path connects q to vact.
      - standby bench reads all ones first, then checks q (output_errors) and leakage
-   * - 25
+   * - 35
      - Wire loads removed from the macro once the cell is drawn.
      - serious
      - The array keeps its estimated wire loads; they are updated from the drawn cell's pitch.

@@ -583,7 +583,7 @@ def droop_checks(start, stop):
 
 # PATTERNS
 CHECKER = 0xA5C3
-SLEEP = 12_000.0     # long enough for vact to drain at every corner
+SLEEP = 8_000.0      # long enough for vact to drain at every corner
 
 
 def pattern_bench():
@@ -606,8 +606,8 @@ def pattern_bench():
     timeline.idle(write=True, address=3, data=0x0000)
     timeline.read(3)
     timeline.read(15)
-    # ten idle cycles; a read that slipped through would drive word 10 on q
-    for _ in range(10):
+    # five idle cycles; a read that slipped through would drive word 10 on q
+    for _ in range(5):
         timeline.idle(write=False, address=10, data=0xFFFF)
     timeline.read(6)
     # sleep with the clock running while ce and we ask for a write into word 5
@@ -683,8 +683,9 @@ def power_bench():
 
 
 # STANDBY
-DRAIN = 10_000.0     # sleep before a window opens, for vact to drain
-WINDOW = 8_000.0     # eight clock periods
+DRAIN = 8_000.0      # sleep before a window opens, for vact to drain
+WINDOW = 5_000.0     # five clock periods
+SETTLE = 1_000.0     # after clk moves, before the next window
 
 
 def standby_bench():
@@ -697,14 +698,14 @@ def standby_bench():
     # sleep with clk parked low, then parked high, then running at 1 MHz while ce, we, a and d move
     entry = timeline.time + PERIOD / 4
     low_start = entry + DRAIN
-    high_start = low_start + WINDOW + 2_000
-    running_start = high_start + WINDOW + 2_000
+    high_start = low_start + WINDOW + SETTLE
+    running_start = high_start + WINDOW + SETTLE
     stop = running_start + WINDOW
     timeline.stop()
     timeline.set("sleep", 1, entry)
-    timeline.set("clk", 1, high_start - 2_000)
-    timeline.set("clk", 0, running_start - 2_000 + HIGH)
-    edge = running_start - 1_000
+    timeline.set("clk", 1, high_start - SETTLE)
+    timeline.set("clk", 0, running_start - SETTLE / 2)
+    edge = running_start
     while edge < stop:
         timeline.set_inputs(edge - HIGH + HOLD, ce=1, we=1, address=int(edge / PERIOD) % WORDS,
                             data=0xFFFF if int(edge / PERIOD) % 2 else 0x0000)
@@ -732,14 +733,18 @@ def standby_bench():
     return deck("Botkeep standby bench", timeline, stop + 200, measures, extra=extra, max_step=LONG_MAX_STEP)
 
 
+RETENTION = 10_000.0  # at the lowered rail
+
+
 def retention_bench():
     timeline = Timeline()
     words = {0: CHECKER, 6: CHECKER ^ 0xFFFF, 9: 0xFFFF, 15: 0x0000}
     for address, data in words.items():
         timeline.write(address, data)
-    low_start = timeline.last_edge + PERIOD + DRAIN
-    low_end = low_start + 20_000
-    timeline.sleep(low_end + 1000 + 2000 - timeline.time, clock="low")
+    # the rail falls to vhold as sleep is entered and comes back before the wake-up
+    low_start = timeline.last_edge + PERIOD
+    low_end = low_start + 1000 + RETENTION
+    timeline.sleep(low_end + 2000 - low_start, clock="low")
     # the written words, and one word held from the start
     for address in [*words, 3]:
         timeline.read(address)
@@ -758,9 +763,9 @@ def wake_bench():
     timeline.read(9)
     # the first access after each wake-up is a read that moves every bit of q, then a write
     # that flips every bit of its word
-    timeline.sleep(SLEEP, clock="low")
+    timeline.sleep(DRAIN, clock="low")
     timeline.read(2)
-    timeline.sleep(SLEEP, clock="low")
+    timeline.sleep(DRAIN, clock="low")
     timeline.write(11, INITIAL[11] ^ 0xFFFF)
     timeline.read(11)
     stop = timeline.finish()

@@ -45,9 +45,9 @@ xasleep_n asleep asleep_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2
 * on vdd; transparent while clk and pchb are both low and the macro is awake. ce_enable =
 * NOR(pchb, clk, sleep_node) closes it at every rising edge whatever vact does, and holds it
 * closed in sleep, so a running clock does not swing its large pass-gate inverter there. Its clk
-* PMOS is off with clk parked high, so it is long.
+* and sleep PMOS are off in sleep, at one clock level or the other, so they are long.
 xce_enable_p1 ce_enable_mid clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_enable_p3 ce_enable_mid2 sleep_node ce_enable_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_enable_p3 ce_enable_mid2 sleep_node ce_enable_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_enable_p2 ce_enable pchb ce_enable_mid2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_enable_n1 ce_enable pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_enable_n2 ce_enable clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -86,40 +86,44 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | clock; the low phase precharges and opens the input latches, the high phase reads or writes |
-| ce | in | chip enable, latched; a cycle with ce low is idle, and ce low for 40 us is standby |
+| ce | in | chip enable, latched; a cycle with ce low is idle |
 | we | in | write enable, latched |
+| sleep | in | sleep, latched while clk is low; high keeps the data and powers down the periphery |
 | a[3:0] | in | word address, latched |
 | d[15:0] | in | write data, latched |
-| q[15:0] | out | read data, held from the end of a read until the next read |
+| q[15:0] | out | read data, held from the end of a read until the next read, through idle cycles and sleep |
 | vdd, vss | supply | 0.6 to 0.75 V |
 
 ## Timing
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Clock | 1 MHz, 500 ns high phase, used by every bench | a longer high phase with ce high is not characterised |
-| Setup of ce, we, a, d before the rising edge of clk | 940 ns used by the benches | inputs change 60 ns after each rising edge |
+| Clock | stopped to 1 MHz | the benches run 1 MHz with a 500 ns high phase; the longest high phase run is 20 us (hold_one bench) |
+| Setup of ce, we, sleep, a, d before the rising edge of clk | 940 ns used by the benches | inputs change 60 ns after each rising edge |
 | Hold after the rising edge | 60 ns used by the benches | |
 | Read access, rising edge to the last q crossing 50% | see results | q may glitch before its access time |
-| Idle cycles before an access at full speed | at most 2 | ce low at the rising edge, clock running |
-| Standby entry | ce low for 40 us | standby leakage holds from then on |
-| Wake-up | 3 us | ce high with clk low before the first rising edge |
+| Wake-up, sleep falling (clk low) or clk falling (sleep already low) to the first rising edge with ce high | 2 us | the wake bench runs it at every corner |
 
 ## Modes
 
-- A cycle whose latched ce is low is an idle cycle. It neither reads nor writes, whatever we, a and d do, and q keeps the last word read.
-- After one or two idle cycles the next cycle with ce high reads or writes at full speed. The read and write clocks take a fast copy of the latched ce, while the header for vact turns off over several microseconds, so vact is still up.
-- After more than two idle cycles the macro must be woken before its next access. ce rises while clk is low, and clk stays low for the wake-up time before the first rising edge. This holds from any state between three idle cycles and full standby.
-- Once ce has been low for 40 us the macro is in standby. vact is off and drained, every wordline is low, every bitline is precharged, and the latches and q hold.
-- In standby clk may be parked high, parked low, or keep running. Nothing on a live rail sees clk, so the leakage is the same at either level.
+| Mode | sleep | ce | What is on | Leaves it in |
+|---|---|---|---|---|
+| Access | 0 | 1 | everything | one cycle |
+| Idle | 0 | 0 | everything, no wordline rises | the next edge |
+| Sleep | 1 | any | array and output keepers on vdd, vact off and drained | the wake-up time after sleep falls |
+
+- A cycle whose latched ce is low is idle at any count and any clock rate. It neither reads nor writes, whatever we, a and d do, and q keeps the last word read. The next cycle with ce high works at full speed.
+- sleep is latched while clk is low, as the other inputs are. With clk low it acts at once. With clk high it acts when clk falls, so a sleep edge never acts as a clock edge and never cuts an access short.
+- In sleep the header of vact is off and a drain NMOS empties vact within about 10 us. Every wordline is low, every bitline is precharged, and the latches and q hold. clk may run, park high or park low, and ce, we, a and d are ignored.
+- After sleep falls the first rising edge with ce high may come 2 us later. Edges before that must have ce low. With clk parked high through sleep, the 2 us count from the falling edge of clk.
 - Data is undefined after power-up until it is written.
 
 ## Design notes
 
-- Rails. Every gate whose PMOS is off in standby sits on vact, behind a pfet_01v8_lvt header (200 x 4 um) switched by the latched ce and backed by a 3.6 pF MIM reservoir. A small NMOS drains vact in standby, so every wake-up starts from near 0 V. Gates whose output is high in standby sit on vdd and may use lvt, since their PMOS is on there. The outputs, their keepers and the ce latch stay on vdd.
+- Rails. Every gate whose PMOS is off in sleep sits on vact, behind a pfet_01v8_lvt header (200 x 4 um) switched by the latched sleep and backed by a 3.6 pF MIM reservoir. An NMOS drains vact in sleep, so every wake-up starts from near 0 V. Gates whose output is high in sleep sit on vdd and may use lvt, since their PMOS is on there. The outputs, their keepers and the ce and sleep latches stay on vdd.
 - Long lvt devices. pfet_01v8 at short lengths loses most of its current to DIBL at ss 0 C. The cell pull-ups (0.42 x 2 um), the output pull-ups and the header are long lvt devices, which keep their current with little voltage across them and leak little at ff 70 C.
-- Timing order. pchb is clk OR a replica write wordline, so precharge returns and every input latch opens only after every wordline has fallen. The ce latch also needs clk low, so it closes at every rising edge even when vact has sagged after idle cycles.
-- Idle cycles. The read and write clock gates take clk directly and a fast copy of the latched ce, while sleep, which turns the header off, rises over microseconds.
+- Timing order. pchb is clk OR a replica write wordline, so precharge returns and every input latch opens only after every wordline has fallen. The ce and sleep latches also need clk low, so they close at every rising edge whatever vact does.
+- Clock gating. The read and write clock gates take clk directly and a fast copy of the latched ce, which a fast copy of the latched sleep forces low. In sleep the ce latch stays closed, so only the small sleep latch sees a running clock.
 - Design failures met on the way and their fixes are in doc/notes/. The design review is in doc/design_review.rst.
 
 ## Model and datasheet
