@@ -35,10 +35,9 @@ WIRE_FF = {line: cells * netlists.WIRE_FF_PER_CELL[line]
            for line, cells in (("wwl", netlists.COLUMNS), ("rwl", netlists.COLUMNS),
                                ("bl", netlists.ROWS), ("blb", netlists.ROWS), ("rbl", netlists.ROWS))}
 
-# MODES
-# The timing rules of the README's Timing table, passed to the model with the block figures.
-RULES = {"t_wake_ns": benches.WAKE, "t_standby_entry_ns": 40_000.0,
-         "idle_limit_cycles": float(benches.IDLE_LIMIT), "t_clock_period_ns": PERIOD}
+# WAKE-UP
+# The wake bench's stated figure, which the model holds an access after sleep to.
+RULES = {"t_wake_ns": benches.WAKE}
 
 # READ OF THE COMPARISON
 # Word 3 holds zeros, so every rbl discharges, and word 12 holds ones. q starts at zero, so the

@@ -5,13 +5,14 @@ module botkeep (
   input  logic        clk,
   input  logic        ce,
   input  logic        we,
+  input  logic        sleep,
   input  logic [3:0]  a,
   input  logic [15:0] d,
   output logic [15:0] q,
   input  real         vdd,              // V
-  output real         standby_current,  // A, whole macro with ce low past the standby entry
+  output real         standby_current,  // A, whole macro in sleep
   output real         write_time,       // ns, clock edge to the storage nodes crossing
-  output logic        standby
+  output logic        asleep            // sleep as latched while clk is low
 );
 
   // PARAMETERS
@@ -29,10 +30,7 @@ module botkeep (
   localparam int CELL_WRITE               = 11;
   localparam int LEAKAGE_PER_BIT          = 12;
   localparam int WAKE                     = 13;
-  localparam int STANDBY_ENTRY            = 14;
-  localparam int IDLE_LIMIT               = 15;
-  localparam int CLOCK_PERIOD             = 16;
-  localparam int COUNT                    = 17;
+  localparam int COUNT                    = 14;
   localparam int TABLE_SIZE = 128;
   localparam int WORDS = 16;
   localparam int BITS = 16;
@@ -59,9 +57,6 @@ module botkeep (
     if (name == "t_cell_write_ns") return CELL_WRITE;
     if (name == "leakage_pa_per_bit") return LEAKAGE_PER_BIT;
     if (name == "t_wake_ns") return WAKE;
-    if (name == "t_standby_entry_ns") return STANDBY_ENTRY;
-    if (name == "idle_limit_cycles") return IDLE_LIMIT;
-    if (name == "t_clock_period_ns") return CLOCK_PERIOD;
     return -1;
   endfunction
 
@@ -80,9 +75,6 @@ module botkeep (
     if (index == CELL_WRITE) return "t_cell_write_ns";
     if (index == LEAKAGE_PER_BIT) return "leakage_pa_per_bit";
     if (index == WAKE) return "t_wake_ns";
-    if (index == STANDBY_ENTRY) return "t_standby_entry_ns";
-    if (index == IDLE_LIMIT) return "idle_limit_cycles";
-    if (index == CLOCK_PERIOD) return "t_clock_period_ns";
     return "";
   endfunction
 
@@ -247,78 +239,73 @@ module botkeep (
     return (zero_delay > one_delay) ? zero_delay : one_delay;
   endfunction
 
-  // MODES
-  real ce_rise_time, ce_fall_time, clock_fall_time;
-  int  idle_cycles;
-  bit  awake;
+  // SLEEP
+  // sleep is latched while clk is low, as the transistors latch it, so with clk parked low it acts
+  // at once and with clk high at the next falling edge. Power-up counts as leaving sleep.
+  real wake_start;   // ns, when the latched sleep last fell
+
+  task automatic latch_sleep();
+    if (clk === 1'b0 && asleep !== sleep) begin
+      if (sleep === 1'b0) wake_start = $realtime;
+      asleep = sleep;
+    end
+  endtask
 
   initial begin
-    awake = 1'b0;            // power-up counts as standby
-    standby = 1'b0;
-    idle_cycles = 0;
-    ce_rise_time = 0.0;
-    ce_fall_time = 0.0;
-    clock_fall_time = 0.0;
+    asleep = 1'bx;
+    wake_start = 0.0;
     q = 'x;
+    #0 latch_sleep();
   end
 
-  always @(negedge clk) clock_fall_time = $realtime;
-
-  always @(posedge ce) begin
-    ce_rise_time = $realtime;
-    standby = 1'b0;
-    if (ce_rise_time - ce_fall_time > value[IDLE_LIMIT] * value[CLOCK_PERIOD]) awake = 1'b0;
-  end
-
-  always @(negedge ce) begin
-    ce_fall_time = $realtime;
-    fork
-      begin
-        #(value[STANDBY_ENTRY]);
-        if (ce === 1'b0 && $realtime - ce_fall_time >= value[STANDBY_ENTRY] - 1.0e-3) begin
-          standby = 1'b1;
-          awake = 1'b0;
-        end
-      end
-    join_none
-  end
+  always @(clk or sleep) latch_sleep();
 
   // ARRAY
   logic [BITS-1:0] memory [0:WORDS-1];
   initial for (int k = 0; k < WORDS; k++) memory[k] = 'x;
 
   // ACCESS
-  // ce, we, a and d are latched at the rising edge.
-  bit valid;
+  // ce, we, a and d are latched at the rising edge. In sleep the edge is ignored, and a cycle with
+  // ce low is idle at any count and any clock rate.
+  bit valid, early;
   always @(posedge clk) begin
-    if (ce === 1'b0) begin
-      idle_cycles++;
-      if (idle_cycles > value[IDLE_LIMIT]) awake = 1'b0;
-    end else begin
+    if (asleep !== 1'b1 && ce !== 1'b0) begin
       valid = (ce === 1'b1) && !$isunknown(we) && !$isunknown(a);
-      if (!awake && ($realtime - ce_rise_time < value[WAKE] - 1.0e-3
-                     || $realtime - clock_fall_time < value[WAKE] - 1.0e-3)) begin
-        $error("botkeep: access at %0.1f ns without the %0.0f ns wake-up (ce high with clk low)",
-               $realtime, value[WAKE]);
-        valid = 1'b0;
+      early = 1'b0;
+      if (asleep !== 1'b0) begin
+        $error("botkeep: access at %0.1f ns with sleep unknown", $realtime);
+        early = 1'b1;
+      end else if ($realtime - wake_start < value[WAKE] - 1.0e-3) begin
+        $error("botkeep: access at %0.1f ns, %0.1f ns after sleep fell, within the %0.0f ns wake-up",
+               $realtime, $realtime - wake_start, value[WAKE]);
+        early = 1'b1;
       end
       if (vdd < value[SUPPLY] * 0.999 || vdd > value[SUPPLY] * 1.001) begin
         $error("botkeep: access at %0.1f ns with vdd %0.3f V; the timing holds at %0.3f V",
                $realtime, vdd, value[SUPPLY]);
         valid = 1'b0;
       end
-      idle_cycles = 0;
-      awake = 1'b1;
-      if (!valid) begin
-        if (we !== 1'b0 && !$isunknown(a)) memory[a] <= #(write_time) 'x;
-        if (we !== 1'b1) q <= #(access_time()) 'x;
+
+      // With vact short of its level the latches and the decoder on it may take any state, so an
+      // early access can change the addressed word on a read too.
+      if (early || !valid) begin
+        if (early || we !== 1'b0) begin
+          if ($isunknown(a)) for (int k = 0; k < WORDS; k++) memory[k] <= #(write_time) 'x;
+          else memory[a] <= #(write_time) 'x;
+        end
+        if (early || we !== 1'b1) q <= #(access_time()) 'x;
       end else if (we) begin
         memory[a] <= #(write_time) d;
       end else begin
+        // On a read the set-one gate pulls q up from rclk until the sense node rises, so a bit
+        // that reads zero with q low can pulse high before it falls; q is unknown meanwhile.
         for (int bit_index = 0; bit_index < BITS; bit_index++)
           case (memory[a][bit_index])
             1'b1:    q[bit_index] <= #(one_delay) 1'b1;
-            1'b0:    q[bit_index] <= #(zero_delay) 1'b0;
+            1'b0: begin
+              if (q[bit_index] !== 1'b1) q[bit_index] <= #(value[CLOCK_TO_READ_CLOCK]) 1'bx;
+              q[bit_index] <= #(zero_delay) 1'b0;
+            end
             default: q[bit_index] <= #(access_time()) 1'bx;
           endcase
       end

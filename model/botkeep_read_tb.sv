@@ -6,16 +6,16 @@ module botkeep_read_tb;
   localparam real HIGH = 500.0;
   localparam real HOLD = 60.0;
 
-  logic clk = 1'b0, ce = 1'b0, we = 1'b0;
+  logic clk = 1'b0, ce = 1'b0, we = 1'b0, sleep = 1'b0;
   logic [3:0] a = 4'd0;
   logic [15:0] d = 16'd0;
   logic [15:0] q;
   real supply, standby_current, write_time;
-  logic standby;
+  logic asleep;
   int zero_word, one_word;
   real wake;
 
-  botkeep macro (.clk, .ce, .we, .a, .d, .q, .vdd(supply), .standby_current, .write_time, .standby);
+  botkeep macro (.clk, .ce, .we, .sleep, .a, .d, .q, .vdd(supply), .standby_current, .write_time, .asleep);
 
   always @(q) $display("q %0.3f %b", $realtime, q);
 
@@ -42,8 +42,7 @@ module botkeep_read_tb;
     supply = macro.value[macro.SUPPLY];
     wake = macro.value[macro.WAKE];
 
-    // WAKE-UP
-    ce = 1'b1;
+    // WAKE-UP FROM POWER-UP
     #(wake);
 
     // WRITE, THEN READ ZEROS, ONES, ZEROS

@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -31,6 +32,13 @@ def edited(tmp_path, old, new, source=PARAMETERS):
     path = tmp_path / "params.txt"
     path.write_text(text.replace(old, new, 1))
     return path
+
+
+def parameter(path, name):
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(f"{name} = "):
+            return float(line.split("=")[1])
+    raise AssertionError(f"{name} is not in {path}")
 
 
 def read_run(tmp_path, parameters):
@@ -75,6 +83,9 @@ def test_no_plusarg_fails(tmp_path):
     ("read_gate = ", "read_gate = 0.1 0 # ", "unparsed line"),
     ("v_read_wordline_v = ", "v_read_wordline_v = -", "is not positive"),
     ("read_current = 0.195 ", "read_current = 0.195", "unparsed line"),
+    ("t_wake_ns = ", "t_standby_entry_ns = 40000\nt_wake_ns = ", "unknown parameter t_standby_entry_ns"),
+    ("t_wake_ns = ", "idle_limit_cycles = 2\nt_wake_ns = ", "unknown parameter idle_limit_cycles"),
+    ("t_wake_ns = ", "# t_wake_ns = ", "t_wake_ns is missing"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, old, new, message):
     completed = simulate(tmp_path, edited(tmp_path, old, new))
@@ -93,19 +104,48 @@ def test_repeated_parameter_fails(tmp_path):
 
 # PLANTED BUGS
 # Each is a patch applied to a copy of the model, whose first line says that it is a test bug.
-@pytest.mark.parametrize("old, new, caught", [
-    ("1'b1:    q[bit_index] <= #(one_delay) 1'b1;",
-     "1'b1:    q[bit_index] <= #(one_delay) (bit_index != 5);", "expected"),
-    ("1'b0:    q[bit_index] <= #(zero_delay) 1'b0;",
-     "1'b0:    q[bit_index] <= #(zero_delay) ((bit_index == 3) ? 1'bz : 1'b0);", "unknown or floating"),
-    ("memory[a] <= #(write_time) d;", "memory[a] <= #(write_time) {d[15:1], 1'b1};", "expected"),
-    ("if (ce === 1'b0) begin", "if (ce === 1'b0 && 0) begin", "changed outside a read"),
-])
-def test_planted_bug_is_caught(tmp_path, old, new, caught):
+def planted(tmp_path, old, new):
     text = MODEL.read_text()
     assert old in text
     copy = tmp_path / "botkeep.sv"
     copy.write_text("// Deliberate test bug: the testbench must fail on this copy.\n" + text.replace(old, new, 1))
+    return copy
+
+
+WINDOW = "if (q[bit_index] !== 1'b1) q[bit_index] <= #(value[CLOCK_TO_READ_CLOCK]) 1'bx;"
+LATCH = "if (clk === 1'b0 && asleep !== sleep) begin"
+ACCESS = "if (asleep !== 1'b1 && ce !== 1'b0) begin"
+
+
+@pytest.mark.parametrize("old, new, caught", [
+    ("1'b1:    q[bit_index] <= #(one_delay) 1'b1;",
+     "1'b1:    q[bit_index] <= #(one_delay) (bit_index != 5);", "expected"),
+    ("q[bit_index] <= #(zero_delay) 1'b0;",
+     "q[bit_index] <= #(zero_delay) ((bit_index == 3) ? 1'bz : 1'b0);", "unknown or floating"),
+    ("memory[a] <= #(write_time) d;", "memory[a] <= #(write_time) {d[15:1], 1'b1};", "expected"),
+    # idle cycles write, or edges in sleep act
+    (ACCESS, "if (asleep !== 1'b1) begin", "expected"),
+    (ACCESS, "if (ce !== 1'b0) begin", "edge in sleep"),
+    # sleep passes while clk is high, in both directions
+    (LATCH, "if (asleep !== sleep) begin", "sleep rose with clk high: asleep = 1"),
+    (LATCH, "if ((clk === 1'b0 || sleep === 1'b1) && asleep !== sleep) begin", "sleep rose with clk high"),
+    (LATCH, "if ((clk === 1'b0 || sleep === 1'b0) && asleep !== sleep) begin", "sleep fell with clk high"),
+    # the read window missing, on bits that show a one, or closing late
+    (WINDOW, "", "inside the read window, not unknown"),
+    (WINDOW, WINDOW.replace("if (q[bit_index] !== 1'b1) ", ""), "outside a read's window"),
+    ("q[bit_index] <= #(zero_delay) 1'b0;", "q[bit_index] <= #(zero_delay + 1.0) 1'b0;", "at the access time"),
+    # an idle rule: a read after more than two idle cycles is refused
+    ("bit valid, early;", "bit valid, early;\n  int idle_count = 0;\n"
+     "  always @(posedge clk) idle_count = (ce === 1'b0) ? idle_count + 1 : 0;", None),
+])
+def test_planted_bug_is_caught(tmp_path, old, new, caught):
+    if caught is None:
+        copy = planted(tmp_path, old, new)
+        text = copy.read_text().replace("valid = (ce === 1'b1) &&", "valid = (ce === 1'b1) && idle_count <= 2 &&", 1)
+        copy.write_text(text)
+        caught = "expected"
+    else:
+        copy = planted(tmp_path, old, new)
     completed = simulate(tmp_path, PARAMETERS, model=copy)
     assert completed.returncode != 0
     assert caught in completed.stdout
@@ -259,22 +299,51 @@ def test_edge_samples_known_answer_and_count():
 
 # WAKE-UP
 WAKE_TESTBENCH = ROOT / "tests" / "cases" / "model_wake_tb.sv"
+VIOLATION = re.compile(r"ERROR: .*access at \S+ ns, \S+ ns after sleep fell, within the (\d+) ns wake-up")
 
 
 def test_wake_violations_are_reported_and_give_unknown_q(tmp_path):
     completed = simulate(tmp_path, PARAMETERS, testbench=WAKE_TESTBENCH)
     assert completed.returncode == 0, completed.stdout
-    assert completed.stdout.count("without the 3000 ns wake-up") == 2
+    violations = VIOLATION.findall(completed.stdout)
+    assert violations == [str(int(parameter(PARAMETERS, "t_wake_ns")))] * 3
+    assert completed.stdout.count("caught:") == 5
+    assert completed.stdout.count("correct:") == 3
     assert "model_wake_tb: 0 misses" in completed.stdout
 
 
-def test_wake_testbench_sees_a_model_without_the_rule(tmp_path):
-    old = "if (!awake && ("
-    copy = tmp_path / "botkeep.sv"
-    copy.write_text("// Deliberate test bug: the wake-up rule is never checked.\n"
-                    + MODEL.read_text().replace(old, "if (0 && !awake && (", 1))
+def test_wake_time_comes_from_the_file(tmp_path):
+    text = re.sub(r"(?m)^t_wake_ns = .*$", "t_wake_ns = 4500", PARAMETERS.read_text())
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    completed = simulate(tmp_path, path, testbench=WAKE_TESTBENCH)
+    assert VIOLATION.findall(completed.stdout) == ["4500"] * 3
+    assert "model_wake_tb: 0 misses" in completed.stdout
+
+
+@pytest.mark.parametrize("old, new, misses", [
+    ("end else if ($realtime - wake_start < value[WAKE] - 1.0e-3) begin",
+     "end else if (0) begin", 4),
+    # the wake-up counted from the pin rather than from the latched sleep
+    ("if (sleep === 1'b0) wake_start = $realtime;", "", 2),
+])
+def test_wake_testbench_sees_a_model_without_the_rule(tmp_path, old, new, misses):
+    copy = planted(tmp_path, old, new)
+    if not new:
+        copy.write_text(copy.read_text().replace("  // ARRAY\n", "  always @(negedge sleep) wake_start = $realtime;\n\n  // ARRAY\n", 1))
     completed = simulate(tmp_path, PARAMETERS, model=copy, testbench=WAKE_TESTBENCH)
-    assert "model_wake_tb: 2 misses" in completed.stdout
+    assert f"model_wake_tb: {misses} misses" in completed.stdout
+
+
+def test_parameter_file_takes_the_wake_bench_figure():
+    front = {name: 1.0 + k for k, name in enumerate(bench.FRONT_FIGURES)}
+    column = {name: 2.0 + k for k, name in enumerate(bench.COLUMN_FIGURES)}
+    stack = [(0.0, 1.0), (0.65, 1000.0)]
+    samples = [(0.0, 0.1, 0.2, 0.3), (10.0, 0.6, 0.6, 0.6)]
+    text = bench.parameter_text(0.65, "tt", front, samples, column, stack, stack, 0.45, 36.0)
+    wakes = [line for line in text.splitlines() if line.startswith("t_wake_ns")]
+    assert wakes == [f"t_wake_ns = {bench.benches.WAKE:g}"]
+    assert "standby_entry" not in text and "idle_limit" not in text
 
 
 # COMMAND
