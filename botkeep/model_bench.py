@@ -219,6 +219,11 @@ def transient(stop, divisor):
     return f".tran 0.1n {stop:.1f}n 0 {MAX_STEP / divisor:.4g}n uic\n"
 
 
+def saved(vectors):
+    """A .save line, so a run keeps only the vectors that its measures read."""
+    return ".save " + " ".join(vectors) + "\n"
+
+
 def wire_loads(rows=None, columns=None):
     lines = []
     for row in (rows or []):
@@ -257,6 +262,7 @@ def stack_deck(header, netlist, vdd, active):
         "xcolumn vdd 0 0 0 bl blb rbl vact vdd 0 botkeep_column\n",
         "xsense rbl vact 0 0 vact q vdd 0 botkeep_sense\n",
         "xload q vbench 0 bench_load\n",
+        saved(("v(rbl)", "v(rwl)", "i(vrbl)", "v(xsense.sensed)")),
         ".control\nset num_threads=1\n",
         f"dc vrbl 0 {vdd!r} {step!r}\n",
         "let read_current = -i(vrbl)*1e9\n",
@@ -292,7 +298,7 @@ def front_deck(header, netlist, divisor):
              driven("clk", clock), driven("ce", [(0.0, 1)]), driven("we", write_enable),
              driven("low", [(0.0, 0)]),
              "\n* CONTROL AND DECODER\n",
-             "xctrl clk ce we pchb pch wclk wclkb rclk rclkb sleep vact vdd 0 botkeep_ctrl\n",
+             "xctrl clk ce we low pchb pch wclk wclkb rclk rclkb asleep vact vdd 0 botkeep_ctrl\n",
              "xdecoder pchb pch wclkb rclkb vact low low low low "
              + " ".join(f"wwl{row}" for row in range(WORDS)) + " "
              + " ".join(f"rwl{row}" for row in range(WORDS)) + " vdd 0 botkeep_decoder\n",
@@ -301,12 +307,13 @@ def front_deck(header, netlist, divisor):
     for bit in range(BITS):
         lines.append(f"xcell{bit} wwl0 rwl0 bl{bit} blb{bit} rbl{bit} q_{bit} qb_{bit} vdd 0 botkeep_bitcell\n")
         lines.append(f"xcolumn{bit} pchb pch wclk low bl{bit} blb{bit} rbl{bit} vact vdd 0 botkeep_column\n")
-        lines.append(f"xsense{bit} rbl{bit} rclk pch sleep vact q{bit} vdd 0 botkeep_sense\n")
+        lines.append(f"xsense{bit} rbl{bit} rclk pch asleep vact q{bit} vdd 0 botkeep_sense\n")
         lines.append(f"xload{bit} q{bit} vbench 0 bench_load\n")
     lines.append(wire_loads(range(WORDS), range(BITS)))
     lines.append("\n* STATE\n* vact starts charged and row 0 holds ones; the write stores zeros\n")
-    lines.append(".ic v(vact)={vdd} v(xctrl.ce_node)={vdd} v(sleep)=0\n")
+    lines.append(".ic v(vact)={vdd} v(xctrl.ce_node)={vdd} v(asleep)=0\n")
     lines.append(".ic " + " ".join(f"v(q_{bit})={{vdd}} v(qb_{bit})=0" for bit in range(BITS)) + "\n")
+    lines.append(saved(FRONT_VECTORS))
     lines.append(transient(stop, divisor))
     lines.append("".join([
         ".control\nset num_threads=1\nrun\n",
@@ -356,6 +363,8 @@ def front_deck(header, netlist, divisor):
     return "".join(lines)
 
 
+FRONT_VECTORS = ("v(vdd)", "v(clk)", "v(rclk)", "v(rclkb)", "v(rwl0)", "v(pchb)", "v(wclk)", "v(wclkb)",
+                 "v(wwl0)", "v(vact)")
 FRONT_FIGURES = ("t_clock_to_read_clock_ns", "t_clock_to_read_clock_bar_ns", "t_read_wordline_ns",
                  "t_clock_to_precharge_off_ns", "t_read_clock_high_ns", "t_read_wordline_high_ns",
                  "t_precharge_off_ns", "t_clock_to_write_clock_ns", "t_clock_to_write_clock_bar_ns",
@@ -427,7 +436,7 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
              replay("rwl1", samples, 0, (one_edge,), read_wordline_high),
              replay("wwl0", samples, 2, (write_edge,), write_fall),
              driven("data", [(0.0, 1)]),
-             f"vact vact 0 {front['v_active_read_v']!r}\nvsleep sleep 0 0\n",
+             f"vact vact 0 {front['v_active_read_v']!r}\nvasleep asleep 0 0\n",
              f"* test current for the rbl capacitance, on from {CHARGE_START + precharge_off + 20:.1f} ns"
              " and fading out below 50 mV\n",
              f"vtest_on test_on 0 pwl(0 0 {CHARGE_START + precharge_off + 20:.1f}n 0 "
@@ -440,7 +449,7 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
         wordlines = (f"wwl{row}" if row == 0 else "0", f"rwl{row}" if row < 2 else "0")
         lines.append(f"xcell{row} {wordlines[0]} {wordlines[1]} bl blb rbl q_{row} qb_{row} vdd 0 botkeep_bitcell\n")
     lines.append(wire_loads(columns=[""]))
-    lines += ["xsense rbl rclk pch sleep vact q vdd 0 botkeep_sense\n", "xload q vbench 0 bench_load\n",
+    lines += ["xsense rbl rclk pch asleep vact q vdd 0 botkeep_sense\n", "xload q vbench 0 bench_load\n",
               "\n* STATE\n* row 0 holds a zero, row 1 a one, the others alternate; q starts low\n"]
     states = []
     for row in range(WORDS):
@@ -448,6 +457,7 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
         states.append(f"v(q_{row})={'{vdd}' if one else 0} v(qb_{row})={0 if one else '{vdd}'}")
     lines.append(".ic " + " ".join(states) + "\n")
     lines.append(".ic v(q)=0 v(xsense.q_bar)={vdd}\n")
+    lines.append(saved(("v(vdd)", "v(rbl)", "v(rclk)", "v(q)", "v(rwl0)", "v(wwl0)", "v(q_0)", "v(qb_0)")))
     lines.append(transient(stop, divisor))
     charge_from = CHARGE_START + precharge_off + 20
     lines.append("".join([
@@ -491,30 +501,31 @@ STANDBY_STOP = 100_000.0
 
 
 def standby_deck(header, netlist):
-    """The periphery with ce low and vact drained, clk low and then high, and one cell of each state."""
+    """The periphery in sleep by its pin, vact drained, clk parked low and then high, and one cell of each state."""
     clock = steps([(STANDBY_STOP / 2, 1)])
     lines = [heading("Botkeep model: standby leakage", header, netlist), "\n* INPUTS\n",
-             driven("clk", clock), driven("low", [(0.0, 0)]),
+             driven("clk", clock), driven("sleep", [(0.0, 1)]), driven("low", [(0.0, 0)]),
              "\n* PERIPHERY\n",
              "vperiphery vdd_periphery 0 {vdd}\n",
-             "xctrl clk low low pchb pch wclk wclkb rclk rclkb sleep vact vdd_periphery 0 botkeep_ctrl\n",
+             "xctrl clk low low sleep pchb pch wclk wclkb rclk rclkb asleep vact vdd_periphery 0 botkeep_ctrl\n",
              "xdecoder pchb pch wclkb rclkb vact low low low low "
              + " ".join(f"wwl{row}" for row in range(WORDS)) + " "
              + " ".join(f"rwl{row}" for row in range(WORDS)) + " vdd_periphery 0 botkeep_decoder\n"]
     for bit in range(BITS):
         lines.append(f"xcolumn{bit} pchb pch wclk low bl{bit} blb{bit} rbl{bit} vact vdd_periphery 0 botkeep_column\n")
-        lines.append(f"xsense{bit} rbl{bit} rclk pch sleep vact q{bit} vdd_periphery 0 botkeep_sense\n")
+        lines.append(f"xsense{bit} rbl{bit} rclk pch asleep vact q{bit} vdd_periphery 0 botkeep_sense\n")
         lines.append(f"xload{bit} q{bit} vbench 0 bench_load\n")
     lines.append(wire_loads(range(WORDS), range(BITS)))
     lines += ["\n* CELLS\n* one in each state, bitlines precharged and wordlines low\n",
               "vcells vdd_cells 0 {vdd}\n",
               "xcell_one 0 0 vdd_cells vdd_cells vdd_cells one_q one_qb vdd_cells 0 botkeep_bitcell\n",
               "xcell_zero 0 0 vdd_cells vdd_cells vdd_cells zero_q zero_qb vdd_cells 0 botkeep_bitcell\n",
-              "\n* STATE\n* standby: vact drained, sleep high, q held alternately\n",
+              "\n* STATE\n* sleep: vact drained and asleep high, q held alternately\n",
               ".ic v(one_q)={vdd} v(one_qb)=0 v(zero_q)=0 v(zero_qb)={vdd}\n",
-              ".ic v(vact)=0 v(sleep)={vdd} v(xctrl.ce_node)=0\n",
+              ".ic v(vact)=0 v(asleep)={vdd} v(xctrl.ce_node)=0\n",
               ".ic " + " ".join(f"v(q{bit})={'{vdd}' if bit % 2 else 0} v(xsense{bit}.q_bar)={0 if bit % 2 else '{vdd}'}"
                                for bit in range(BITS)) + "\n",
+              saved(("i(vperiphery)", "i(vcells)")),
               f".tran 1n {STANDBY_STOP:.1f}n 0 {benches.LONG_MAX_STEP:.1f}n uic\n",
               ".control\nset num_threads=1\nrun\n",
               f"meas tran periphery_low avg i(vperiphery) from={STANDBY_STOP / 2 - 1000:.1f}n to={STANDBY_STOP / 2:.1f}n\n",
@@ -545,17 +556,18 @@ def macro_deck(header, netlist, divisor):
              "\n* INPUTS\n", driven("clk", clock), driven("ce", [(0.0, 1)]), driven("low", [(0.0, 0)])]
     for bit in range(4):
         lines.append(driven(f"a{bit}", addresses[bit]))
-    pins = " ".join(["clk", "ce", "low"] + [f"a{bit}" for bit in range(4)] + ["low"] * BITS
+    pins = " ".join(["clk", "ce", "low", "low"] + [f"a{bit}" for bit in range(4)] + ["low"] * BITS
                     + [f"q{bit}" for bit in range(BITS)])
     lines += ["\n* MACRO\n", f"xmacro {pins} vdd 0 botkeep\n", "\n* LOADS\n"]
     lines += [f"xload{bit} q{bit} vbench 0 bench_load\n" for bit in range(BITS)]
     lines.append("\n* WRITTEN START\n* vact starts charged, so the first edge needs no wake-up\n")
-    lines.append(".ic v(xmacro.vact)={vdd} v(xmacro.xctrl.ce_node)={vdd} v(xmacro.sleep)=0\n")
+    lines.append(".ic v(xmacro.vact)={vdd} v(xmacro.xctrl.ce_node)={vdd} v(xmacro.asleep)=0\n")
     for row in range(WORDS):
         word = {ZERO_WORD: 0x0000, ONE_WORD: 0xFFFF}.get(row, benches.INITIAL[row])
         lines.append(benches.written(word, lambda bit, row=row: benches.cell_node(row, bit),
                                      lambda bit, row=row: benches.cell_node(row, bit, "qb")))
     lines.append(benches.written(0, lambda bit: f"v(q{bit})", lambda bit: f"v(xmacro.xsense{bit}.q_bar)"))
+    lines.append(saved(["v(vdd)", "v(clk)"] + [f"v(q{bit})" for bit in range(BITS)]))
     lines.append(transient(stop, divisor))
     timed = [edges[k] for k in TIMED_READS]
     lines.append("".join([

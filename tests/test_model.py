@@ -346,6 +346,65 @@ def test_parameter_file_takes_the_wake_bench_figure():
     assert "standby_entry" not in text and "idle_limit" not in text
 
 
+# DECKS
+def every_deck(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    front = {name: 1.0 + k for k, name in enumerate(bench.FRONT_FIGURES)}
+    samples = [(offset, 0.3, 0.3, 0.3) for offset in bench.SAMPLE_OFFSETS]
+    return {"front": bench.front_deck(header, netlist, 1.0),
+            "stack": bench.stack_deck(header, netlist, 0.65, 0.64),
+            "column": bench.column_deck(header, netlist, front, samples, 0.45, 1000.0, 1.0),
+            "standby": bench.standby_deck(header, netlist),
+            "macro": bench.macro_deck(header, netlist, 1.0)}
+
+
+VECTOR = re.compile(r"\b[vi]\([\w.$]+\)")
+
+
+def save_mismatch(deck):
+    """Vectors that the control block reads without a save, and saved vectors that it never reads."""
+    save_lines = [line for line in deck.splitlines() if line.startswith(".save ")]
+    assert len(save_lines) == 1
+    saved = set(save_lines[0].split()[1:])
+    read = set()
+    for vector in VECTOR.findall(deck[deck.index(".control"):]):
+        read |= {vector.replace("$bit", str(bit)) for bit in range(bench.BITS)} if "$bit" in vector else {vector}
+    assert read
+    return read - saved, saved - read
+
+
+@pytest.mark.parametrize("name", ["front", "stack", "column", "standby", "macro"])
+def test_each_deck_saves_what_its_measures_read(tmp_path, name):
+    # An avg of a vector that was not saved reads 0 in ngspice without an error.
+    assert save_mismatch(every_deck(tmp_path)[name]) == (set(), set())
+
+
+def test_save_check_sees_a_missing_and_an_unread_vector(tmp_path):
+    deck = every_deck(tmp_path)["macro"]
+    assert save_mismatch(deck.replace(" v(q7) ", " ", 1)) == ({"v(q7)"}, set())
+    assert save_mismatch(deck.replace(".save ", ".save v(a0) ", 1)) == (set(), {"v(a0)"})
+
+
+def test_decks_use_the_port_orders():
+    decks = every_deck(Path("/tmp"))
+    control = [line.split() for deck in decks.values() for line in deck.splitlines() if line.endswith(" botkeep_ctrl")]
+    assert control and all(len(line) == 16 and line[4] in ("sleep", "low") for line in control)
+    assert all(line[11] == "asleep" for line in control)
+    sense = [line.split() for deck in decks.values() for line in deck.splitlines() if line.endswith(" botkeep_sense")]
+    assert sense and all(len(line) == 10 and line[4] in ("asleep", "0") for line in sense)
+    macro = [line.split() for line in decks["macro"].splitlines() if line.endswith(" botkeep")]
+    assert len(macro) == 1 and len(macro[0]) == 1 + 4 + 4 + 2 * bench.BITS + 2 + 1
+    assert macro[0][1:5] == ["clk", "ce", "low", "low"] and macro[0][5:9] == [f"a{bit}" for bit in range(4)]
+
+
+def test_standby_deck_sleeps_by_its_pin(tmp_path):
+    deck = every_deck(tmp_path)["standby"]
+    control = next(line.split() for line in deck.splitlines() if line.endswith(" botkeep_ctrl"))
+    assert control[1:5] == ["clk", "low", "low", "sleep"]
+    assert "vsource_sleep source_sleep 0 pwl(0.0n {vdd})" in deck
+    assert "v(asleep)={vdd}" in deck and "v(vact)=0" in deck
+
+
 # COMMAND
 def test_command_fails_without_its_header(tmp_path):
     assert bench.main(["--netlist", str(tmp_path / "cells.spice"), "--header", str(tmp_path / "absent.spice"),

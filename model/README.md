@@ -9,22 +9,25 @@
 | clk | in | logic | clock; ce, we, a and d are latched at its rising edge |
 | ce | in | logic | chip enable; a cycle with ce low is idle |
 | we | in | logic | write enable |
+| sleep | in | logic | sleep; latched while clk is low |
 | a | in | logic [3:0] | word address |
 | d | in | logic [15:0] | write data |
 | q | out | logic [15:0] | read data, held until the next read |
 | vdd | in | real | supply in V; an access is unknown unless it is within 0.1% of the file's vdd_v |
-| standby_current | out | real | the macro's standby leakage in A |
+| standby_current | out | real | the macro's supply current in sleep, in A |
 | write_time | out | real | clock edge to the storage nodes crossing, in ns |
-| standby | out | logic | asserted once ce has been low for t_standby_entry_ns |
+| asleep | out | logic | sleep as latched, high in sleep |
 
-Icarus 13 carries a real port (`input real`, `output real`) between modules, so the supply and the two figures are plain real ports.
+The port order up to q is the macro's. Icarus 13 carries a real port (`input real`, `output real`) between modules, so the supply and the two figures are plain real ports.
 
 ## Behaviour
 
-- A read puts each bit on q at its own time: a one after `t_one`, a zero after `t_zero`. q holds its old value until then. A word never written reads as unknown.
+- A read puts each bit on q at its own time: a one after `t_one`, a zero after `t_zero`. A word never written reads as unknown.
+- A bit that reads zero while q shows zero (or is unknown) is unknown from `t_clock_to_read_clock` after the edge until `t_zero`. On the transistors the set-one gate pulls q up from rclk until the sense node rises, so q can pulse high there (every q passes half of vdd on a second read of zeros at ss). Every other bit holds its old value until it changes.
 - A write stores d after `write_time`, so a read of that word sees it only from then on.
-- An idle cycle changes nothing and q keeps the last word read. After one or two idle cycles the next access runs at full speed.
-- After more than two idle cycles, after ce low for longer than two clock periods, after standby and after power-up, the next access needs ce high with clk low for t_wake_ns before its edge. If the rule is broken the model reports `$error`, q of that read becomes unknown and the word of that write becomes unknown.
+- A cycle with ce low is idle at any count and any clock rate, and q keeps the last word read. The next access runs at full speed.
+- sleep is latched while clk is low. With clk parked low it acts at once, and with clk high at the next falling edge. In sleep every clock edge is ignored, whatever ce, we, a and d do, and the words and q hold.
+- A rising edge with ce high must come at least `t_wake_ns` after the latched sleep falls. Power-up counts as a fall of sleep at time 0. An earlier access is reported with `$error`, which lets the run go on, and q and the addressed word become unknown (every word if a is unknown), since the latches and decoder on a recovering vact may do either. An access with the latched sleep unknown is treated alike.
 - A missing file, a line that does not parse, an unknown, repeated or missing parameter, and a value that must be positive but is not, end the run with `$fatal`, which makes vvp exit with 1.
 
 ## Timing
@@ -42,7 +45,7 @@ A bit that reads one does not wait for rbl. q rises through the set-one gate as 
 
     t_one = t_clock_to_read_clock + t_set_one
 
-The read access is the larger of the two when the word holds both. The write time is
+The read access is the larger of the two when the word holds both. A bit that reads zero on a low q is unknown from t_clock_to_read_clock to t_zero. The write time is
 
     write_time = t_clock_to_write_clock_bar + t_write_wordline + t_cell_write
 
@@ -66,8 +69,8 @@ One `name = value` a line, `#` for comments. Three tables give two numbers a lin
 | t_clock_to_write_clock_bar_ns | ns | control and decoder | clk to wclkb falling through 50% |
 | t_write_wordline_ns | ns | control and decoder | wclkb to wwl at 50% |
 | t_cell_write_ns | ns | column | wwl at 50% to q and qb crossing |
-| leakage_pa_per_bit | pA | standby | periphery with vact drained, worse of clk low and high, and one cell of each state, over 256 bits |
-| t_wake_ns, t_standby_entry_ns, idle_limit_cycles, t_clock_period_ns | | | the README's timing rules |
+| leakage_pa_per_bit | pA | standby | periphery in sleep with vact drained, worse of clk parked low and high, and one cell of each state, over 256 bits |
+| t_wake_ns | ns | | latched sleep falling to the first access; the wake bench's stated figure, the constant WAKE of scripts/generate_benches.py |
 | read_current = V I | V, nA | read stack | selected cell against rbl, rwl at v_read_wordline_v |
 | read_gate = V I | V, nA | read stack | selected cell against rwl, rbl at vdd |
 | read_wordline = t V | ns, V | control and decoder | rwl after its 50% point |
@@ -79,10 +82,10 @@ One `name = value` a line, `#` for comments. Three tables give two numbers a lin
 - control and decoder: botkeep_ctrl and botkeep_decoder driving one row of 16 cells, 16 column blocks and 16 sense blocks with bench loads on q, with the array's wire loads on every line; a read, a write and a timed read;
 - read stack: one column of 16 cells with its column block and sense block, swept against rbl and against rwl;
 - column: the same column with the sampled rwl, rclk and wwl edges and vact at its read level; a test current on rbl, a read of a one, a read of a zero and a write;
-- standby: the periphery with ce low and vact drained, and one cell of each state;
+- standby: the periphery in sleep by its pin (sleep high, vact drained), clk parked low for 50 us and then high for 50 us, and one cell of each state;
 - whole macro: spice/botkeep.sp with spice/botkeep_array.sp and benches/bench_io.sp from a written state (.ic on every cell and output keeper, uic), reads of word 3 (zeros), word 12 (ones) and word 3 again, with a 5 ns maximum step divided by max_step_divisor.
 
-It then writes botkeep_params.txt, runs model/botkeep_read_tb.sv in Icarus on the same reads after writing the two words, and takes the model's access time from the last change of q after each timed edge in that run. It prints `read_error_pct`, the absolute difference as a percent of the transistors' access time, and exits with 1 on any failed simulation or garbled line.
+Each deck saves only the vectors that its measures read (.save), since ngspice averages a vector that was not saved as zero without an error. It then writes botkeep_params.txt, runs model/botkeep_read_tb.sv in Icarus on the same reads after writing the two words, and takes the model's access time from the last change of q after each timed edge in that run. It prints `read_error_pct`, the absolute difference as a percent of the transistors' access time, and exits with 1 on any failed simulation or garbled line.
 
 ## Results
 
