@@ -105,4 +105,13 @@ With the maximum step divided by five (`--at max_step_divisor=5`, on commit 620c
 
 ## Testbench
 
-`make model-test` runs botkeep_tb.sv on tests/cases/model_params_tt.txt. It writes and reads every word in both polarities, runs idle cycles with we, a and d moving, reads at full speed after one and two idle cycles, wakes the macro after ten idle cycles and after standby with clk parked low and then high, and checks the standby flag and the two real outputs. It fails on a wrong bit, on q unknown or floating after the first read, and on any change of q outside a read's access time. tests/test_model.py runs it again, with garbled parameter files and with planted bugs in copies of the model.
+`make model-test` runs botkeep_tb.sv on tests/cases/model_params_tt.txt. The testbench checks:
+
+- every word written and read in both polarities, and second reads of zeros and of ones;
+- on each read, every bit that reads zero on a low q unknown in the middle of its window, and every bit valid at the access time and 480 ns after the edge;
+- idle cycles with we, a and d moving, in runs of 1, 2, 3 and 100 at 1 MHz, 40 at 10 MHz and 3 at 20 kHz, and 100 us with ce low and clk parked low, each followed by an access at full speed;
+- sleep entered with clk parked low, 16 edges with ce and we high in sleep, and sleep left with clk low;
+- sleep raised 60 ns after a write edge with clk high, so that it acts at the falling edge after the write, then clk parked high with ce and we high through sleep, and sleep left with clk high, so that it acts at the next falling edge;
+- the first access at exactly t_wake_ns after the latched sleep falls, and the two real outputs.
+
+It fails on a wrong bit, on q unknown or floating outside a read's window, and on any change of q outside a read's access time. tests/test_model.py runs it again, with garbled parameter files and with planted bugs in copies of the model (among them a read window left out, one on every zero bit, one that closes late, sleep passing while clk is high in either direction, edges acting in sleep and an idle-cycle limit). tests/cases/model_wake_tb.sv makes three accesses inside the wake-up time (after power-up, after sleep left with clk low, and after sleep left with clk high, counted from the falling edge), each of which must give `$error`, an unknown q and an unknown word, and three accesses at or after the wake-up time (two of them exactly at it), which must be correct.
