@@ -219,6 +219,12 @@ def transient(stop, divisor):
     return f".tran 0.1n {stop:.1f}n 0 {MAX_STEP / divisor:.4g}n uic\n"
 
 
+def awake(control, asleep=""):
+    """Initial conditions of the sleep latch and its outputs with the latched sleep low."""
+    return (f"v({asleep}asleep)=0 v({control}asleep_bar)={{vdd}} v({control}sleep_node)=0 "
+            f"v({control}sleep_node_bar)={{vdd}}")
+
+
 def saved(vectors):
     """A .save line, so a run keeps only the vectors that its measures read."""
     return ".save " + " ".join(vectors) + "\n"
@@ -311,7 +317,7 @@ def front_deck(header, netlist, divisor):
         lines.append(f"xload{bit} q{bit} vbench 0 bench_load\n")
     lines.append(wire_loads(range(WORDS), range(BITS)))
     lines.append("\n* STATE\n* vact starts charged and row 0 holds ones; the write stores zeros\n")
-    lines.append(".ic v(vact)={vdd} v(xctrl.ce_node)={vdd} v(asleep)=0\n")
+    lines.append(".ic v(vact)={vdd} v(xctrl.ce_node)={vdd} " + awake("xctrl.") + "\n")
     lines.append(".ic " + " ".join(f"v(q_{bit})={{vdd}} v(qb_{bit})=0" for bit in range(BITS)) + "\n")
     lines.append(saved(FRONT_VECTORS))
     lines.append(transient(stop, divisor))
@@ -522,7 +528,8 @@ def standby_deck(header, netlist):
               "xcell_zero 0 0 vdd_cells vdd_cells vdd_cells zero_q zero_qb vdd_cells 0 botkeep_bitcell\n",
               "\n* STATE\n* sleep: vact drained and asleep high, q held alternately\n",
               ".ic v(one_q)={vdd} v(one_qb)=0 v(zero_q)=0 v(zero_qb)={vdd}\n",
-              ".ic v(vact)=0 v(asleep)={vdd} v(xctrl.ce_node)=0\n",
+              ".ic v(vact)=0 v(xctrl.ce_node)=0 v(asleep)={vdd} v(xctrl.asleep_bar)=0 v(xctrl.sleep_node)={vdd}"
+              " v(xctrl.sleep_node_bar)=0\n",
               ".ic " + " ".join(f"v(q{bit})={'{vdd}' if bit % 2 else 0} v(xsense{bit}.q_bar)={0 if bit % 2 else '{vdd}'}"
                                for bit in range(BITS)) + "\n",
               saved(("i(vperiphery)", "i(vcells)")),
@@ -561,7 +568,8 @@ def macro_deck(header, netlist, divisor):
     lines += ["\n* MACRO\n", f"xmacro {pins} vdd 0 botkeep\n", "\n* LOADS\n"]
     lines += [f"xload{bit} q{bit} vbench 0 bench_load\n" for bit in range(BITS)]
     lines.append("\n* WRITTEN START\n* vact starts charged, so the first edge needs no wake-up\n")
-    lines.append(".ic v(xmacro.vact)={vdd} v(xmacro.xctrl.ce_node)={vdd} v(xmacro.asleep)=0\n")
+    lines.append(".ic v(xmacro.vact)={vdd} v(xmacro.xctrl.ce_node)={vdd} " + awake("xmacro.xctrl.", "xmacro.")
+                 + "\n")
     for row in range(WORDS):
         word = {ZERO_WORD: 0x0000, ONE_WORD: 0xFFFF}.get(row, benches.INITIAL[row])
         lines.append(benches.written(word, lambda bit, row=row: benches.cell_node(row, bit),
