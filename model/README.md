@@ -89,15 +89,29 @@ Each deck saves only the vectors that its measures read (.save), since ngspice a
 
 ## Results
 
-Each row comes from the CI run, `bash .ci/run` in a fresh clone of commit 7f1163a, whose `signoff run` runs the bench at the five corners with every block from its schematic. The figures are the last lines of build/signoff/botkeep/spec/model/CORNER/command.log.
+Every figure here comes from the model against the schematic blocks and macro. The tt row comes from `signoff sim signoff/botkeep.toml model --corner tt` on commit 4dd3ed4, the first with the sleep pin, and its parameter file is tests/cases/model_params_tt.txt. The other four rows come from the CI run, `bash .ci/run` in a fresh clone of commit 7f1163a, before the sleep pin, and have not been rerun since. The figures are the last lines of spec/model/CORNER/command.log in each run folder.
 
-| Corner | t_access_model_ns | t_access_transistors_ns | read_error_pct | t_rbl_model_ns | t_rbl_column_ns | t_write_model_ns | standby_pa_per_bit_model |
-|---|---|---|---|---|---|---|---|
-| tt, 0.65 V, 25 C | 22.920 | 23.868 | 3.97 | 7.742 | 7.960 | 18.935 | 9.15 |
-| ss, 0.6 V, 0 C | 136.51 | 134.70 | 1.34 | 47.404 | 48.639 | 97.465 | 7.08 |
-| ff, 0.75 V, 70 C | 9.172 | 9.228 | 0.61 | 2.232 | 2.481 | 6.005 | 402.78 |
-| sf, 0.6 V, 70 C | 136.07 | 135.52 | 0.41 | 10.852 | 11.202 | 27.479 | 56.60 |
-| fs, 0.6 V, 0 C | 88.287 | 88.027 | 0.30 | 18.124 | 19.148 | 108.96 | 30.66 |
+| Corner | Run | t_access_model_ns | t_access_transistors_ns | read_error_pct | t_rbl_model_ns | t_rbl_column_ns | t_write_model_ns | standby_pa_per_bit_model |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0.65 V, 25 C | 4dd3ed4 | 22.996 | 23.308 | 1.34 | 7.786 | 7.960 | 19.001 | 13.17 |
+| ss, 0.6 V, 0 C | 7f1163a | 136.51 | 134.70 | 1.34 | 47.404 | 48.639 | 97.465 | 7.08 |
+| ff, 0.75 V, 70 C | 7f1163a | 9.172 | 9.228 | 0.61 | 2.232 | 2.481 | 6.005 | 402.78 |
+| sf, 0.6 V, 70 C | 7f1163a | 136.07 | 135.52 | 0.41 | 10.852 | 11.202 | 27.479 | 56.60 |
+| fs, 0.6 V, 0 C | 7f1163a | 88.287 | 88.027 | 0.30 | 18.124 | 19.148 | 108.96 | 30.66 |
+
+At tt on 7f1163a the same bench gave 22.920, 23.868 and 3.97%. The new control block's read path moved the transistors' access by 0.56 ns, and the model's parameters moved with it.
+
+The tt run on 4dd3ed4 took 183 s of user CPU time and 5 s of system time on one core (/usr/bin/time -v on the signoff command). Each deck was then rerun alone in that run folder under /usr/bin/time -v:
+
+| Deck | Peak memory (MB) | User CPU (s) |
+|---|---|---|
+| control and decoder | 533 | 39.1 |
+| read stack | 105 | 3.1 |
+| column | 111 | 4.6 |
+| standby | 477 | 52.8 |
+| whole macro | 1487 | 80.7 |
+
+The whole-macro read stays above 1 GB with its .save line. Before it, on the old ports, it held 1548 MB, and with .save 1480 MB, and the same deck cut to a 2 ns transient also held 1480 MB. So the memory is taken by the circuit itself, not by the saved vectors. A deck of 1000 nfet_01v8 of one size with the same header held 798 MB against 28 MB for 10, about 0.78 MB a transistor.
 
 On commit 620c88e, before the standby deck held each clock level for 50 us (doc/notes/model-standby-settling.md), the same access and write figures came out and the ss run took 83 s of CPU time on one core (/usr/bin/time), 61 s of it in the whole-macro read.
 
