@@ -99,7 +99,7 @@ Every figure here comes from the model against the schematic blocks and macro. T
 | sf, 0.6 V, 70 C | 7f1163a | 136.07 | 135.52 | 0.41 | 10.852 | 11.202 | 27.479 | 56.60 |
 | fs, 0.6 V, 0 C | 7f1163a | 88.287 | 88.027 | 0.30 | 18.124 | 19.148 | 108.96 | 30.66 |
 
-At tt on 7f1163a the same bench gave 22.920, 23.868 and 3.97%. The new control block's read path moved the transistors' access by 0.56 ns, and the model's parameters moved with it.
+At tt on 7f1163a the same bench gave 22.920, 23.868 and 3.97%, so the transistors' access fell by 0.56 ns with the sleep-pin netlists while the model's rose by 0.08 ns. We have not traced the transistors' change.
 
 The tt run on 4dd3ed4 took 183 s of user CPU time and 5 s of system time on one core (/usr/bin/time -v on the signoff command). Each deck was then rerun alone in that run folder under /usr/bin/time -v:
 
