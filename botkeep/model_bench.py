@@ -36,7 +36,7 @@ WIRE_FF = {line: cells * netlists.WIRE_FF_PER_CELL[line]
                                ("bl", netlists.ROWS), ("blb", netlists.ROWS), ("rbl", netlists.ROWS))}
 
 # WAKE-UP
-# The wake bench's stated figure, which the model holds an access after sleep to.
+# The model holds the first access after sleep to the wake bench's stated figure.
 RULES = {"t_wake_ns": benches.WAKE}
 
 # READ OF THE COMPARISON

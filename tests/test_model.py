@@ -385,8 +385,8 @@ def test_save_check_sees_a_missing_and_an_unread_vector(tmp_path):
     assert save_mismatch(deck.replace(".save ", ".save v(a0) ", 1)) == (set(), {"v(a0)"})
 
 
-def test_decks_use_the_port_orders():
-    decks = every_deck(Path("/tmp"))
+def test_decks_use_the_port_orders(tmp_path):
+    decks = every_deck(tmp_path)
     control = [line.split() for deck in decks.values() for line in deck.splitlines() if line.endswith(" botkeep_ctrl")]
     assert control and all(len(line) == 16 and line[4] in ("sleep", "low") for line in control)
     assert all(line[11] == "asleep" for line in control)
