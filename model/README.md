@@ -30,6 +30,17 @@ The port order up to q is the macro's. Icarus 13 carries a real port (`input rea
 - A rising edge with ce high must come at least `t_wake_ns` after the latched sleep falls. Power-up counts as a fall of sleep at time 0. An earlier access is reported with `$error`, which lets the run go on, and q and the addressed word become unknown (every word if a is unknown), since the latches and decoder on a recovering vact may do either. An access with the latched sleep unknown is treated alike.
 - A missing file, a line that does not parse, an unknown, repeated or missing parameter, and a value that must be positive but is not, end the run with `$fatal`, which makes vvp exit with 1.
 
+We checked which reads move q on a copy of the model bench's column deck (schematic), replaying the sampled edges of the tt and ss runs on commit 4dd3ed4 for reads of a one, a zero, the zero again, a one, the one again and a zero. It was run outside the bench. The table gives the farthest excursion of q within 450 ns of each edge.
+
+| Read | tt, 0.65 V | ss, 0.6 V |
+|---|---|---|
+| zero, with q low | rises to 0.298 V | rises to 0.365 V |
+| one, with q high | dips to 0.617 V | dips to 0.591 V |
+| zero, with q high | 6 mV above vdd, then falls | 8 mV above vdd, then falls |
+| one, with q low | 9 mV below vss, then rises | 19 mV below vss, then rises |
+
+Only a zero read on a low q comes near the logic threshold, so only those bits go unknown in the model.
+
 ## Timing
 
 For a bit that reads zero, rbl must discharge to the sense trip:
@@ -89,19 +100,21 @@ Each deck saves only the vectors that its measures read (.save), since ngspice a
 
 ## Results
 
-Every figure here comes from the model against the schematic blocks and macro. The tt row comes from `signoff sim signoff/botkeep.toml model --corner tt` on commit 4dd3ed4, the first with the sleep pin, and its parameter file is tests/cases/model_params_tt.txt. The other four rows come from the CI run, `bash .ci/run` in a fresh clone of commit 7f1163a, before the sleep pin, and have not been rerun since. The figures are the last lines of spec/model/CORNER/command.log in each run folder.
+Every figure here comes from the model against the schematic blocks and macro. The tt and ss rows come from `signoff sim signoff/botkeep.toml model --corner tt` (and `--corner ss`) on commit 4dd3ed4, the first with the sleep pin, and the tt parameter file is tests/cases/model_params_tt.txt. The other three rows come from the CI run, `bash .ci/run` in a fresh clone of commit 7f1163a, before the sleep pin, and have not been rerun since. The figures are the last lines of spec/model/CORNER/command.log in each run folder.
 
 | Corner | Run | t_access_model_ns | t_access_transistors_ns | read_error_pct | t_rbl_model_ns | t_rbl_column_ns | t_write_model_ns | standby_pa_per_bit_model |
 |---|---|---|---|---|---|---|---|---|
 | tt, 0.65 V, 25 C | 4dd3ed4 | 22.996 | 23.308 | 1.34 | 7.786 | 7.960 | 19.001 | 13.17 |
-| ss, 0.6 V, 0 C | 7f1163a | 136.51 | 134.70 | 1.34 | 47.404 | 48.639 | 97.465 | 7.08 |
+| ss, 0.6 V, 0 C | 4dd3ed4 | 136.93 | 134.97 | 1.45 | 47.536 | 48.810 | 97.833 | 7.12 |
 | ff, 0.75 V, 70 C | 7f1163a | 9.172 | 9.228 | 0.61 | 2.232 | 2.481 | 6.005 | 402.78 |
 | sf, 0.6 V, 70 C | 7f1163a | 136.07 | 135.52 | 0.41 | 10.852 | 11.202 | 27.479 | 56.60 |
 | fs, 0.6 V, 0 C | 7f1163a | 88.287 | 88.027 | 0.30 | 18.124 | 19.148 | 108.96 | 30.66 |
 
-At tt on 7f1163a the same bench gave 22.920, 23.868 and 3.97%, so the transistors' access fell by 0.56 ns with the sleep-pin netlists while the model's rose by 0.08 ns. We have not traced the transistors' change.
+On 7f1163a the same bench gave 22.920, 23.868 and 3.97% at tt, and 136.51, 134.70 and 1.34% at ss. At tt the transistors' access fell by 0.56 ns with the sleep-pin netlists while the model's rose by 0.08 ns. We have not traced the transistors' change.
 
-The tt run on 4dd3ed4 took 183 s of user CPU time and 5 s of system time on one core (/usr/bin/time -v on the signoff command). Each deck was then rerun alone in that run folder under /usr/bin/time -v:
+With the maximum step divided by five (`--at max_step_divisor=5`, on commit 4dd3ed4) the tt figures read 22.352, 23.176 and 3.56%. The model's access moves by 2.8% and the transistors' by 0.6%, since the control and decoder deck samples a 23 ns access on a 5 ns step, so the error grows by 2.2 points and stays well inside the specification's 15%. On commit 620c88e the ss figures moved by less than 0.3% under the same division. We have not rerun ss with it since.
+
+The tt run on 4dd3ed4 took 183 s of user CPU time and 5 s of system time on one core, and the ss run 154 s and 4 s (/usr/bin/time -v on the signoff command). Each deck of the tt run was then rerun alone in its run folder under /usr/bin/time -v:
 
 | Deck | Peak memory (MB) | User CPU (s) |
 |---|---|---|
@@ -111,11 +124,7 @@ The tt run on 4dd3ed4 took 183 s of user CPU time and 5 s of system time on one 
 | standby | 477 | 52.8 |
 | whole macro | 1487 | 80.7 |
 
-The whole-macro read stays above 1 GB with its .save line. Before it, on the old ports, it held 1548 MB, and with .save 1480 MB, and the same deck cut to a 2 ns transient also held 1480 MB. So the memory is taken by the circuit itself, not by the saved vectors. A deck of 1000 nfet_01v8 of one size with the same header held 798 MB against 28 MB for 10, about 0.78 MB a transistor.
-
-On commit 620c88e, before the standby deck held each clock level for 50 us (doc/notes/model-standby-settling.md), the same access and write figures came out and the ss run took 83 s of CPU time on one core (/usr/bin/time), 61 s of it in the whole-macro read.
-
-With the maximum step divided by five (`--at max_step_divisor=5`, on commit 620c88e) the tt figures read 22.323, 23.173 and 3.67%, and the ss figures 136.64, 134.97 and 1.24%. At tt both access times move by about 3%, since a 23 ns access is short against the 5 ns step, while the error moves by 0.3 points. At ss every figure moves by less than 0.3%.
+The whole-macro read stays above 1 GB with its .save line. On the old ports it held 1548 MB without .save and 1480 MB with it, and the same deck cut to a 2 ns transient also held 1480 MB. So the memory is taken by the circuit itself, not by the saved vectors. A deck of 1000 nfet_01v8 of one size with the same header held 798 MB against 28 MB for 10, about 0.78 MB a transistor.
 
 ## Testbench
 
