@@ -100,21 +100,21 @@ Each deck saves only the vectors that its measures read (.save), since ngspice a
 
 ## Results
 
-Every figure here comes from the model against the schematic blocks and macro. The tt and ss rows come from `signoff sim signoff/botkeep.toml model --corner tt` (and `--corner ss`) on commit 4dd3ed4, the first with the sleep pin, and the tt parameter file is tests/cases/model_params_tt.txt. The other three rows come from the CI run, `bash .ci/run` in a fresh clone of commit 7f1163a, before the sleep pin, and have not been rerun since. The figures are the last lines of spec/model/CORNER/command.log in each run folder.
+Every figure here comes from the model against the schematic blocks and macro. The tt row comes from `signoff sim signoff/botkeep.toml model --corner tt` on commit 1fa1910, whose parameter file is tests/cases/model_params_tt.txt. The ss row comes from the same command with `--corner ss` on commit 4dd3ed4, the first with the sleep pin, whose control block had a short sleep PMOS in its ce-enable gate (standby figures only may differ). The other three rows come from the CI run, `bash .ci/run` in a fresh clone of commit 7f1163a, before the sleep pin, and have not been rerun since. The figures are the last lines of spec/model/CORNER/command.log in each run folder.
 
 | Corner | Run | t_access_model_ns | t_access_transistors_ns | read_error_pct | t_rbl_model_ns | t_rbl_column_ns | t_write_model_ns | standby_pa_per_bit_model |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0.65 V, 25 C | 4dd3ed4 | 22.996 | 23.308 | 1.34 | 7.786 | 7.960 | 19.001 | 13.17 |
+| tt, 0.65 V, 25 C | 1fa1910 | 22.996 | 23.307 | 1.33 | 7.787 | 7.960 | 19.001 | 9.18 |
 | ss, 0.6 V, 0 C | 4dd3ed4 | 136.93 | 134.97 | 1.45 | 47.536 | 48.810 | 97.833 | 7.12 |
 | ff, 0.75 V, 70 C | 7f1163a | 9.172 | 9.228 | 0.61 | 2.232 | 2.481 | 6.005 | 402.78 |
 | sf, 0.6 V, 70 C | 7f1163a | 136.07 | 135.52 | 0.41 | 10.852 | 11.202 | 27.479 | 56.60 |
 | fs, 0.6 V, 0 C | 7f1163a | 88.287 | 88.027 | 0.30 | 18.124 | 19.148 | 108.96 | 30.66 |
 
-On 7f1163a the same bench gave 22.920, 23.868 and 3.97% at tt, and 136.51, 134.70 and 1.34% at ss. At tt the transistors' access fell by 0.56 ns with the sleep-pin netlists while the model's rose by 0.08 ns. We have not traced the transistors' change.
+On 7f1163a the same bench gave 22.920, 23.868 and 3.97% at tt, and 136.51, 134.70 and 1.34% at ss. At tt the transistors' access fell by 0.56 ns with the sleep-pin netlists while the model's rose by 0.08 ns. We have not traced the transistors' change. On 4dd3ed4 the tt run gave the same access figures within 0.01 ns and 13.17 pA a bit of standby, which the long ce-enable PMOS of 1fa1910 brought to 9.18.
 
 With the maximum step divided by five (`--at max_step_divisor=5`, on commit 4dd3ed4) the tt figures read 22.352, 23.176 and 3.56%. The model's access moves by 2.8% and the transistors' by 0.6%, since the control and decoder deck samples a 23 ns access on a 5 ns step, so the error grows by 2.2 points and stays well inside the specification's 15%. On commit 620c88e the ss figures moved by less than 0.3% under the same division. We have not rerun ss with it since.
 
-The tt run on 4dd3ed4 took 183 s of user CPU time and 5 s of system time on one core, and the ss run 154 s and 4 s (/usr/bin/time -v on the signoff command). Each deck of the tt run was then rerun alone in its run folder under /usr/bin/time -v:
+The tt run on 1fa1910 took 140 s of user CPU time and 6 s of system time on one core (183 s and 5 s on 4dd3ed4, on a busier machine), and the ss run on 4dd3ed4 154 s and 4 s (/usr/bin/time -v on the signoff command). Its largest ngspice run peaked at 1487 MB on both commits. Each deck of the tt run on 4dd3ed4 was rerun alone in its run folder under /usr/bin/time -v:
 
 | Deck | Peak memory (MB) | User CPU (s) |
 |---|---|---|
