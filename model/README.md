@@ -114,7 +114,7 @@ On 7f1163a the same bench gave 22.920, 23.868 and 3.97% at tt, and 136.51, 134.7
 
 With the maximum step divided by five (`--at max_step_divisor=5`, on commit 4dd3ed4) the tt figures read 22.352, 23.176 and 3.56%. The model's access moves by 2.8% and the transistors' by 0.6%, since the control and decoder deck samples a 23 ns access on a 5 ns step, so the error grows by 2.2 points and stays well inside the specification's 15%. On commit 620c88e the ss figures moved by less than 0.3% under the same division. We have not rerun ss with it since.
 
-The tt run on 1fa1910 took 140 s of user CPU time and 6 s of system time on one core (183 s and 5 s on 4dd3ed4, on a busier machine), and the ss run on 4dd3ed4 154 s and 4 s (/usr/bin/time -v on the signoff command). Its largest ngspice run peaked at 1487 MB on both commits. Each deck of the tt run on 4dd3ed4 was rerun alone in its run folder under /usr/bin/time -v:
+The tt run on 1fa1910 took 140 s of user CPU time and 6 s of system time on one core (183 s and 5 s on 4dd3ed4), and the ss run on 4dd3ed4 154 s and 4 s (/usr/bin/time -v on the signoff command). Its largest ngspice run peaked at 1487 MB on both commits. Each deck of the tt run on 4dd3ed4 was rerun alone in its run folder under /usr/bin/time -v:
 
 | Deck | Peak memory (MB) | User CPU (s) |
 |---|---|---|
