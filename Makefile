@@ -40,7 +40,8 @@ test: model-test
 	$(PYTHON) -m pytest -q tests
 
 # MODEL
-# the testbench reads the committed tt parameters; vvp exits non-zero on $fatal
+# the testbench reads the committed tt parameters; vvp exits non-zero on $fatal, and a wake-up
+# violation prints an $error line
 MODEL_PARAMETERS := tests/cases/model_params_tt.txt
 
 model-test:
@@ -48,7 +49,7 @@ model-test:
 	iverilog -g2012 -o build/model/botkeep_tb.vvp model/botkeep.sv model/botkeep_tb.sv
 	vvp -n build/model/botkeep_tb.vvp +botkeep_params=$(MODEL_PARAMETERS) > build/model/botkeep_tb.log; \
 	status=$$?; cat build/model/botkeep_tb.log; \
-	test $$status -eq 0 && grep -q '^botkeep_tb: PASS' build/model/botkeep_tb.log
+	test $$status -eq 0 && grep -q '^botkeep_tb: PASS' build/model/botkeep_tb.log && ! grep -q '^ERROR' build/model/botkeep_tb.log
 
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -35,27 +35,31 @@ xsleep_hold_p2 sleep_hold_p_mid open vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 
 xsleep_hold_n1 sleep_node_bar sleep_node sleep_hold_n_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsleep_hold_n2 sleep_hold_n_mid clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * asleep drives the header, the vact drain and the clamps. Its NMOS is wide for a quick wake-up
-* through the header's gate; the PMOS of asleep_bar is off through sleep, so it is long.
+* through the header's gate, and its PMOS wide so that vact drains within 8 us at ss. The PMOS of
+* asleep_bar is off through sleep, so it is long.
 xasleep_bar_p asleep_bar sleep_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xasleep_bar_n asleep_bar sleep_node vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xasleep_p asleep asleep_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xasleep_p asleep asleep_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xasleep_n asleep asleep_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CE LATCH
 * on vdd; transparent while clk and pchb are both low and the macro is awake. ce_enable =
 * NOR(pchb, clk, sleep_node) closes it at every rising edge whatever vact does, and holds it
-* closed in sleep, so a running clock does not swing its large pass-gate inverter there. Its clk
-* and sleep PMOS are off in sleep, at one clock level or the other, so they are long.
-xce_enable_p1 ce_enable_mid clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_enable_p3 ce_enable_mid2 sleep_node ce_enable_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* closed in sleep, so a running clock does not swing it there. Its clk and sleep PMOS are off in
+* sleep, at one clock level or the other, so they are long and wide; at their old 0.42 um width the
+* latch did not open within the low phase at ss. The inverter to ce_pass_bar is off only while the
+* latch is open, never in sleep, so it can be short and light. The pass PMOS is long, because ce
+* may be driven high against a low ce_node through sleep.
+xce_enable_p1 ce_enable_mid clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xce_enable_p3 ce_enable_mid2 sleep_node ce_enable_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xce_enable_p2 ce_enable pchb ce_enable_mid2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_enable_n1 ce_enable pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_enable_n2 ce_enable clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_enable_n3 ce_enable sleep_node vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_pass_bar_p ce_pass_bar ce_enable vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xce_pass_bar_p ce_pass_bar ce_enable vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xce_pass_bar_n ce_pass_bar ce_enable vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xce_pass_n ce ce_enable ce_node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce_pass_p ce ce_pass_bar ce_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce_pass_p ce ce_pass_bar ce_node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The clock gates take a fast copy of the latched ce, forced low in sleep by the fast copy of the
 * latched sleep, so the first rising edge after sleep is entered is already gated.
 xce_fast_bar_p ce_fast_bar ce_node vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -146,7 +150,7 @@ xpch_n pch pchb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 p
 xheader vact asleep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
 * In sleep this drains vact within about 10 us at every corner, so each wake-up starts from near
 * 0 V and its time does not depend on how long the macro slept.
-xvact_drain vact asleep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvact_drain vact asleep vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reservoir for the wordline and clock edges, 3.6 pF, so an edge takes about 20 mV from vact and
 * the header carries only the cycle average
 xreservoir1 vact vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

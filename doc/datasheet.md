@@ -1,6 +1,6 @@
 # Botkeep datasheet
 
-Botkeep is a 256-bit SRAM macro (16 words of 16 bits) for an always-on sensor chip on SKY130. It runs near threshold, on a 0.6 to 0.75 V rail from 0 to 70 C. Its cell is an 8T cell, a 6T latch with a two-transistor read buffer on its own read wordline and read bitline, so a read never touches the storage nodes. A cap_mim_m3_1 capacitor of 2 x 2 um is stacked over each cell between its two storage nodes. A particle strike on one node must drag the other node with it, so the capacitor raises the critical charge two to three times. Reads and writes are synchronous to the rising edge of clk, and the macro drops into a low-leakage standby on its own when ce stays low.
+Botkeep is a 256-bit SRAM macro (16 words of 16 bits) for an always-on sensor chip on SKY130. It runs near threshold, on a 0.6 to 0.75 V rail from 0 to 70 C. Its cell is an 8T cell, a 6T latch with a two-transistor read buffer on its own read wordline and read bitline, so a read never touches the storage nodes. A cap_mim_m3_1 capacitor of 2 x 2 um is stacked over each cell between its two storage nodes. A particle strike on one node must drag the other node with it, so the capacitor raises the critical charge two to three times. Reads and writes are synchronous to the rising edge of clk. A sleep pin keeps the data and powers down the periphery.
 
 ## Ports
 
@@ -9,37 +9,42 @@ Botkeep is a 256-bit SRAM macro (16 words of 16 bits) for an always-on sensor ch
 | clk | in | clock. The low phase precharges and opens the input latches, and the high phase reads or writes. |
 | ce | in | chip enable, latched at the rising edge. A cycle with ce low is idle. |
 | we | in | write enable, latched |
+| sleep | in | sleep, latched while clk is low. High keeps the data and powers down the periphery. |
 | a[3:0] | in | word address, latched |
 | d[15:0] | in | write data, latched |
-| q[15:0] | out | read data, held from the end of a read until the next read |
+| q[15:0] | out | read data, held from the end of a read until the next read, through idle cycles and sleep |
 | vdd, vss | supply | 0.6 to 0.75 V |
 
 ## Timing
 
-The clock, setup and hold figures are those that every bench uses. A longer high phase with ce high is not characterised.
+The clock runs from a stopped clock to 1 MHz. The setup and hold figures are those that every bench uses, and the longest high phase run is 20 us, in a read of ones at the leakiest corners (hold_one bench).
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Clock period | 1 us | 500 ns high |
-| Setup of ce, we, a and d before the rising edge of clk | 940 ns | inputs change 60 ns after each rising edge |
+| Clock period | 1 us or longer | 500 ns high or longer; 20 us high run by the hold_one bench |
+| Setup of ce, we, sleep, a and d before the rising edge of clk | 940 ns | inputs change 60 ns after each rising edge |
 | Hold after the rising edge | 60 ns | |
 | Read access, rising edge to the last q at 50% | 134.6 ns (CI run, schematic), limit 200 ns | ss, 0.6 V, 0 C |
 | Write, rising edge to the storage nodes crossing | 104.2 ns (CI run, schematic), limit 200 ns | ss, 0.6 V, 0 C |
-| Idle cycles before an access at full speed | at most 2 | ce low at the rising edge, clock running |
-| Standby entry | ce low for 40 us | |
-| Wake-up | 3 us | ce high with clk low before the first rising edge |
+| Wake-up, sleep falling to the first rising edge with ce high | 2 us | with clk parked high through sleep, from clk falling |
 
 ### Read output window
 
 - q is valid from the read access time after the rising edge of a read until the rising edge of the next read. Idle cycles and writes leave q unchanged.
 - Between a read's rising edge and its access time q may glitch, and it must not be sampled there (design review, row 6). In the read bench's second read of a word of zeros at ss and 0.6 V, every q rose past half of vdd before it fell back (make datasheet-runs, schematic). The same read at 0.65 V and above showed no glitch.
 
-### Idle cycles, standby and wake-up
+### Modes
 
-- A cycle whose latched ce is low neither reads nor writes, whatever we, a and d do.
-- After one or two idle cycles the next cycle with ce high works at full speed.
-- After more than two idle cycles the macro must be woken before its next access. ce rises while clk is low, and clk stays low for 3 us before the first rising edge. The rule holds from any state between three idle cycles and full standby.
-- Once ce has been low for 40 us the macro is in standby. clk may then be parked at either level or keep running.
+| Mode | sleep | ce | What is on | Leaves it in |
+|---|---|---|---|---|
+| Access | 0 | 1 | everything | one cycle |
+| Idle | 0 | 0 | everything, no wordline rises | the next edge |
+| Sleep | 1 | any | array and output keepers on vdd, vact off and drained | 2 us after sleep falls |
+
+- A cycle whose latched ce is low neither reads nor writes, whatever we, a and d do. Idle cycles run at any count and any clock rate, and the next cycle with ce high works at full speed.
+- sleep is latched while clk is low. With clk low it acts at once, and with clk high it acts when clk falls, so a sleep edge never acts as a clock edge and never cuts an access short.
+- In sleep clk may run, park high or park low, and ce, we, a and d are ignored. vact drains to a few mV within 8 us.
+- After sleep falls, rising edges within 2 us must have ce low. The first rising edge with ce high may come 2 us after sleep falls, or after clk falls where clk was parked high through sleep.
 - Data is undefined after power-up until it is written.
 
 ## Operating conditions
@@ -49,7 +54,7 @@ The clock, setup and hold figures are those that every bench uses. A longer high
 | Supply for reads and writes | 0.6 to 0.75 V | reads and writes fail at ss and 0.55 V |
 | Supply for holding data | 0.5 V and up | retention stretch row at 70 C and the five corners, no access |
 | Temperature | 0 to 70 C | |
-| Clock | 1 MHz, 500 ns high phase | |
+| Clock | stopped to 1 MHz | high phase of 500 ns to 20 us run |
 | Output load | 10 fF and one kit inverter on each q | as in every bench |
 
 ## Results
