@@ -11,7 +11,6 @@ from botkeep import qcrit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 # The include lines that signoff writes for tt.
 KIT_INCLUDES = [
@@ -54,13 +53,21 @@ def run_own_control(folder, case, control, **options):
                           text=True, check=True).stdout
 
 
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the sky130 kit cannot be found")
+    return Path(root) / "sky130A" / "libs.tech" / "combined"
+
+
 def kit_header(folder):
-    missing = [name for name in KIT_INCLUDES if not (KIT / name).is_file()]
+    kit = kit_folder()
+    missing = [name for name in KIT_INCLUDES if not (kit / name).is_file()]
     if missing:
-        pytest.fail(f"the sky130 kit is not under {KIT}")
+        pytest.fail(f"the sky130 kit is not under {kit}")
     lines = ["* tt vdd=0.6", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {KIT / name}" for name in KIT_INCLUDES]
+    lines += [f".include {kit / name}" for name in KIT_INCLUDES]
     lines += [".option seed=1 reltol=1e-4", ".temp 25", f".param vdd={VDD}"]
     path = folder / "header.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -262,6 +269,19 @@ def test_search_failure_fails(tmp_path, tile, extra, message):
     assert completed.returncode != 0
     assert message in completed.stderr
     assert completed.stdout == ""
+
+
+# KIT
+def test_kit_tests_fail_without_pdk_root(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    completed = subprocess.run(
+        [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--basetemp", str(tmp_path / "inner"),
+         str(Path(__file__)), "-k", "cells_hold_their_written_state"],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert completed.returncode == 1, completed.stdout
+    assert "PDK_ROOT is not set" in completed.stdout
+    assert re.search(r"\b1 failed\b", completed.stdout)
+    assert "skipped" not in completed.stdout and "passed" not in completed.stdout
 
 
 # OFFSET CELL
