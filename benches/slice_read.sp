@@ -58,6 +58,16 @@ xload15 q15 vbench 0 bench_load
 .tran 1n 5800n 0 {10n/max_step_divisor} uic
 .control
 set num_threads=1
+
+* SAVED VECTORS
+save v(vdd) v(clk)
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(q$bit)
+end
+foreach cell 7_0 7_1 7_2 7_3 7_4 7_5 7_6 7_7 7_8 7_9 7_10 7_11 7_12 7_13 7_14 7_15 0_5 1_5 2_5 3_5 4_5 5_5 6_5 8_5 9_5 10_5 11_5 12_5 13_5 14_5 15_5
+  save v(xslice.xarray.q_$cell) v(xslice.xarray.qb_$cell)
+end
+
 run
 let level = v(vdd)[length(v(vdd)) - 1]
 
@@ -98,5 +108,8 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit_errors = bit_errors + wrong
 end
 echo "bit_errors = $&bit_errors"
+
+* RUN COST
+shell python3 $ROOT/botkeep/run_cost.py probe
 .endc
 .end

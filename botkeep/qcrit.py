@@ -1,10 +1,13 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from botkeep import run_cost
 
 # STRIKE
 TAU = 500e-12
@@ -530,6 +533,11 @@ def run_case(case, header, netlist, cell, bitcell, node_q, node_qb, directory,
     return CaseResult(case, upper * quantum_fc, trials, quantum_fc)
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def smallest(figures):
     if not figures:
         raise QcritError("no case to pick from")
@@ -573,16 +581,25 @@ def parse_arguments(argv):
 def main(argv=None):
     arguments = parse_arguments(argv)
     try:
-        vdd = corner_vdd(arguments.header)
+        return search(arguments)
+    finally:
+        run_cost.print_children_cost(sys.stderr)
+
+
+def search(arguments):
+    try:
+        corner_vdd(arguments.header)
         Path(arguments.dir).mkdir(parents=True, exist_ok=True)
         figures = {}
         for case in arguments.cases:
+            before = children_cpu()
             result = run_case(case, arguments.header, arguments.netlist, arguments.cell.lower(),
                               arguments.bitcell.lower(), arguments.node_q.lower(),
                               arguments.node_qb.lower(), arguments.dir, arguments.upper,
                               arguments.halvings, arguments.tau)
             print(f"{case}: {len(result.trials)} trials, longest window "
-                  f"{max(trial.window for trial in result.trials):g} s", file=sys.stderr)
+                  f"{max(trial.window for trial in result.trials):g} s, "
+                  f"{children_cpu() - before:.1f} s of CPU", file=sys.stderr)
             figures[case] = result.qcrit_fc
     except (QcritError, OSError, ValueError) as error:
         print(f"qcrit: {error}", file=sys.stderr)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from botkeep import qcrit
+from botkeep import qcrit, run_cost
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -130,6 +130,16 @@ def test_command_prints_the_figures(tmp_path):
         figures[name] = float(value)
     assert set(figures) == {"qcrit_q_high_fc", "qcrit_q_low_fc", "qcrit_fc"}
     assert figures["qcrit_fc"] == min(figures["qcrit_q_high_fc"], figures["qcrit_q_low_fc"])
+    cpu, peak = run_cost.parse_record(completed.stderr, "stderr")
+    assert cpu > 0 and peak > 1000
+
+
+def test_failed_command_still_prints_its_cost(tmp_path):
+    completed = run_command(tmp_path, CASES / "qcrit_unknown_model_tile.sp", plain_header(tmp_path),
+                            "--cases", "q_high")
+    assert completed.returncode != 0
+    cpu, _ = run_cost.parse_record(completed.stderr, "stderr")
+    assert cpu > 0
 
 
 # TIME CONSTANT

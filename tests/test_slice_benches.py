@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from botkeep import run_cost
 from ngspice_output import clean_figures, figures, trouble
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -124,6 +125,8 @@ def run_bench(folder, deck, outputs, cells, supply=VDD):
     rest = rest.replace(".include benches/bench_io.sp\n", IO)
     rest = rest.replace(".include spice/botkeep_slice.sp\n", synthetic_slice(outputs, cells, supply))
     rest = rest.replace(".include benches/slice_cells.sp\n", committed("benches/slice_cells.sp"))
+    # signoff puts the project's folder in place of $ROOT
+    rest = rest.replace("$ROOT", str(ROOT))
     path = folder / "bench.sp"
     path.write_text(f"{title}\n.param vdd={supply}\n{rest}")
     return subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
@@ -154,8 +157,10 @@ def read_outputs(delays=(60.0, 120.0, 120.0), words=(0x0000, 0xFFFF, 0x0000), bi
 
 @pytest.mark.parametrize("supply", [VDD, 0.75])
 def test_read_access_of_a_known_delay(tmp_path, supply):
-    values = clean_figures(run_bench(tmp_path, "slice_read", read_outputs(), held_cells(), supply))
+    completed = run_bench(tmp_path, "slice_read", read_outputs(), held_cells(), supply)
+    values = clean_figures(completed)
     assert abs(values["t_access_ns"] - 120) < 1
+    assert run_cost.parse_record(completed.stdout, "slice_read")[0] > 0
     assert values["bit_errors"] == 0
     assert abs(values["least_cell_split_v"] - supply) < 0.01
 
@@ -248,6 +253,7 @@ def test_write_and_restore_of_known_delays(tmp_path, supply):
     completed = run_bench(tmp_path, "slice_write", write_outputs(), write_cells(), supply)
     values = clean_figures(completed)
     assert abs(values["t_write_ns"] - 100) < 1
+    assert run_cost.parse_record(completed.stdout, "slice_write")[0] > 0
     assert abs(values["t_restore_ns"] - 300) < 1
     assert values["bit_errors"] == 0
 

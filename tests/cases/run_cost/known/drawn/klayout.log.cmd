@@ -1,0 +1,1 @@
+cd . && klayout -b -r drc.lydrc
