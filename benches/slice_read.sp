@@ -18,6 +18,7 @@ vsource_row7 source_row7 0 pwl(0 0 200n 0 210n {vdd} 3260n {vdd} 3270n 0 4260n 0
 vsource_row8 source_row8 0 pwl(0 0 3260n 0 3270n {vdd} 4260n {vdd} 4270n 0)
 xdrive_clk source_clk clk vbench 0 bench_driver
 xdrive_ce source_ce ce vbench 0 bench_driver
+xdrive_sleep source_low sleep vbench 0 bench_driver
 xdrive_we source_low we vbench 0 bench_driver
 xdrive_a0 source_row7 a0 vbench 0 bench_driver
 xdrive_a1 source_row7 a1 vbench 0 bench_driver
@@ -27,7 +28,7 @@ xdrive_a3 source_row8 a3 vbench 0 bench_driver
 xdrive_data source_low data vbench 0 bench_driver
 
 * SLICE
-xslice clk ce we a0 a1 a2 a3 data data data data data data data data data data data data data data data data
+xslice clk ce we sleep a0 a1 a2 a3 data data data data data data data data data data data data data data data data
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 botkeep_slice
 
 * LOADS

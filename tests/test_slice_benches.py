@@ -89,7 +89,7 @@ def sources(waveforms, supply):
 
 def synthetic_slice(outputs, cells, supply):
     """botkeep_slice with q from outputs and xarray.q_R_C, qb_R_C from cells, levels as shares of vdd."""
-    pins = " ".join(["clk", "ce", "we", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in range(BITS)]
+    pins = " ".join(["clk", "ce", "we", "sleep", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in range(BITS)]
                     + [f"q{bit}" for bit in range(BITS)])
     return (f".subckt synthetic_array vss\n{sources(cells, supply)}.ends\n"
             f".subckt botkeep_slice {pins} vdd vss\n{sources(outputs, supply)}"
