@@ -8,14 +8,15 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * INPUTS
-* ce rises 3 us before the first edge; reads of row 7, row 8 and row 7 at 3.2, 4.2 and 5.2 us.
+* sleep is low from the start, so vact charges through the header at once; reads of row 7, row 8
+* and row 7 at 1.6, 2.6 and 3.6 us.
 * Cell 7_5 changes only by a write, so the non-discharging read is of cell 8_5 in the same column.
-vsource_clk source_clk 0 pwl(0 0 3195n 0 3205n {vdd} 3695n {vdd} 3705n 0 4195n 0 4205n {vdd} 4695n {vdd}
-+ 4705n 0 5195n 0 5205n {vdd} 5695n {vdd} 5705n 0)
+vsource_clk source_clk 0 pwl(0 0 1595n 0 1605n {vdd} 2095n {vdd} 2105n 0 2595n 0 2605n {vdd} 3095n {vdd}
++ 3105n 0 3595n 0 3605n {vdd} 4095n {vdd} 4105n 0)
 vsource_ce source_ce 0 pwl(0 0 200n 0 210n {vdd})
 vsource_low source_low 0 0
-vsource_row7 source_row7 0 pwl(0 0 200n 0 210n {vdd} 3260n {vdd} 3270n 0 4260n 0 4270n {vdd})
-vsource_row8 source_row8 0 pwl(0 0 3260n 0 3270n {vdd} 4260n {vdd} 4270n 0)
+vsource_row7 source_row7 0 pwl(0 0 200n 0 210n {vdd} 1660n {vdd} 1670n 0 2660n 0 2670n {vdd})
+vsource_row8 source_row8 0 pwl(0 0 1660n 0 1670n {vdd} 2660n {vdd} 2670n 0)
 xdrive_clk source_clk clk vbench 0 bench_driver
 xdrive_ce source_ce ce vbench 0 bench_driver
 xdrive_sleep source_low sleep vbench 0 bench_driver
@@ -54,9 +55,9 @@ xload15 q15 vbench 0 bench_load
 
 * signoff sim --at max_step_divisor=5 divides the maximum step by five
 .param max_step_divisor=1
-* uic skips the operating point with its forced nodes; the periphery settles in the 3 us before the
-* first edge
-.tran 1n 5800n 0 {10n/max_step_divisor} uic
+* uic skips the operating point with its forced nodes. vact comes within 1% of vdd by 1.04 us at ss
+* (schematic, samples 0 to 3) and 0.32 us at fs, so the first edge at 1.6 us leaves half a microsecond.
+.tran 1n 4200n 0 {10n/max_step_divisor} uic
 .control
 set num_threads=1
 
@@ -75,8 +76,8 @@ let level = v(vdd)[length(v(vdd)) - 1]
 * LEAST CELL SPLIT BEFORE THE FIRST EDGE
 let least_split = level
 foreach cell 7_0 7_1 7_2 7_3 7_4 7_5 7_6 7_7 7_8 7_9 7_10 7_11 7_12 7_13 7_14 7_15 0_5 1_5 2_5 3_5 4_5 5_5 6_5 8_5 9_5 10_5 11_5 12_5 13_5 14_5 15_5
-  meas tran high_$cell find v(xslice.xarray.q_$cell) at=3150n
-  meas tran low_$cell find v(xslice.xarray.qb_$cell) at=3150n
+  meas tran high_$cell find v(xslice.xarray.q_$cell) at=1550n
+  meas tran low_$cell find v(xslice.xarray.qb_$cell) at=1550n
   let split = abs(high_$cell - low_$cell)
   if split < least_split
     let least_split = split
@@ -86,10 +87,10 @@ echo "least_cell_split_v = $&least_split"
 
 * ACCESS TIME OF COLUMN 5
 * read 1 follows the wake-up rather than a read, so only reads 2 (q5 rises) and 3 (q5 falls) are timed
-meas tran edge2 when v(clk)=0.5*level rise=1 td=4150n
-meas tran edge3 when v(clk)=0.5*level rise=1 td=5150n
-meas tran rise_q5 when v(q5)=0.5*level rise=1 td=4180n
-meas tran fall_q5 when v(q5)=0.5*level fall=1 td=5180n
+meas tran edge2 when v(clk)=0.5*level rise=1 td=2550n
+meas tran edge3 when v(clk)=0.5*level rise=1 td=3550n
+meas tran rise_q5 when v(q5)=0.5*level rise=1 td=2580n
+meas tran fall_q5 when v(q5)=0.5*level fall=1 td=3580n
 let access_high = (rise_q5 - edge2)*1e9
 let access_low = (fall_q5 - edge3)*1e9
 let t_access_ns = access_high
@@ -102,9 +103,9 @@ echo "t_access_ns = $&t_access_ns"
 * expected words 0x0000, 0xffff and 0x0000; row 8 has no cell outside column 5, so its other bits read 1
 let bit_errors = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran first_q$bit find v(q$bit) at=3680n
-  meas tran second_q$bit find v(q$bit) at=4680n
-  meas tran third_q$bit find v(q$bit) at=5680n
+  meas tran first_q$bit find v(q$bit) at=2080n
+  meas tran second_q$bit find v(q$bit) at=3080n
+  meas tran third_q$bit find v(q$bit) at=4080n
   let wrong = (first_q$bit gt 0.5*level) + (second_q$bit lt 0.5*level) + (third_q$bit gt 0.5*level)
   let bit_errors = bit_errors + wrong
 end

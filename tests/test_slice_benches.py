@@ -15,7 +15,7 @@ SPEC.loader.exec_module(generator)
 
 BITS = 16
 VDD = 0.6
-EDGES = (3200.0, 4200.0, 5200.0)
+EDGES = (1600.0, 2600.0, 3600.0)
 # Slow edges, so that a wrong threshold moves a crossing by several ns.
 RAMP = 40.0
 
