@@ -12,9 +12,9 @@ Read and write time are set by the weakest of the 256 cells. A few fixed-seed sa
 
 ## Benches
 
-Both are plain decks with the whole-macro timing: 1 MHz, 500 ns high phase, inputs changed 60 ns after each rising edge through bench_driver on the bench supply, 10 ns edges, each q loaded with bench_load, and a 10 ns maximum step. ce rises 3 us before the first edge, and each run stops at 5.8 us. The transient takes uic and skips the operating point, as the macro benches do, so the periphery settles from 0 V in those 3 us while the cells start at their written states.
+Both are plain decks with the whole-macro timing: 1 MHz, 500 ns high phase, inputs changed 60 ns after each rising edge through bench_driver on the bench supply, 10 ns edges, each q loaded with bench_load, and a 10 ns maximum step. sleep is held low through its own bench_driver from the start, so vact charges through the header at once. The transient takes uic and skips the operating point, as the macro benches do, so the periphery settles from 0 V while the cells start at their written states. vact comes within 1% of vdd 1.04 us after the start at ss (1.00 to 1.03 us over samples 0 to 3) and 0.32 us after it at fs, so the first edge comes at 1.6 us and each run stops at 4.2 us. Moving the first edge from 3.2 to 1.6 us left every figure of sample 0 at ss and fs unchanged to the printed digits (t_access_ns 141.516 and 90.147, t_write_ns 105.673 against 105.677 at ss).
 
-| Bench | Cycles at 3.2, 4.2 and 5.2 us | Prints |
+| Bench | Cycles at 1.6, 2.6 and 3.6 us | Prints |
 |---|---|---|
 | slice_read | read row 7, read row 8, read row 7 | t_access_ns, bit_errors, least_cell_split_v |
 | slice_write | write row 7 with ones, write it with zeros, read it | t_write_ns, t_restore_ns, bit_errors, least_cell_split_v |
@@ -22,7 +22,8 @@ Both are plain decks with the whole-macro timing: 1 MHz, 500 ns high phase, inpu
 - t_access_ns is the clock edge to q5 crossing half of vdd, the larger of reads 2 (q5 rises) and 3 (q5 falls). Cell 7_5 changes only by a write, so the non-discharging read is of cell 8_5 in the same column, on a wordline that carries that one cell.
 - t_write_ns is the clock edge to q and qb of cell 7_5 crossing, and t_restore_ns the clock edge to its new high node at 0.9 vdd, the larger of the two writes.
 - bit_errors counts every q that is wrong 480 ns after each read edge. Row 8 has no cell outside column 5, so its other bits read 1.
-- least_cell_split_v is the least |q - qb| of the 31 cells at 3.15 us, before the first edge.
+- least_cell_split_v is the least |q - qb| of the 31 cells at 1.55 us, before the first edge.
+- Each run keeps only the vectors that its measures read (v(vdd), v(clk), every q and the storage nodes of the 31 cells), and ends with the line `shell python3 $ROOT/botkeep/run_cost.py probe`, which prints the run's CPU time and peak memory for CI's table (doc/notes/ci-budget.md).
 
 ## Rows
 
@@ -52,6 +53,19 @@ Every sample restored its new high node before the next edge, 1000 ns after the 
 
 ## Checks of the bench
 
+After the sleep pin and the 1.6 us lead-in (schematic, `signoff sim signoff/botkeep.toml slice_read slice_write --corner ss,fs --samples 0 --at max_step_divisor=1,5 -j 2`), each timing figure moved by less than 1% with the maximum step divided by five:
+
+| Figure | Corner | 10 ns | 2 ns | Change |
+|---|---|---|---|---|
+| slice_read t_access_ns | ss | 141.516 | 141.394 | 0.09% |
+| slice_read t_access_ns | fs | 90.147 | 89.933 | 0.24% |
+| slice_write t_write_ns | ss | 105.677 | 104.84 | 0.79% |
+| slice_write t_write_ns | fs | 117.482 | 118.206 | 0.62% |
+| slice_write t_restore_ns | ss | 507.309 | 508.141 | 0.16% |
+| slice_write t_restore_ns | fs | 153.691 | 152.763 | 0.60% |
+
+Earlier checks, before the sleep pin:
+
 - Nominal at ss (`signoff sim signoff/botkeep.toml slice_read slice_write --corner ss --samples 0 -j 2`): t_access_ns 184.8, t_write_ns 150.7, t_restore_ns 562.1. The same decks rerun in ngspice with a 2 ns maximum step gave 185.6, 150.4 and 562.6 (0.5%, 0.2% and 0.1% apart).
 - The whole-macro read bench at ss on the same circuit (`signoff sim signoff/botkeep.toml read --corner ss --samples 0`) times q5 at 172.3 ns for its read of a word of zeros. Both reach rwl at 43.5 ns, but in the slice rbl5 reaches 0.3 V 6 ns later and q5 falls 6.6 ns after that. The other 15 columns carry one cell each on rbl, so they discharge about 28 ns sooner, and their sense and output stages draw from vact while column 5 is still discharging. With those 15 cells holding 1 the slice read gave 149 ns. The slice read figure is therefore about 12 ns above the macro's at ss.
 - The write figure agrees with the macro write bench at ss (150.7 against 150 ns).
@@ -68,4 +82,15 @@ Every sample restored its new high node before the next edge, 1000 ns after the 
 | slice_read, fs, 30 samples, -j 2 | 577 s | 298 s |
 | slice_write, fs, 30 samples, -j 2 | 548 s | 284 s |
 
-CPU time is the user time of signoff sim and its ngspice runs, on a machine shared with other work. A mismatch sample at ss takes about 45 s, against 21 to 26 s for the nominal run, and a sample at fs about 19 s. The four rows add 120 slice runs, about 61 core-minutes, to a whole sign-off.
+CPU time is the user time of signoff sim and its ngspice runs, on a machine shared with other work. These rows predate the sleep pin and the shorter lead-in. A mismatch sample at ss takes about 45 s, against 21 to 26 s for the nominal run, and a sample at fs about 19 s. The four rows add 120 slice runs, about 61 core-minutes, to a whole sign-off.
+
+The 1.6 us lead-in cuts a nominal run at ss by about an eighth. Reruns of the run folders' decks in ngspice, one after another on the same loaded machine, with the deck from before the cut and after it:
+
+| Bench at ss, sample 0 | Lead-in | Accepted time points | Newton iterations | CPU |
+|---|---|---|---|---|
+| slice_read | 3.2 us | 696 | 2718 | 26.5 s |
+| slice_read | 1.6 us | 536 | 2385 | 20.5 s |
+| slice_write | 3.2 us | 694 | 2551 | 22.6 s |
+| slice_write | 1.6 us | 534 | 2232 | 19.2 s |
+
+The quiet lead-in takes few iterations a step, so the iteration count falls by 12% where the window falls by 28%. About 5 s of every run goes to reading and expanding the kit's models before the transient starts. CPU time moves by 20% or more between runs of one deck with the load on the machine, so the iteration count is the steadier measure. Peak memory is 601 MB a run, and saving only the measured vectors took it from 617 to 592 MB (ss, sample 0, before the sleep pin): the kit's models expanded for each device hold nearly all of it.
