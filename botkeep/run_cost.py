@@ -17,6 +17,8 @@ RECORD_PREFIX = "run_cost:"
 RECORD_NAMES = ("cpu_s", "peak_kb")
 NUMBER_PATTERN = r"(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ANCESTORS = 4
+# A row of signoff/pending under this key leaves runs over the memory limit open rather than failed.
+MEMORY_ROW = "run_memory"
 
 TIME_FIELDS = {
     "user_s": "User time (seconds)",
@@ -191,22 +193,41 @@ def table(configurations):
     return "\n".join(lines)
 
 
-def judge(configurations, limit_minutes=LIMIT_CORE_MINUTES, limit_bytes=LIMIT_PEAK_BYTES):
-    """The failures: a total over the budget, a run over the memory limit, runs that outgrow their configuration."""
+def heavy_runs(configurations, limit_bytes=LIMIT_PEAK_BYTES):
+    return [run for configuration in configurations for run in configuration.runs
+            if run.peak_kb * 1024 > limit_bytes]
+
+
+def judge(configurations, limit_minutes=LIMIT_CORE_MINUTES, limit_bytes=LIMIT_PEAK_BYTES, memory_open=False):
+    """The failures: a total over the budget, a run over the memory limit, runs that outgrow their configuration.
+
+    memory_open stands for a pending row MEMORY_ROW: runs over the limit are then open, and the row must
+    stand over at least one.
+    """
     failures = []
     total = sum(configuration.cpu_s for configuration in configurations)
     if total / 60 > limit_minutes:
         failures.append(f"CPU time {total / 60:.1f} core-minutes passes the budget of {limit_minutes:g}")
+    heavy = heavy_runs(configurations, limit_bytes)
+    if not memory_open:
+        failures += [f"{run.folder} peaked at {run.peak_kb / 1024:.0f} MB, over {limit_bytes / 1e9:g} GB"
+                     for run in heavy]
+    elif not heavy:
+        failures.append(f"no run passes {limit_bytes / 1e9:g} GB, so the pending row {MEMORY_ROW} must go")
     for configuration in configurations:
-        for run in configuration.runs:
-            if run.peak_kb * 1024 > limit_bytes:
-                failures.append(f"{run.folder} peaked at {run.peak_kb / 1024:.0f} MB, over "
-                                f"{limit_bytes / 1e9:g} GB")
         in_runs = sum(run.cpu_s for run in configuration.runs)
         if in_runs > configuration.cpu_s * (1 + SUM_TOLERANCE_SHARE) + SUM_TOLERANCE_S:
             failures.append(f"the runs of {configuration.name} add up to {in_runs:.0f} s of CPU, more than "
                             f"the {configuration.cpu_s:.0f} s of the whole configuration")
     return failures
+
+
+def pending_keys(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CostError(f"no pending list {path}")
+    return {line.split()[0] for line in path.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")}
 
 
 # COMMAND
@@ -220,6 +241,7 @@ def parse_arguments(argv):
                         help="a configuration's signoff folder and its /usr/bin/time -v report")
     report.add_argument("--step", nargs=2, action="append", default=[], metavar=("NAME", "TIME"),
                         help="a CI step outside signoff and its /usr/bin/time -v report")
+    report.add_argument("--pending", help="signoff/pending, whose row run_memory leaves heavy runs open")
     report.add_argument("--limit-minutes", type=float, default=LIMIT_CORE_MINUTES)
     report.add_argument("--limit-bytes", type=float, default=LIMIT_PEAK_BYTES)
     return parser.parse_args(argv)
@@ -249,6 +271,12 @@ def main(argv=None):
             configurations.append(Configuration(name, [], *read_time(time_report)))
         except CostError as error:
             problems.append(str(error))
+    memory_open = False
+    if arguments.pending:
+        try:
+            memory_open = MEMORY_ROW in pending_keys(arguments.pending)
+        except CostError as error:
+            problems.append(str(error))
     if problems:
         print("run_cost: figures missing or unread:\n" + "\n".join(problems), file=sys.stderr)
         return 1
@@ -259,7 +287,10 @@ def main(argv=None):
     print(f"CPU time of every configuration and step: {total / 60:.1f} core-minutes, "
           f"budget {arguments.limit_minutes:g}")
     print(f"Largest run: {peak.peak_kb / 1024:.0f} MB in {peak.folder}")
-    failures = judge(configurations, arguments.limit_minutes, arguments.limit_bytes)
+    if memory_open:
+        for run in heavy_runs(configurations, arguments.limit_bytes):
+            print(f"Open under the pending row {MEMORY_ROW}: {run.folder} peaked at {run.peak_kb / 1024:.0f} MB")
+    failures = judge(configurations, arguments.limit_minutes, arguments.limit_bytes, memory_open)
     for failure in failures:
         print(f"run_cost: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -13,8 +13,8 @@ CASES = ROOT / "tests" / "cases" / "run_cost"
 TOOL = ROOT / "botkeep" / "run_cost.py"
 
 
-def table_command(*configurations, limit=None, steps=()):
-    arguments = [sys.executable, "-m", "botkeep.run_cost", "table"]
+def table_command(*configurations, limit=None, steps=(), extra=()):
+    arguments = [sys.executable, "-m", "botkeep.run_cost", "table", *extra]
     for folder, time_report in configurations:
         arguments += ["--config", str(CASES / folder), str(CASES / time_report)]
     for name, time_report in steps:
@@ -118,6 +118,23 @@ def test_runs_beyond_their_configuration_fail():
     assert run_cost.judge([run_cost.Configuration("macro", runs, 202.0, 1000.0)]) == []
     failures = run_cost.judge([run_cost.Configuration("macro", runs, 190.0, 1000.0)])
     assert len(failures) == 1 and "more than the 190 s" in failures[0]
+
+
+# PENDING MEMORY ROW
+# 4.5e8 bytes puts the read at fs (500000 kB) over the limit and the others under it
+@pytest.mark.parametrize("limit, pending, code, message", [
+    ("4.5e8", None, 1, "known/spec/read/fs peaked at 488 MB, over 0.45 GB"),
+    ("4.5e8", "pending_other", 1, "known/spec/read/fs peaked at 488 MB, over 0.45 GB"),
+    ("4.5e8", "pending_memory", 0, "Open under the pending row run_memory: "),
+    ("1e9", "pending_memory", 1, "no run passes 1 GB, so the pending row run_memory must go"),
+    ("1e9", "absent_pending", 1, "no pending list"),
+])
+def test_memory_over_the_limit_is_open_only_under_its_row(limit, pending, code, message):
+    extra = ["--limit-bytes", limit] + (["--pending", str(CASES / pending)] if pending else [])
+    completed = table_command(("known", "known.time"), extra=extra)
+    assert completed.returncode == code
+    assert message in completed.stdout + completed.stderr
+    assert completed.stdout.count("Open under") == (1 if code == 0 else 0)
 
 
 # LARGEST RUN

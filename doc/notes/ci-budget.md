@@ -6,7 +6,7 @@ The plan's budget column once summed to CI's whole limit, and the slice's share 
 
 - Every run prints one record, `run_cost: cpu_s 24.250 peak_kb 601000`. A deck prints it with the last line of its .control block, `shell python3 $ROOT/botkeep/run_cost.py probe`, which reads utime and stime of the ngspice process from /proc and its VmHWM. A command bench (qcrit) prints the CPU time and largest peak of itself and every ngspice it ran, from getrusage.
 - .ci/run runs each `signoff run`, `make check-generated`, `make layout` and `make test` under `/usr/bin/time -v`. Its user and system time count every descendant, so each configuration's figure holds its planted faults, DRC, LVS, extraction and signoff's own work as well as the runs.
-- `python3 -m botkeep.run_cost table` reads every run folder under build/signoff/NAME/ (spec/BENCH/POINT, and faults/FAULT/run/spec/BENCH/POINT for a fault's copy) and the time reports. It prints, for each configuration, each bench's runs, CPU minutes and largest peak, the sum of the runs, the time beside them and the whole configuration, then the total of every configuration and step. It fails when a run lacks its record or has two, when a figure is garbled, when the total passes 150 core-minutes, when a run passes 1 GB, or when the runs add up to more than their configuration.
+- `python3 -m botkeep.run_cost table` reads every run folder under build/signoff/NAME/ (spec/BENCH/POINT, and faults/FAULT/run/spec/BENCH/POINT for a fault's copy) and the time reports. It prints, for each configuration, each bench's runs, CPU minutes and largest peak, the sum of the runs, the time beside them and the whole configuration, then the total of every configuration and step. It fails when a run lacks its record or has two, when a figure is garbled, when the total passes 150 core-minutes, when a run passes 1 GB, or when the runs add up to more than their configuration. A row `run_memory` in signoff/pending turns runs over 1 GB into printed open items, and the table fails if that row stands while no run passes 1 GB.
 
 ngspice gives no CPU figure of its own here. As installed, `rusage totalcputime` prints "Total elapsed time" and the "Total analysis time" of `rusage all` is wall time too: a deck pinned to one core beside a busy loop printed 10.1 s against 4.3 s of user time. signoff's report.json keeps wall seconds for each check only. ngspice substitutes every `$` in a control line, so the process number is read by the script rather than on the deck's own line.
 
@@ -23,7 +23,7 @@ Each row is one `signoff sim ... --samples 0` on the schematic, under `/usr/bin/
 | qcrit at tt, extracted tile, four cases | 55.9 s, of which 52.6 s is the command | 139 MB |
 
 - CPU time of one deck moves by 20% to 50% with the load on the machine (one slice_read deck at ss took 21 s of CPU early in the day and 37 s in a rerun with a load average near 5). Iteration counts are the steady measure when a deck is shortened.
-- Memory is held by the kit's models, not by the saved vectors. Each transistor instance carries its own expanded model: an operating point of 1, 100 and 400 identical nfet_01v8 instances at tt peaked at 21, 97 and 330 MB, about 0.78 MB an instance. The whole macro has 3050 transistors and peaks at 1.5 GB with only its measured vectors saved, so its runs stay over 1 GB and CI's table fails on them until that is cut.
+- Memory is held by the kit's models, not by the saved vectors. Each transistor instance carries its own expanded model: an operating point of 1, 100 and 400 identical nfet_01v8 instances at tt peaked at 21, 97 and 330 MB, about 0.78 MB an instance. The whole macro has 3050 transistors and peaks at 1.5 GB with only its measured vectors saved (see also the note "Whole-macro runs hold about 1.5 GB whatever they save"), so its runs stay over 1 GB, and CI's table fails on them unless signoff/pending holds the row run_memory.
 
 ## Critical charge at tt
 
