@@ -55,7 +55,7 @@ xload15 q15 vbench 0 bench_load
 
 * signoff sim --at max_step_divisor=5 divides the maximum step by five
 .param max_step_divisor=1
-* uic skips the operating point with its forced nodes. vact comes within 1% of vdd by 1.04 us at ss
+* uic skips the operating point with its forced nodes. vact comes within 1% of vdd by 1.03 us at ss
 * (schematic, samples 0 to 3) and 0.32 us at fs, so the first edge at 1.6 us leaves half a microsecond.
 .tran 1n 4200n 0 {10n/max_step_divisor} uic
 .control

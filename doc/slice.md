@@ -12,7 +12,7 @@ Read and write time are set by the weakest of the 256 cells. A few fixed-seed sa
 
 ## Benches
 
-Both are plain decks with the whole-macro timing: 1 MHz, 500 ns high phase, inputs changed 60 ns after each rising edge through bench_driver on the bench supply, 10 ns edges, each q loaded with bench_load, and a 10 ns maximum step. sleep is held low through its own bench_driver from the start, so vact charges through the header at once. The transient takes uic and skips the operating point, as the macro benches do, so the periphery settles from 0 V while the cells start at their written states. vact comes within 1% of vdd 1.04 us after the start at ss (1.00 to 1.03 us over samples 0 to 3) and 0.32 us after it at fs, so the first edge comes at 1.6 us and each run stops at 4.2 us. Moving the first edge from 3.2 to 1.6 us left every figure of sample 0 at ss and fs unchanged to the printed digits (t_access_ns 141.516 and 90.147, t_write_ns 105.673 against 105.677 at ss).
+Both are plain decks with the whole-macro timing: 1 MHz, 500 ns high phase, inputs changed 60 ns after each rising edge through bench_driver on the bench supply, 10 ns edges, each q loaded with bench_load, and a 10 ns maximum step. sleep is held low through its own bench_driver from the start, so vact charges through the header at once. The transient takes uic and skips the operating point, as the macro benches do, so the periphery settles from 0 V while the cells start at their written states. vact comes within 1% of vdd 1.00 to 1.03 us after the start at ss (samples 0 to 3) and 0.32 us after it at fs, so the first edge comes at 1.6 us and each run stops at 4.2 us. Moving the first edge from 3.2 to 1.6 us left every figure of sample 0 at ss and fs unchanged to the printed digits (t_access_ns 141.516 and 90.147, t_write_ns 105.673 against 105.677 at ss).
 
 | Bench | Cycles at 1.6, 2.6 and 3.6 us | Prints |
 |---|---|---|
@@ -53,16 +53,16 @@ Every sample restored its new high node before the next edge, 1000 ns after the 
 
 ## Checks of the bench
 
-After the sleep pin and the 1.6 us lead-in (schematic, `signoff sim signoff/botkeep.toml slice_read slice_write --corner ss,fs --samples 0 --at max_step_divisor=1,5 -j 2`), each timing figure moved by less than 1% with the maximum step divided by five:
+After the sleep pin and the 1.6 us lead-in (schematic, commit 5d04314, `signoff sim signoff/botkeep.toml slice_read slice_write --corner ss,fs --samples 0 --at max_step_divisor=1,5 -j 2`), each timing figure moved by less than 1% with the maximum step divided by five:
 
 | Figure | Corner | 10 ns | 2 ns | Change |
 |---|---|---|---|---|
-| slice_read t_access_ns | ss | 141.516 | 141.394 | 0.09% |
-| slice_read t_access_ns | fs | 90.147 | 89.933 | 0.24% |
-| slice_write t_write_ns | ss | 105.677 | 104.84 | 0.79% |
-| slice_write t_write_ns | fs | 117.482 | 118.206 | 0.62% |
-| slice_write t_restore_ns | ss | 507.309 | 508.141 | 0.16% |
-| slice_write t_restore_ns | fs | 153.691 | 152.763 | 0.60% |
+| slice_read t_access_ns | ss | 141.502 | 141.382 | 0.08% |
+| slice_read t_access_ns | fs | 90.153 | 89.94 | 0.24% |
+| slice_write t_write_ns | ss | 105.68 | 104.841 | 0.79% |
+| slice_write t_write_ns | fs | 117.488 | 118.213 | 0.62% |
+| slice_write t_restore_ns | ss | 507.297 | 508.129 | 0.16% |
+| slice_write t_restore_ns | fs | 153.698 | 152.77 | 0.60% |
 
 Earlier checks, before the sleep pin:
 

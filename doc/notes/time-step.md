@@ -18,14 +18,14 @@ The runs at ss with a 2 ns step ended with "Timestep too small" at the very last
 
 ## Slice benches
 
-The slice decks keep their 10 ns step. The step divided by five moved each figure by less than 1%. These runs are on the decks with the sleep pin and the first edge at 1.6 us (`signoff sim signoff/botkeep.toml slice_read slice_write --corner ss,fs --samples 0 --at max_step_divisor=1,5 -j 2`).
+The slice decks keep their 10 ns step. The step divided by five moved each figure by less than 1%. These runs are on the decks with the sleep pin and the first edge at 1.6 us, commit 5d04314 (`signoff sim signoff/botkeep.toml slice_read slice_write --corner ss,fs --samples 0 --at max_step_divisor=1,5 -j 2`).
 
 | Figure | Corner | 10 ns | 2 ns | Change |
 |---|---|---|---|---|
-| slice_read t_access_ns | ss | 141.516 | 141.394 | 0.09% |
-| slice_read t_access_ns | fs | 90.147 | 89.933 | 0.24% |
-| slice_write t_write_ns | ss | 105.677 | 104.84 | 0.79% |
-| slice_write t_write_ns | fs | 117.482 | 118.206 | 0.62% |
+| slice_read t_access_ns | ss | 141.502 | 141.382 | 0.08% |
+| slice_read t_access_ns | fs | 90.153 | 89.94 | 0.24% |
+| slice_write t_write_ns | ss | 105.68 | 104.841 | 0.79% |
+| slice_write t_write_ns | fs | 117.488 | 118.213 | 0.62% |
 
 ## Not rerun
 The pattern, march, retention and standby benches take 50 ns steps through their long standbys. Their gating figures are bit counts and leakage, not times, and were not rerun at a finer step. The access times that the pattern bench prints gate nothing.
