@@ -12,7 +12,7 @@ Read and write time are set by the weakest of the 256 cells. A few fixed-seed sa
 
 ## Benches
 
-Both are plain decks with the whole-macro timing: 1 MHz, 500 ns high phase, inputs changed 60 ns after each rising edge through bench_driver on the bench supply, 10 ns edges, each q loaded with bench_load, and a 10 ns maximum step. sleep is held low through its own bench_driver from the start, so vact charges through the header at once. The transient takes uic and skips the operating point, as the macro benches do, so the periphery settles from 0 V while the cells start at their written states. vact comes within 1% of vdd 1.00 to 1.03 us after the start at ss (samples 0 to 3) and 0.32 us after it at fs, so the first edge comes at 1.6 us and each run stops at 4.2 us. Moving the first edge from 3.2 to 1.6 us left every figure of sample 0 at ss and fs unchanged to the printed digits (t_access_ns 141.516 and 90.147, t_write_ns 105.673 against 105.677 at ss).
+Both are plain decks with the whole-macro timing: 1 MHz, 500 ns high phase, inputs changed 60 ns after each rising edge through bench_driver on the bench supply, 10 ns edges, each q loaded with bench_load, and a 10 ns maximum step. sleep is held low through its own bench_driver from the start, so vact charges through the header at once. The transient takes uic and skips the operating point, as the macro benches do, so the periphery settles from 0 V while the cells start at their written states. vact comes within 1% of vdd 1.00 to 1.03 us after the start at ss (samples 0 to 3) and 0.32 us after it at fs, so the first edge comes at 1.6 us and each run stops at 4.2 us. Moving the first edge from 3.2 to 1.6 us moved no figure of sample 0 at ss or fs by more than 0.01% (t_access_ns 141.516 at ss and 90.147 at fs both times, t_write_ns 105.673 and 105.677 at ss).
 
 | Bench | Cycles at 1.6, 2.6 and 3.6 us | Prints |
 |---|---|---|
