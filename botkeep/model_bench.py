@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from botkeep.qcrit import SPICEINIT, QcritError, corner_vdd
+from botkeep import run_cost
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -664,6 +665,13 @@ def parse_arguments(argv):
 
 def main(argv=None):
     arguments = parse_arguments(argv)
+    try:
+        return compare(arguments)
+    finally:
+        run_cost.print_children_cost(sys.stderr)
+
+
+def compare(arguments):
     try:
         directory = Path(arguments.dir)
         directory.mkdir(parents=True, exist_ok=True)

@@ -254,6 +254,7 @@ def deck(title, timeline, stop, measures, supply="{vdd}", extra="", max_step=MAX
     lines.append(".control\nset num_threads=1\nrun\n")
     lines.append("* supply level at the end of the run, as a scalar\nlet level = v(vdd)[length(v(vdd)) - 1]\n")
     lines.append(measures)
+    lines.append("* CPU time and peak memory of this run\nshell python3 $ROOT/botkeep/run_cost.py probe\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
