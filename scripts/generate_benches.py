@@ -739,21 +739,19 @@ RETENTION = 10_000.0  # at the lowered rail
 
 def retention_bench():
     timeline = Timeline()
-    words = {0: CHECKER, 6: CHECKER ^ 0xFFFF, 9: 0xFFFF, 15: 0x0000}
-    for address, data in words.items():
-        timeline.write(address, data)
-    # the rail falls to vhold as sleep is entered and comes back before the wake-up
-    low_start = timeline.last_edge + PERIOD
+    # in sleep from the start on the written cells; the rail falls to vhold and comes back
+    # before the wake-up
+    low_start = START + 1000
     low_end = low_start + 1000 + RETENTION
-    timeline.sleep(low_end + 2000 - low_start, clock="low")
-    # the written words, and one word held from the start
-    for address in [*words, 3]:
+    timeline.sleep(low_end + 2000 - START, clock="low")
+    # words that hold both values in every column
+    for address in (0, 3, 6, 9, 15):
         timeline.read(address)
     stop = timeline.finish()
     supply = (f"pwl(0 {{vdd}} {low_start:.1f}n {{vdd}} {low_start + 1000:.1f}n {{vhold}} "
               f"{low_end:.1f}n {{vhold}} {low_end + 1000:.1f}n {{vdd}})")
     header = ".param vhold=0.5\n"
-    measures = split_checks([timeline.first_edge]) + bit_checks(timeline)
+    measures = split_checks([low_start]) + bit_checks(timeline)
     text = deck("Botkeep retention bench", timeline, stop, measures, supply=supply, max_step=LONG_MAX_STEP)
     return text.replace(BANNER, BANNER + header, 1)
 
