@@ -17,8 +17,10 @@ RECORD_PREFIX = "run_cost:"
 RECORD_NAMES = ("cpu_s", "peak_kb")
 NUMBER_PATTERN = r"(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ANCESTORS = 4
-# A row of signoff/pending under this key leaves runs over the memory limit open rather than failed.
+# Rows of signoff/pending under these keys leave runs over the memory limit, or a total over the
+# budget, open rather than failed.
 MEMORY_ROW = "run_memory"
+CPU_ROW = "run_cpu"
 
 TIME_FIELDS = {
     "user_s": "User time (seconds)",
@@ -198,16 +200,20 @@ def heavy_runs(configurations, limit_bytes=LIMIT_PEAK_BYTES):
             if run.peak_kb * 1024 > limit_bytes]
 
 
-def judge(configurations, limit_minutes=LIMIT_CORE_MINUTES, limit_bytes=LIMIT_PEAK_BYTES, memory_open=False):
+def judge(configurations, limit_minutes=LIMIT_CORE_MINUTES, limit_bytes=LIMIT_PEAK_BYTES, memory_open=False,
+          cpu_open=False):
     """The failures: a total over the budget, a run over the memory limit, runs that outgrow their configuration.
 
     memory_open stands for a pending row MEMORY_ROW: runs over the limit are then open, and the row must
-    stand over at least one.
+    stand over at least one. cpu_open does the same for CPU_ROW and the total.
     """
     failures = []
     total = sum(configuration.cpu_s for configuration in configurations)
-    if total / 60 > limit_minutes:
+    if total / 60 > limit_minutes and not cpu_open:
         failures.append(f"CPU time {total / 60:.1f} core-minutes passes the budget of {limit_minutes:g}")
+    elif total / 60 <= limit_minutes and cpu_open:
+        failures.append(f"CPU time {total / 60:.1f} core-minutes is within the budget of {limit_minutes:g}, "
+                        f"so the pending row {CPU_ROW} must go")
     heavy = heavy_runs(configurations, limit_bytes)
     if not memory_open:
         failures += [f"{run.folder} peaked at {run.peak_kb / 1024:.0f} MB, over {limit_bytes / 1e9:g} GB"
@@ -271,10 +277,11 @@ def main(argv=None):
             configurations.append(Configuration(name, [], *read_time(time_report)))
         except CostError as error:
             problems.append(str(error))
-    memory_open = False
+    memory_open = cpu_open = False
     if arguments.pending:
         try:
-            memory_open = MEMORY_ROW in pending_keys(arguments.pending)
+            keys = pending_keys(arguments.pending)
+            memory_open, cpu_open = MEMORY_ROW in keys, CPU_ROW in keys
         except CostError as error:
             problems.append(str(error))
     if problems:
@@ -290,7 +297,10 @@ def main(argv=None):
     if memory_open:
         for run in heavy_runs(configurations, arguments.limit_bytes):
             print(f"Open under the pending row {MEMORY_ROW}: {run.folder} peaked at {run.peak_kb / 1024:.0f} MB")
-    failures = judge(configurations, arguments.limit_minutes, arguments.limit_bytes, memory_open)
+    if cpu_open and total / 60 > arguments.limit_minutes:
+        print(f"Open under the pending row {CPU_ROW}: {total / 60:.1f} core-minutes against "
+              f"{arguments.limit_minutes:g}")
+    failures = judge(configurations, arguments.limit_minutes, arguments.limit_bytes, memory_open, cpu_open)
     for failure in failures:
         print(f"run_cost: {failure}", file=sys.stderr)
     return 1 if failures else 0

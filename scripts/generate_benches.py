@@ -758,21 +758,17 @@ def retention_bench():
 
 def wake_bench():
     timeline = Timeline()
-    timeline.write(2, INITIAL[2] ^ 0xFFFF)
     timeline.read(9)
-    # the first access after each wake-up is a read that moves every bit of q, then a write
-    # that flips every bit of its word
-    timeline.sleep(DRAIN, clock="low")
-    timeline.read(2)
+    # the first access after the wake-up is a write that flips every bit of its word, and the
+    # read of that word moves q from word 9
     timeline.sleep(DRAIN, clock="low")
     timeline.write(11, INITIAL[11] ^ 0xFFFF)
     timeline.read(11)
     stop = timeline.finish()
     wakes = [wake for _, _, wake, _ in timeline.sleeps]
-    first_edges = [timeline.reads[1][0], timeline.writes[1][0]]
     measures = (split_checks([timeline.first_edge]) + bit_checks(timeline) + vact_before_wake(timeline)
-                + wake_checks(wakes, first_edges) + access_checks(timeline, reads={1})
-                + write_checks(timeline, writes=[1]))
+                + wake_checks(wakes, [timeline.writes[0][0]]) + access_checks(timeline, reads={1})
+                + write_checks(timeline, writes=[0]))
     return deck("Botkeep wake bench", timeline, stop, measures, max_step=LONG_MAX_STEP)
 
 

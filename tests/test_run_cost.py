@@ -220,3 +220,17 @@ def test_command_record_counts_its_children(tmp_path):
     assert recorded_cpu == pytest.approx(usage.ru_utime + usage.ru_stime, rel=0.05, abs=0.05)
     assert recorded_peak == usage.ru_maxrss
     assert recorded_peak > 200000
+
+
+# PENDING CPU ROW
+# known.time gives 12.0 core-minutes; the memory row stays beside it, since the reads pass 0.45 GB
+@pytest.mark.parametrize("limit, pending, code, message", [
+    (11.5, "pending_memory", 1, "12.0 core-minutes passes the budget of 11.5"),
+    (11.5, "pending_cpu", 0, "Open under the pending row run_cpu: 12.0 core-minutes against 11.5"),
+    (12.5, "pending_cpu", 1, "12.0 core-minutes is within the budget of 12.5, so the pending row run_cpu must go"),
+])
+def test_total_over_the_budget_is_open_only_under_its_row(limit, pending, code, message):
+    completed = table_command(("known", "known.time"), limit=limit,
+                              extra=["--limit-bytes", "4.5e8", "--pending", str(CASES / pending)])
+    assert completed.returncode == code, completed.stderr
+    assert message in completed.stdout + completed.stderr
