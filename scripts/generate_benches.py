@@ -551,7 +551,7 @@ def vact_before_wake(timeline):
 
 
 def wake_checks(wakes, edges):
-    """Sleep falling (or clk falling with it) to the first rising edge, and to vact at 95% of vdd."""
+    """Sleep falling with clk low to the first rising edge after it, and to vact at 95% of vdd."""
     return "".join([
         "\n* WAKE-UP\n",
         text_list("wake_starts", [nanoseconds(wake - LEAD) for wake in wakes]),
