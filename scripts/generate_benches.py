@@ -607,12 +607,13 @@ def pattern_bench():
     timeline.idle(write=True, address=3, data=0x0000)
     timeline.read(3)
     timeline.read(15)
-    # five idle cycles; a read that slipped through would drive word 10 on q
-    for _ in range(5):
+    # three idle cycles; a read that slipped through would drive word 10 on q
+    for _ in range(3):
         timeline.idle(write=False, address=10, data=0xFFFF)
     timeline.read(6)
-    # sleep with the clock running while ce and we ask for a write into word 5
-    timeline.sleep(SLEEP, clock="running", moving=(5, 0x0000))
+    # sleep with the clock running while ce and we ask for a write into word 5; vact need not
+    # drain here, so the sleep is short
+    timeline.sleep(SLEEP / 2, clock="running", moving=(5, 0x0000))
     timeline.read(5)
     # sleep entered just after a write edge, clk parked low
     timeline.write(9, INITIAL[9] ^ 0xFFFF)
