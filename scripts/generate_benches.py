@@ -13,6 +13,9 @@ HIGH = 500.0
 EDGE = 10.0
 HOLD = 60.0          # inputs change this long after each rising edge
 WAKE = 2000.0        # sleep falling to the first rising edge, the wake-up time that the datasheet states
+# The benches wake this much inside the stated figure, so that the skew of the bench drivers between
+# sleep and clk cannot carry the measured time past it.
+WAKE_MARGIN = 2 * 10.0
 SAMPLE = HIGH - 20.0  # q is judged this long before the end of its read's high phase
 LEAD = 50.0          # a measure looks for its edge from this long before it
 SLEEP_AFTER_EDGE = 50.0  # sleep rises this long after a write edge in the entry case
@@ -36,7 +39,7 @@ class Timeline:
 
     def __init__(self):
         self.time = START
-        self.ready = START + WAKE
+        self.ready = START + WAKE - WAKE_MARGIN
         self.levels = {name: 0 for name in self.inputs()}
         self.points = {name: [(0.0, 0)] for name in self.inputs()}
         self.memory = dict(enumerate(INITIAL))
@@ -148,7 +151,7 @@ class Timeline:
             self.set_inputs(wake + HOLD, ce=0, we=0)
         self.set("sleep", 0, exit_time)
         self.sleeps.append((entry, exit_time, wake, clock))
-        self.ready = wake + WAKE
+        self.ready = wake + WAKE - WAKE_MARGIN
         if clock == "running":
             # idle cycles with ce low while vact comes back
             while self.last_edge + PERIOD < self.ready:

@@ -146,7 +146,7 @@ def test_idle_cycles_at_any_count_need_no_wake_up(idles):
 
 def test_first_edge_waits_for_the_wake_up():
     line = timeline(("write", 1, FIRST))
-    assert line.writes[0][0] == benches.START + WAKE
+    assert line.writes[0][0] == benches.START + WAKE - benches.WAKE_MARGIN
     assert level_at(line, "ce", benches.START + benches.EDGE) == 1
 
 
@@ -190,7 +190,7 @@ def test_sleep_drives_the_clock_and_the_pin(clock):
     # ce and we ask for a write to word 2 through the sleep, which must not happen
     assert level_at(line, "ce", middle) == 1 and level_at(line, "we", middle) == 1
     assert line.memory[2] == INITIAL[2]
-    assert edge - wake >= WAKE
+    assert WAKE - benches.WAKE_MARGIN <= edge - wake
     if clock == "low":
         assert wake == exit_time
         assert all(level_at(line, "clk", time) == 0 for time in range(int(entry), int(edge - 10), 50))
@@ -958,8 +958,9 @@ def run_wake(folder, line, ready, absent=None):
 def test_wake_time_and_vact_recovery(tmp_path, ready, worst):
     line = sleep_timeline()
     values = clean_figures(run_wake(tmp_path, line, ready))
-    # the edge comes WAKE after sleep starts to fall; its 50% point is half an edge later
-    assert values["t_wake_ns"] == pytest.approx(WAKE - benches.EDGE / 2, abs=1)
+    # the edge comes WAKE_MARGIN inside WAKE after sleep starts to fall; its 50% point is half an
+    # edge later
+    assert values["t_wake_ns"] == pytest.approx(WAKE - benches.WAKE_MARGIN - benches.EDGE / 2, abs=1)
     assert values["t_vact_ready_ns"] == pytest.approx(worst, abs=2)
 
 
