@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := ss,0,0.6,0.6 ff,70,0.75,0 tt,25,0.65,0.65 fs,0,0.6,0.6 sf,70,0.6,0
 
-.PHONY: all netlists benches slice check-generated test model-test signoff devices layout picture \
+.PHONY: all netlists benches slice cell-leakage check-generated test model-test signoff devices layout picture \
 	crossings qcrit-without-mim qcrit-drawn-without-mim qcrit-with-mim datasheet-runs plots clean
 
 all: netlists benches
@@ -15,6 +15,10 @@ netlists:
 benches:
 	$(PYTHON) scripts/generate_benches.py --out benches
 
+# the cell leakage bench types out the devices of spice/botkeep_bitcell.sp
+cell-leakage:
+	$(PYTHON) scripts/generate_cell_leakage.py --out benches
+
 # the slice follows spice/botkeep.sp and spice/botkeep_array.sp, so remake it after either
 slice:
 	$(PYTHON) scripts/generate_slice.py --out .
@@ -25,6 +29,7 @@ check-generated:
 	$(PYTHON) scripts/generate_netlists.py --out build/generated/spice
 	$(PYTHON) scripts/generate_benches.py --out build/generated/benches
 	$(PYTHON) scripts/generate_slice.py --out build/generated
+	$(PYTHON) scripts/generate_cell_leakage.py --out build/generated/benches
 	for file in build/generated/spice/*.sp; do diff -q $$file spice/$$(basename $$file) || exit 1; done
 	for file in build/generated/benches/*.sp; do diff -q $$file benches/$$(basename $$file) || exit 1; done
 
