@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := ss,0,0.6,0.6 ff,70,0.75,0 tt,25,0.65,0.65 fs,0,0.6,0.6 sf,70,0.6,0
 
-.PHONY: all netlists benches slice cell-leakage check-generated test model-test signoff devices layout picture \
+.PHONY: all netlists benches slice cell-leakage retention-benches retention-study check-generated test model-test signoff devices layout picture \
 	crossings qcrit-without-mim qcrit-drawn-without-mim qcrit-with-mim datasheet-runs plots clean
 
 all: netlists benches
@@ -19,6 +19,30 @@ benches:
 cell-leakage:
 	$(PYTHON) scripts/generate_cell_leakage.py --out benches
 
+# DEEP RETENTION STUDY
+# A 32-cell slice of the array with each attempt's rail devices, outside CI. The benches are typed
+# out from the cell netlist; each run leaves its figures in build/retention/NAME/spec/values.csv.
+RETENTION := benches/retention/retention.toml
+RETENTION_CORNERS := tt,ss,ff,sf,fs
+RETENTION_ATTEMPTS := rails_today lowered_rail raised_source
+
+retention-benches:
+	$(PYTHON) scripts/generate_retention.py --out benches/retention
+
+retention-study:
+	rm -rf build/retention && mkdir -p build/retention
+	status=0; \
+	for attempt in $(RETENTION_ATTEMPTS); do \
+	  signoff sim $(RETENTION) $${attempt}_sleep --corner $(RETENTION_CORNERS) -j 2 \
+	    --out build/retention/$${attempt}_sleep > build/retention/$${attempt}_sleep.log 2>&1 || status=1; \
+	  signoff sim $(RETENTION) $${attempt}_write --corner ss,fs -j 2 \
+	    --out build/retention/$${attempt}_write > build/retention/$${attempt}_write.log 2>&1 || status=1; \
+	done; \
+	for attempt in $(RETENTION_ATTEMPTS); do \
+	  for kind in sleep write; do cat build/retention/$${attempt}_$$kind/spec/values.csv || status=1; done; \
+	done; \
+	exit $$status
+
 # the slice follows spice/botkeep.sp and spice/botkeep_array.sp, so remake it after either
 slice:
 	$(PYTHON) scripts/generate_slice.py --out .
@@ -30,6 +54,8 @@ check-generated:
 	$(PYTHON) scripts/generate_benches.py --out build/generated/benches
 	$(PYTHON) scripts/generate_slice.py --out build/generated
 	$(PYTHON) scripts/generate_cell_leakage.py --out build/generated/benches
+	$(PYTHON) scripts/generate_retention.py --out build/generated/retention
+	for file in build/generated/retention/*.sp; do diff -q $$file benches/retention/$$(basename $$file) || exit 1; done
 	for file in build/generated/spice/*.sp; do diff -q $$file spice/$$(basename $$file) || exit 1; done
 	for file in build/generated/benches/*.sp; do diff -q $$file benches/$$(basename $$file) || exit 1; done
 
