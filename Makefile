@@ -24,7 +24,7 @@ cell-leakage:
 # out from the cell netlist; each run leaves its figures in build/retention/NAME/spec/values.csv.
 RETENTION := benches/retention/retention.toml
 RETENTION_CORNERS := tt,ss,ff,sf,fs
-RETENTION_ATTEMPTS := rails_today lowered_rail raised_source
+RETENTION_ATTEMPTS := rails_today lowered_rail raised_source lowered_rail_wide
 
 retention-benches:
 	$(PYTHON) scripts/generate_retention.py --out benches/retention
@@ -38,9 +38,14 @@ retention-study:
 	  signoff sim $(RETENTION) $${attempt}_write --corner ss,fs -j 2 \
 	    --out build/retention/$${attempt}_write > build/retention/$${attempt}_write.log 2>&1 || status=1; \
 	done; \
+	signoff sim $(RETENTION) pull_up_body --corner ff --out build/retention/pull_up_body \
+	  > build/retention/pull_up_body.log 2>&1 || status=1; \
+	signoff sim $(RETENTION) header_flavours --corner ss,ff -j 2 --out build/retention/header_flavours \
+	  > build/retention/header_flavours.log 2>&1 || status=1; \
 	for attempt in $(RETENTION_ATTEMPTS); do \
 	  for kind in sleep write; do cat build/retention/$${attempt}_$$kind/spec/values.csv || status=1; done; \
 	done; \
+	cat build/retention/pull_up_body/spec/values.csv build/retention/header_flavours/spec/values.csv || status=1; \
 	exit $$status
 
 # the slice follows spice/botkeep.sp and spice/botkeep_array.sp, so remake it after either

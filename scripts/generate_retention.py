@@ -9,6 +9,7 @@ PORTS = ["wwl", "rwl", "bl", "blb", "rbl", "q", "qb", "vdd", "vss"]
 RAIL_PORTS = ["wwl", "rwl", "bl", "blb", "rbl", "q", "qb", "vcell", "nwell", "vss", "psub"]
 
 ROWS, COLUMNS = 2, 16
+RAIL_COPIES = 8  # the array's 256 cells over the slice's 32
 # Row 0 starts with 0x5555 and is written with its complement before the sleep; row 1 holds
 # 0xAAAA throughout. The slice holds 16 ones and 16 zeros at every moment.
 START = [0x5555, 0xAAAA]
@@ -110,6 +111,7 @@ vrail vdd vcell 0
 vnwell vdd nwell 0
 vsource source 0 0
 """,
+        "pinned": "low",
     },
     "lowered_rail": {
         "title": "lowered array rail with the n-wells on vdd",
@@ -125,6 +127,13 @@ xfollower rail_feed rail_feed vcell 0 sky130_fd_pr__nfet_01v8_lvt w={follower_w}
 vnwell vdd nwell 0
 vsource source 0 0
 """,
+        "pinned": "low",
+    },
+    "lowered_rail_wide": {
+        "title": "lowered array rail with the n-wells on vdd and a wider header",
+        "params": {"header_w": 4, "header_l": 1, "follower_w": 0.42, "follower_l": 1},
+        "rails": None,
+        "pinned": "low",
     },
     "raised_source": {
         "title": "raised array source rail with the NMOS bodies on the substrate",
@@ -138,11 +147,27 @@ vnwell vdd nwell 0
 xfooter source awake 0 0 sky130_fd_pr__nfet_01v8_lvt w={footer_w} l={footer_l} ad={0.29*footer_w} as={0.29*footer_w} pd={2*footer_w+0.58} ps={2*footer_w+0.58}
 xkeeper source source 0 0 sky130_fd_pr__nfet_01v8_lvt w={keeper_w} l={keeper_l} ad={0.29*keeper_w} as={0.29*keeper_w} pd={2*keeper_w+0.58} ps={2*keeper_w+0.58}
 """,
+        "pinned": "high",
     },
 }
 
 
-def header(attempt, kind, max_step):
+ATTEMPTS["lowered_rail_wide"]["rails"] = ATTEMPTS["lowered_rail"]["rails"]
+
+
+def rail_devices(attempt, copies):
+    """The attempt's rail section with each device repeated copies times."""
+    out = []
+    for line in attempt["rails"].splitlines(keepends=True):
+        if line.startswith("x") and copies > 1:
+            name, rest = line.split(" ", 1)
+            out += [f"{name}_{copy} {rest}" for copy in range(copies)]
+        else:
+            out.append(line)
+    return "".join(out)
+
+
+def header(attempt, kind, max_step, copies=1):
     out = [f"Botkeep deep retention study, {attempt['title']}, {kind}\n", BANNER]
     out.append(".include benches/bench_io.sp\n.include benches/retention/botkeep_bitcell_rails.sp\n\n")
     out.append("* signoff sim --at max_step_divisor=5 divides the maximum step by five\n")
@@ -153,11 +178,14 @@ def header(attempt, kind, max_step):
                "* leaks at ss 0 C, so it is lowered well below the figures\n.option gmin=1e-15\n\n")
     out.append("* SUPPLIES\nvdd vdd 0 {vdd}\nvbench vbench 0 {vdd}\n")
     out.append("* the columns' own supply, so their current is not counted as the array's\nvcolumns vcolumns 0 {vdd}\n\n")
-    out.append("* RAIL DEVICES\n" + attempt["rails"] + "\n")
+    out.append("* RAIL DEVICES\n")
+    if copies > 1:
+        out.append(f"* A write loads one row, so the row's cells get the whole array's {copies} copies.\n")
+    out.append(rail_devices(attempt, copies) + "\n")
     return out
 
 
-def cells(start_words, low_only=False):
+def cells(start_words, pinned=None):
     out = ["* CELLS\n"]
     for row in range(ROWS):
         wwl = f"wwl{row}" if row == 0 else "0"
@@ -165,9 +193,12 @@ def cells(start_words, low_only=False):
             out.append(f"xcell_{row}_{column} {wwl} 0 bl{column}_cells blb{column}_cells rbl{column}_cells "
                        f"q_{row}_{column} qb_{row}_{column} vcell nwell source 0 {CELL}_rails\n")
     for row in range(ROWS):
-        if low_only:
+        if pinned == "low":
             out.append(".ic " + " ".join(
                 f"v({'qb' if bit(start_words[row], column) else 'q'}_{row}_{column})=0" for column in range(COLUMNS)) + "\n")
+        elif pinned == "high":
+            out.append(".ic " + " ".join(
+                f"v({'q' if bit(start_words[row], column) else 'qb'}_{row}_{column})={{vdd}}" for column in range(COLUMNS)) + "\n")
         else:
             out.append(".ic " + " ".join(
                 f"v(q_{row}_{column})={'{vdd}' if bit(start_words[row], column) else 0} "
@@ -178,7 +209,7 @@ def cells(start_words, low_only=False):
 def write_deck(name):
     """Row 0 written with its complement while awake, through the macro's own columns."""
     attempt = ATTEMPTS[name]
-    out = header(attempt, "write restore", "5n")
+    out = header(attempt, "write restore", "5n", copies=RAIL_COPIES)
     out.append("* CONTROL\n")
     out.append("vasleep asleep 0 0\nvawake awake 0 {vdd}\n")
     out.append(f"vsource_pchb source_pchb 0 {pulse(PRECHARGE_OFF, PRECHARGE_ON)}\n")
@@ -240,10 +271,11 @@ def sleep_deck(name):
     """The slice asleep from its settled state, then awake again.
 
     The rail settles in about 0.1 ms at ff 70 C but in far longer than a bench can run at ss 0 C,
-    so the run starts from the operating point with asleep high, which is the settled sleep. Each
-    cell's low node is held at 0 V for that operating point (.ic without uic), so its high node,
-    the rail and every current take their settled values with the written data, and no latch can
-    sit at its balance point. A sleep entered from vdd passes only through higher rail levels on
+    so the run starts from the operating point with asleep high, which is the settled sleep. For
+    that operating point each cell's node on the fixed rail is held there (.ic without uic): the
+    low node at 0 V under a lowered rail, the high node at vdd under a raised source. The other
+    node, the rail and every current then take their settled values with the written data, and no
+    latch can sit at its balance point. A sleep entered from vdd passes only through higher rail levels on
     its way there.
     """
     attempt = ATTEMPTS[name]
@@ -262,7 +294,7 @@ def sleep_deck(name):
                        "w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42\n")
             out.append(f"vline_{line}{column} {line}{column} {line}{column}_cells 0\n")
     out.append("\n")
-    out += cells(FINAL, low_only=True)
+    out += cells(FINAL, pinned=attempt["pinned"])
     columns = " ".join(str(column) for column in range(COLUMNS))
     rows = " ".join(str(row) for row in range(ROWS))
     total = ROWS * COLUMNS
