@@ -9,23 +9,37 @@
 | clk | in | logic | clock; ce, we, a and d are latched at its rising edge |
 | ce | in | logic | chip enable; a cycle with ce low is idle |
 | we | in | logic | write enable |
+| sleep | in | logic | sleep; latched while clk is low |
 | a | in | logic [3:0] | word address |
 | d | in | logic [15:0] | write data |
 | q | out | logic [15:0] | read data, held until the next read |
 | vdd | in | real | supply in V; an access is unknown unless it is within 0.1% of the file's vdd_v |
-| standby_current | out | real | the macro's standby leakage in A |
+| standby_current | out | real | the macro's supply current in sleep, in A |
 | write_time | out | real | clock edge to the storage nodes crossing, in ns |
-| standby | out | logic | asserted once ce has been low for t_standby_entry_ns |
+| asleep | out | logic | sleep as latched, high in sleep |
 
-Icarus 13 carries a real port (`input real`, `output real`) between modules, so the supply and the two figures are plain real ports.
+The port order up to q is the macro's. Icarus 13 carries a real port (`input real`, `output real`) between modules, so the supply and the two figures are plain real ports.
 
 ## Behaviour
 
-- A read puts each bit on q at its own time: a one after `t_one`, a zero after `t_zero`. q holds its old value until then. A word never written reads as unknown.
+- A read puts each bit on q at its own time: a one after `t_one`, a zero after `t_zero`. A word never written reads as unknown.
+- A bit that reads zero while q shows zero (or is unknown) is unknown from `t_clock_to_read_clock` after the edge until `t_zero`. On the transistors the set-one gate pulls q up from rclk until the sense node rises, so q can pulse high there (every q passes half of vdd on a second read of zeros at ss). Every other bit holds its old value until it changes.
 - A write stores d after `write_time`, so a read of that word sees it only from then on.
-- An idle cycle changes nothing and q keeps the last word read. After one or two idle cycles the next access runs at full speed.
-- After more than two idle cycles, after ce low for longer than two clock periods, after standby and after power-up, the next access needs ce high with clk low for t_wake_ns before its edge. If the rule is broken the model reports `$error`, q of that read becomes unknown and the word of that write becomes unknown.
+- A cycle with ce low is idle at any count and any clock rate, and q keeps the last word read. The next access runs at full speed.
+- sleep is latched while clk is low. With clk parked low it acts at once, and with clk high at the next falling edge. In sleep every clock edge is ignored, whatever ce, we, a and d do, and the words and q hold.
+- A rising edge with ce high must come at least `t_wake_ns` after the latched sleep falls. Power-up counts as a fall of sleep at time 0. An earlier access is reported with `$error`, which lets the run go on, and q and the addressed word become unknown (every word if a is unknown), since the we latch and the decoder on a recovering vact may turn a read into a write. An access with the latched sleep unknown is treated alike.
 - A missing file, a line that does not parse, an unknown, repeated or missing parameter, and a value that must be positive but is not, end the run with `$fatal`, which makes vvp exit with 1.
+
+We checked which reads move q on a copy of the model bench's column deck (schematic), replaying the sampled edges of the tt and ss runs on commit 4dd3ed4 for reads of a one, a zero, the zero again, a one, the one again and a zero. It was run outside the bench. The table gives the farthest excursion of q within 450 ns of each edge.
+
+| Read | tt, 0.65 V | ss, 0.6 V |
+|---|---|---|
+| zero, with q low | rises to 0.298 V | rises to 0.365 V |
+| one, with q high | dips to 0.617 V | dips to 0.591 V |
+| zero, with q high | 6 mV above vdd, then falls | 8 mV above vdd, then falls |
+| one, with q low | 9 mV below vss, then rises | 19 mV below vss, then rises |
+
+Only a zero read on a low q comes near the logic threshold, so only those bits go unknown in the model.
 
 ## Timing
 
@@ -42,7 +56,7 @@ A bit that reads one does not wait for rbl. q rises through the set-one gate as 
 
     t_one = t_clock_to_read_clock + t_set_one
 
-The read access is the larger of the two when the word holds both. The write time is
+The read access is the larger of the two when the word holds both. A bit that reads zero on a low q is unknown from t_clock_to_read_clock to t_zero. The write time is
 
     write_time = t_clock_to_write_clock_bar + t_write_wordline + t_cell_write
 
@@ -66,8 +80,8 @@ One `name = value` a line, `#` for comments. Three tables give two numbers a lin
 | t_clock_to_write_clock_bar_ns | ns | control and decoder | clk to wclkb falling through 50% |
 | t_write_wordline_ns | ns | control and decoder | wclkb to wwl at 50% |
 | t_cell_write_ns | ns | column | wwl at 50% to q and qb crossing |
-| leakage_pa_per_bit | pA | standby | periphery with vact drained, worse of clk low and high, and one cell of each state, over 256 bits |
-| t_wake_ns, t_standby_entry_ns, idle_limit_cycles, t_clock_period_ns | | | the README's timing rules |
+| leakage_pa_per_bit | pA | standby | periphery in sleep with vact drained, worse of clk parked low and high, and one cell of each state, over 256 bits |
+| t_wake_ns | ns | | latched sleep falling to the first access; the wake bench's stated figure, the constant WAKE of scripts/generate_benches.py |
 | read_current = V I | V, nA | read stack | selected cell against rbl, rwl at v_read_wordline_v |
 | read_gate = V I | V, nA | read stack | selected cell against rwl, rbl at vdd |
 | read_wordline = t V | ns, V | control and decoder | rwl after its 50% point |
@@ -79,27 +93,48 @@ One `name = value` a line, `#` for comments. Three tables give two numbers a lin
 - control and decoder: botkeep_ctrl and botkeep_decoder driving one row of 16 cells, 16 column blocks and 16 sense blocks with bench loads on q, with the array's wire loads on every line; a read, a write and a timed read;
 - read stack: one column of 16 cells with its column block and sense block, swept against rbl and against rwl;
 - column: the same column with the sampled rwl, rclk and wwl edges and vact at its read level; a test current on rbl, a read of a one, a read of a zero and a write;
-- standby: the periphery with ce low and vact drained, and one cell of each state;
+- standby: the periphery in sleep by its pin (sleep high, vact drained), clk parked low for 50 us and then high for 50 us, and one cell of each state;
 - whole macro: spice/botkeep.sp with spice/botkeep_array.sp and benches/bench_io.sp from a written state (.ic on every cell and output keeper, uic), reads of word 3 (zeros), word 12 (ones) and word 3 again, with a 5 ns maximum step divided by max_step_divisor.
 
-It then writes botkeep_params.txt, runs model/botkeep_read_tb.sv in Icarus on the same reads after writing the two words, and takes the model's access time from the last change of q after each timed edge in that run. It prints `read_error_pct`, the absolute difference as a percent of the transistors' access time, and exits with 1 on any failed simulation or garbled line.
+Each deck saves only the vectors that its measures read (.save), since ngspice averages a vector that was not saved as zero without an error. It then writes botkeep_params.txt, runs model/botkeep_read_tb.sv in Icarus on the same reads after writing the two words, and takes the model's access time from the last change of q after each timed edge in that run. It prints `read_error_pct`, the absolute difference as a percent of the transistors' access time, and exits with 1 on any failed simulation or garbled line.
 
 ## Results
 
-Each row comes from the CI run, `bash .ci/run` in a fresh clone of commit 7f1163a, whose `signoff run` runs the bench at the five corners with every block from its schematic. The figures are the last lines of build/signoff/botkeep/spec/model/CORNER/command.log.
+Every figure here comes from the model against the schematic blocks and macro. The tt row comes from `signoff sim signoff/botkeep.toml model --corner tt` on commit 1fa1910, whose parameter file is tests/cases/model_params_tt.txt. The ss row comes from the same command with `--corner ss` on commit 4dd3ed4, the first with the sleep pin, whose control block had a short sleep PMOS in its ce-enable gate (standby figures only may differ). The other three rows come from the CI run, `bash .ci/run` in a fresh clone of commit 7f1163a, before the sleep pin, and have not been rerun since. The figures are the last lines of spec/model/CORNER/command.log in each run folder.
 
-| Corner | t_access_model_ns | t_access_transistors_ns | read_error_pct | t_rbl_model_ns | t_rbl_column_ns | t_write_model_ns | standby_pa_per_bit_model |
-|---|---|---|---|---|---|---|---|
-| tt, 0.65 V, 25 C | 22.920 | 23.868 | 3.97 | 7.742 | 7.960 | 18.935 | 9.15 |
-| ss, 0.6 V, 0 C | 136.51 | 134.70 | 1.34 | 47.404 | 48.639 | 97.465 | 7.08 |
-| ff, 0.75 V, 70 C | 9.172 | 9.228 | 0.61 | 2.232 | 2.481 | 6.005 | 402.78 |
-| sf, 0.6 V, 70 C | 136.07 | 135.52 | 0.41 | 10.852 | 11.202 | 27.479 | 56.60 |
-| fs, 0.6 V, 0 C | 88.287 | 88.027 | 0.30 | 18.124 | 19.148 | 108.96 | 30.66 |
+| Corner | Run | t_access_model_ns | t_access_transistors_ns | read_error_pct | t_rbl_model_ns | t_rbl_column_ns | t_write_model_ns | standby_pa_per_bit_model |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0.65 V, 25 C | 1fa1910 | 22.996 | 23.307 | 1.33 | 7.787 | 7.960 | 19.001 | 9.18 |
+| ss, 0.6 V, 0 C | 4dd3ed4 | 136.93 | 134.97 | 1.45 | 47.536 | 48.810 | 97.833 | 7.12 |
+| ff, 0.75 V, 70 C | 7f1163a | 9.172 | 9.228 | 0.61 | 2.232 | 2.481 | 6.005 | 402.78 |
+| sf, 0.6 V, 70 C | 7f1163a | 136.07 | 135.52 | 0.41 | 10.852 | 11.202 | 27.479 | 56.60 |
+| fs, 0.6 V, 0 C | 7f1163a | 88.287 | 88.027 | 0.30 | 18.124 | 19.148 | 108.96 | 30.66 |
 
-On commit 620c88e, before the standby deck held each clock level for 50 us (doc/notes/model-standby-settling.md), the same access and write figures came out and the ss run took 83 s of CPU time on one core (/usr/bin/time), 61 s of it in the whole-macro read.
+On 7f1163a the same bench gave 22.920, 23.868 and 3.97% at tt, and 136.51, 134.70 and 1.34% at ss. At tt the transistors' access fell by 0.56 ns with the sleep-pin netlists while the model's rose by 0.08 ns. We have not traced the transistors' change. On 4dd3ed4 the tt run gave the same access figures within 0.01 ns and 13.17 pA a bit of standby, which the long ce-enable PMOS of 1fa1910 brought to 9.18.
 
-With the maximum step divided by five (`--at max_step_divisor=5`, on commit 620c88e) the tt figures read 22.323, 23.173 and 3.67%, and the ss figures 136.64, 134.97 and 1.24%. At tt both access times move by about 3%, since a 23 ns access is short against the 5 ns step, while the error moves by 0.3 points. At ss every figure moves by less than 0.3%.
+With the maximum step divided by five (`--at max_step_divisor=5`, on commit 4dd3ed4) the tt figures read 22.352, 23.176 and 3.56%. The model's access moves by 2.8% and the transistors' by 0.6%, since the control and decoder deck samples a 23 ns access on a 5 ns step, so the error grows by 2.2 points and stays well inside the specification's 15%. On commit 620c88e the ss figures moved by less than 0.3% under the same division. We have not rerun ss with it since.
+
+The tt run on 1fa1910 took 140 s of user CPU time and 6 s of system time on one core (183 s and 5 s on 4dd3ed4), and the ss run on 4dd3ed4 154 s and 4 s (/usr/bin/time -v on the signoff command). Its largest ngspice run peaked at 1487 MB on both commits. Each deck of the tt run on 4dd3ed4 was rerun alone in its run folder under /usr/bin/time -v:
+
+| Deck | Peak memory (MB) | User CPU (s) |
+|---|---|---|
+| control and decoder | 533 | 39.1 |
+| read stack | 105 | 3.1 |
+| column | 111 | 4.6 |
+| standby | 477 | 52.8 |
+| whole macro | 1487 | 80.7 |
+
+The whole-macro read stays above 1 GB with its .save line. On the old ports it held 1548 MB without .save and 1480 MB with it, and the same deck cut to a 2 ns transient also held 1480 MB. So the memory is taken by the circuit itself, not by the saved vectors. A deck of 1000 nfet_01v8 of one size with the same header held 798 MB against 28 MB for 10, about 0.78 MB a transistor.
 
 ## Testbench
 
-`make model-test` runs botkeep_tb.sv on tests/cases/model_params_tt.txt. It writes and reads every word in both polarities, runs idle cycles with we, a and d moving, reads at full speed after one and two idle cycles, wakes the macro after ten idle cycles and after standby with clk parked low and then high, and checks the standby flag and the two real outputs. It fails on a wrong bit, on q unknown or floating after the first read, and on any change of q outside a read's access time. tests/test_model.py runs it again, with garbled parameter files and with planted bugs in copies of the model.
+`make model-test` runs botkeep_tb.sv on tests/cases/model_params_tt.txt. The testbench checks:
+
+- every word written and read in both polarities, and second reads of zeros and of ones;
+- on each read, every bit that reads zero on a low q unknown in the middle of its window, and every bit valid at the access time and 480 ns after the edge;
+- idle cycles with we, a and d moving, in runs of 1, 2, 3 and 100 at 1 MHz, 40 at 10 MHz and 3 at 20 kHz, and 100 us with ce low and clk parked low, each followed by an access at full speed;
+- sleep entered with clk parked low, 16 edges with ce and we high in sleep, and sleep left with clk low;
+- sleep raised 60 ns after a write edge with clk high, so that it acts at the falling edge after the write, then clk parked high with ce and we high through sleep, and sleep left with clk high, so that it acts at the next falling edge;
+- the first access at exactly t_wake_ns after the latched sleep falls, and the two real outputs.
+
+It fails on a wrong bit, on q unknown or floating outside a read's window, and on any change of q outside a read's access time. tests/test_model.py runs it again, with garbled parameter files and with planted bugs in copies of the model (among them a read window left out, one on every zero bit, one that closes late, sleep passing while clk is high in either direction, edges acting in sleep and an idle-cycle limit). tests/cases/model_wake_tb.sv makes three accesses inside the wake-up time (after power-up, after sleep left with clk low, and after sleep left with clk high, counted from the falling edge), each of which must give `$error`, an unknown q and an unknown word, and three accesses at or after the wake-up time (two of them exactly at it), which must be correct.

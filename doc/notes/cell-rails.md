@@ -1,12 +1,12 @@
 # Cell rails and taps for the 16 x 16 array
 
-The array gets a rail of its own for the pull-up sources, vcell. The cell's n-well stays on true vdd, and the NMOS sources and substrate taps stay on vss as they are today. In sleep vcell is lowered by leakage balance, so the pull-ups see a reverse body bias of 0.1 to 0.25 V and leak a third of what they leak today at ff 70 C. The choice rests on the runs in the deep-retention note (lowered array rail). All figures here are from the schematic.
+The array gets a rail of its own for the pull-up sources, vcell. The cell's n-well stays on true vdd, and the NMOS sources and substrate taps stay on vss as they are today. In sleep vcell falls until the pull-ups, reverse-biased by their n-wells on vdd, leak no more than the array's headers supply, so at ff 70 C they leak about a quarter of what they leak today. The choice rests on the runs in the deep-retention note (lowered array rail). All figures here are from the schematic.
 
 ## Rails of the cell
 
 | Rail | Carries | Level awake | Level in sleep |
 |---|---|---|---|
-| vcell | sources of xpull_up_q and xpull_up_qb | vdd, through the array headers | 0.41 to 0.51 V, by corner |
+| vcell | sources of xpull_up_q and xpull_up_qb | vdd, through the array headers | 0.41 to 0.53 V, by corner |
 | vdd | n-well taps only (pull-up bodies) | vdd | vdd |
 | vss | NMOS sources, substrate taps | 0 V | 0 V |
 
@@ -20,14 +20,17 @@ The bitlines stay precharged from vdd in sleep, as today, so the access and read
 
 ## Numbers that decide it
 
-| Figure, ff 70 C 0.75 V | Today | Lowered vcell | Raised source |
+| Figure | Today | Lowered vcell | Raised source |
 |---|---|---|---|
-| Off pull-up, one cell (cell_leakage bench) | 273 pA | | |
-| Array, a bit (slice) | 302.6 pA | 86.4 pA | 256.7 pA |
-| Macro estimate, a bit (array + control 57 + rest 22) | 381.6 pA | 165.4 pA | 335.7 pA |
+| Array in sleep, a bit, ff 70 C 0.75 V (slice) | 302.6 pA | 94.5 pA | 256.7 pA |
+| Macro estimate, a bit, ff (array + control 57 + rest 22, clk parked) | 381.6 pA | 174 pA | 335.7 pA |
 | Data held at all five corners in sleep | yes | yes | no (fs) |
+| Least critical charge at the sleep rail (proxy, extracted tile) | 16.39 fC at 0.6 V (datasheet, CI run) | 11.18 fC (sf, 0.40 V) | not run |
+| Write restore, ss 0 C (slice) | 432 ns | 472 ns | not run |
 
-- The off pull-up is 88% of a cell's 305 pA at ff (cell_leakage bench, ff), so only a rail that reaches the pull-up's body bias cuts standby.
+Runs: the deep-retention note's (schematic slice of 32 cells; critical charge from the extracted tile at the sleep rail's level).
+
+- The off pull-up leaks 273 pA, 88% of a cell's 305 pA at ff (`signoff sim signoff/botkeep.toml cell_leakage --corner ff`, schematic), so only a rail that reaches the pull-up's body cuts standby.
 - The bitlines feed 27 pA a bit at ff through the access device on the low node (17.7 pA) and the read stack (12 to 13 pA). A lowered vcell does not touch that.
 
 ## What the array needs besides the cell
@@ -36,7 +39,7 @@ Eight copies, one for every 32 cells, at the array's edge:
 
 | Device | Type and size (um) | Drain | Gate | Source | Body |
 |---|---|---|---|---|---|
-| array header | pfet_01v8_lvt 1 / 1 | vcell | asleep | vdd | vdd |
+| array header | pfet_01v8_lvt 4 / 1 | vcell | asleep | vdd | vdd |
 | follower | nfet_01v8_lvt 0.42 / 1 | vdd | vdd | vcell | vss |
 
-The header's size is still open: at 1 um a copy a full-row write at ss 0 C restores too slowly (deep-retention note). See that note for the status.
+With these, a write at ss 0 C restores in 472 ns against 432 ns today, and vcell is back within 10 mV of vdd 644 ns after sleep falls at ss (deep-retention note, third attempt). The rail devices are about 33 um of gate width for the whole array, which fit in the dummy columns or beside the decoder.

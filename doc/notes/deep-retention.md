@@ -1,6 +1,6 @@
 # Deep retention: three attempts at 250 pA a bit
 
-The macro leaks 386 pA a bit in sleep at ff 70 C and 0.75 V with clk parked (array 307, control 57, rest 22, standby bench). The goal is 250 pA a bit. We kept the third attempt: the array's pull-ups get a rail of their own (vcell), which an lvt header holds at vdd while awake, and which falls in sleep until the pull-ups, reverse-biased by their n-wells on vdd, leak no more than the header supplies. An NMOS follower from vdd stops the fall where NMOS leakage would otherwise pull the rail down (sf). The estimate for the whole macro is 174 pA a bit. Every figure below is from the schematic; the critical charge is from the extracted tile.
+The macro leaks 386 pA a bit in sleep at ff 70 C and 0.75 V with clk parked (array 307, control 57, rest 22, standby bench). The goal is 250 pA a bit. We kept the third attempt: the array's pull-ups get a rail of their own (vcell), which an lvt header holds at vdd while awake, and which falls in sleep until the pull-ups, reverse-biased by their n-wells on vdd, leak no more than the header supplies. An NMOS follower from vdd stops the fall where NMOS leakage would otherwise pull the rail down (sf). The estimate for the whole macro is 174 pA a bit with clk parked and about 200 pA a bit with the clock running. Every figure below is from the schematic; the critical charge is from the extracted tile.
 
 ## Where the array's current goes
 
@@ -33,7 +33,7 @@ Each attempt is a 32-cell slice of the array (two rows of 16, 16 ones and 16 zer
 
 - The sleep bench holds the bitlines with the columns' own precharge devices and the wordlines low. The rail takes about 0.1 ms to settle at ff but far longer than a bench can run at ss 0 C, so the run starts from the settled sleep: the operating point with asleep high, with each cell's node on the fixed rail held by .ic (the low node at 0 V under a lowered rail, the high node at vdd under a raised source). At ff the settled start gave the same rail (0.5973 V) and array current (129.9 pA a bit) as a transient that entered sleep from vdd and ran 200 us. It then runs 100 us asleep, wakes, and checks every cell 20 us later.
 - The write bench writes the complement into one row of 16 through the macro's own columns at ss 0 C, with the whole array's eight copies of the rail devices, since a write loads one row. It prints the time from wwl rising to the new high node at 0.9 vdd.
-- The leakage is the slice's current from vdd (rail devices, n-wells and bitlines) over the last four fifths of the sleep, divided by 32. The estimate for the macro adds today's control (57 pA) and rest (22 pA) a bit.
+- The leakage is the slice's current from vdd (rail devices, n-wells and bitlines) over the last four fifths of the sleep, divided by 32. The estimate for the macro adds the control (57 pA) and rest (22 pA) a bit of the standby bench with clk parked. The standby bench now reads 412.4 pA a bit at worst, with the clock running (sleep-latch-leak note), so the worst clock case adds about 105 pA a bit beside the array's 307, and we give that estimate too.
 - The critical charge at the sleep rail is the extracted tile's qcrit bench at that supply, `signoff sim signoff/botkeep.toml qcrit --corner C --at vdd=LEVEL --samples 0`, at a level at or below the slice's rail. It is a proxy: it lowers the n-wells with the sources, so it leaves out the pull-ups' reverse body bias, which weakens the pull-up that restores a struck high node. It also leaves out the bitlines at vdd, which feed the high node through its access device.
 
 Runs: `make retention-study` (benches/retention/retention.toml; each run in build/retention). The sweeps below name their `--at` settings.
@@ -44,17 +44,19 @@ A pfet_01v8_lvt header of 1 x 1 um for every 32 cells (gate asleep) and an nfet_
 
 We first used a diode-connected pfet_01v8_lvt keeper in place of the follower. At sf 70 C, 0.6 V, the rail's current is mostly NMOS leakage, which the n-well bias does not cut, and the slow PMOS keeper let the rail fall to 0.27 V, where every cell lost its data. A keeper wide enough for sf held the ff rail at 0.68 V (204 pA a bit for the array). The NMOS follower is strong exactly at sf, so it fixed sf without raising ff.
 
-| Corner | Rail in sleep (V) | Array (pA a bit) | Data held | Rail back within 10 mV (ns) |
-|---|---|---|---|---|
-| tt 0.65 V 25 C | 0.497 | 1.12 | yes | 246 |
-| ss 0.6 V 0 C | 0.427 | 0.053 | yes | 1447 |
-| ff 0.75 V 70 C | 0.511 | 86.4 | yes | 120 |
-| sf 0.6 V 70 C | 0.408 | 41.6 | yes | 549 |
-| fs 0.6 V 0 C | 0.432 | 4.64 | yes | 345 |
+| Corner | Rail in sleep (V) | Array (pA a bit) | Data held | Rail back within 10 mV (ns) | Critical charge at the rail (fC) |
+|---|---|---|---|---|---|
+| tt 0.65 V 25 C | 0.497 | 1.12 | yes | 246 | 14.40, at 0.49 V |
+| ss 0.6 V 0 C | 0.427 | 0.053 | yes | 1447 | 13.47, at 0.42 V |
+| ff 0.75 V 70 C | 0.511 | 86.4 | yes | 120 | 14.63, at 0.51 V |
+| sf 0.6 V 70 C | 0.408 | 41.6 | yes | 549 | 11.18, at 0.40 V |
+| fs 0.6 V 0 C | 0.432 | 4.64 | yes | 345 | 12.91, at 0.42 V |
 
-- Macro estimate at ff: 86.4 + 57 + 22 = 165 pA a bit.
-- Write restore at ss 0 C: see the status below. The same bench measured 432 ns with today's rails.
-- Not kept: the wake-up of 1447 ns at ss uses most of the 2000 ns that the datasheet states for the whole macro, and the restore slows (below).
+- Macro estimate at ff: 86.4 + 57 + 22 = 165 pA a bit with clk parked, about 192 pA a bit with the clock running.
+- Write restore at ss 0 C: 529 ns with 20 mV of rail droop, against 432 ns with today's rails in the same bench.
+- It meets the three conditions (lower standby, data held, 8 fC), but it is not kept: the restore is 22% slower, where the macro's restore under mismatch already reached 757 ns against the next edge, and the rail's return takes 1447 ns of the 2000 ns stated for the first edge after sleep.
+
+Runs: `signoff sim benches/retention/retention.toml lowered_rail_sleep --corner tt,ss,ff,sf,fs -j 1` and `lowered_rail_write --corner ss -j 1`; the critical charge from `signoff sim signoff/botkeep.toml qcrit --corner C --at vdd=LEVEL --samples 0 -j 1` at the levels in the table, which serve the third attempt too.
 
 ## Second attempt: raised source rail
 
@@ -68,7 +70,7 @@ The cells' NMOS sources go to a rail of their own, with an nfet_01v8_lvt footer 
 | sf | 0.099 | 0.501 | 5.0 | yes |
 | fs | 0.285 | 0.315 | 2.8 | no, every cell at its balance point |
 
-- Macro estimate at ff: 256.7 + 57 + 22 = 336 pA a bit, over the goal. The off pull-up keeps its body on its source and its 273 pA. The source rail cuts only the bitline current (27 to 0.6 pA a bit).
+- Macro estimate at ff: 256.7 + 57 + 22 = 336 pA a bit with clk parked (about 362 with the clock running), over the goal. The off pull-up keeps its body on its source and its 273 pA. The source rail cuts only the bitline current (27 to 0.6 pA a bit).
 - At fs the slow NMOS keeper lets the source rise to 0.285 V and the cells lose their data.
 - Rejected on leakage and on data at fs. We did not measure its write or its critical charge.
 
@@ -78,15 +80,15 @@ The first attempt with a 4 x 1 um header a copy. A wider header costs little in 
 
 | Corner | Rail in sleep (V) | Array (pA a bit) | Data held | Rail back within 10 mV (ns) | Critical charge at the rail (fC) |
 |---|---|---|---|---|---|
-| tt 0.65 V 25 C | 0.531 | 1.22 | yes | 73 | pending, at 0.49 V |
+| tt 0.65 V 25 C | 0.531 | 1.22 | yes | 73 | 14.40, at 0.49 V |
 | ss 0.6 V 0 C | 0.441 | 0.053 | yes | 644 | 13.47, at 0.42 V |
-| ff 0.75 V 70 C | 0.531 | 94.5 | yes | 41 | pending, at 0.51 V |
+| ff 0.75 V 70 C | 0.531 | 94.5 | yes | 41 | 14.63, at 0.51 V |
 | sf 0.6 V 70 C | 0.409 | 41.6 | yes | 213 | 11.18, at 0.40 V |
-| fs 0.6 V 0 C | 0.422 | 4.26 | yes | 44 | pending, at 0.42 V |
+| fs 0.6 V 0 C | 0.422 | 4.26 | yes | 44 | 12.91, at 0.42 V |
 
-- Macro estimate at ff: 94.5 + 57 + 22 = 174 pA a bit, against the goal of 250.
+- Macro estimate at ff: 94.5 + 57 + 22 = 174 pA a bit with clk parked, about 200 pA a bit with the clock running, against the goal of 250.
 - Write restore at ss 0 C: 472 ns, against 432 ns with today's rails in the same bench, with 7.7 mV of rail droop.
-- Critical charge: 11.18 fC at sf 0.40 V is the weakest so far, above 8 fC. At tt the tile gives 13.17 fC at 0.45 V.
+- Critical charge: 11.18 fC at sf 0.40 V is the weakest, above 8 fC at every corner. At tt the tile gives 13.17 fC at 0.45 V, so the margin holds somewhat below the rail too.
 - Wake-up: the rail is back within 10 mV of vdd 644 ns after asleep falls at ss, inside the 2000 ns stated for the macro.
 
 Runs: `signoff sim benches/retention/retention.toml lowered_rail_sleep --corner tt,ss,ff,sf,fs --at header_w=2,4 -j 1`, `signoff sim benches/retention/retention.toml lowered_rail_write --corner ss --at header_w=4 -j 1`, and the qcrit runs named in the table.
@@ -105,7 +107,7 @@ A standard-threshold header would cut the leakage eight times but needs 74 times
 
 ## Verdict
 
-The third attempt is kept on the schematic slice: it lowers the estimate to 174 pA a bit, holds data at all five corners in sleep, and keeps at least 8 fC at the sleep rail where measured. The critical charge at tt, ff and fs and the restore under mismatch are still to be run. Integration into the macro belongs to the control and top-level netlists, so the whole-macro standby, write and wake benches have not run with it.
+The third attempt is kept on the schematic slice: it lowers the estimate to 174 pA a bit (about 200 with the clock running), holds data at all five corners in sleep, and keeps at least 11.18 fC at the sleep rail (proxy, extracted tile). It costs 9% of write restore at ss 0 C and 644 ns of wake-up at ss. What has not run: the restore under mismatch, the critical charge with the n-wells on vdd (the proxy's gap), the entry into sleep from vdd at corners other than ff, and any whole-macro bench with the new rail, since the control and top-level netlists are not ours to change.
 
 ## What the macro needs
 
