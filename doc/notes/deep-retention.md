@@ -90,8 +90,9 @@ The first attempt with a 4 x 1 um header a copy. A wider header costs little in 
 - Write restore at ss 0 C: 472 ns, against 432 ns with today's rails in the same bench, with 7.7 mV of rail droop.
 - Critical charge: 11.18 fC at sf 0.40 V is the weakest, above 8 fC at every corner. At tt the tile gives 13.17 fC at 0.45 V, so the margin holds somewhat below the rail too.
 - Wake-up: the rail is back within 10 mV of vdd 644 ns after asleep falls at ss, inside the 2000 ns stated for the macro.
+- With the maximum step divided by five (`signoff sim benches/retention/retention.toml lowered_rail_wide_write lowered_rail_wide_sleep --corner ss --at max_step_divisor=5 -j 2`) the restore reads 473.0 ns and the wake-up 644 ns, within 1%.
 
-Runs: `signoff sim benches/retention/retention.toml lowered_rail_sleep --corner tt,ss,ff,sf,fs --at header_w=2,4 -j 1`, `signoff sim benches/retention/retention.toml lowered_rail_write --corner ss --at header_w=4 -j 1`, and the qcrit runs named in the table.
+Runs: `signoff sim benches/retention/retention.toml lowered_rail_sleep --corner tt,ss,ff,sf,fs --at header_w=2,4 -j 1` and `lowered_rail_write --corner ss --at header_w=4 -j 1`, the same netlists as the committed lowered_rail_wide benches, and the qcrit runs named in the table. The cell and slice runs were made before the kit option bypass=1 came into the configuration; the cell_leakage bench at ff moved by 0.03% with it (273.3 pA off pull-up, 305.5 pA cell mean).
 
 ## Cutting the vact header
 
