@@ -194,7 +194,8 @@ changed after the review, the fix column says what was built.
      - minor
      - The model drives q to X from the read edge plus clk to rclk until the access time on the
        reads where the transistors can glitch.
-     - the model's self-checking testbench
+     - the model's self-checking testbench, which checks q unknown inside each read window and
+       valid after it, and the planted model bugs of the model's tests
    * - 25
      - The critical-charge tests took a fixed kit path when PDK_ROOT was unset.
      - minor
@@ -218,7 +219,9 @@ changed after the review, the fix column says what was built.
        pin replaces the 40 us standby entry, so the sleep windows shrink to about 12 us, and the
        first edge of every bench comes 2 us after the start instead of 4.2. No corner, sample,
        row or fault was dropped.
-     - CI prints the CPU minutes of each bench and configuration and the largest run's memory
+     - CI prints the CPU minutes of each bench and configuration and the largest run's memory, from
+       a record that every run prints (doc/notes/ci-budget.md); the total is still over 150 and
+       stands in the pending list
    * - 28
      - Area. The reservoir plates in the corner put the macro over 80 um2 a bit.
      - minor
@@ -227,10 +230,14 @@ changed after the review, the fix column says what was built.
    * - 29
      - Deep retention against 250 pA a bit. The off cell pull-up leaks about 180 pA at ff 70 C
        with Vgs at 0, which neither a lowered array rail nor a raised source rail cuts alone.
+       Measured since: 273 pA of the cell's 305 pA.
      - serious
-     - Measured on the schematic before the array is drawn (doc/notes/deep-retention.md); 250 pA
-       stays an own goal row until a run meets it.
-     - own row standby_goal on the standby bench, and the study benches of the deep-retention note
+     - Measured on the schematic before the array is drawn. A lowered cell rail with the n-wells on
+       true vdd met every condition on a 32-cell study, and the raised source rail lost data at fs
+       (doc/notes/deep-retention.md, doc/notes/cell-rails.md). It is not yet in the macro, so 250 pA
+       stays an own goal row, listed as pending with its best figure.
+     - own rows cell_leakage (each cell device at ff) and standby_goal on the standby bench; the
+       study benches of the deep-retention note (make retention-study), outside CI
    * - 30
      - The tile's dummy cells tie their wordline and bitline pads to the rails on the tracks that
        real lines would cross.
