@@ -28,3 +28,9 @@ Each row is one `signoff sim ... --samples 0` on the schematic, under `/usr/bin/
 ## Critical charge at tt
 
 The qcrit command at tt took 52.6 s of CPU (`signoff sim signoff/botkeep.toml qcrit --corner tt --samples 0`), 11.7 to 14.5 s a case. Each case is one ngspice session with 14 trials (two brackets and 12 halvings) and 27 transients in all for q_high (one window for 6 trials, two for 3, three for 5). Timed apart on the same deck (q_high at tt, with our own control block): loading the kit and the tile takes about 1.5 s, a `reset` after `alterparam` 0.24 s, a transient of a 1 us window 0.36 s, and one of a 16 us window 0.67 s. With 14 transients of 1 us, 8 of 4 us and 5 of 16 us, a case spends about 70% of its time in transients, 20% in the 14 resets and 10% in loading the kit. The step counts and the method were not changed.
+
+## Attempts at the 150 core-minute budget
+
+1. Simulator bypass (`options = "klu bypass=1"` in both configurations), which skips the evaluation of a device whose terminals have not moved. One standby run at ff fell from 170 to 138 s of CPU and one qcrit run at tt from 49 to 42 s, with standby moving by 0.03% and every critical charge unchanged (`signoff sim ... standby qcrit --corner ff` and `qcrit --corner tt`, with and without the option, schematic and extracted tile).
+2. Short windows from the sleep pin: the first edge of every macro bench 2 us after the start instead of 4.2, sleeps of 8 us instead of the 40 us standby entry, the standby bench's three clock cases in 35 us instead of 90, the retention bench on the written start with 10 us at the lowered rail instead of 50, a single wake-up in the wake bench, and the slice's first edge at 1.6 us. `bash .ci/run` in a fresh clone of 4e08ed0 then took 200.1 core-minutes (slice 44.4, qcrit in both configurations with its fault 43.3, pattern 31.8, read with its fault 17.5, model 12.6, write 12.3, march 9.3, retention 7.8, wake 6.1, hold_one 5.7, power 3.6, standby 2.8). A deep-retention study ran on two more cores of the same machine, so the load averaged 10 to 17 on 8 cores, and the CPU time of a run grows with the load.
+3. Three idle cycles instead of five and a 4 us sleep with the clock running in the pattern bench, and the macro's configuration on six cores beside the tile's two, so no more runs than cores.
