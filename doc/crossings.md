@@ -21,7 +21,7 @@ crossings/botkeep_crossings.toml defines the crossings, the same cells and bench
 
 ## Results
 
-`make crossings` on commit 025717c, whose circuits are this build's, with the tile's layout entry added to the crossings configuration so that qcrit runs on the extracted tile (extracted tile for qcrit, schematic macro for the rest). The ss_cold_high and ss_hot_low runs took the read and write decks at a 10 ns maximum step and the others at 5 ns, because the decks changed during the run (doc/notes/time-step.md). signoff judged each of the 38 cases, and every one met its row.
+`make crossings` on commit 025717c, before the sleep pin, with the tile's layout entry added to the crossings configuration so that qcrit runs on the extracted tile (extracted tile for qcrit, schematic macro for the rest). The ss_cold_high and ss_hot_low runs took the read and write decks at a 10 ns maximum step and the others at 5 ns, because the decks changed during the run (doc/notes/time-step.md). signoff judged each of the 38 cases, and every one met its row. The crossings have not been rerun since the control block gained the sleep pin, whose standby is now measured in sleep with the three clock cases.
 
 | Corner | qcrit | read_access | write_time | standby_leakage | Bit errors | Status |
 |---|---|---|---|---|---|---|

@@ -125,11 +125,11 @@ Critical charge at tt with a 500 ps strike grows almost in proportion to the rai
 
 ![Read access against supply at ss](read_supply.png)
 
-Read access at ss and 0 C falls from 134.6 ns at 0.6 V to 64.3, 44.3 and 35.0 ns at 0.65, 0.7 and 0.75 V. At 0.55 V, below the specification's rail, writes no longer finish and reads no longer trip the sense within the high phase, so that run read 32 of 64 bits wrong and gave no valid access time (note "Reads and writes fail at ss, 0 C and 0.55 V").
+Read access at ss and 0 C falls from 134.8 ns at 0.6 V to 64.2, 43.9 and 35.0 ns at 0.65, 0.7 and 0.75 V. At 0.55 V, below the specification's rail, writes no longer finish and reads no longer trip the sense within the high phase, so that run read 32 of 64 bits wrong and gave no valid access time (note "Reads and writes fail at ss, 0 C and 0.55 V").
 
 ![Standby leakage against temperature at ff](standby_temperature.png)
 
-Standby leakage at ff and 0.75 V is 12.4, 36.8, 141.6 and 386.1 pA a bit at 0, 25, 50 and 70 C, 31 times more from 0 to 70 C. The array is most of it at every temperature (2.2 of 3.2 nA for the macro at 0 C, 78.6 of 98.8 nA at 70 C).
+Standby leakage in sleep at ff and 0.75 V, the worst of clk parked low, parked high and running at 1 MHz, is 26.3, 49.3, 164.3 and 412.2 pA a bit at 0, 25, 50 and 70 C. At 70 C the cells are most of it (78.6 of 105.5 nA for the macro) and the running clock adds 21 pA a bit to the 391 pA with clk parked. At 0 C the running clock doubles the figure (26.3 against 14.3 pA with clk low), because the sleep latch's small clock gate then costs more than every leaking device together.
 
 The tile's layout is shown in "Tile layout".
 
@@ -160,7 +160,7 @@ The macro has a real-number SystemVerilog model, module botkeep in model/botkeep
 
 ## Runs
 
-Every datasheet run is `signoff sim` with `-j 3 --samples 0` and its own `--out` folder under build/datasheet/, whose spec/values.csv and spec/table.md hold the figures. `make plots` reads those files and writes the PNG files here. `make datasheet-runs` on commit c5621ef, which runs every line below, took 17.0 minutes and 34.2 CPU minutes on a machine shared with other runs, and gave the same figures as a first pass of the same commands. The CPU time of each command below is the user time of that first pass.
+Every datasheet run is `signoff sim` with `-j 3 --samples 0` and its own `--out` folder under build/datasheet/, whose spec/values.csv and spec/table.md hold the figures. `make plots` reads those files and writes the PNG files here. The critical-charge lines ran on commit c5621ef (the cell drawn without its MIM on 1a069f6), whose tile and critical-charge tool are those of today. The three read and standby lines ran again with the same commands on commit 32d51b8, with the sleep pin (the working tree differed from it only in the pending list), and their two plots were drawn from those runs with the plot script's own functions, because the critical-charge sweeps were not rerun. The CPU time of each command below is the user time of the first pass on c5621ef.
 
 | Target | Command | Folder | CPU time |
 |---|---|---|---|
@@ -169,9 +169,9 @@ Every datasheet run is `signoff sim` with `-j 3 --samples 0` and its own `--out`
 | make qcrit-drawn-without-mim | `signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs` in a patched copy | qcrit_drawn_without_mim | not timed |
 | make datasheet-runs | `signoff sim signoff/botkeep.toml qcrit --corner tt --at tau=250e-12,500e-12,750e-12` | qcrit_tau | 1.4 min |
 | make datasheet-runs | `signoff sim signoff/botkeep.toml qcrit --corner tt --at vdd=0.5,0.55,0.6,0.65,0.7,0.75` | qcrit_supply | 2.7 min |
-| make datasheet-runs | `signoff sim signoff/botkeep.toml read --corner ss --at vdd=0.6,0.65,0.7,0.75` | read_supply | 10.1 min with 0.55 V |
-| make datasheet-runs | `signoff sim signoff/botkeep.toml read --corner ss --at vdd=0.55` | read_supply_low | in the line above |
-| make datasheet-runs | `signoff sim signoff/botkeep.toml standby --corner ff --at temp=0,25,50,70` | standby_temperature | 11.0 min |
+| make datasheet-runs | `signoff sim signoff/botkeep.toml read --corner ss --at vdd=0.6,0.65,0.7,0.75` | read_supply | not timed |
+| make datasheet-runs | `signoff sim signoff/botkeep.toml read --corner ss --at vdd=0.55` | read_supply_low | not timed |
+| make datasheet-runs | `signoff sim signoff/botkeep.toml standby --corner ff --at temp=0,25,50,70` | standby_temperature | not timed |
 
 - signoff passes a parameter given with --at to a command bench as SIGNOFF_<PARAMETER>, so tau reaches the critical-charge tool as SIGNOFF_TAU. Without it the tool keeps its 500 ps.
 - The configuration without the MIM is written into build/datasheet/ by the make target. It includes the locked corners and rows and lists the copy as the tile's schematic, so signoff labels those figures "schematic" although they come from the extraction.
