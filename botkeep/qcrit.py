@@ -325,8 +325,10 @@ while stage lt 3
   if stage eq 2
     let charge = (lower + upper) / 2
   end
-  alterparam charge_units=$&charge
-  reset
+  * The strike's gain is altered in place. alterparam with reset gave the same charges to the
+  * last digit but read the tile again for every trial, a third of the run's CPU time.
+  let gain = charge * {quantum_fc!r} * 1e-15 / ({tau!r} * {TANK_VOLTAGE!r})
+  alter gstrike gain = $&gain
 
   * WINDOWS
   let window = {FIRST_WINDOW!r}

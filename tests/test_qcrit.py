@@ -170,6 +170,8 @@ def deck_strike(folder):
     deck = (folder / "qcrit_q_high.sp").read_text()
     resistance = float(re.search(r"^rtank tank 0 (\S+)$", deck, re.MULTILINE).group(1))
     gain = re.search(r"^gstrike .* \{charge_fc\*1e-15/\((\S+)\*", deck, re.MULTILINE).group(1)
+    altered = re.search(r"^  let gain = charge \* \S+ \* 1e-15 / \((\S+) \* ", deck, re.MULTILINE).group(1)
+    assert float(altered) == float(gain)
     return resistance * qcrit.TANK_CAPACITANCE, float(gain)
 
 

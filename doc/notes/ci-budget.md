@@ -29,6 +29,8 @@ Each row is one `signoff sim ... --samples 0` on the schematic, under `/usr/bin/
 
 The qcrit command at tt took 52.6 s of CPU (`signoff sim signoff/botkeep.toml qcrit --corner tt --samples 0`), 11.7 to 14.5 s a case. Each case is one ngspice session with 14 trials (two brackets and 12 halvings) and 27 transients in all for q_high (one window for 6 trials, two for 3, three for 5). Timed apart on the same deck (q_high at tt, with our own control block): loading the kit and the tile takes about 1.5 s, a `reset` after `alterparam` 0.24 s, a transient of a 1 us window 0.36 s, and one of a 16 us window 0.67 s. With 14 transients of 1 us, 8 of 4 us and 5 of 16 us, a case spends about 70% of its time in transients, 20% in the 14 resets and 10% in loading the kit. The step counts and the method were not changed.
 
+The search now alters the strike's gain in place instead of `alterparam` and `reset`. Run side by side on the same loaded machine, a qcrit run at tt took 41.7 s of CPU against 63.3 s, and the four cases at tt and in mismatch samples 1 and 2 gave the same charges to the last digit (`signoff sim signoff/botkeep.toml qcrit --corner tt --samples 2`, extracted tile).
+
 ## Attempts at the 150 core-minute budget
 
 1. Simulator bypass (`options = "klu bypass=1"` in both configurations), which skips the evaluation of a device whose terminals have not moved. One standby run at ff fell from 170 to 138 s of CPU and one qcrit run at tt from 49 to 42 s, with standby moving by 0.03% and every critical charge unchanged (`signoff sim ... standby qcrit --corner ff` and `qcrit --corner tt`, with and without the option, schematic and extracted tile).
