@@ -5,16 +5,16 @@ Botkeep is a 256-bit (16 words of 16 bits) near-threshold SRAM macro for an alwa
 Every block is a hand-written SPICE subcircuit on the kit's transistors. The array, the tile and the whole-macro benches are typed out by short scripts, which are committed beside their output.
 
 ```
-            clk ce we                a[3:0]                 d[15:0]
+        clk ce we sleep              a[3:0]                 d[15:0]
                |                        |                       |
         +--------------+        +---------------+     +-------------------+
         | botkeep_ctrl |--pchb->| botkeep_      |     | botkeep_column x16|
-        | ce/we latches|--wclkb>| decoder       |     | data latch,       |
-        | vact header  |--rclkb>| latches, NOR2 |     | precharge, bitline|
-        | clocks,      |        | predecode,    |     | keepers, write    |
+        | ce/we/sleep  |--wclkb>| decoder       |     | data latch,       |
+        | latches, vact|--rclkb>| latches, NOR2 |     | precharge, bitline|
+        | header,      |        | predecode,    |     | keepers, write    |
         | replica wl   |--wclk--|---------------|---->| drivers           |
         +--------------+        | NAND2 + NOR2  |     +-------------------+
-               | vact, sleep    | wl drivers    |        bl  blb  rbl
+               | vact, asleep   | wl drivers    |        bl  blb  rbl
                |                +---------------+         |    |    |
                |                  wwl[16] rwl[16]    +-------------------+
                |                        +----------->| botkeep_array     |
@@ -23,7 +23,7 @@ Every block is a hand-written SPICE subcircuit on the kit's transistors. The arr
                |                                     +-------------------+
                |                                              rbl
                |                                     +-------------------+
-               +--rclk, pch, sleep------------------>| botkeep_sense x16 |--> q[15:0]
+               +--rclk, pch, asleep----------------->| botkeep_sense x16 |--> q[15:0]
                                                      +-------------------+
 ```
 
