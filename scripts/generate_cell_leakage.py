@@ -182,6 +182,7 @@ def bench(text):
         out.append(f"meas tran split_{state} find split at={stop:.0f}n\n")
         out.append(f"if split_{state} < least_split\n  let least_split = split_{state}\nend\n")
     out.append("echo \"least_split_v = $&least_split\"\n")
+    out.append("\n* RUN COST\nshell python3 $ROOT/botkeep/run_cost.py probe\n")
     out.append(".endc\n.end\n")
     return "".join(out)
 

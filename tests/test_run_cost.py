@@ -234,3 +234,15 @@ def test_total_over_the_budget_is_open_only_under_its_row(limit, pending, code, 
                               extra=["--limit-bytes", "4.5e8", "--pending", str(CASES / pending)])
     assert completed.returncode == code, completed.stderr
     assert message in completed.stdout + completed.stderr
+
+
+# DECKS
+def test_every_signoff_deck_prints_its_record():
+    import tomllib
+    decks = []
+    for config in sorted((ROOT / "signoff").glob("*.toml")):
+        decks += [bench["deck"] for bench in tomllib.loads(config.read_text()).get("bench", []) if "deck" in bench]
+    assert decks
+    for deck in decks:
+        control = (ROOT / deck).read_text().split(".control", 1)[1]
+        assert "shell python3 $ROOT/botkeep/run_cost.py probe\n.endc" in control, deck
