@@ -29,36 +29,40 @@ Every block is a hand-written SPICE subcircuit on the kit's transistors. The arr
 
 ## Results
 
-Run: `bash .ci/run` in a fresh clone of commit 7f1163a with an empty HOME, which runs `signoff run` on both configurations and ends in SIGNOFF PASS for each. Critical charge comes from the extracted tile. Every other figure comes from the schematic macro (transistors with junction areas), whose array carries the wire loads extracted from the drawn cell. The model's row compares the model with a whole-macro read on transistors at each corner.
+Run: `bash .ci/run` in a fresh clone of commit 151a418 with an empty HOME, which runs `signoff run` on both configurations. The tile's configuration ends in SIGNOFF PASS. The macro's ends in SIGNOFF OPEN, because its own standby goal of 250 pA a bit is missed and stands in signoff/pending. Critical charge comes from the extracted tile. Every other figure comes from the schematic macro (transistors with junction areas), whose array carries the wire loads extracted from the drawn cell. The model's row compares the model with a whole-macro read on transistors at each corner. Later commits changed the critical-charge search, which gave the same charges to the last digit, the cell leakage deck's cost record and the docs.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | Critical charge, weakest of four cases, 500 ps pulse, 0.6 V | at least 2.0 fC | 16.39 fC (16.39 to 19.70 over the five corners) | sf | extracted tile |
 | Critical charge, stretch | at least 3.0 fC | 16.39 fC | sf | extracted tile |
-| Critical-charge spread, 30 fixed-seed samples | at most 10% | 1.86% | tt | extracted tile |
+| Critical-charge spread, 30 fixed-seed samples | at most 10% | 1.85% | tt | extracted tile |
 | Guaranteed critical charge (own row, datasheet) | at least 8 fC | 16.39 fC | sf | extracted tile |
-| Read access, clock edge to the last q at 50% | at most 200 ns | 134.6 ns | ss, 0.6 V, 0 C | schematic |
-| Write, clock edge to the storage nodes crossing | at most 200 ns | 104.2 ns (restore to 0.9 vdd 507 ns) | ss, 0.6 V, 0 C | schematic |
-| Standby leakage a bit, the larger of clk parked low and high | at most 500 pA | 386.1 pA (384.9 with clk low) | ff, 0.75 V, 70 C | schematic |
-| Average power at 1 MHz, alternating reads and writes | at most 1 uW | 0.813 uW | tt, 0.65 V, 25 C | schematic |
+| Read access, clock edge to the last q at 50% | at most 200 ns | 134.8 ns | ss, 0.6 V, 0 C | schematic |
+| Write, clock edge to the storage nodes crossing | at most 200 ns | 104.5 ns (restore to 0.9 vdd 508 ns) | ss, 0.6 V, 0 C | schematic |
+| Standby leakage a bit in sleep, worst of clk parked low, parked high and running | at most 500 pA | 412.2 pA (391.1 clk low, 390.7 clk high) | ff, 0.75 V, 70 C | schematic |
+| Standby goal (own row) | at most 250 pA | 412.2 pA, missed, pending | ff, 0.75 V, 70 C | schematic |
+| Cell leakage at standby bias (own row) | at most 400 pA | 305.5 pA, of which the off pull-up 273 pA | ff, 0.75 V, 70 C | schematic |
+| Average power at 1 MHz, alternating reads and writes, every write flipping its word | at most 1 uW | 0.849 uW | tt, 0.65 V, 25 C | schematic |
 | March, every word both polarities | 0 bit errors | 0 of 512 | tt | schematic |
-| Pattern with idle cycles, standby at both clock levels and wake-ups | 0 bit errors | 0 of 272 at each corner | five corners | schematic |
+| Pattern with idle cycles, sleep with the clock running, parked low and parked high, and wake-ups | 0 bit errors | 0 of 384 at each corner | five corners | schematic |
+| Wake-up: first write and read 2 us after sleep falls, vact drained (own rows) | 0 bit errors, within 2000 ns | 0 of 48, 1975.6 to 1978.6 ns | five corners | schematic |
+| Read of ones with a 20 us high phase (own rows) | 0 bit errors | 0 of 48 | ff at 0.6 and 0.75 V, fs 70 C, sf | schematic |
 | Retention at 0.5 V and 70 C (stretch) | 0 bit errors | 0 of 80 at each corner | five corners | schematic |
-| Model read access against the transistors | at most 15% | 3.97% (22.92 against 23.87 ns), 0.30 to 1.34% at the other corners | tt | model against schematic |
-| Read access, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 101.1 to 164.0 ns | ss and fs | schematic |
-| Write, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 110.4 to 171.3 ns | ss and fs | schematic |
-| Read of ones over a full high phase (own rows) | 0 bit errors | 0 | ff at 0.6 and 0.75 V, sf | schematic |
-| Slice read access, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 178.4 ns | ss (fs lower) | schematic |
-| Slice write, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 175.8 ns | fs (ss lower) | schematic |
-| Tile DRC (KLayout and Magic's full rules), LVS, layout fault | clean, match, caught | clean, 270 devices and 21 ports match, caught | | drawn tile |
-| Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.78 fC (ss) and fails, with the slow read stack read access reads 430.3 ns (ss) against 134.6 and fails | ss | extracted tile, schematic |
+| Model read access against the transistors | at most 15% | 1.67% (22.94 against 23.33 ns), 0.37 to 1.42% at the other corners | tt | model against schematic |
+| Read access, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 103.5 to 176.6 ns | ss and fs | schematic |
+| Write, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 114.6 to 165.4 ns | ss and fs | schematic |
+| Slice read access, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 184.2 ns | ss (fs lower) | schematic |
+| Slice write, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 165.2 ns | fs (ss lower) | schematic |
+| Tile DRC (KLayout and Magic's full rules), LVS, layout fault | clean, match, caught | clean, match, caught | | drawn tile |
+| Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.78 fC (ss) and fails, with the slow read stack read access reads 430.7 ns (ss) against 134.8 and fails | ss | extracted tile, schematic |
 
-The macro's own rows hold the whole-macro mismatch samples 10% inside the specification's 200 ns, because new samples move them by 20 ns or more. The one-column slice (doc/slice.md) gives a figure for the weakest of 256 cells that the netlist order does not reshuffle.
+The macro's own rows hold the whole-macro mismatch samples 10% inside the specification's 200 ns, because new samples move them by 20 ns or more. The sleep pin added devices to the control block, so every sample is a new draw: the read at ss sample 2 went from 164.0 to 176.6 ns. The one-column slice (doc/slice.md) gives a figure for the weakest of 256 cells that the netlist order does not reshuffle.
 
-- Standby leakage at ff splits into the array (78.6 nA, one cell in each state times 128), the control block alone (14.5 nA) and the rest of the periphery (5.7 nA), with clk parked high.
-- The pattern bench measured read access of 24.3 ns at tt, 137.7 ns at ss, 9.3 ns at ff, 132.1 ns at sf and 100.8 ns at fs, and a least gap of 3.7 ns (ff) from a write wordline falling to precharge returning. Every cell's |q - qb| was within 0.4 mV of vdd at the start of every bench's measured window.
-- Read and write figures hold within 1% with the maximum step divided by five (doc/notes/time-step.md). Each block's shortest bench met every row at the crossings of the supply, temperature and passive ranges (doc/crossings.md).
-- The whole CI took 26.2 minutes on 8 cores for that commit, 1557 s of it from the tests onward. The macro's rows took 1368 s and its two planted faults 139 s.
+- Standby leakage in sleep at ff splits into the array (78.6 nA, one cell in each state times 128), the control block alone (15.8 nA with clk parked, 21.2 nA with the clock running) and the rest of the periphery (5.6 nA).
+- The pattern bench measured read access of 24.4 ns at tt, 139.2 ns at ss, 9.8 ns at ff, 132.6 ns at sf and 91.9 ns at fs, and a least gap of 3.7 ns (ff) from a write wordline falling to precharge returning. vact was below 1.1 mV before every wake-up, and every cell's |q - qb| was within 0.4 mV of vdd at the start of every bench's measured window.
+- The wake bench found vact at 95% of vdd 54 ns (ff) to 1049 ns (ss) after sleep fell, and its first read after the wake-up took 127.6 ns at ss, at full speed.
+- In the 20 us reads of ones an rbl holding a one fell by at most 0.47 mV at ff and 0.14 mV at fs 70 C, but by 109 mV at sf, where the slow precharge PMOS leaks less than the fast read stacks draw. q stayed correct.
+- CI took 194.1 core-minutes of CPU against a budget of 150 (pending, doc/notes/ci-budget.md), and its largest run held 1.67 GB against a goal of 1 GB (pending, doc/notes/run-memory.md). The wall time was 34 minutes on 8 cores.
 
 ## Running it
 
@@ -66,7 +70,7 @@ On a fresh machine, `bash .ci/run` installs what the project needs, rebuilds the
 
 | Command | What it does |
 |---|---|
-| `make test` | runs the model's self-checking testbench (`make model-test`) and the project's own tests (pytest: the critical-charge tool, the bench measurements, the model bench and the datasheet's reader) |
+| `make test` | runs the model's self-checking testbench (`make model-test`) and the project's own tests (pytest: the critical-charge tool, the bench measurements, the model bench, the run-cost tool and the datasheet's reader) |
 | `make model-test` | runs the model's self-checking testbench in Icarus Verilog |
 | `make signoff` | runs `signoff run` on each configuration in signoff/ |
 | `make devices` | prints the drain current a um of every device flavour and length used, at each corner |
@@ -74,6 +78,8 @@ On a fresh machine, `bash .ci/run` installs what the project needs, rebuilds the
 | `make picture` | renders doc/tile.png from that GDS with KLayout |
 | `make check-generated` | regenerates the array, tile, slice and benches and fails if they differ from the committed ones |
 | `make slice` | types out the one-column slice from the macro and the array |
+| `make cell-leakage`, `make retention-benches` | type out the cell leakage bench and the deep-retention study benches from the cell netlist |
+| `make retention-study` | runs the deep-retention study on a 32-cell slice at the five corners, outside CI (doc/notes/deep-retention.md) |
 | `make crossings` | runs the shortest benches once at the crossings of the specification's ranges, outside CI |
 | `make qcrit-with-mim`, `make qcrit-without-mim`, `make qcrit-drawn-without-mim` | critical charge of the extracted tile at the five corners, as drawn, with the MIM removed from a copy of the extraction, and drawn without its MIM, outside CI |
 | `make datasheet-runs` | the datasheet's sweeps of critical charge, read access and standby leakage, outside CI |
