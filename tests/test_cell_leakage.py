@@ -1,3 +1,4 @@
+import os
 import importlib.util
 import subprocess
 from pathlib import Path
@@ -23,7 +24,11 @@ def run_bench(tmp_path, cell_text, vdd=0.75):
     header = f".param vdd={vdd}\n.temp 25\n" + devices
     path = tmp_path / "cell_leakage.sp"
     path.write_text(deck[0] + header + "".join(deck[1:]))
-    return subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
+    # signoff gives a deck the project's root as ROOT, which its run-cost line needs, and runs
+    # ngspice line-buffered, without which that line's output can land inside a figure's line
+    environment = {**os.environ, "ROOT": str(ROOT)}
+    return subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(path)], capture_output=True, text=True,
+                          cwd=tmp_path, env=environment)
 
 
 # KNOWN CURRENTS

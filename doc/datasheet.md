@@ -59,34 +59,41 @@ The clock runs from a stopped clock to 1 MHz. The setup and hold figures are tho
 
 ## Results
 
-The signed-off figures come from `bash .ci/run` in a fresh clone of commit 7f1163a, which runs `signoff run` on both configurations (the CI run). Critical charge comes from the extracted tile. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. The model's figures are in "Model" below.
+The signed-off figures come from `bash .ci/run` in a fresh clone of commit 151a418, which runs `signoff run` on both configurations (the CI run). Critical charge comes from the extracted tile. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. The model's figures are in "Model" below.
 
 | Figure | Condition | Value | Run | Source |
 |---|---|---|---|---|
 | Critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.39 fC (sf), up to 19.70 fC | CI run | extracted tile |
-| Critical-charge spread, sigma over mean of 30 samples | tt, 0.6 V | 1.86% | CI run | extracted tile |
+| Critical-charge spread, sigma over mean of 30 samples | tt, 0.6 V | 1.85% | CI run | extracted tile |
 | Guaranteed critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.39 fC (sf), at least 8 fC guaranteed | CI run | extracted tile |
-| Read access | ss, 0.6 V, 0 C | 134.6 ns | CI run | schematic |
-| Write to the storage nodes crossing | ss, 0.6 V, 0 C | 104.2 ns | CI run | schematic |
-| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 507 ns | CI run | schematic |
-| Standby leakage a bit | ff, 0.75 V, 70 C | 386.1 pA | CI run | schematic |
-| Average power, alternating reads and writes | tt, 0.65 V, 25 C, 1 MHz | 0.813 uW | CI run | schematic |
+| Read access | ss, 0.6 V, 0 C | 134.8 ns | CI run | schematic |
+| Write to the storage nodes crossing | ss, 0.6 V, 0 C | 104.5 ns | CI run | schematic |
+| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 508 ns | CI run | schematic |
+| Standby leakage a bit in sleep, worst of clk parked low, parked high and running at 1 MHz | ff, 0.75 V, 70 C | 412.2 pA (391.1 clk low, 390.7 clk high) | CI run | schematic |
+| Cell leakage at standby bias, mean of the two states | ff, 0.75 V, 70 C | 305.5 pA, of which the off pull-up 273 pA | CI run | schematic |
+| Average power, alternating reads and writes, every write flipping its word | tt, 0.65 V, 25 C, 1 MHz | 0.849 uW | CI run | schematic |
 | March, every word in both polarities | tt | 0 of 512 bits wrong | CI run | schematic |
-| Pattern with idle cycles, standby and wake-ups | five corners | 0 of 272 bits wrong at each | CI run | schematic |
+| Pattern with idle cycles, sleep with the clock running, parked low and parked high, and wake-ups | five corners | 0 of 384 bits wrong at each | CI run | schematic |
+| Wake-up, first write and read 2 us after sleep falls with vact drained | five corners | 0 of 48 bits wrong at each | CI run | schematic |
+| vact at 95% of vdd after sleep falls | five corners | 54 ns (ff) to 1049 ns (ss) | CI run | schematic |
+| Read of ones with a 20 us high phase | ff 70 C at 0.6 and 0.75 V, fs 70 C, sf | 0 of 48 bits wrong at each | CI run | schematic |
 | Retention | 0.5 V, 70 C, five corners | 0 of 80 bits wrong at each | CI run | schematic |
-| Read access, 3 mismatch samples | ss and fs | 101.1 to 164.0 ns | CI run | schematic |
-| Write, 3 mismatch samples | ss and fs | 110.4 to 171.3 ns | CI run | schematic |
-| Slice read access, mean plus 3 sigma of 30 samples | ss | 178.4 ns | CI run | schematic |
-| Slice write, mean plus 3 sigma of 30 samples | fs | 175.8 ns | CI run | schematic |
-| Model read access against the transistors | five corners | 3.97% at tt, at most 1.34% elsewhere | CI run | model against schematic |
+| Read access, 3 mismatch samples | ss and fs | 103.5 to 176.6 ns | CI run | schematic |
+| Write, 3 mismatch samples | ss and fs | 114.6 to 165.4 ns | CI run | schematic |
+| Slice read access, mean plus 3 sigma of 30 samples | ss | 184.2 ns | CI run | schematic |
+| Slice write, mean plus 3 sigma of 30 samples | fs | 165.2 ns | CI run | schematic |
+| Model read access against the transistors | five corners | 1.67% at tt, at most 1.42% elsewhere | CI run | model against schematic |
 | Critical charge with the MIM removed from the extraction | 500 ps, 0.6 V, five corners | 6.56 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
 | Critical charge of the cell drawn without its MIM | 500 ps, 0.6 V, five corners | 4.78 fC (ss), up to 7.10 fC | make qcrit-drawn-without-mim | extracted tile, drawn without MIM |
 | Critical charge against strike time constant | tt, 0.6 V, 250 to 750 ps | 17.41 to 18.39 fC | make datasheet-runs | extracted tile |
 | Critical charge against supply | tt, 500 ps, 0.5 to 0.75 V | 14.70 to 22.98 fC | make datasheet-runs | extracted tile |
-| Read access against supply | ss, 0 C, 0.6 to 0.75 V | 134.6 down to 35.0 ns | make datasheet-runs | schematic |
-| Standby leakage a bit against temperature | ff, 0.75 V, 0 to 70 C | 12.4 up to 386.1 pA | make datasheet-runs | schematic |
+| Read access against supply | ss, 0 C, 0.6 to 0.75 V | 134.8 down to 35.0 ns | make datasheet-runs | schematic |
+| Standby leakage a bit in sleep against temperature | ff, 0.75 V, 0 to 70 C | 26.3 up to 412.2 pA | make datasheet-runs | schematic |
 
-The last six rows come from the datasheet's own runs. The cell drawn without its MIM ran on commit 1a069f6 (with the model bench's standby change not yet committed, which the critical-charge bench does not use), and the others on commit c5621ef, whose circuits, benches and critical-charge tool are those of the CI run. The critical-charge tool there only gained the option for the strike's time constant, and the run at 500 ps repeats the CI run's figures to the last digit.
+- The CI run's cost table failed after both sign-offs had finished, because the cell leakage deck printed no record of its CPU time. That deck was mended in a later commit, which also made the critical-charge search alter the strike's gain in place. The same charges came out to the last digit at tt and in two mismatch samples.
+- In the 20 us reads of ones an rbl holding a one fell by 0.47 mV at ff and 0.14 mV at fs 70 C, and by 109 mV at sf, where the slow precharge PMOS leaks less than the fast read stacks draw. No bit was wrong, but a high phase longer than 20 us has not been run.
+
+The last six rows come from the datasheet's own runs. The cell drawn without its MIM ran on commit 1a069f6, and the other critical-charge rows on commit c5621ef, whose tile and critical-charge method are those of the CI run; the run at 500 ps repeats the CI run's figures to the last digit. The read and standby sweeps ran again on commit 32d51b8, with the sleep pin.
 
 ## The cell with and without its MIM
 
@@ -143,20 +150,20 @@ We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps s
 
 ## Model
 
-The macro has a real-number SystemVerilog model, module botkeep in model/botkeep.sv, for an integrator's simulation. Its ports are the macro's, with the supply as a real input and the standby current and write time as real outputs. At each corner the command bench `model` simulates the blocks alone with their loads, writes the model's parameter file from them, and compares the model's read in Icarus with a whole-macro read on transistors from the same written state. model/README.md gives the equations.
+The macro has a real-number SystemVerilog model, module botkeep in model/botkeep.sv, for an integrator's simulation. Its ports are the macro's, sleep included, with the supply as a real input and the standby current, the write time and the latched sleep (asleep) as outputs. It reports an access within the wake-up time with $error and makes q and the addressed word unknown, and it drives q unknown from the read edge plus the clock-to-read-clock delay until the access time on reads of zeros onto a low q, where the transistors can glitch. At each corner the command bench `model` simulates the blocks alone with their loads, writes the model's parameter file from them, and compares the model's read in Icarus with a whole-macro read on transistors from the same written state. model/README.md gives the equations.
 
 | Corner | Model access | Transistor access | Error | Model write | Model standby a bit |
 |---|---|---|---|---|---|
-| tt, 0.65 V, 25 C | 22.92 ns | 23.87 ns | 3.97% | 18.94 ns | 9.15 pA |
-| ss, 0.6 V, 0 C | 136.51 ns | 134.70 ns | 1.34% | 97.47 ns | 7.08 pA |
-| ff, 0.75 V, 70 C | 9.17 ns | 9.23 ns | 0.61% | 6.01 ns | 402.78 pA |
-| sf, 0.6 V, 70 C | 136.08 ns | 135.52 ns | 0.41% | 27.48 ns | 56.60 pA |
-| fs, 0.6 V, 0 C | 88.29 ns | 88.03 ns | 0.30% | 108.96 ns | 30.66 pA |
+| tt, 0.65 V, 25 C | 22.94 ns | 23.33 ns | 1.67% | 19.04 ns | 9.31 pA |
+| ss, 0.6 V, 0 C | 136.76 ns | 134.84 ns | 1.42% | 97.79 ns | 8.02 pA |
+| ff, 0.75 V, 70 C | 9.15 ns | 9.21 ns | 0.61% | 5.99 ns | 408.15 pA |
+| sf, 0.6 V, 70 C | 137.63 ns | 136.52 ns | 0.81% | 27.51 ns | 57.37 pA |
+| fs, 0.6 V, 0 C | 88.67 ns | 88.34 ns | 0.37% | 109.16 ns | 31.05 pA |
 
-- Every figure comes from the CI run. The specification holds the model within 15% of the transistors, and the worst corner is tt at 3.97%.
-- The transistor access here is the model bench's own whole-macro read of two words, so it is not the read-access row's figure (134.65 ns at ss), though the two agree within 0.05 ns there.
-- The model's standby at ff is 402.78 pA a bit against 386.05 pA from the standby bench on the whole macro, 4.3% higher. Its deck holds the periphery alone and one cell of each state (model/README.md). We have not split the difference.
-- The model's write time at ss is 97.47 ns against 104.19 ns from the write bench on the whole macro, 6.5% lower. Its column deck replays the wordline edge sampled in the control and decoder deck. No row holds the model's write time or standby, and we have not split these differences either.
+- Every figure comes from the CI run. The specification holds the model within 15% of the transistors, and the worst corner is tt at 1.67%.
+- The transistor access here is the model bench's own whole-macro read of two words, so it is not the read-access row's figure (134.80 ns at ss), though the two agree within 0.04 ns there.
+- The model's standby at ff is 408.15 pA a bit, the worse of clk parked low and high, against 391.1 pA with clk parked from the standby bench on the whole macro. Its deck holds the periphery alone and one cell of each state (model/README.md). We have not split the difference.
+- The model's write time at ss is 97.79 ns against 104.48 ns from the write bench on the whole macro, 6.4% lower. Its column deck replays the wordline edge sampled in the control and decoder deck. No row holds the model's write time or standby, and we have not split these differences either.
 
 ## Runs
 
