@@ -100,15 +100,15 @@ Each deck saves only the vectors that its measures read (.save), since ngspice a
 
 ## Results
 
-Every figure here comes from the model against the schematic blocks and macro. The tt row comes from `signoff sim signoff/botkeep.toml model --corner tt` on commit 1fa1910, whose parameter file is tests/cases/model_params_tt.txt. The ss row comes from the same command with `--corner ss` on commit 4dd3ed4, the first with the sleep pin, whose control block had a short sleep PMOS in its ce-enable gate (standby figures only may differ). The other three rows come from the CI run, `bash .ci/run` in a fresh clone of commit 7f1163a, before the sleep pin, and have not been rerun since. The figures are the last lines of spec/model/CORNER/command.log in each run folder.
+Every figure here comes from the model against the schematic blocks and macro, in the CI run: `bash .ci/run` in a fresh clone of commit 151a418, with the sleep pin. The figures are the last lines of spec/model/CORNER/command.log in its run folder. tests/cases/model_params_tt.txt was written by the same bench at tt on commit 1fa1910, whose tt figures were 22.996, 23.307 and 1.33%.
 
-| Corner | Run | t_access_model_ns | t_access_transistors_ns | read_error_pct | t_rbl_model_ns | t_rbl_column_ns | t_write_model_ns | standby_pa_per_bit_model |
-|---|---|---|---|---|---|---|---|---|
-| tt, 0.65 V, 25 C | 1fa1910 | 22.996 | 23.307 | 1.33 | 7.787 | 7.960 | 19.001 | 9.18 |
-| ss, 0.6 V, 0 C | 4dd3ed4 | 136.93 | 134.97 | 1.45 | 47.536 | 48.810 | 97.833 | 7.12 |
-| ff, 0.75 V, 70 C | 7f1163a | 9.172 | 9.228 | 0.61 | 2.232 | 2.481 | 6.005 | 402.78 |
-| sf, 0.6 V, 70 C | 7f1163a | 136.07 | 135.52 | 0.41 | 10.852 | 11.202 | 27.479 | 56.60 |
-| fs, 0.6 V, 0 C | 7f1163a | 88.287 | 88.027 | 0.30 | 18.124 | 19.148 | 108.96 | 30.66 |
+| Corner | t_access_model_ns | t_access_transistors_ns | read_error_pct | t_rbl_model_ns | t_rbl_column_ns | t_write_model_ns | standby_pa_per_bit_model |
+|---|---|---|---|---|---|---|---|
+| tt, 0.65 V, 25 C | 22.938 | 23.328 | 1.67 | 7.716 | 7.977 | 19.039 | 9.31 |
+| ss, 0.6 V, 0 C | 136.756 | 134.838 | 1.42 | 48.107 | 48.930 | 97.786 | 8.02 |
+| ff, 0.75 V, 70 C | 9.151 | 9.207 | 0.61 | 2.190 | 2.497 | 5.989 | 408.15 |
+| sf, 0.6 V, 70 C | 137.627 | 136.519 | 0.81 | 11.004 | 11.214 | 27.512 | 57.37 |
+| fs, 0.6 V, 0 C | 88.671 | 88.341 | 0.37 | 17.840 | 18.673 | 109.156 | 31.05 |
 
 On 7f1163a the same bench gave 22.920, 23.868 and 3.97% at tt, and 136.51, 134.70 and 1.34% at ss. At tt the transistors' access fell by 0.56 ns with the sleep-pin netlists while the model's rose by 0.08 ns. We have not traced the transistors' change. On 4dd3ed4 the tt run gave the same access figures within 0.01 ns and 13.17 pA a bit of standby, which the long ce-enable PMOS of 1fa1910 brought to 9.18.
 
