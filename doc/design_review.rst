@@ -183,8 +183,9 @@ changed after the review, the fix column says what was built.
      - A read of ones with clk then held high. rbl floats with precharge off and could droop to the
        sense trip.
      - not a fault as found
-     - No keeper. The off lvt precharge device holds rbl, and the clock range is stated as a
-       stopped clock to 1 MHz.
+     - No keeper. The off lvt precharge device holds rbl at ff and fs. At sf it does not: an rbl
+       holding a one fell 109 mV in 20 us, with every bit still right (doc/notes/rbl-droop-sf.md).
+       The clock range is stated as a stopped clock to 1 MHz, with 20 us the longest high phase run.
      - hold_one bench, a read of ones with a 20 us high phase at ff 70 C at 0.6 and 0.75 V, fs
        70 C and sf (rows read_hold_one, read_hold_one_sf, read_hold_one_fs); it prints
        rbl_droop_mv
