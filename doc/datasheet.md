@@ -59,7 +59,7 @@ The clock runs from a stopped clock to 1 MHz. The setup and hold figures are tho
 
 ## Results
 
-The signed-off figures come from `bash .ci/run` in a fresh clone of commit 151a418, which runs `signoff run` on both configurations (the CI run). Critical charge comes from the extracted tile. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. The model's figures are in "Model" below.
+The signed-off figures come from `bash .ci/run` in a fresh clone of commit 11390a5, which runs `signoff run` on both configurations and passed (the CI run). Critical charge comes from the extracted tile. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. The model's figures are in "Model" below.
 
 | Figure | Condition | Value | Run | Source |
 |---|---|---|---|---|
@@ -90,7 +90,7 @@ The signed-off figures come from `bash .ci/run` in a fresh clone of commit 151a4
 | Read access against supply | ss, 0 C, 0.6 to 0.75 V | 134.8 down to 35.0 ns | make datasheet-runs | schematic |
 | Standby leakage a bit in sleep against temperature | ff, 0.75 V, 0 to 70 C | 26.3 up to 412.2 pA | make datasheet-runs | schematic |
 
-- The CI run's cost table failed after both sign-offs had finished, because the cell leakage deck printed no record of its CPU time. That deck was mended in a later commit, which also made the critical-charge search alter the strike's gain in place. The same charges came out to the last digit at tt and in two mismatch samples.
+- An earlier fresh-clone run on commit 151a418, before the critical-charge search altered the strike's gain in place, gave every row the same figure.
 - In the 20 us reads of ones an rbl holding a one fell by 0.47 mV at ff and 0.14 mV at fs 70 C, and by 109 mV at sf, where the slow precharge PMOS leaks less than the fast read stacks draw. No bit was wrong, but a high phase longer than 20 us has not been run.
 
 The last six rows come from the datasheet's own runs. The cell drawn without its MIM ran on commit 1a069f6, and the other critical-charge rows on commit c5621ef, whose tile and critical-charge method are those of the CI run; the run at 500 ps repeats the CI run's figures to the last digit. The read and standby sweeps ran again on commit 32d51b8, with the sleep pin.

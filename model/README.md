@@ -100,7 +100,7 @@ Each deck saves only the vectors that its measures read (.save), since ngspice a
 
 ## Results
 
-Every figure here comes from the model against the schematic blocks and macro, in the CI run: `bash .ci/run` in a fresh clone of commit 151a418, with the sleep pin. The figures are the last lines of spec/model/CORNER/command.log in its run folder. tests/cases/model_params_tt.txt was written by the same bench at tt on commit 1fa1910, whose tt figures were 22.996, 23.307 and 1.33%.
+Every figure here comes from the model against the schematic blocks and macro, in the CI run: `bash .ci/run` in a fresh clone of commit 11390a5, with the sleep pin (the same figures as the earlier run on 151a418). The figures are the last lines of spec/model/CORNER/command.log in its run folder. tests/cases/model_params_tt.txt was written by the same bench at tt on commit 1fa1910, whose tt figures were 22.996, 23.307 and 1.33%.
 
 | Corner | t_access_model_ns | t_access_transistors_ns | read_error_pct | t_rbl_model_ns | t_rbl_column_ns | t_write_model_ns | standby_pa_per_bit_model |
 |---|---|---|---|---|---|---|---|
