@@ -29,3 +29,16 @@ The slice decks keep their 10 ns step. The step divided by five moved each figur
 
 ## Not rerun
 The pattern, march, retention and standby benches take 50 ns steps through their long standbys. Their gating figures are bit counts and leakage, not times, and were not rerun at a finer step. The access times that the pattern bench prints gate nothing.
+
+## Wake bench
+
+The wake bench runs at the long 50 ns maximum step, because its row figures are bit counts and the wake-up time, which the bench's own edges set. At ss, sample 0, with the step divided by five (`signoff sim signoff/botkeep.toml wake --corner ss --samples 0 --at max_step_divisor=1,5`, schematic, commit 11390a5 with the docs after it):
+
+| Figure | 50 ns | 10 ns | Change |
+|---|---|---|---|
+| t_wake_ns (row) | 1975.57 | 1975.57 | 0% |
+| t_vact_ready_ns | 1048.59 | 1039.08 | 0.9% |
+| t_write_ns, first access after the wake-up | 104.98 | 104.03 | 0.9% |
+| t_access_ns, first read after the wake-up | 127.57 | 129.65 | 1.6% |
+
+The first read's access time moves by more than 1% at the long step. No row holds it, and the read bench's own figure at its 5 ns step is the one the datasheet states. The pattern, hold_one, retention and standby benches were not rerun at a finer step; their figures are bit counts and leakage.
