@@ -221,8 +221,8 @@ changed after the review, the fix column says what was built.
        first edge of every bench comes 2 us after the start instead of 4.2. No corner, sample,
        row or fault was dropped.
      - CI prints the CPU minutes of each bench and configuration and the largest run's memory, from
-       a record that every run prints (doc/notes/ci-budget.md); 171.1 core-minutes in the last
-       fresh-clone run, still over 150 and in the pending list
+       a record that every run prints (doc/notes/ci-budget.md); 158.9 to 171.1 core-minutes in the
+       last two fresh-clone runs, still over 150 and in the pending list
    * - 28
      - Area. The reservoir plates in the corner put the macro over 80 um2 a bit.
      - minor

@@ -62,7 +62,7 @@ The macro's own rows hold the whole-macro mismatch samples 10% inside the specif
 - The pattern bench measured read access of 24.4 ns at tt, 139.2 ns at ss, 9.8 ns at ff, 132.6 ns at sf and 91.9 ns at fs, and a least gap of 3.7 ns (ff) from a write wordline falling to precharge returning. vact was below 1.1 mV before every wake-up, and every cell's |q - qb| was within 0.4 mV of vdd at the start of every bench's measured window.
 - The wake bench found vact at 95% of vdd 54 ns (ff) to 1049 ns (ss) after sleep fell, and its first read after the wake-up took 127.6 ns at ss, at full speed.
 - In the 20 us reads of ones an rbl holding a one fell by at most 0.47 mV at ff and 0.14 mV at fs 70 C, but by 109 mV at sf, where the slow precharge PMOS leaks less than the fast read stacks draw. q stayed correct.
-- CI took 171.1 core-minutes of CPU against a budget of 150 (pending, doc/notes/ci-budget.md), and its largest run held 1.67 GB against a goal of 1 GB (pending, doc/notes/run-memory.md). The wall time was 30 minutes on 8 cores, 1798 s from the tests onward.
+- CI took 171.1 core-minutes of CPU (158.9 in a later fresh-clone run of the same circuits and benches) against a budget of 150 (pending, doc/notes/ci-budget.md), and its largest run held 1.67 GB against a goal of 1 GB (pending, doc/notes/run-memory.md). The wall time was 30 minutes on 8 cores, 1798 s from the tests onward.
 
 ## Running it
 

@@ -36,4 +36,4 @@ The search now alters the strike's gain in place instead of `alterparam` and `re
 1. Simulator bypass (`options = "klu bypass=1"` in both configurations), which skips the evaluation of a device whose terminals have not moved. One standby run at ff fell from 170 to 138 s of CPU and one qcrit run at tt from 49 to 42 s, with standby moving by 0.03% and every critical charge unchanged (`signoff sim ... standby qcrit --corner ff` and `qcrit --corner tt`, with and without the option, schematic and extracted tile).
 2. Short windows from the sleep pin: the first edge of every macro bench 2 us after the start instead of 4.2, sleeps of 8 us instead of the 40 us standby entry, the standby bench's three clock cases in 35 us instead of 90, the retention bench on the written start with 10 us at the lowered rail instead of 50, a single wake-up in the wake bench, and the slice's first edge at 1.6 us. `bash .ci/run` in a fresh clone of 4e08ed0 then took 200.1 core-minutes (slice 44.4, qcrit in both configurations with its fault 43.3, pattern 31.8, read with its fault 17.5, model 12.6, write 12.3, march 9.3, retention 7.8, wake 6.1, hold_one 5.7, power 3.6, standby 2.8). A deep-retention study ran on two more cores of the same machine, so the load averaged 10 to 17 on 8 cores, and the CPU time of a run grows with the load.
 3. Three idle cycles instead of five and a 4 us sleep with the clock running in the pattern bench, and the macro's configuration on six cores beside the tile's two, so no more runs than cores. `bash .ci/run` in a fresh clone of 151a418, with nothing else running, then took 194.1 core-minutes (macro configuration 187.6 with its faults, tile 5.3, tests 1.1): slice 45.1, qcrit 31.9, pattern 29.6, read 15.5, write 12.4, model 11.7, march 8.7, retention 7.7, hold_one 6.2, wake 5.9, power 3.2, standby 2.6. Its cost table failed because the cell leakage deck printed no record, which is mended.
-4. The critical-charge search's in-place gain (below). `bash .ci/run` in a fresh clone of 11390a5 then took 171.1 core-minutes (macro configuration 165.6, tile 4.3, tests 1.1) and 30 minutes on 8 cores: pattern 27.5, qcrit 26.4 with 1.6 for its fault and 4.0 in the tile's configuration, slice 37.7, read 15.0 with 1.7 for its fault, model 11.2, write 11.0, march 8.9, retention 6.8, hold_one 5.4, wake 5.2, power 3.3, standby 2.6. The budget is still missed and stands in the pending list. The rest goes to reading about 3,000 kit transistors in every whole-macro run and about 1,100 in every slice run, and to the step counts of the accesses, so the next cuts are fewer runs of the slice (one deck for its read and write) and fewer accesses in the pattern bench.
+4. The critical-charge search's in-place gain (below). `bash .ci/run` in a fresh clone of 11390a5 then took 171.1 core-minutes (macro configuration 165.6, tile 4.3, tests 1.1) and 30 minutes on 8 cores: pattern 27.5, qcrit 26.4 with 1.6 for its fault and 4.0 in the tile's configuration, slice 37.7, read 15.0 with 1.7 for its fault, model 11.2, write 11.0, march 8.9, retention 6.8, hold_one 5.4, wake 5.2, power 3.3, standby 2.6. A last fresh-clone run on df47529, whose circuits, benches and tools are those of 11390a5, took 158.9 core-minutes and 28 minutes (macro 153.7, tile 4.4, tests 0.8), so the same work varies by about 7% from run to run. The budget is still missed and stands in the pending list. The rest goes to reading about 3,000 kit transistors in every whole-macro run and about 1,100 in every slice run, and to the step counts of the accesses, so the next cuts are fewer runs of the slice (one deck for its read and write) and fewer accesses in the pattern bench.
