@@ -131,7 +131,7 @@ def tile_connections(ports, node_q, node_qb):
             connections.append(port)
         elif re.fullmatch(r"[wr]wl\d*", port) or port == "vss":
             connections.append("0")
-        elif re.fullmatch(r"(bl|blb|rbl)\d*", port) or port == "vdd":
+        elif re.fullmatch(r"(bl|blb|rbl)\d*", port) or port in ("vdd", "vcell"):
             connections.append("vdd")
         else:
             raise QcritError(f"tile port {port} is no wordline, bitline, rail or struck node")

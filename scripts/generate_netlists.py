@@ -29,7 +29,7 @@ def array_netlist():
     for r in range(ROWS):
         lines.append(f"\n* ROW {r}\n")
         for c in range(COLUMNS):
-            lines.append(f"xcell_{r}_{c} wwl{r} rwl{r} bl{c} blb{c} rbl{c} q_{r}_{c} qb_{r}_{c} vdd vss botkeep_bitcell\n")
+            lines.append(f"xcell_{r}_{c} wwl{r} rwl{r} bl{c} blb{c} rbl{c} q_{r}_{c} qb_{r}_{c} vdd vdd vss botkeep_bitcell\n")
     lines.append("\n* WIRE LOADS\n")
     lines.append(f"* extracted from the tile, a {CELL_WIDTH_UM} x {CELL_HEIGHT_UM} um cell pitch\n")
     for r in range(ROWS):
@@ -46,7 +46,7 @@ def tile_netlist():
     ports = " ".join(
         [f"wwl{r}" for r in range(TILE_ROWS)] + [f"rwl{r}" for r in range(TILE_ROWS)]
         + [f"bl{c}" for c in range(TILE_COLUMNS)] + [f"blb{c}" for c in range(TILE_COLUMNS)]
-        + [f"rbl{c}" for c in range(TILE_COLUMNS)] + ["strike_q", "strike_qb", "vdd", "vss"])
+        + [f"rbl{c}" for c in range(TILE_COLUMNS)] + ["strike_q", "strike_qb", "vcell", "vdd", "vss"])
     lines = [BANNER,
              "* 4 x 3 cells inside a ring of dummy cells; the struck cell's storage nodes are ports\n",
              f".subckt botkeep_tile {ports}\n", "\n* CORE\n"]
@@ -56,7 +56,7 @@ def tile_netlist():
                 q, qb = "strike_q", "strike_qb"
             else:
                 q, qb = f"q_{r}_{c}", f"qb_{r}_{c}"
-            lines.append(f"xcell_{r}_{c} wwl{r} rwl{r} bl{c} blb{c} rbl{c} {q} {qb} vdd vss botkeep_bitcell\n")
+            lines.append(f"xcell_{r}_{c} wwl{r} rwl{r} bl{c} blb{c} rbl{c} {q} {qb} vcell vdd vss botkeep_bitcell\n")
     lines.append("\n* DUMMY RING\n")
     lines.append("* wordlines off and bitlines at vdd, so each dummy holds its state and its capacitor\n")
     for r in range(-1, TILE_ROWS + 1):
@@ -64,7 +64,7 @@ def tile_netlist():
             if 0 <= r < TILE_ROWS and 0 <= c < TILE_COLUMNS:
                 continue
             name = f"{r}_{c}".replace("-", "m")
-            lines.append(f"xdummy_{name} vss vss vdd vdd vdd dummy_q_{name} dummy_qb_{name} vdd vss botkeep_bitcell\n")
+            lines.append(f"xdummy_{name} vss vss vdd vdd vdd dummy_q_{name} dummy_qb_{name} vcell vdd vss botkeep_bitcell\n")
     lines.append(".ends botkeep_tile\n")
     return "".join(lines)
 

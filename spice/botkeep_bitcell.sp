@@ -1,5 +1,5 @@
 * 8T bit cell with a MIM coupling capacitor between its storage nodes
-.subckt botkeep_bitcell wwl rwl bl blb rbl q qb vdd vss
+.subckt botkeep_bitcell wwl rwl bl blb rbl q qb vcell vdd vss
 
 * LATCH
 * W L near 0.2 um2 keeps sigma(Vth) near 15 mV, which sets the critical-charge spread. The narrow
@@ -9,8 +9,8 @@ xpull_down_qb qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 * A long lvt device has no DIBL, so it keeps its current as the written high node rises. It charges
 * node and MIM to 0.9 vdd within the cycle at ss 0 C, also with mismatch, where pfet_01v8 at 0.20 um
 * needs several us. It leaks about 180 pA at ff 70 C.
-xpull_up_q  q  qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpull_up_qb qb q  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpull_up_q  q  qb vcell vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpull_up_qb qb q  vcell vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WRITE ACCESS
 * lvt at 0.25 um leaves the rising node high after the source-follower phase; the width moves
