@@ -7,7 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 # LIMITS
-LIMIT_CORE_MINUTES = 150.0
+# CPU time depends on the machine and its load, so the total is printed beside the aim for a
+# 2-core machine and gates nothing. Memory per run hardly moves between machines.
+AIM_CORE_MINUTES = 150.0
 LIMIT_PEAK_BYTES = 1e9
 # Clock ticks and rounding let the runs' sum pass the configuration's own figure by a little.
 SUM_TOLERANCE_S = 1.0
@@ -17,10 +19,8 @@ RECORD_PREFIX = "run_cost:"
 RECORD_NAMES = ("cpu_s", "peak_kb")
 NUMBER_PATTERN = r"(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ANCESTORS = 4
-# Rows of signoff/pending under these keys leave runs over the memory limit, or a total over the
-# budget, open rather than failed.
+# A row of signoff/pending under this key leaves runs over the memory limit open rather than failed.
 MEMORY_ROW = "run_memory"
-CPU_ROW = "run_cpu"
 
 TIME_FIELDS = {
     "user_s": "User time (seconds)",
@@ -200,20 +200,13 @@ def heavy_runs(configurations, limit_bytes=LIMIT_PEAK_BYTES):
             if run.peak_kb * 1024 > limit_bytes]
 
 
-def judge(configurations, limit_minutes=LIMIT_CORE_MINUTES, limit_bytes=LIMIT_PEAK_BYTES, memory_open=False,
-          cpu_open=False):
-    """The failures: a total over the budget, a run over the memory limit, runs that outgrow their configuration.
+def judge(configurations, limit_bytes=LIMIT_PEAK_BYTES, memory_open=False):
+    """The failures: a run over the memory limit, runs that outgrow their configuration.
 
     memory_open stands for a pending row MEMORY_ROW: runs over the limit are then open, and the row must
-    stand over at least one. cpu_open does the same for CPU_ROW and the total.
+    stand over at least one. No figure in seconds is judged.
     """
     failures = []
-    total = sum(configuration.cpu_s for configuration in configurations)
-    if total / 60 > limit_minutes and not cpu_open:
-        failures.append(f"CPU time {total / 60:.1f} core-minutes passes the budget of {limit_minutes:g}")
-    elif total / 60 <= limit_minutes and cpu_open:
-        failures.append(f"CPU time {total / 60:.1f} core-minutes is within the budget of {limit_minutes:g}, "
-                        f"so the pending row {CPU_ROW} must go")
     heavy = heavy_runs(configurations, limit_bytes)
     if not memory_open:
         failures += [f"{run.folder} peaked at {run.peak_kb / 1024:.0f} MB, over {limit_bytes / 1e9:g} GB"
@@ -242,13 +235,14 @@ def parse_arguments(argv):
                                      description="CPU time and peak memory of the sign-off runs")
     actions = parser.add_subparsers(dest="action", required=True)
     actions.add_parser("probe", help="print the record of the ngspice that runs this as a shell command")
-    report = actions.add_parser("table", help="read the runs and judge the budget")
+    report = actions.add_parser("table", help="read the runs, print their cost and judge their memory")
     report.add_argument("--config", nargs=2, action="append", required=True, metavar=("RUNS", "TIME"),
                         help="a configuration's signoff folder and its /usr/bin/time -v report")
     report.add_argument("--step", nargs=2, action="append", default=[], metavar=("NAME", "TIME"),
                         help="a CI step outside signoff and its /usr/bin/time -v report")
     report.add_argument("--pending", help="signoff/pending, whose row run_memory leaves heavy runs open")
-    report.add_argument("--limit-minutes", type=float, default=LIMIT_CORE_MINUTES)
+    report.add_argument("--aim-minutes", type=float, default=AIM_CORE_MINUTES,
+                        help="printed beside the total, never judged")
     report.add_argument("--limit-bytes", type=float, default=LIMIT_PEAK_BYTES)
     return parser.parse_args(argv)
 
@@ -277,11 +271,10 @@ def main(argv=None):
             configurations.append(Configuration(name, [], *read_time(time_report)))
         except CostError as error:
             problems.append(str(error))
-    memory_open = cpu_open = False
+    memory_open = False
     if arguments.pending:
         try:
-            keys = pending_keys(arguments.pending)
-            memory_open, cpu_open = MEMORY_ROW in keys, CPU_ROW in keys
+            memory_open = MEMORY_ROW in pending_keys(arguments.pending)
         except CostError as error:
             problems.append(str(error))
     if problems:
@@ -291,16 +284,13 @@ def main(argv=None):
     total = sum(configuration.cpu_s for configuration in configurations)
     runs = [run for configuration in configurations for run in configuration.runs]
     peak = largest(runs)
-    print(f"CPU time of every configuration and step: {total / 60:.1f} core-minutes, "
-          f"budget {arguments.limit_minutes:g}")
+    print(f"CPU time of every configuration and step: {total / 60:.1f} core-minutes on this machine, "
+          f"against an aim of {arguments.aim_minutes:g} on a 2-core machine (printed, not judged)")
     print(f"Largest run: {peak.peak_kb / 1024:.0f} MB in {peak.folder}")
     if memory_open:
         for run in heavy_runs(configurations, arguments.limit_bytes):
             print(f"Open under the pending row {MEMORY_ROW}: {run.folder} peaked at {run.peak_kb / 1024:.0f} MB")
-    if cpu_open and total / 60 > arguments.limit_minutes:
-        print(f"Open under the pending row {CPU_ROW}: {total / 60:.1f} core-minutes against "
-              f"{arguments.limit_minutes:g}")
-    failures = judge(configurations, arguments.limit_minutes, arguments.limit_bytes, memory_open, cpu_open)
+    failures = judge(configurations, arguments.limit_bytes, memory_open)
     for failure in failures:
         print(f"run_cost: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -13,14 +13,14 @@ CASES = ROOT / "tests" / "cases" / "run_cost"
 TOOL = ROOT / "botkeep" / "run_cost.py"
 
 
-def table_command(*configurations, limit=None, steps=(), extra=()):
+def table_command(*configurations, aim=None, steps=(), extra=()):
     arguments = [sys.executable, "-m", "botkeep.run_cost", "table", *extra]
     for folder, time_report in configurations:
         arguments += ["--config", str(CASES / folder), str(CASES / time_report)]
     for name, time_report in steps:
         arguments += ["--step", name, str(CASES / time_report)]
-    if limit is not None:
-        arguments += ["--limit-minutes", str(limit)]
+    if aim is not None:
+        arguments += ["--aim-minutes", str(aim)]
     return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
 
 
@@ -51,14 +51,10 @@ def test_known_runs_and_configuration():
 
 def test_configurations_and_steps_add_up():
     completed = table_command(("known", "known.time"), ("known", "known.time"), steps=[("test", "known.time")],
-                              limit=36.5)
+                              aim=36.5)
     assert completed.returncode == 0, completed.stderr
     assert rows(completed.stdout)["test", "step outside signoff"] == ["", 12.0, "625"]
-    assert "36.0 core-minutes" in completed.stdout
-    completed = table_command(("known", "known.time"), ("known", "known.time"), steps=[("test", "known.time")],
-                              limit=35.5)
-    assert completed.returncode == 1
-    assert "passes the budget of 35.5" in completed.stderr
+    assert "36.0 core-minutes on this machine, against an aim of 36.5" in completed.stdout
 
 
 def test_garbled_step_fails():
@@ -86,10 +82,17 @@ def test_missing_or_garbled_figure_fails(folder, time_report, message):
     assert completed.stdout == ""
 
 
-def test_total_over_the_budget_fails():
-    completed = table_command(("known", "over.time"))
-    assert completed.returncode == 1
-    assert "150.0 core-minutes passes the budget of 150" in completed.stderr
+# CPU TIME IS PRINTED, NEVER JUDGED
+@pytest.mark.parametrize("configurations, aim, total", [
+    ([("known", "over.time")], None, "150.0 core-minutes on this machine, against an aim of 150 "),
+    ([("known", "known.time"), ("known", "known.time")], 23.5, "24.0 core-minutes on this machine, against an aim of 23.5"),
+    ([("known", "known.time")], 12.5, "12.0 core-minutes on this machine, against an aim of 12.5"),
+])
+def test_total_against_the_aim_is_printed_and_passes(configurations, aim, total):
+    completed = table_command(*configurations, aim=aim)
+    assert completed.returncode == 0, completed.stderr
+    assert total in completed.stdout
+    assert "(printed, not judged)" in completed.stdout
 
 
 def test_two_records_in_one_log_fail(tmp_path):
@@ -222,18 +225,16 @@ def test_command_record_counts_its_children(tmp_path):
     assert recorded_peak > 200000
 
 
-# PENDING CPU ROW
-# known.time gives 12.0 core-minutes; the memory row stays beside it, since the reads pass 0.45 GB
-@pytest.mark.parametrize("limit, pending, code, message", [
-    (11.5, "pending_memory", 1, "12.0 core-minutes passes the budget of 11.5"),
-    (11.5, "pending_cpu", 0, "Open under the pending row run_cpu: 12.0 core-minutes against 11.5"),
-    (12.5, "pending_cpu", 1, "12.0 core-minutes is within the budget of 12.5, so the pending row run_cpu must go"),
-])
-def test_total_over_the_budget_is_open_only_under_its_row(limit, pending, code, message):
-    completed = table_command(("known", "known.time"), limit=limit,
-                              extra=["--limit-bytes", "4.5e8", "--pending", str(CASES / pending)])
-    assert completed.returncode == code, completed.stderr
-    assert message in completed.stdout + completed.stderr
+# STALE CPU ROW
+# known.time gives 12.0 core-minutes; a row run_cpu in the pending list neither opens nor fails anything,
+# on either side of the aim
+@pytest.mark.parametrize("aim", [11.5, 12.5])
+def test_a_cpu_row_in_the_pending_list_changes_nothing(aim):
+    completed = table_command(("known", "known.time"), aim=aim,
+                              extra=["--limit-bytes", "4.5e8", "--pending", str(CASES / "pending_cpu")])
+    assert completed.returncode == 0, completed.stderr
+    assert "run_cpu" not in completed.stdout + completed.stderr
+    assert completed.stdout.count("Open under the pending row run_memory") == 1
 
 
 # DECKS
