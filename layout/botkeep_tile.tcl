@@ -69,9 +69,11 @@ proc device {name type x y args} {
 
 # BIT CELL
 # The q half lies left of the axis and the qb half mirrors it. The read stack sits on the axis.
-proc bitcell {} {
+# The dummy variant has no wordline or bitline pads. Its access gates and drains are tied to
+# vss in local interconnect, so real lines can cross it on their own tracks.
+proc bitcell {name dummy} {
     global width
-    load botkeep_bitcell
+    load $name
     set contacts {viasrc 0 viadrn 0 viagate 0}
 
     # latch and write access
@@ -105,11 +107,14 @@ proc bitcell {} {
     }
 
     # RAILS
+    # vss on the bottom edge, vcell for the pull-up sources, vdd for the nwell tap
     rect m1 -$half -0.16 $half 0.16
+    rect m1 -$half 3.29 $half 3.61
     rect m1 -$half 4.0 $half 4.31
     foreach x {-1.105 -0.54 1.105} {
         cut mcon $x 0 0.17
     }
+    cut mcon 0 3.45 0.17
     cut mcon 0 4.155 0.17
 
     # LOCAL INTERCONNECT
@@ -127,7 +132,7 @@ proc bitcell {} {
     rect li -0.625 -0.165 -0.455 1.2
     rect li -0.355 2.6 -0.185 3.005
     rect li -0.44 3.3 0.44 3.68
-    rect li -0.17 3.3 0.17 4.36
+    rect li -0.17 3.95 0.17 4.36
 
     # CROSS-COUPLING
     # The two wires pass each other at different heights; otherwise the halves mirror.
@@ -140,17 +145,29 @@ proc bitcell {} {
     cut mcon 2.5875 2.92 0.17
 
     # WORDLINE AND BITLINE PADS
-    foreach x {-2.8 2.8} {
-        rect m1 [expr {$x - 0.2}] 0.31 [expr {$x + 0.2}] 0.57
-        cut mcon $x 0.44 0.17
-    }
-    rect m1 0.1 0.72 0.44 0.98
-    cut mcon 0.27 0.84 0.17
-    foreach x {-3.07 0.54 3.07} {
-        rect m1 [expr {$x - 0.13}] 1.24 [expr {$x + 0.13}] 1.9
-        rect m2 [expr {$x - 0.13}] 1.57 [expr {$x + 0.13}] 1.89
-        cut mcon $x 1.385 0.17
-        cut via1 $x 1.73 0.26
+    if {!$dummy} {
+        foreach x {-2.8 2.8} {
+            rect m1 [expr {$x - 0.2}] 0.31 [expr {$x + 0.2}] 0.57
+            cut mcon $x 0.44 0.17
+        }
+        rect m1 0.1 0.72 0.44 0.98
+        cut mcon 0.27 0.84 0.17
+        foreach x {-3.07 0.54 3.07} {
+            rect m1 [expr {$x - 0.13}] 1.24 [expr {$x + 0.13}] 1.9
+            rect m2 [expr {$x - 0.13}] 1.57 [expr {$x + 0.13}] 1.89
+            cut mcon $x 1.385 0.17
+            cut via1 $x 1.73 0.26
+        }
+    } else {
+        # access gates and drains to vss
+        foreach sign {-1 1} {
+            rect li [expr {$sign * 3.155}] -0.165 [expr {$sign * 2.635}] 0.525
+            rect li [expr {$sign * 3.155}] -0.165 [expr {$sign * 2.985}] 0.8
+            cut mcon [expr {$sign * 2.895}] 0 0.17
+        }
+        rect li 0.105 -0.165 0.625 0.925
+        rect li 0.455 -0.165 0.625 1.2
+        cut mcon 0.365 0 0.17
     }
 
     # CAPACITOR PLATES
@@ -185,8 +202,9 @@ proc place {} {
     load botkeep_tile
     for {set row -1} {$row <= $rows} {incr row} {
         for {set column -1} {$column <= $columns} {incr column} {
-            getcell botkeep_bitcell child 0 0 parent [expr {$column * $width}]um [expr {$row * $height}]um
-            identify [expr {[dummy $row $column] ? "xdummy" : "xcell"}]_[name $row $column]
+            set dummy [dummy $row $column]
+            getcell [expr {$dummy ? "botkeep_dummy" : "botkeep_bitcell"}] child 0 0 parent [expr {$column * $width}]um [expr {$row * $height}]um
+            identify [expr {$dummy ? "xdummy" : "xcell"}]_[name $row $column]
         }
     }
 }
@@ -226,38 +244,20 @@ proc wiring {} {
         }
     }
 
-    # dummy wordlines to vss, dummy bitlines to vdd
-    for {set row -1} {$row <= $rows} {incr row} {
-        for {set column -1} {$column <= $columns} {incr column} {
-            if {![dummy $row $column]} {
-                continue
-            }
-            set x [expr {$column * $width}]
-            set y [expr {$row * $height}]
-            foreach offset {-2.8 2.8} {
-                rect m1 [expr {$x + $offset - 0.2}] [expr {$y - 0.16}] [expr {$x + $offset + 0.2}] [expr {$y + 0.57}]
-            }
-            rect m1 [expr {$x + 0.1}] [expr {$y - 0.16}] [expr {$x + 0.44}] [expr {$y + 0.98}]
-            foreach offset {-3.07 0.54 3.07} {
-                rect m2 [expr {$x + $offset - 0.13}] [expr {$y + 1.57}] [expr {$x + $offset + 0.13}] [expr {$y + 4.34}]
-                rail_via [expr {$x + $offset}] [expr {$y + 4.0}] [expr {$y + 4.31}]
-            }
-        }
-    }
-
     # supply straps in the dummy columns join every row's rails
     foreach column [list -1 $columns] {
         set x [expr {$column * $width}]
-        foreach offset {-3.07 0.54 3.07} {
+        foreach {offset level} {-1.17 0 -0.3 3.45 0.6 4.155} {
             rect m2 [expr {$x + $offset - 0.13}] $bottom [expr {$x + $offset + 0.13}] $top
-        }
-        rect m2 [expr {$x - 1.3}] $bottom [expr {$x - 1.04}] $top
-        for {set row -1} {$row <= $rows} {incr row} {
-            rail_via [expr {$x - 1.17}] [expr {$row * $height - 0.16}] [expr {$row * $height + 0.16}]
+            for {set row -1} {$row <= $rows} {incr row} {
+                set y [expr {$row * $height + $level}]
+                rail_via [expr {$x + $offset}] [expr {$y - 0.155}] [expr {$y + 0.155}]
+            }
         }
     }
-    tag vdd m2 [expr {-$width - 3.07}] [expr {$height / 2}] 1
     tag vss m2 [expr {-$width - 1.17}] [expr {$height / 2}] 1
+    tag vcell m2 [expr {-$width - 0.3}] [expr {$height / 2}] 1
+    tag vdd m2 [expr {-$width + 0.6}] [expr {$height / 2}] 1
 
     # storage nodes, on each cell's cross-coupling wires
     for {set row -1} {$row <= $rows} {incr row} {
@@ -288,7 +288,8 @@ proc wiring {} {
 if {[catch {
     file mkdir $out
     file delete -force $out/botkeep_tile.gds
-    bitcell
+    bitcell botkeep_bitcell 0
+    bitcell botkeep_dummy 1
     place
     wiring
     select top cell

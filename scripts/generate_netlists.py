@@ -58,13 +58,13 @@ def tile_netlist():
                 q, qb = f"q_{r}_{c}", f"qb_{r}_{c}"
             lines.append(f"xcell_{r}_{c} wwl{r} rwl{r} bl{c} blb{c} rbl{c} {q} {qb} vcell vdd vss botkeep_bitcell\n")
     lines.append("\n* DUMMY RING\n")
-    lines.append("* wordlines off and bitlines at vdd, so each dummy holds its state and its capacitor\n")
+    lines.append("* access gates and drains tied to vss inside each dummy, so real lines can cross the ring\n")
     for r in range(-1, TILE_ROWS + 1):
         for c in range(-1, TILE_COLUMNS + 1):
             if 0 <= r < TILE_ROWS and 0 <= c < TILE_COLUMNS:
                 continue
             name = f"{r}_{c}".replace("-", "m")
-            lines.append(f"xdummy_{name} vss vss vdd vdd vdd dummy_q_{name} dummy_qb_{name} vcell vdd vss botkeep_bitcell\n")
+            lines.append(f"xdummy_{name} vss vss vss vss vss dummy_q_{name} dummy_qb_{name} vcell vdd vss botkeep_bitcell\n")
     lines.append(".ends botkeep_tile\n")
     return "".join(lines)
 
