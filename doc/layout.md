@@ -6,7 +6,7 @@ The 4 x 3 tile and its ring of 18 dummy cells are drawn by one Magic Tcl script,
 
 ## Bit cell
 
-The cell is 6.7 um wide and 4.9 um tall (32.8 um2). Its devices are the schematic cell's, each drawn by its generator without a guard ring and with its contacts on local interconnect only.
+The cell is 6.7 um wide and 4.9 um tall (32.8 um2), the pitch that the array's wire loads and the floorplan assume. Its devices are the schematic cell's, each drawn by its generator without a guard ring and with its contacts on local interconnect only.
 
 | Device | Size (um) | Place |
 |---|---|---|
@@ -19,24 +19,43 @@ The cell is 6.7 um wide and 4.9 um tall (32.8 um2). Its devices are the schemati
 - The q half lies left of the vertical axis and the qb half mirrors it device for device. Each pull-up gate joins its pull-down gate by a poly strip.
 - The cross-coupling wires run on metal1 at two heights so that they can pass each other. That is the one place where the halves differ.
 - Every cell carries its MIM in the same orientation. The bottom plate (metal3) is on q. The top plate (metal4) reaches qb through a via3 on a metal3 pad on the qb side, kept 1.34 um from the capacitor as capm.11 asks. The plates stay clear of rbl.
-- Each cell has two substrate taps on its vss rail and one nwell tap under its vdd rail, so the tile needs no taps outside its cells.
+
+### Rails and taps
+
+Three metal1 lines run across the full width of the cell, so they join from cell to cell along a row.
+
+| Line | Height in the cell (um) | Width (um) | Carries |
+|---|---|---|---|
+| vss | -0.16 to 0.16, the bottom edge | 0.32 | NMOS sources, two substrate taps |
+| vcell | 3.29 to 3.61, over the pull-ups | 0.32 | the two pull-up sources, joined on the axis in local interconnect |
+| vdd | 4.0 to 4.31 | 0.31 | the nwell tap on the axis, so the pull-up bodies |
+
+- Both upper lines fit inside the nwell band (2.74 to 4.54 um), with 0.23 um to the upper cross-coupling wire, 0.39 um between them and 0.43 um to the next row's vss line. The cell keeps its 4.9 um height and every cell keeps its own nwell tap, so the tile and array need no tap cells.
+- The pull-up sources and the nwell tap were one strip of local interconnect before. The strip is now cut between them, and each reaches its own line through one contact.
 
 | Layer | Carries |
 |---|---|
-| li1 | storage nodes, gate strips, device terminals |
-| metal1 | vss rail on the cell's bottom edge, vdd rail, wwl and rwl, the cross-coupling wires |
-| metal2 | bl, rbl and blb, running up the cell |
+| li1 | storage nodes, gate strips, device terminals, the dummy's ties |
+| metal1 | vss, vcell and vdd lines, wwl and rwl, the cross-coupling wires |
+| metal2 | bl, rbl and blb, running up the cell, and the supply straps of the dummy columns |
 | metal3 | the MIM's bottom plate |
 | metal4 | the MIM's top plate |
+
+### Dummy variant
+
+The ring is drawn from botkeep_dummy, which the script draws by the same procedure as the cell, so its devices, MIM, rails and taps are the cell's.
+
+- It has no wordline pads and no bitline pads. Nothing of it lies on the tracks of wwl and rwl (metal1) or of bl, rbl and blb (metal2), so real lines can cross it.
+- The gate contact and the bitline terminal of each access device are joined in local interconnect and tied to the vss line through one contact. The read access device's gate and rbl terminal are tied the same way.
+- Each dummy therefore holds its state and its capacitor with its gates off. In the tile schematic every dummy is botkeep_bitcell with wwl, rwl, bl, blb and rbl on vss.
 
 ## Tile
 
 Rows run upwards and columns to the right. The core holds rows 0 to 3 and columns 0 to 2, and the struck cell is row 1, column 1. The dummy ring takes rows -1 and 4 and columns -1 and 3, as in the tile schematic.
 
-- Core wordlines and bitlines run over the core only, at minimum width between the cells' pads.
-- Each dummy ties its wordlines to vss and its bitlines to vdd inside its own cell.
-- The dummy columns carry vertical metal2 straps that join every row's vdd and vss rails.
-- Every port is labelled on metal in the top cell, and so is every storage node (q_R_C and qb_R_C in the core, dummy_q_R_C and dummy_qb_R_C in the ring, with m for a minus sign). The extracted netlist keeps these names, and the critical-charge tool finds each latch there.
+- Core wordlines and bitlines run over the core only, at minimum width between the cells' pads. The wire loads below are a cell's share of these lines.
+- Each dummy column carries three metal2 straps that join every row's lines: vss (1.17 um left of the column's axis), vcell (0.3 um left) and vdd (0.6 um right).
+- Every port is labelled on metal in the top cell (vss, vcell and vdd on the left column's straps), and so is every storage node (q_R_C and qb_R_C in the core, dummy_q_R_C and dummy_qb_R_C in the ring, with m for a minus sign). The extracted netlist keeps these names, and the critical-charge tool finds each latch there.
 
 ## Checks
 
