@@ -257,7 +257,7 @@ def stack_deck(header, netlist, vdd, active):
         # row 0 reads a zero (qb high); the others hold alternate data with rwl low
         qb_high = selected or row % 2 == 1
         q, qb = ("0", "vdd") if qb_high else ("vdd", "0")
-        cells.append(f"xcell{row} 0 {'rwl' if selected else 0} vdd vdd rbl {q} {qb} vdd 0 botkeep_bitcell\n")
+        cells.append(f"xcell{row} 0 {'rwl' if selected else 0} vdd vdd rbl {q} {qb} vdd vdd 0 botkeep_bitcell\n")
     return "".join([
         heading("Botkeep model: read stack and sense trip", header, netlist),
         "\n* COLUMN\n",
@@ -312,7 +312,7 @@ def front_deck(header, netlist, divisor):
              "\n* LOADS\n",
              "* row 0 of cells, every column and sense block, and the array's wire loads\n"]
     for bit in range(BITS):
-        lines.append(f"xcell{bit} wwl0 rwl0 bl{bit} blb{bit} rbl{bit} q_{bit} qb_{bit} vdd 0 botkeep_bitcell\n")
+        lines.append(f"xcell{bit} wwl0 rwl0 bl{bit} blb{bit} rbl{bit} q_{bit} qb_{bit} vdd vdd 0 botkeep_bitcell\n")
         lines.append(f"xcolumn{bit} pchb pch wclk low bl{bit} blb{bit} rbl{bit} vact vdd 0 botkeep_column\n")
         lines.append(f"xsense{bit} rbl{bit} rclk pch asleep vact q{bit} vdd 0 botkeep_sense\n")
         lines.append(f"xload{bit} q{bit} vbench 0 bench_load\n")
@@ -454,7 +454,7 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
              "xcolumn pchb pch wclk data bl blb rbl vact vdd 0 botkeep_column\n"]
     for row in range(WORDS):
         wordlines = (f"wwl{row}" if row == 0 else "0", f"rwl{row}" if row < 2 else "0")
-        lines.append(f"xcell{row} {wordlines[0]} {wordlines[1]} bl blb rbl q_{row} qb_{row} vdd 0 botkeep_bitcell\n")
+        lines.append(f"xcell{row} {wordlines[0]} {wordlines[1]} bl blb rbl q_{row} qb_{row} vdd vdd 0 botkeep_bitcell\n")
     lines.append(wire_loads(columns=[""]))
     lines += ["xsense rbl rclk pch asleep vact q vdd 0 botkeep_sense\n", "xload q vbench 0 bench_load\n",
               "\n* STATE\n* row 0 holds a zero, row 1 a one, the others alternate; q starts low\n"]
@@ -523,10 +523,11 @@ def standby_deck(header, netlist):
         lines.append(f"xsense{bit} rbl{bit} rclk pch asleep vact q{bit} vdd_periphery 0 botkeep_sense\n")
         lines.append(f"xload{bit} q{bit} vbench 0 bench_load\n")
     lines.append(wire_loads(range(WORDS), range(BITS)))
-    lines += ["\n* CELLS\n* one in each state, bitlines precharged and wordlines low\n",
+    lines += ["\n* CELLS\n* one in each state, bitlines precharged and wordlines low; vcell stays on vdd, so this is\n"
+              "* the cells' leakage before the rail falls in sleep\n",
               "vcells vdd_cells 0 {vdd}\n",
-              "xcell_one 0 0 vdd_cells vdd_cells vdd_cells one_q one_qb vdd_cells 0 botkeep_bitcell\n",
-              "xcell_zero 0 0 vdd_cells vdd_cells vdd_cells zero_q zero_qb vdd_cells 0 botkeep_bitcell\n",
+              "xcell_one 0 0 vdd_cells vdd_cells vdd_cells one_q one_qb vdd_cells vdd_cells 0 botkeep_bitcell\n",
+              "xcell_zero 0 0 vdd_cells vdd_cells vdd_cells zero_q zero_qb vdd_cells vdd_cells 0 botkeep_bitcell\n",
               "\n* STATE\n* sleep: vact drained and asleep high, q held alternately\n",
               ".ic v(one_q)={vdd} v(one_qb)=0 v(zero_q)=0 v(zero_qb)={vdd}\n",
               ".ic v(vact)=0 v(xctrl.ce_node)=0 v(asleep)={vdd} v(xctrl.asleep_bar)=0 v(xctrl.sleep_node)={vdd}"
@@ -571,6 +572,7 @@ def macro_deck(header, netlist, divisor):
     lines.append("\n* WRITTEN START\n* vact starts charged, so the first edge needs no wake-up\n")
     lines.append(".ic v(xmacro.vact)={vdd} v(xmacro.xctrl.ce_node)={vdd} " + awake("xmacro.xctrl.", "xmacro.")
                  + "\n")
+    lines.append(f".ic {benches.CELL_RAIL}={{vdd}}\n")
     for row in range(WORDS):
         word = {ZERO_WORD: 0x0000, ONE_WORD: 0xFFFF}.get(row, benches.INITIAL[row])
         lines.append(benches.written(word, lambda bit, row=row: benches.cell_node(row, bit),

@@ -43,7 +43,11 @@ def rename(group, old, new):
 def slice_array(array_text):
     groups = subcircuit(array_text, "botkeep_array")
     lines = [f"* {ROWS} cells of column {FULL_COLUMN} and the {COLUMNS - 1} other cells of row {FULL_ROW},"
-             " with every wire load of the array\n"]
+             " with every wire load of the array\n",
+             "* The slice keeps all eight of the array's rail headers and followers. A write loads one row of\n",
+             "* 16 cells onto vcell, in the slice as in the array, so the restore sees the array's rail. vcell\n",
+             "* has about an eighth of the array's junction capacitance here, so it sags at least as far.\n",
+             "* The slice's benches never sleep, where 31 cells against eight headers would hold vcell higher.\n"]
     lines += rename(groups[0], "botkeep_array", "botkeep_slice_array")
     kept = set()
     for group in groups[1:]:
@@ -95,6 +99,8 @@ def slice_cells():
              f"* row {FULL_ROW} holds 0, so its read buffers discharge rbl; the rest of column {FULL_COLUMN} holds 1\n"]
     for k in range(0, len(pairs), 2):
         lines.append((".ic " if k == 0 else "+ ") + " ".join(pairs[k:k + 2]) + "\n")
+    # An unset node starts at 0 V under uic, and a cell's high node would drain into vcell.
+    lines.append("* the cells' rail at its level while awake\n.ic v(xslice.xarray.vcell)={vdd}\n")
     # q is held only by its keeper in standby, so it too starts from a known level
     lines.append("* every q starts high, so the first read of row 7 moves it\n")
     outputs = [f"v(q{bit})={{vdd}}" for bit in range(COLUMNS)]

@@ -14,13 +14,14 @@ xdecoder pchb pch wclkb rclkb vact a0 a1 a2 a3
 + vdd vss botkeep_decoder
 
 * ARRAY
+* asleep turns off the array's rail headers, so the cells' rail falls in sleep
 xarray
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ vdd vss botkeep_array
++ asleep vdd vss botkeep_array
 
 * COLUMNS
 xcolumn0  pchb pch wclk d0  bl0  blb0  rbl0  vact vdd vss botkeep_column

@@ -267,8 +267,9 @@ def array_names():
 def test_initial_conditions_name_every_cell_and_keeper():
     text = benches.initial_conditions()
     named = set(re.findall(r"v\(xmacro\.xarray\.(\w+)\)", text))
-    assert named == array_names()
-    assert len(named) == 2 * WORDS * BITS
+    assert named == array_names() | {"vcell"}
+    assert len(named) == 2 * WORDS * BITS + 1
+    assert re.search(r"^xheader_\d+ vcell ", (ROOT / "spice" / "botkeep_array.sp").read_text(), re.MULTILINE)
     assert "q_bar" in (ROOT / "spice" / "botkeep_sense.sp").read_text()
     assert set(re.findall(r"v\(xmacro\.xsense(\d+)\.q_bar\)", text)) == {str(bit) for bit in range(BITS)}
 
@@ -291,6 +292,8 @@ def fake_array(values=None, absent=None, caps=False):
                 points = values.get((row, bit), {}).get(side, default)
                 text = " ".join(f"{time:.3f}n {level:.6f}" for time, level in points)
                 lines.append(f"v{node} {node} 0 pwl({text})\n")
+    if caps:
+        lines.append("cvcell vcell 0 1p\nrvcell vcell 0 1G\n")
     lines.append(".ends\n")
     return "".join(lines)
 
@@ -315,7 +318,8 @@ def test_initial_conditions_write_every_cell(tmp_path):
         "  meas tran keeper$bit find v(xmacro.xsense{$bit}.q_bar) at=1n\n"
         "  let value = output$bit\n  let other = keeper$bit\n"
         "  echo \"output_$bit = $&value\"\n  echo \"keeper_$bit = $&other\"\n"
-        "end\n")
+        "end\n"
+        "meas tran rail find v(xmacro.xarray.vcell) at=1n\necho \"rail = $&rail\"\n")
     # the benches run with uic, which takes node voltages from .ic without an operating point
     values = clean_figures(run_deck(tmp_path, 2, {}, measures, subckts=subckts, tran=".tran 0.1n 2n 0 0.1n uic\n"))
     for row in range(WORDS):
@@ -327,6 +331,7 @@ def test_initial_conditions_write_every_cell(tmp_path):
         one = (benches.INITIAL_OUTPUT >> bit) & 1
         assert abs(values[f"output_{bit}"] - VDD * one) < 0.01
         assert abs(values[f"keeper_{bit}"] - VDD * (1 - one)) < 0.01
+    assert abs(values["rail"] - VDD) < 0.01
 
 
 # LEAST SPLIT
@@ -807,10 +812,10 @@ def test_leakage_of_both_clock_levels_and_the_worst(tmp_path, low, high):
     assert values["leak_clk_high_pa_per_bit"] == pytest.approx(high * 1e12 / 256, rel=1e-3)
     worst = max(low, high)
     assert values["leak_pa_per_bit"] == pytest.approx(worst * 1e12 / 256, rel=1e-3)
-    # the split follows the worse window: ctrl a tenth, the array 128 pairs of a 0.2% pair
+    # the split follows the worse window: ctrl a tenth, the array eight groups of 0.2% each
     assert values["leak_ctrl_pa"] == pytest.approx(worst * 0.1e12, rel=1e-3)
-    assert values["leak_array_pa"] == pytest.approx(worst * 0.002e12 * 128, rel=1e-3)
-    assert values["leak_rest_pa"] == pytest.approx(worst * 1e12 * (1 - 0.1 - 0.256), rel=1e-3)
+    assert values["leak_array_pa"] == pytest.approx(worst * 0.002e12 * 8, rel=1e-3)
+    assert values["leak_rest_pa"] == pytest.approx(worst * 1e12 * (1 - 0.1 - 0.016), rel=1e-3)
     for name, current in (("clk_low", low), ("clk_high", high)):
         assert values[f"leak_ctrl_{name}_pa"] == pytest.approx(current * 0.1e12, rel=1e-3)
 
@@ -868,11 +873,16 @@ def test_maximum_step_is_divided(tmp_path, divisor):
     assert clean_figures(completed)["largest_step_ns"] == pytest.approx(10 / divisor, rel=1e-3)
 
 
+SETTLED_SLEEP = {"standby", "sleep_hold"}
+
+
 def test_every_bench_names_its_maximum_step_and_the_divisor():
     for name, build in benches.BENCHES.items():
         text = build()
         assert ".param max_step_divisor=1\n" in text, name
-        assert re.search(r"^\.tran 1n \S+n 0 \{\d+\.\dn/max_step_divisor\} uic$", text, re.MULTILINE), name
+        # the sleep benches start from the operating point, the others from their .ic alone
+        end = "" if name in SETTLED_SLEEP else " uic"
+        assert re.search(rf"^\.tran 1n \S+n 0 \{{\d+\.\dn/max_step_divisor\}}{end}$", text, re.MULTILINE), name
 
 
 # SAVED VECTORS
@@ -1007,3 +1017,97 @@ def test_droop_with_a_missing_bitline_fails(tmp_path):
     completed = run_droop(tmp_path, {}, absent="rbl7")
     assert failed(completed, "rbl_droop_mv")
     assert any("rbl7" in text for text in trouble(completed))
+
+
+# SETTLED SLEEP
+def pinned_nodes(text):
+    """The cell nodes and levels that a deck's .ic lines name in the array."""
+    return dict(re.findall(r"v\(xmacro\.xarray\.(\w+)\)=(\S+)", text))
+
+
+@pytest.mark.parametrize("name", sorted(SETTLED_SLEEP))
+def test_sleep_benches_pin_only_each_low_node(name):
+    text = benches.BENCHES[name]()
+    pinned = pinned_nodes(text)
+    expected = {}
+    for row, word in enumerate(INITIAL):
+        for bit in range(BITS):
+            expected[f"{'qb' if (word >> bit) & 1 else 'q'}_{row}_{bit}"] = "0"
+    assert pinned == expected
+    assert " uic\n" not in text
+    assert re.search(r"^vsource_sleep source_sleep 0 pwl\(0\.0n \{vdd\}", text, re.MULTILINE)
+
+
+def test_settled_sleep_refuses_a_deck_without_its_written_start():
+    with pytest.raises(ValueError):
+        benches.settled_sleep("* deck\n.tran 1n 2n 0 1n uic\n", 0)
+
+
+def settled_macro():
+    """Every cell node on 1G to a rail divided from vdd by 1 Meg each way, so a free node settles there."""
+    lines = [".subckt fake_array vdd\nrtop vdd vcell 1Meg\nrbottom vcell 0 1Meg\n"]
+    for row in range(WORDS):
+        for bit in range(BITS):
+            for side in ("q", "qb"):
+                node = f"{side}_{row}_{bit}"
+                lines.append(f"r{node} {node} vcell 1G\nc{node} {node} 0 1p\n")
+    lines.append(".ends\n.subckt fake_sense\ncq_bar q_bar 0 1p\nrq_bar q_bar 0 1G\n.ends\n"
+                 ".subckt fake_ctrl\n" + "".join(f"c{node} {node} 0 1p\nr{node} {node} 0 1G\n"
+                                                 for node in ("asleep_bar", "sleep_node", "sleep_node_bar", "ce_node"))
+                 + ".ends\n.subckt fake_macro vdd\nxarray vdd fake_array\nxctrl fake_ctrl\ncasleep asleep 0 1p\n"
+                 "rasleep asleep 0 1G\n" + "".join(f"xsense{bit} fake_sense\n" for bit in range(BITS))
+                 + ".ends\nxmacro vdd fake_macro\n"
+                 + "".join(f"cq{bit} q{bit} 0 1p\nrq{bit} q{bit} 0 1G\n" for bit in range(BITS)))
+    return "".join(lines)
+
+
+def test_settled_sleep_start_puts_the_high_nodes_on_the_rail(tmp_path):
+    subckts = settled_macro() + benches.settled_sleep_start(0xFFFF).replace("{vdd}", str(VDD))
+    measures = (
+        "foreach row " + " ".join(str(row) for row in range(WORDS)) + "\n"
+        "  foreach bit " + " ".join(str(bit) for bit in range(BITS)) + "\n"
+        "    meas tran cell{$row}_$bit find v(xmacro.xarray.q_{$row}_$bit) at=0\n"
+        "    meas tran bar{$row}_$bit find v(xmacro.xarray.qb_{$row}_$bit) at=0\n"
+        "    let value = cell{$row}_$bit\n    let other = bar{$row}_$bit\n"
+        "    echo \"cell_{$row}_$bit = $&value\"\n    echo \"bar_{$row}_$bit = $&other\"\n"
+        "  end\nend\n"
+        "meas tran output find v(q3) at=0\necho \"output = $&output\"\n")
+    values = clean_figures(run_deck(tmp_path, 2, {}, measures, subckts=subckts, tran=".tran 0.1n 2n 0 0.1n\n"))
+    # a free node sits on the rail, which the pinned nodes pull below half of vdd
+    rail = max(values[f"{side}_{row}_{bit}"] for side in ("cell", "bar") for row in range(WORDS) for bit in range(BITS))
+    assert 0.05 < rail < VDD / 2
+    for row in range(WORDS):
+        for bit in range(BITS):
+            one = (INITIAL[row] >> bit) & 1
+            high, low = ("cell", "bar") if one else ("bar", "cell")
+            assert values[f"{low}_{row}_{bit}"] == pytest.approx(0, abs=1e-3)
+            assert values[f"{high}_{row}_{bit}"] == pytest.approx(rail, abs=1e-3)
+    assert values["output"] == pytest.approx(VDD, abs=1e-3)
+
+
+def run_rail(folder, points, absent=False):
+    nodes = {} if absent else {"vcell": points}
+    return run_deck(folder, 1000, {}, benches.rail_level_checks([100.0, 900.0]),
+                    subckts=(".subckt fake_array vdd\n" + sources(nodes) + ".ends\n"
+                             ".subckt fake_macro vdd\nxarray vdd fake_array\n.ends\nxmacro vdd fake_macro\n"))
+
+
+@pytest.mark.parametrize("first, last", [(0.53, 0.51), (0.41, 0.43)])
+def test_rail_level_and_its_drift(tmp_path, first, last):
+    values = clean_figures(run_rail(tmp_path, [(0.0, VDD), (50.0, first), (100.0, first), (900.0, last)]))
+    assert values["vcell_sleep_v"] == pytest.approx(first, abs=1e-4)
+    assert values["vcell_drift_mv"] == pytest.approx((last - first) * 1e3, abs=0.1)
+
+
+def test_rail_level_without_the_rail_fails(tmp_path):
+    completed = run_rail(tmp_path, [], absent=True)
+    assert failed(completed, "vcell_sleep_v")
+
+
+def test_sleep_hold_reads_every_word_after_the_wake_up():
+    text = benches.sleep_hold_bench()
+    words = re.search(r"^set read_words = \( (.*) \)$", text, re.MULTILINE)[1].split()
+    assert [int(word) for word in words] == INITIAL
+    samples = [float(sample[:-1]) for sample in re.search(r"^set read_samples = \( (.*) \)$", text,
+                                                           re.MULTILINE)[1].split()]
+    assert min(samples) > benches.SLEEP_HOLD + WAKE

@@ -82,10 +82,10 @@ def test_roles_of_the_cell():
 
 # GARBLED INPUT
 @pytest.mark.parametrize("change", [
-    (".subckt botkeep_bitcell wwl rwl bl blb rbl q qb vdd vss", ".subckt botkeep_bitcell wwl rwl bl blb rbl vdd vss"),
+    (".subckt botkeep_bitcell wwl rwl bl blb rbl q qb vcell vdd vss", ".subckt botkeep_bitcell wwl rwl bl blb rbl q qb vdd vss"),
     (".ends botkeep_bitcell", ""),
-    ("xpull_up_q  q  qb vdd vdd test_pfet", "xpull_up_q  q  qb vdd test_pfet"),
-    ("xpull_up_q  q  qb vdd vdd test_pfet", "xpull_up_q  q  qb vdd vdd test_pfet m=2"),
+    ("xpull_up_q  q  qb vcell vdd test_pfet", "xpull_up_q  q  qb vcell test_pfet"),
+    ("xpull_up_q  q  qb vcell vdd test_pfet", "xpull_up_q  q  qb vcell vdd test_pfet m=2"),
     ("xcouple qb q test_cap", "ccouple qb q 10f"),
 ])
 def test_garbled_cell_fails(change):

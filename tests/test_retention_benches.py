@@ -60,10 +60,11 @@ def test_rail_cell_moves_only_the_supply_terminals():
 
 
 @pytest.mark.parametrize("change", [
-    ("xpull_up_q  q  qb vdd vdd", "xpull_up_q  q  qb vdd vss"),
+    ("xpull_up_q  q  qb vcell vdd", "xpull_up_q  q  qb vcell vss"),
+    ("xpull_up_q  q  qb vcell vdd", "xpull_up_q  q  qb vdd vdd"),
     ("xpull_down_q  q  qb vss vss", "xpull_down_q  q  vdd vss vss"),
     (".ends botkeep_bitcell", ""),
-    ("rbl q qb vdd vss", "rbl vdd vss"),
+    ("rbl q qb vcell vdd vss", "rbl q qb vdd vss"),
 ])
 def test_garbled_cell_fails(change):
     text = CELL.read_text()

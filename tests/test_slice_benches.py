@@ -47,6 +47,16 @@ def test_slice_keeps_every_wire_load_of_the_array():
         assert text.count(load + "\n") == 1, load
 
 
+def test_slice_keeps_every_rail_device_of_the_array():
+    array = committed("spice/botkeep_array.sp")
+    devices = re.findall(r"^x(?:header|follower)_\d+ .*$", array, re.MULTILINE)
+    assert len(devices) == 16
+    text = committed("spice/botkeep_slice.sp")
+    for device in devices:
+        assert text.count(device + "\n") == 1, device
+    assert ".ic v(xslice.xarray.vcell)={vdd}\n" in committed("benches/slice_cells.sp")
+
+
 def test_slice_uses_the_macro_periphery():
     macro = committed("spice/botkeep.sp")
     text = committed("spice/botkeep_slice.sp")
@@ -91,7 +101,8 @@ def synthetic_slice(outputs, cells, supply):
     """botkeep_slice with q from outputs and xarray.q_R_C, qb_R_C from cells, levels as shares of vdd."""
     pins = " ".join(["clk", "ce", "we", "sleep", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in range(BITS)]
                     + [f"q{bit}" for bit in range(BITS)])
-    return (f".subckt synthetic_array vss\n{sources(cells, supply)}.ends\n"
+    # vcell only needs to exist for the cells' .ic
+    return (f".subckt synthetic_array vss\n{sources(cells, supply)}cvcell vcell vss 1p\nrvcell vcell vss 1G\n.ends\n"
             f".subckt botkeep_slice {pins} vdd vss\n{sources(outputs, supply)}"
             "xarray vss synthetic_array\n.ends\n")
 

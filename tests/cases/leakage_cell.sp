@@ -21,11 +21,11 @@ cjunction s b 1f
 cplates top bottom 10f
 .ends test_cap
 
-.subckt botkeep_bitcell wwl rwl bl blb rbl q qb vdd vss
+.subckt botkeep_bitcell wwl rwl bl blb rbl q qb vcell vdd vss
 xpull_down_q  q  qb vss vss test_nfet
 xpull_down_qb qb q  vss vss test_nfet
-xpull_up_q  q  qb vdd vdd test_pfet
-xpull_up_qb qb q  vdd vdd test_pfet
+xpull_up_q  q  qb vcell vdd test_pfet
+xpull_up_qb qb q  vcell vdd test_pfet
 xaccess_q  bl  wwl q  vss test_access
 xaccess_qb blb wwl qb vss test_access
 xcouple qb q test_cap
