@@ -131,8 +131,10 @@ def tile_connections(ports, node_q, node_qb):
             connections.append(port)
         elif re.fullmatch(r"[wr]wl\d*", port) or port == "vss":
             connections.append("0")
-        elif re.fullmatch(r"(bl|blb|rbl)\d*", port) or port in ("vdd", "vcell"):
+        elif re.fullmatch(r"(bl|blb|rbl)\d*", port) or port == "vdd":
             connections.append("vdd")
+        elif port == "vcell":
+            connections.append("vcell")
         else:
             raise QcritError(f"tile port {port} is no wordline, bitline, rail or struck node")
     for node in (node_q, node_qb):
@@ -234,6 +236,19 @@ def corner_vdd(path):
     return vdd
 
 
+def read_vcell(text, vdd):
+    """The level of the cells' rail, vdd when it is not given."""
+    if text is None:
+        return vdd
+    try:
+        vcell = float(text)
+    except (TypeError, ValueError):
+        raise QcritError(f"cell rail {text!r} is not a number in volts") from None
+    if not 0 < vcell <= vdd:
+        raise QcritError(f"cell rail {vcell!r} V is not between 0 and vdd {vdd!r} V")
+    return vcell
+
+
 def read_tau(text):
     try:
         tau = float(text)
@@ -246,7 +261,8 @@ def read_tau(text):
 
 # DECK
 def build_deck(case, header, netlist, cell, ports, other_nets, vdd, node_q="strike_q",
-               node_qb="strike_qb", upper_fc=UPPER_FC, halvings=HALVINGS, tau=TAU):
+               node_qb="strike_qb", upper_fc=UPPER_FC, halvings=HALVINGS, tau=TAU, vcell=None):
+    vcell = vdd if vcell is None else vcell
     struck, state = case.split("_")
     struck_node = node_q if struck == "q" else node_qb
     q_high = (struck == "q") == (state == "high")
@@ -256,17 +272,18 @@ def build_deck(case, header, netlist, cell, ports, other_nets, vdd, node_q="stri
     terminals = f"{struck_node} probe" if state == "high" else f"probe {struck_node}"
     gain = f"{{charge_fc*1e-15/({tau!r}*{TANK_VOLTAGE!r})}}"
 
+    # A high node sits on the cells' rail through its pull-up, so it starts there.
     initial = [f"v(tank)={TANK_VOLTAGE!r}",
-               f"v({node_q})={vdd if q_high else 0!r}",
-               f"v({node_qb})={0 if q_high else vdd!r}"]
+               f"v({node_q})={vcell if q_high else 0!r}",
+               f"v({node_qb})={0 if q_high else vcell!r}"]
     # Other cells alternate so that neighbours hold both states.
     for index, (q, qb) in enumerate(other_nets):
         high = index % 2 == 0
-        initial.append(f"v(xtile.{q})={vdd if high else 0!r}")
-        initial.append(f"v(xtile.{qb})={0 if high else vdd!r}")
+        initial.append(f"v(xtile.{q})={vcell if high else 0!r}")
+        initial.append(f"v(xtile.{qb})={0 if high else vcell!r}")
     initial_lines = "\n".join(f".ic {entry}" for entry in initial)
 
-    threshold = SETTLED_FRACTION * vdd
+    threshold = SETTLED_FRACTION * vcell
     return f"""* qcrit {case}, tau {tau!r} s
 .include "{Path(header).resolve()}"
 .include "{Path(netlist).resolve()}"
@@ -275,7 +292,9 @@ def build_deck(case, header, netlist, cell, ports, other_nets, vdd, node_q="stri
 .param charge_fc={{charge_units*{quantum_fc!r}}}
 
 * SUPPLY AND TILE
+* n-wells and bitlines on vdd, pull-up sources on the cells' rail
 vsupply vdd 0 {{vdd}}
+vrail vcell 0 {vcell!r}
 xtile {' '.join(ports)} {cell}
 
 * STRIKE
@@ -516,15 +535,18 @@ def run_ngspice(deck_path, log_path, quantum_fc, halvings=HALVINGS):
 
 
 def run_case(case, header, netlist, cell, bitcell, node_q, node_qb, directory,
-             upper_fc=UPPER_FC, halvings=HALVINGS, tau=TAU):
+             upper_fc=UPPER_FC, halvings=HALVINGS, tau=TAU, vcell=None):
     subckts = read_subckts(netlist)
     if cell not in subckts:
         raise QcritError(f"netlist {netlist} has no subckt {cell}")
     ports = tile_connections(subckts[cell]["ports"], node_q, node_qb)
     other_nets = other_storage_nets(subckts, cell, bitcell, node_q, node_qb)
     vdd = read_vdd(header)
+    vcell = read_vcell(vcell, vdd)
+    if vcell != vdd and "vcell" not in subckts[cell]["ports"]:
+        raise QcritError(f"tile {cell} has no port vcell for a cell rail of {vcell!r} V")
     deck = build_deck(case, header, netlist, cell, ports, other_nets, vdd, node_q, node_qb,
-                      upper_fc, halvings, tau)
+                      upper_fc, halvings, tau, vcell)
     directory = Path(directory)
     (directory / ".spiceinit").write_text(SPICEINIT)
     deck_path = directory / f"qcrit_{case}.sp"
@@ -563,6 +585,8 @@ def parse_arguments(argv):
     parser.add_argument("--halvings", type=int, default=HALVINGS)
     parser.add_argument("--tau", default=os.environ.get("SIGNOFF_TAU", repr(TAU)),
                         help="time constant of the strike in s")
+    parser.add_argument("--vcell", default=os.environ.get("SIGNOFF_VCELL"),
+                        help="level of the tile's port vcell in V, vdd when not given")
     arguments = parser.parse_args(argv)
     for name in ("netlist", "header", "dir"):
         if not getattr(arguments, name):
@@ -571,6 +595,8 @@ def parse_arguments(argv):
         parser.error("--upper must be positive and --halvings between 1 and 16")
     try:
         arguments.tau = read_tau(arguments.tau)
+        if arguments.vcell is not None:
+            read_vcell(arguments.vcell, float("inf"))
     except QcritError as error:
         parser.error(str(error))
     arguments.cases = arguments.cases.split(",")
@@ -598,7 +624,7 @@ def search(arguments):
             result = run_case(case, arguments.header, arguments.netlist, arguments.cell.lower(),
                               arguments.bitcell.lower(), arguments.node_q.lower(),
                               arguments.node_qb.lower(), arguments.dir, arguments.upper,
-                              arguments.halvings, arguments.tau)
+                              arguments.halvings, arguments.tau, arguments.vcell)
             print(f"{case}: {len(result.trials)} trials, longest window "
                   f"{max(trial.window for trial in result.trials):g} s, "
                   f"{children_cpu() - before:.1f} s of CPU", file=sys.stderr)
@@ -607,7 +633,8 @@ def search(arguments):
         print(f"qcrit: {error}", file=sys.stderr)
         return 1
     weakest, value = smallest(figures)
-    print(f"weakest case: {weakest}, tau {arguments.tau:g} s", file=sys.stderr)
+    vcell = "vdd" if arguments.vcell is None else f"{float(arguments.vcell):g} V"
+    print(f"weakest case: {weakest}, tau {arguments.tau:g} s, cell rail {vcell}", file=sys.stderr)
     for name, figure in figures.items():
         print(f"qcrit_{name}_fc = {figure:.4f}")
     print(f"qcrit_fc = {value:.4f}")

@@ -399,3 +399,54 @@ def test_flat_tile_matches_its_hierarchical_twin(tmp_path):
         results[name] = run(folder, "q_high", netlist, header, halvings=8)
     quantum = results["flat"].quantum_fc
     assert abs(results["flat"].qcrit_fc - results["twin"].qcrit_fc) <= 2 * quantum
+
+
+# CELL RAIL
+# The rail tile flips at half of vcell, so its critical charge is C vcell / 2: 2.0 fC at 0.4 V
+# against 3.0 fC on vdd.
+@pytest.mark.parametrize("options, environment, vcell", [
+    ((), {}, VDD),
+    ((), {"SIGNOFF_VCELL": "0.4"}, 0.4),
+    (("--vcell", "0.3"), {}, 0.3),
+    (("--vcell", "0.3"), {"SIGNOFF_VCELL": "0.4"}, 0.3),
+])
+def test_cell_rail_sets_the_critical_charge(tmp_path, options, environment, vcell):
+    completed = run_command(tmp_path, CASES / "qcrit_rail_tile.sp", plain_header(tmp_path),
+                            "--cases", "q_high,q_low", *options, environment=environment)
+    assert completed.returncode == 0, completed.stderr
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", completed.stdout, re.MULTILINE))
+    expected = CAPACITANCE_FF * vcell / 2
+    for case in ("q_high", "q_low"):
+        assert float(figures[f"qcrit_{case}_fc"]) == pytest.approx(expected, rel=0.03)
+    deck = (tmp_path / "qcrit_q_high.sp").read_text()
+    assert float(re.search(r"^vrail vcell 0 (\S+)$", deck, re.MULTILINE).group(1)) == vcell
+    assert float(re.search(r"^\.ic v\(strike_q\)=(\S+)$", deck, re.MULTILINE).group(1)) == vcell
+    assert "\nvsupply vdd 0 {vdd}\n" in deck
+
+
+def test_cell_rail_reaches_the_tile_port(tmp_path):
+    subckts = qcrit.read_subckts(CASES / "qcrit_rail_tile.sp")
+    ports = subckts["botkeep_tile"]["ports"]
+    connections = qcrit.tile_connections(ports, "strike_q", "strike_qb")
+    assert connections[ports.index("vcell")] == "vcell"
+    assert connections[ports.index("vdd")] == "vdd"
+    assert {connections[ports.index(line)] for line in ("bl0", "blb2", "rbl1")} == {"vdd"}
+
+
+@pytest.mark.parametrize("text", ["0.4V", "", "rail", "0", "-0.4", "nan", "inf", "0.7"])
+def test_bad_cell_rail_fails(tmp_path, text):
+    for options, environment in (((), {"SIGNOFF_VCELL": text}), ((f"--vcell={text}",), {})):
+        completed = run_command(tmp_path, CASES / "qcrit_rail_tile.sp", plain_header(tmp_path),
+                                "--cases", "q_high", *options, environment=environment)
+        assert completed.returncode != 0
+        assert "cell rail" in completed.stderr
+        assert completed.stdout == ""
+        assert not (tmp_path / "qcrit_q_high.sp").exists()
+
+
+def test_cell_rail_on_a_tile_without_the_port_fails(tmp_path):
+    completed = run_command(tmp_path, CASES / "qcrit_capacitor_tile.sp", plain_header(tmp_path),
+                            "--cases", "q_high", "--vcell", "0.4")
+    assert completed.returncode != 0
+    assert "no port vcell" in completed.stderr
+    assert completed.stdout == ""
