@@ -13,6 +13,9 @@ xclamp_sensed sensed asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1
 xsensed_bar_p sensed_bar sensed vact vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsensed_bar_n sensed_bar sensed vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
+* RBL KEEPER
+xkeeper rbl sensed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * SET ONE
 * pull_up_gate = NAND(rclk, sensed_bar) on vdd; its inputs are low in sleep, so its
 * lvt PMOS are on there and cost no leakage
