@@ -6,8 +6,10 @@ Each row below is a failing case that they worked through, with its severity, th
 test or run that covers it. Rows 14 to 20 come from a reading of the first build against its
 netlists and waveforms. Rows 21 to 30 come from a reading of the built macro against its
 netlists, benches and model, and of the plan for the sleep pin, deep retention, the CI budget
-and the floorplan. Rows 31 to 35 come from a second reading of the first plan. Where the design
-changed after the review, the fix column says what was built.
+and the floorplan. Rows 31 to 35 come from a second reading of the first plan. Rows 36 to 40
+come from a review of the modes, which reran CI in a fresh clone and stretched the wake and
+hold_one benches past what they ran. Where the design changed after the review, the fix column
+says what was built.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +245,11 @@ changed after the review, the fix column says what was built.
      - The tile's dummy cells tie their wordline and bitline pads to the rails on the tracks that
        real lines would cross.
      - serious
-     - The macro's dummy ring uses a variant without those ties.
-     - not covered yet: LVS of the drawn array, once it is drawn
+     - The tile's ring is now botkeep_dummy, drawn by the cell's own procedure with no wordline or
+       bitline pads. Its access gates and drains are tied to its vss line in local interconnect,
+       off the real lines' tracks, so the same dummy can ring the 16 x 16 array.
+     - tile LVS in the tile's configuration (every dummy matches botkeep_bitcell with its lines on
+       vss); LVS of the drawn array is not run yet, since the array is not drawn
    * - 31
      - Reads and writes never simulated with mismatch, so a weak cell of 256 can fail.
      - serious
@@ -277,3 +282,22 @@ changed after the review, the fix column says what was built.
      - serious
      - The array keeps its estimated wire loads; they are updated from the drawn cell's pitch.
      - scripts/generate_netlists.py writes them into every array
+   * - 39
+     - CI gated on CPU seconds. A fresh-clone run found 76.3 core-minutes where the same work had
+       taken 158.9 and 171.1 on other machines, and a stale run_cpu row made it exit 1. CPU time
+       depends on the machine and its load, so such a gate fails on a fast machine with the row and
+       on a slow one without it.
+     - serious
+     - CI prints the CPU minutes and peak memory of every run and configuration against the aim of
+       150 core-minutes and gates on neither. The run_cpu row is gone. Peak memory stays listed as
+       run_memory in the pending list.
+     - tests/test_run_cost.py (a total over the aim still passes); .ci/run in a fresh clone with an
+       empty HOME
+   * - 40
+     - .ci/run installed numpy, scipy and pytest with the first python3 on PATH, which a
+       distribution's own python3 refuses.
+     - minor
+     - .ci/run installs python3-venv, makes a virtual environment under build/, installs into it
+       and puts it first on PATH.
+     - .ci/run with Debian's python3 first on PATH, run once while the fix was written; the
+       fresh-clone CI run

@@ -59,33 +59,33 @@ Rows run upwards and columns to the right. The core holds rows 0 to 3 and column
 
 ## Checks
 
-Run: `signoff run signoff/botkeep_tile.toml` (extracted tile, capacitance only).
+Run: `signoff run signoff/botkeep_tile.toml` on the redrawn cell (extracted tile, capacitance only), SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 270 devices and 21 ports match |
-| PEX | 305.3 fF of wiring |
+| LVS | 270 devices and 22 ports match |
+| PEX | 325.4 fF of wiring |
 | Layout fault, the via3 from qb to the top plate left out | caught by LVS, every top plate floats |
-| Critical charge, five corners | met, worst 16.39 fC at sf |
+| Critical charge, five corners | met, worst 16.50 fC at sf |
 
 `make layout` also counts Magic's errors and fails on any. It counted none.
 
 ## Extracted capacitance
 
-Run: `signoff extract signoff/botkeep_tile.toml botkeep_tile`, then `python3 -m botkeep.wire_loads build/extracted/botkeep_tile.spice` (extracted tile). Each figure is wire capacitance with coupling to every other net included. The MIM itself (about 9.2 fF) is a device and is not counted.
+Run: `python3 -m botkeep.wire_loads build/signoff/botkeep_tile/netlists/botkeep_tile.spice` on the netlist that `signoff run signoff/botkeep_tile.toml` extracted from the redrawn cell (extracted tile). Each figure is wire capacitance with coupling to every other net included. The MIM itself (about 9.2 fF) is a device and is not counted.
 
 | Net | Extracted (fF) | Estimate before the layout (fF) |
 |---|---|---|
-| wwl, a cell | 1.833 | 0.42 |
-| rwl, a cell | 1.451 | 0.42 |
-| bl, a cell | 1.292 | 0.54 |
-| blb, a cell | 1.224 | 0.54 |
-| rbl, a cell | 0.993 | 0.54 |
-| q of the struck cell | 4.275 | |
-| qb of the struck cell | 3.657 | |
+| wwl, a cell | 1.832 | 0.42 |
+| rwl, a cell | 1.448 | 0.42 |
+| bl, a cell | 1.302 | 0.54 |
+| blb, a cell | 1.234 | 0.54 |
+| rbl, a cell | 1.018 | 0.54 |
+| q of the struck cell | 4.330 | |
+| qb of the struck cell | 3.886 | |
 
-A line's figure is the largest of the tile's lines of that kind. The outer columns lie next to the dummy columns' supply straps and carry a little more. q and qb couple to each other by 1.40 fF of wiring beside the MIM. The array netlist takes these loads in place of the estimate.
+A line's figure is the largest of the tile's lines of that kind. The outer columns lie next to the dummy columns' supply straps and carry a little more. q and qb couple to each other by 1.40 fF of wiring beside the MIM. The array netlist takes the loads of the cell before its vcell line (1.833, 1.451, 1.292, 1.224 and 0.993 fF) in place of the estimate. The redrawn cell's are within 2.5% of them, rbl's being the largest change, so the macro's benches were not rerun for it.
 
 ## Critical charge
 
@@ -93,11 +93,11 @@ Extracted tile: `signoff run signoff/botkeep_tile.toml`. Schematic tile: `signof
 
 | Corner | Extracted tile | Schematic tile | Extracted over schematic |
 |---|---|---|---|
-| tt | 17.86 | 14.26 | 1.25 |
-| ss | 18.81 | 15.07 | 1.25 |
-| ff | 17.55 | 14.05 | 1.25 |
-| sf | 16.39 | 12.86 | 1.27 |
-| fs | 19.70 | 16.13 | 1.22 |
+| tt | 17.95 | 14.26 | 1.26 |
+| ss | 18.93 | 15.07 | 1.26 |
+| ff | 17.63 | 14.05 | 1.25 |
+| sf | 16.50 | 12.86 | 1.28 |
+| fs | 19.73 | 16.13 | 1.22 |
 
 The weakest case is q struck while high at every corner, on both netlists. The extracted tile holds about a quarter more charge, since the wiring adds about 4 fF to each storage node and 1.4 fF between them.
 
