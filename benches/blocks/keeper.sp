@@ -85,7 +85,7 @@ xcell_read_15 low low bl_read blb_read rbl_read read_q15 read_qb15 vdd vdd 0 bot
 
 * SAVED VECTORS
 .save v(vdd) v(rwl) v(rbl_hold) v(q_hold) v(rbl_read) v(q_read) v(xsense_read.sensed)
-.save @m.xsense_read.xkeeper.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xsense_read.xkeeper.msky130_fd_pr__pfet_01v8[id] @m.xsense_hold.xkeeper.msky130_fd_pr__pfet_01v8[id]
 .save @m.xcell_read_0.xread_access.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .tran 1n 200.3u 0 {5n/max_step_divisor} uic
@@ -98,15 +98,13 @@ let level = v(vdd)[length(v(vdd)) - 1]
 * READ OF A ZERO
 meas tran rwl_rise when v(rwl)=0.5*level rise=1 td=300n
 meas tran q_fall when v(q_read)=0.5*level fall=1 td=300n
-* the keeper's share is taken where rbl passes 0.7 vdd, near the sense trip at ss, before
-* sensed begins to turn the keeper off
-meas tran fight when v(rbl_read)=0.7*level fall=1 td=300n
-meas tran keeper_at_fight find @m.xsense_read.xkeeper.msky130_fd_pr__pfet_01v8_lvt[id] at=fight
-meas tran read_at_fight find @m.xcell_read_0.xread_access.msky130_fd_pr__nfet_01v8_lvt[id] at=fight
+* the keeper's largest current before sensed turns it off, against the read stack's largest
+meas tran keeper_peak max @m.xsense_read.xkeeper.msky130_fd_pr__pfet_01v8[id] from=300n to=q_fall
+meas tran read_peak max @m.xcell_read_0.xread_access.msky130_fd_pr__nfet_01v8_lvt[id] from=300n to=2u
 let t_read_ns = (q_fall - rwl_rise)*1e9
-let keeper_share_pct = 100*abs(keeper_at_fight/read_at_fight)
-let keeper_na = abs(keeper_at_fight)*1e9
-let read_na = abs(read_at_fight)*1e9
+let keeper_na = abs(keeper_peak)*1e9
+let read_na = abs(read_peak)*1e9
+let keeper_share_pct = 100*keeper_na/read_na
 echo "t_read_ns = $&t_read_ns"
 echo "keeper_na = $&keeper_na"
 echo "read_na = $&read_na"
@@ -126,5 +124,11 @@ let hold_errors = q_end lt 0.5*level
 echo "rbl_droop_mv = $&droop_mv"
 echo "rbl_droop_last20_mv = $&droop_last20_mv"
 echo "hold_errors = $&hold_errors"
+* what the keeper supplies at the end is the column's leak
+meas tran keeper_hold find @m.xsense_hold.xkeeper.msky130_fd_pr__pfet_01v8[id] at=200.3u
+let keeper_hold_na = abs(keeper_hold)*1e9
+let settled_droop_mv = (level - rbl_end)*1e3
+echo "rbl_settled_droop_mv = $&settled_droop_mv"
+echo "keeper_hold_na = $&keeper_hold_na"
 .endc
 .end
