@@ -109,21 +109,31 @@ class Timeline:
             self.time = self.last_edge + PERIOD
         self.running = False
 
-    def sleep(self, duration, clock="low", after_write_edge=False, moving=None):
+    def sleep(self, duration, clock="low", after_write_edge=False, after_read_edge=False, moving=None,
+              exit_high=None, wake_time=WAKE - WAKE_MARGIN):
         """Sleep for duration with clk parked low, parked high or running, then leave it.
 
         moving, an (address, data) pair, puts ce and we high with that address and data through
         the sleep, which a working macro ignores. With clk parked high, sleep falls while clk is
-        still high and the macro wakes when clk falls a period later.
+        still high and the macro wakes when clk falls a period later. after_read_edge raises sleep
+        in the high phase of the read just made, so a read with a long high phase stands for clk
+        parked high after it, and sleep acts when that phase ends. exit_high, with clk parked low,
+        ends the sleep with one rising edge whose high phase lasts that long; sleep falls a hold
+        time after the edge, and the macro wakes when clk falls. wake_time runs from the wake, the
+        later of sleep falling and the next fall of clk, to the first edge that may carry ce high.
         """
         if clock not in ("low", "high", "running"):
             raise ValueError(f"unknown clock {clock}")
         if after_write_edge and not (self.running and self.writes and self.writes[-1][0] == self.last_edge):
             raise ValueError("no write edge to enter sleep after")
+        if after_read_edge and not (self.running and self.reads and self.reads[-1][0] == self.last_edge):
+            raise ValueError("no read edge to enter sleep after")
+        if exit_high is not None and (clock != "low" or exit_high < HIGH):
+            raise ValueError("a long high phase at the exit needs clk parked low and at least the usual high phase")
         self.open_idle_window()
         if self.running:
             self.set_inputs(self.last_edge + HOLD, ce=0)
-        if after_write_edge:
+        if after_write_edge or after_read_edge:
             entry = self.last_edge + SLEEP_AFTER_EDGE
         elif self.running and clock == "running":
             entry = self.last_edge + HOLD
@@ -148,12 +158,16 @@ class Timeline:
             self.pulse(latched + PERIOD / 4, high=end - latched - PERIOD / 4)
             exit_time, wake = end - PERIOD, end
             self.set_inputs(wake + HOLD, ce=0, we=0)
+        elif exit_high is not None:
+            self.pulse(end, high=exit_high)
+            exit_time, wake = end + HOLD, end + exit_high
+            self.set_inputs(wake + HOLD, ce=0, we=0)
         else:
             exit_time = wake = end
             self.set_inputs(wake + HOLD, ce=0, we=0)
         self.set("sleep", 0, exit_time)
         self.sleeps.append((entry, exit_time, wake, clock))
-        self.ready = wake + WAKE - WAKE_MARGIN
+        self.ready = wake + wake_time
         if clock == "running":
             # idle cycles with ce low while vact comes back
             while self.last_edge + PERIOD < self.ready:
@@ -161,7 +175,8 @@ class Timeline:
             self.running = True
         else:
             self.running = False
-            self.time = wake + HOLD + PERIOD / 4
+            # inputs change a whole setup time before an early first edge
+            self.time = min(wake + HOLD + PERIOD / 4, self.ready - (PERIOD - HOLD))
 
     def operation(self, write, address, data=None, high=HIGH):
         if self.running:
@@ -557,36 +572,78 @@ def vact_before_wake(timeline):
         "echo \"vact_before_wake_v = $&vact_before_wake_v\"\n"])
 
 
-def wake_checks(wakes, edges):
-    """Sleep falling with clk low to the first rising edge after it, and to vact at 95% of vdd."""
-    return "".join([
-        "\n* WAKE-UP\n",
-        text_list("wake_starts", [nanoseconds(wake - LEAD) for wake in wakes]),
-        text_list("wake_edges", [nanoseconds(edge - LEAD) for edge in edges]),
-        "let t_wake_ns = 0\n", "let t_vact_ready_ns = 0\n",
-        loop("wake", len(wakes)),
-        "  meas tran sleep_fall{$wake} when v(sleep)=0.5*level fall=1 td=$wake_starts[$wake]\n",
-        "  meas tran first_edge{$wake} when v(clk)=0.5*level rise=1 td=$wake_edges[$wake]\n",
-        "  meas tran vact_ready{$wake} when v(xmacro.vact)=0.95*level rise=1 td=$wake_starts[$wake]\n",
-        "  let elapsed = (first_edge{$wake} - sleep_fall{$wake})*1e9\n",
-        keep_worst("t_wake_ns", "elapsed", indent="  "),
-        "  let elapsed = (vact_ready{$wake} - sleep_fall{$wake})*1e9\n",
-        keep_worst("t_vact_ready_ns", "elapsed", indent="  "),
-        "end\n",
-        "echo \"t_wake_ns = $&t_wake_ns\"\necho \"t_vact_ready_ns = $&t_vact_ready_ns\"\n"])
+def wake_checks(timeline, edges, stated=WAKE):
+    """The latched sleep falling to vact at 95% of vdd and to the first rising edge, and the rails
+    and the least high node of the array at that edge, for each sleep of the timeline.
+
+    The latched sleep falls with the sleep pin, or with the next fall of clk where clk is high
+    when the pin falls. edges are the first rising edges with ce high after each sleep.
+    """
+    if len(edges) != len(timeline.sleeps):
+        raise ValueError("each sleep needs its first edge")
+    lines = ["\n* WAKE-UP\n",
+             "* t_wake_ns is the stated wake-up that the bench runs, not a measurement; its first edges\n",
+             f"* come WAKE_MARGIN inside it\necho \"t_wake_ns = {stated:.0f}\"\n",
+             "let t_vact_ready_ns = 0\n", "let t_first_edge_ns = 1e9\n"]
+    for k, ((_, exit_time, _, _), edge) in enumerate(zip(timeline.sleeps, edges), start=1):
+        lines += [
+            f"* wake {k}: latched sleep\n",
+            f"meas tran sleep_fall{k} when v(sleep)=0.5*level fall=1 td={nanoseconds(exit_time - LEAD)}\n",
+            f"meas tran clk_at_fall{k} find v(clk) at=sleep_fall{k}\n",
+            f"meas tran clk_fall{k} when v(clk)=0.5*level fall=1 td={nanoseconds(exit_time)}\n",
+            f"let clk_high = clk_at_fall{k} gt 0.5*level\n",
+            f"let latched{k} = sleep_fall{k} + clk_high*(clk_fall{k} - sleep_fall{k})\n",
+            f"meas tran vact_ready{k} when v(xmacro.vact)=0.95*level rise=1 td={nanoseconds(exit_time - LEAD)}\n",
+            f"meas tran first_edge{k} when v(clk)=0.5*level rise=1 td={nanoseconds(edge - LEAD)}\n",
+            f"let elapsed = (vact_ready{k} - latched{k})*1e9\n",
+            keep_worst("t_vact_ready_ns", "elapsed"),
+            f"let elapsed = (first_edge{k} - latched{k})*1e9\n",
+            keep_worst("t_first_edge_ns", "elapsed", larger=False),
+            f"let wake{k}_latch_delay_ns = (latched{k} - sleep_fall{k})*1e9\n",
+            f"* wake {k}: rails and the least high node at the first edge\n",
+            f"meas tran wake{k}_vact_v find v(xmacro.vact) at=first_edge{k}\n",
+            f"meas tran wake{k}_vcell_v find {CELL_RAIL} at=first_edge{k}\n",
+            f"let wake{k}_least_high_v = wake{k}_vact_v\n",
+            keep_worst(f"wake{k}_least_high_v", f"wake{k}_vcell_v", larger=False),
+            ROW_LOOP, "  " + BIT_LOOP,
+            "    let true_node = v(xmacro.xarray.q_{$row}_$bit)\n",
+            "    let false_node = v(xmacro.xarray.qb_{$row}_$bit)\n",
+            "    let high = 0.5*(true_node + false_node + abs(true_node - false_node))\n",
+            f"    meas tran high{k}_{{$row}}_$bit find high at=first_edge{k}\n",
+            f"    let value = high{k}_{{$row}}_$bit\n",
+            keep_worst(f"wake{k}_least_high_v", "value", larger=False, indent="    "),
+            "    unlet true_node false_node high\n",
+            "  end\nend\n"]
+        lines += [f"echo \"{figure} = $&{figure}\"\n" for figure in (
+            f"wake{k}_latch_delay_ns", f"wake{k}_vact_v", f"wake{k}_vcell_v", f"wake{k}_least_high_v")]
+    lines.append("echo \"t_vact_ready_ns = $&t_vact_ready_ns\"\necho \"t_first_edge_ns = $&t_first_edge_ns\"\n")
+    return "".join(lines)
+
+
+DROOP_WINDOW = 20_000.0  # the last stretch of a long high phase, over which rbl must have levelled off
 
 
 def droop_checks(start, stop):
-    """The largest fall of a read bitline below vdd over a window of a long read of ones."""
+    """The largest fall of a read bitline below vdd over a window of a long read of ones, and the
+    largest fall of one over the last DROOP_WINDOW of it."""
+    last = stop - DROOP_WINDOW
+    if last <= start:
+        raise ValueError("the window is shorter than its last stretch")
     return "".join([
         "\n* READ BITLINE DROOP\n",
         "let rbl_droop_mv = 0\n",
+        "let rbl_droop_last20_mv = -1e9\n",
         BIT_LOOP,
         f"  meas tran rbl_low$bit min v(xmacro.rbl$bit) from={nanoseconds(start)} to={nanoseconds(stop)}\n",
         "  let droop = (level - rbl_low$bit)*1e3\n",
         keep_worst("rbl_droop_mv", "droop", indent="  "),
+        f"  meas tran rbl_last$bit find v(xmacro.rbl$bit) at={nanoseconds(last)}\n",
+        f"  meas tran rbl_last_low$bit min v(xmacro.rbl$bit) from={nanoseconds(last)} to={nanoseconds(stop)}\n",
+        "  let droop = (rbl_last$bit - rbl_last_low$bit)*1e3\n",
+        keep_worst("rbl_droop_last20_mv", "droop", indent="  "),
         "end\n",
-        "echo \"rbl_droop_mv = $&rbl_droop_mv\"\n"])
+        "echo \"rbl_droop_mv = $&rbl_droop_mv\"\n",
+        "echo \"rbl_droop_last20_mv = $&rbl_droop_last20_mv\"\n"])
 
 
 # PATTERNS
@@ -631,10 +688,30 @@ def pattern_bench():
     # every word written before, and one held from the start
     for address in (0, 5, 10, 15, 3, 9, 12):
         timeline.read(address)
+    # a read of ones with clk parked high and sleep raised in its high phase, so sleep acts only
+    # when clk falls; q holds the ones through the parked phase, the sleep and the wake-up
+    timeline.read(5, high=SLEEP)
+    timeline.sleep(SLEEP, clock="low", after_read_edge=True)
+    timeline.read(10)
     stop = timeline.finish()
     measures = (split_checks([timeline.first_edge]) + bit_checks(timeline) + access_checks(timeline)
-                + precharge_gap(timeline) + vact_before_wake(timeline))
+                + precharge_gap(timeline) + vact_before_wake(timeline)
+                + held_output(timeline.reads[-1][0] - LEAD, 0xFFFF))
     return deck("Botkeep pattern bench", timeline, stop, measures, max_step=LONG_MAX_STEP)
+
+
+def held_output(time, word):
+    """Bits of q that differ from word at one time, such as just before the first read after a wake-up."""
+    return "".join([
+        "\n* OUTPUT HELD THROUGH A WAKE-UP\n",
+        f"let word = {word}\n",
+        "let held_output_errors = 0\n",
+        BIT_LOOP,
+        f"  meas tran held_q$bit find v(q$bit) at={nanoseconds(time)}\n",
+        f"  let wrong = (held_q$bit gt 0.5*level) ne {expected_bit()}\n",
+        "  let held_output_errors = held_output_errors + wrong\n",
+        "end\n",
+        "echo \"held_output_errors = $&held_output_errors\"\n"])
 
 
 def march_bench():
@@ -857,23 +934,44 @@ def retention_bench():
     return text.replace(BANNER, BANNER + header, 1)
 
 
+LONG_HIGH = 2_000.0   # a high phase that the datasheet allows, over the fall of sleep
+
+
 def wake_bench():
     timeline = Timeline()
     timeline.read(9)
-    # the first access after the wake-up is a write that flips every bit of its word, and the
-    # read of that word moves q from word 9
+    # the first access after each wake-up is a write that flips every bit of its word, and the
+    # read of that word moves q
     timeline.sleep(DRAIN, clock="low")
     timeline.write(11, INITIAL[11] ^ 0xFFFF)
     timeline.read(11)
+    # sleep falls 60 ns into a 2 us high phase, so the latched sleep falls with clk
+    timeline.sleep(DRAIN, clock="low", exit_high=LONG_HIGH)
+    timeline.write(6, INITIAL[6] ^ 0xFFFF)
+    timeline.read(6)
     stop = timeline.finish()
-    wakes = [wake for _, _, wake, _ in timeline.sleeps]
+    edges = [edge for edge, *_ in timeline.writes]
     measures = (split_checks([timeline.first_edge]) + bit_checks(timeline) + vact_before_wake(timeline)
-                + wake_checks(wakes, [timeline.writes[0][0]]) + access_checks(timeline, reads={1})
-                + write_checks(timeline, writes=[0]))
+                + wake_checks(timeline, edges) + access_checks(timeline, reads={1, 2})
+                + write_checks(timeline, writes=[0, 1]))
     return deck("Botkeep wake bench", timeline, stop, measures, max_step=LONG_MAX_STEP)
 
 
-HOLD_ONE_HIGH = 20_000.0
+def wake_half_bench():
+    """The wake bench's first case with its first edge at half the stated wake-up, for its margin."""
+    timeline = Timeline()
+    timeline.read(9)
+    timeline.sleep(DRAIN, clock="low", wake_time=WAKE / 2)
+    timeline.write(11, INITIAL[11] ^ 0xFFFF)
+    timeline.read(11)
+    stop = timeline.finish()
+    measures = (split_checks([timeline.first_edge]) + bit_checks(timeline) + vact_before_wake(timeline)
+                + wake_checks(timeline, [timeline.writes[0][0]], stated=WAKE / 2)
+                + access_checks(timeline, reads={1}) + write_checks(timeline, writes=[0]))
+    return deck("Botkeep wake bench at half the wake-up time", timeline, stop, measures, max_step=LONG_MAX_STEP)
+
+
+HOLD_ONE_HIGH = 200_000.0
 
 
 def hold_one_bench():
@@ -900,6 +998,7 @@ BENCHES = {
     "standby": standby_bench,
     "retention": retention_bench,
     "wake": wake_bench,
+    "wake_half": wake_half_bench,
     "hold_one": hold_one_bench,
     "sleep_hold": sleep_hold_bench,
 }

@@ -224,6 +224,53 @@ def test_sleep_after_a_write_edge_lands_in_its_high_phase():
         timeline(("write", 4, FIRST), ("read", 4)).sleep(10_000, after_write_edge=True)
 
 
+def test_sleep_after_a_read_edge_acts_when_the_long_high_phase_ends():
+    line = timeline(("write", 5, 0xFFFF), ("read", 3))
+    line.read(5, high=8_000)
+    line.sleep(8_000, after_read_edge=True)
+    line.read(3)
+    edge = line.reads[1][0]
+    entry, exit_time, wake, kind = line.sleeps[0]
+    assert entry == edge + benches.SLEEP_AFTER_EDGE
+    assert level_at(line, "clk", entry + 5) == 1 and level_at(line, "clk", edge + 7_900) == 1
+    # the latch passes sleep when clk falls, and the sleep lasts its duration from there
+    assert exit_time == wake == edge + 8_000 + 8_000
+    assert kind == "low"
+    # q must hold the ones from the end of the long read until the next access
+    assert line.idle_windows == [(edge + 8_000 - 20, line.reads[2][0], 0xFFFF)]
+    with pytest.raises(ValueError):
+        timeline(("read", 5), ("write", 4, FIRST)).sleep(8_000, after_read_edge=True)
+
+
+def test_sleep_left_inside_a_long_high_phase_wakes_when_clk_falls():
+    line = timeline(("write", 1, FIRST), ("read", 1))
+    line.sleep(8_000, exit_high=2_000)
+    line.read(2)
+    entry, exit_time, wake, kind = line.sleeps[0]
+    rising = edges_between(line, entry, exit_time)
+    assert len(rising) == 1
+    assert exit_time == rising[0] + HOLD_TIME
+    assert level_at(line, "clk", exit_time + 20) == 1 and level_at(line, "clk", wake - 20) == 1
+    assert level_at(line, "clk", wake + 20) == 0
+    assert wake == rising[0] + 2_000
+    assert line.reads[1][0] == wake + WAKE - benches.WAKE_MARGIN
+    for clock, high in (("high", 2_000), ("running", 2_000), ("low", 100)):
+        with pytest.raises(ValueError):
+            timeline(("write", 1, FIRST)).sleep(8_000, clock=clock, exit_high=high)
+
+
+@pytest.mark.parametrize("wake_time", [WAKE / 2, WAKE - benches.WAKE_MARGIN])
+def test_first_edge_after_a_wake_keeps_the_setup_time(wake_time):
+    line = timeline(("write", 1, FIRST), ("read", 1))
+    line.sleep(8_000, wake_time=wake_time)
+    line.write(2, SECOND)
+    wake = line.sleeps[0][2]
+    edge = line.writes[1][0]
+    assert edge == wake + wake_time
+    changes = [time for time, level in line.points["ce"] if time > wake and level == 0]
+    assert changes and edge - min(changes) >= PERIOD - HOLD_TIME
+
+
 def test_unknown_clock_in_sleep_is_refused():
     with pytest.raises(ValueError):
         timeline(("write", 4, FIRST)).sleep(10_000, clock="stopped")
@@ -246,9 +293,9 @@ def test_pattern_bench_runs_every_case():
     text = benches.pattern_bench()
     assert "idle_output_errors" in text
     assert "least_cell_split_v" in text
-    # windows: two idle cycles, ten idle cycles, and the three sleeps
+    # windows: two idle cycles, three idle cycles, and the four sleeps
     windows = re.search(r"set idle_ends = \( (.*) \)", text).group(1).split()
-    assert len(windows) == 5
+    assert len(windows) == 6
     assert "vact_before_wake_v" in text
     clk = re.search(r"vsource_clk \S+ 0 pwl\((.*)\)", text).group(1).split()
     levels = [(float(clk[k][:-1]), clk[k + 1]) for k in range(0, len(clk), 2)]
@@ -256,7 +303,8 @@ def test_pattern_bench_runs_every_case():
                        if levels[k][1] == "{vdd}" and levels[k + 1][1] == "{vdd}")
     assert longest_high > benches.SLEEP - PERIOD
     sleep = re.search(r"vsource_sleep \S+ 0 pwl\((.*)\)", text).group(1).split()
-    assert len(sleep) == 2 + 3 * 8
+    assert len(sleep) == 2 + 4 * 8
+    assert "held_output_errors" in text
 
 
 # WRITTEN START
@@ -946,71 +994,151 @@ def test_vact_before_wake_without_vact_fails(tmp_path):
 
 
 # WAKE-UP
-def run_wake(folder, line, ready, absent=None):
-    """sleep and clk from the timeline, vact back at vdd a time after each exit."""
+def wake_timeline():
+    """A wake with clk low, then one from a sleep that falls inside a 2 us high phase."""
+    line = timeline(("write", 1, FIRST), ("read", 1))
+    line.sleep(8_000)
+    line.write(2, SECOND)
+    line.sleep(8_000, exit_high=2_000)
+    line.write(3, FIRST)
+    return line
+
+
+def latched_falls(line):
+    """Where the latched sleep falls in each sleep: the pin's 50% point, or clk's fall after it."""
+    return [exit_time + benches.EDGE / 2 if wake == exit_time else wake for _, exit_time, wake, _ in line.sleeps]
+
+
+def run_wake(folder, line, ready, edge_levels=None, absent=None):
+    """sleep and clk from the timeline, vact rising straight to 95% of vdd a time after each latched
+    fall, and vcell and every cell node flat at vdd but for the levels given at each first edge."""
+    edge_levels = edge_levels or {}
+    edges = [edge for edge, *_ in line.writes[1:]]
     waveforms = {"clk": clock(line, VDD), "sleep": [(time, level * VDD) for time, level in line.points["sleep"]]}
-    points = [(0.0, VDD)]
-    for (entry, exit_time, _, _), delay in zip(line.sleeps, ready):
-        ramp(points, entry + 1000, VDD, 0.0, width=200)
-        # a straight rise that reaches 95% of vdd exactly delay after sleep falls halfway
-        start = exit_time + benches.EDGE / 2
-        points += [(start, 0.0), (start + delay / 0.95, VDD)]
-    nodes = {} if absent == "vact" else {"vact": points}
     if absent == "sleep":
         waveforms.pop("sleep")
-    wakes = [wake for _, _, wake, _ in line.sleeps]
-    first_edges = [line.reads[1][0], line.reads[2][0]]
-    return run_deck(folder, line.finish(), waveforms, benches.wake_checks(wakes, first_edges),
-                    subckts=f".subckt fake_macro vdd\n{sources(nodes)}.ends\nxmacro vdd fake_macro\n")
+    vact = [(0.0, VDD)]
+    for (entry, _, _, _), latched, delay in zip(line.sleeps, latched_falls(line), ready):
+        ramp(vact, entry + 1000, VDD, 0.0, width=200)
+        vact += [(latched, 0.0), (latched + delay / 0.95, VDD)]
+    nodes = {"vact": vact, "vcell": [(0.0, VDD)]}
+    for row in range(WORDS):
+        for bit in range(BITS):
+            one = (INITIAL[row] >> bit) & 1
+            nodes[f"q_{row}_{bit}"] = [(0.0, VDD if one else 0.0)]
+            nodes[f"qb_{row}_{bit}"] = [(0.0, 0.0 if one else VDD)]
+    for (node, wake), level in edge_levels.items():
+        nodes[node] = sorted(nodes[node] + [(edges[wake] - 30, nodes[node][-1][1]), (edges[wake] - 20, level),
+                                            (edges[wake] + 20, level), (edges[wake] + 30, VDD)])
+    nodes.pop(absent, None)
+    array = {name: points for name, points in nodes.items() if name != "vact"}
+    subckts = (f".subckt fake_array vdd\n{sources(array)}.ends\n"
+               f".subckt fake_macro vdd\n{sources({'vact': nodes['vact']} if 'vact' in nodes else {})}"
+               "xarray vdd fake_array\n.ends\nxmacro vdd fake_macro\n")
+    return run_deck(folder, line.finish(), waveforms, benches.wake_checks(line, edges), subckts=subckts)
 
 
 @pytest.mark.parametrize("ready, worst", [((600.0, 900.0), 900.0), ((900.0, 600.0), 900.0)])
-def test_wake_time_and_vact_recovery(tmp_path, ready, worst):
-    line = sleep_timeline()
+def test_vact_recovery_counts_from_the_latched_sleep(tmp_path, ready, worst):
+    line = wake_timeline()
     values = clean_figures(run_wake(tmp_path, line, ready))
-    # the edge comes WAKE_MARGIN inside WAKE after sleep starts to fall; its 50% point is half an
-    # edge later
-    assert values["t_wake_ns"] == pytest.approx(WAKE - benches.WAKE_MARGIN - benches.EDGE / 2, abs=1)
     assert values["t_vact_ready_ns"] == pytest.approx(worst, abs=2)
+    # the stated wake-up is printed as set, and the first edges come inside it
+    assert values["t_wake_ns"] == WAKE
+    assert values["t_first_edge_ns"] == pytest.approx(WAKE - benches.WAKE_MARGIN - benches.EDGE / 2, abs=1)
+    # sleep fell 60 ns into the 2 us high phase of the second wake, and latched at clk's fall
+    assert values["wake1_latch_delay_ns"] == pytest.approx(0, abs=1)
+    assert values["wake2_latch_delay_ns"] == pytest.approx(2_000 - HOLD_TIME - benches.EDGE / 2, abs=1)
 
 
-@pytest.mark.parametrize("late", [0, 1])
-def test_wake_time_is_the_longest(tmp_path, late):
+def test_first_edge_is_the_earliest_after_its_latched_sleep(tmp_path):
     line = timeline(("write", 1, FIRST), ("read", 1))
-    for k in range(2):
-        line.sleep(8_000)
-        if k == late:
-            line.time += 1500
-        line.read(1)
+    line.sleep(8_000)
+    line.write(2, SECOND)
+    line.sleep(8_000, exit_high=2_000)
+    line.time += 1500
+    line.write(3, FIRST)
     values = clean_figures(run_wake(tmp_path, line, (500.0, 500.0)))
-    exit_time = line.sleeps[late][1]
-    assert values["t_wake_ns"] == pytest.approx(line.reads[1 + late][0] - exit_time - benches.EDGE / 2, abs=1)
-    assert values["t_wake_ns"] > WAKE + 500
+    assert values["t_first_edge_ns"] == pytest.approx(WAKE - benches.WAKE_MARGIN - benches.EDGE / 2, abs=1)
 
 
-@pytest.mark.parametrize("absent", ["vact", "sleep"])
+def high_node(row, bit):
+    return f"{'q' if (INITIAL[row] >> bit) & 1 else 'qb'}_{row}_{bit}"
+
+
+@pytest.mark.parametrize("levels, least", [
+    ({("vact", 0): 0.30, ("vcell", 1): 0.45}, {1: 0.30, 2: 0.45}),
+    ({("vcell", 0): 0.40, (high_node(4, 0), 0): 0.35}, {1: 0.35, 2: VDD}),
+    ({(high_node(7, 2), 1): 0.20, (high_node(9, 1), 1): 0.25}, {1: VDD, 2: 0.20}),
+    ({(high_node(7, 2), 1): 0.25, (high_node(9, 1), 1): 0.20}, {1: VDD, 2: 0.20}),
+])
+def test_least_high_node_at_each_first_edge(tmp_path, levels, least):
+    values = clean_figures(run_wake(tmp_path, wake_timeline(), (500.0, 500.0), edge_levels=levels))
+    for wake, level in least.items():
+        assert values[f"wake{wake}_least_high_v"] == pytest.approx(level, abs=2e-3)
+    assert values["wake1_vact_v"] == pytest.approx(levels.get(("vact", 0), VDD), abs=2e-3)
+    assert values["wake2_vcell_v"] == pytest.approx(levels.get(("vcell", 1), VDD), abs=2e-3)
+
+
+def test_a_low_node_is_not_taken_for_the_least_high_one(tmp_path):
+    # every cell has a node at 0 V, and the high side of cell 0_0 dips only to 0.5 V
+    values = clean_figures(run_wake(tmp_path, wake_timeline(), (500.0, 500.0),
+                                    edge_levels={(high_node(0, 0), 0): 0.5}))
+    assert values["wake1_least_high_v"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_wake_checks_need_a_first_edge_for_each_sleep():
+    with pytest.raises(ValueError):
+        benches.wake_checks(wake_timeline(), [1000.0])
+
+
+@pytest.mark.parametrize("absent", ["vact", "sleep", "vcell", "qb_3_5"])
 def test_wake_with_a_missing_node_fails(tmp_path, absent):
-    completed = run_wake(tmp_path, sleep_timeline(), (600.0, 600.0), absent=absent)
-    assert failed(completed, "t_wake_ns") or failed(completed, "t_vact_ready_ns")
+    completed = run_wake(tmp_path, wake_timeline(), (600.0, 600.0), absent=absent)
+    assert completed.returncode != 0 or trouble(completed)
     assert any(absent in text for text in trouble(completed))
 
 
 # READ BITLINE DROOP
-def run_droop(folder, droops, absent=None):
+WINDOW_START = 100.0
+WINDOW_STOP = 30_100.0
+
+
+def run_droop(folder, droops, last=None, absent=None):
+    """Each rbl falls by its droop over the first 5 us of the window, and by its last fall over the
+    last 20 us."""
+    last = last or {}
     nodes = {}
+    start = WINDOW_STOP - benches.DROOP_WINDOW
     for bit in range(BITS):
         if f"rbl{bit}" == absent:
             continue
         low = VDD - droops.get(bit, 0.0)
-        nodes[f"rbl{bit}"] = [(0.0, VDD), (100.0, VDD), (900.0, low), (1000.0, VDD)]
-    return run_deck(folder, 1200, {}, benches.droop_checks(100.0, 950.0),
-                    subckts=f".subckt fake_macro vdd\n{sources(nodes)}.ends\nxmacro vdd fake_macro\n")
+        nodes[f"rbl{bit}"] = [(0.0, VDD), (WINDOW_START, VDD), (5_000.0, low), (start, low),
+                              (WINDOW_STOP, low - last.get(bit, 0.0)), (WINDOW_STOP + 500, VDD)]
+    return run_deck(folder, WINDOW_STOP + 1000, {}, benches.droop_checks(WINDOW_START, WINDOW_STOP),
+                    subckts=f".subckt fake_macro vdd\n{sources(nodes)}.ends\nxmacro vdd fake_macro\n",
+                    tran=f".tran 1n {WINDOW_STOP + 1000:.0f}n 0 20n\n")
 
 
 @pytest.mark.parametrize("droops, worst", [({}, 0.0), ({3: 0.002, 12: 0.004}, 4.0), ({3: 0.004, 12: 0.002}, 4.0)])
 def test_droop_is_the_largest_fall(tmp_path, droops, worst):
     values = clean_figures(run_droop(tmp_path, droops))
     assert values["rbl_droop_mv"] == pytest.approx(worst, abs=0.05)
+    assert values["rbl_droop_last20_mv"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("last, worst", [({}, 0.0), ({2: 0.001, 9: 0.003}, 3.0), ({2: 0.003, 9: 0.001}, 3.0)])
+def test_droop_over_the_last_stretch_is_the_largest_late_fall(tmp_path, last, worst):
+    # bit 5 fell by 10 mV early and then levelled off, which the late figure must not count
+    values = clean_figures(run_droop(tmp_path, {5: 0.010}, last=last))
+    assert values["rbl_droop_last20_mv"] == pytest.approx(worst, abs=0.05)
+    assert values["rbl_droop_mv"] == pytest.approx(max(10.0, worst), abs=0.05)
+
+
+def test_droop_window_shorter_than_its_last_stretch_is_refused():
+    with pytest.raises(ValueError):
+        benches.droop_checks(100.0, 100.0 + benches.DROOP_WINDOW / 2)
 
 
 def test_droop_with_a_missing_bitline_fails(tmp_path):

@@ -130,5 +130,7 @@ let keeper_hold_na = abs(keeper_hold)*1e9
 let settled_droop_mv = (level - rbl_end)*1e3
 echo "rbl_settled_droop_mv = $&settled_droop_mv"
 echo "keeper_hold_na = $&keeper_hold_na"
+* CPU time and peak memory of this run
+shell python3 $ROOT/botkeep/run_cost.py probe
 .endc
 .end
