@@ -16,10 +16,10 @@ xsensed_bar_n sensed_bar sensed vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.
 * RBL KEEPER
 * Holds a one on rbl through a high phase of any length against the leak of the 15 unselected read
 * stacks, 0.30 nA at sf 70 C, which the off precharge PMOS does not make up there. A standard
-* threshold PMOS is a subthreshold device at 0.6 V, strongest hot where the stacks leak and weakest
-* cold where reads are slow: 1.8 nA at sf 70 C, 1.4 nA at fs 0 C against 216 nA of read current.
-* The lvt keeper before it (0.42 x 4 um) gave 137 nA at fs 0 C, put eight times this gate on
-* sensed, and slowed a read of a zero by 15 ns at fs.
+* threshold PMOS runs below threshold at 0.6 V, so it is strong hot, where the stacks leak, and weak
+* cold, where reads are slow. In the keeper bench rbl settles 5.5 mV below vdd at sf 70 C, and the
+* keeper draws at most 0.8 nA against the read stack's 272 nA at fs 0 C. The lvt keeper before it
+* (0.42 x 4 um) drew 57 nA there, put eight times this gate on sensed, and slowed reads by 15 ns.
 xkeeper rbl sensed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SET ONE

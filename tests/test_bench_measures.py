@@ -1051,15 +1051,19 @@ def test_vact_recovery_counts_from_the_latched_sleep(tmp_path, ready, worst):
     assert values["wake2_latch_delay_ns"] == pytest.approx(2_000 - HOLD_TIME - benches.EDGE / 2, abs=1)
 
 
-def test_first_edge_is_the_earliest_after_its_latched_sleep(tmp_path):
+@pytest.mark.parametrize("late", [0, 1])
+def test_first_edge_is_the_earliest_after_its_latched_sleep(tmp_path, late):
     line = timeline(("write", 1, FIRST), ("read", 1))
-    line.sleep(8_000)
-    line.write(2, SECOND)
-    line.sleep(8_000, exit_high=2_000)
-    line.time += 1500
-    line.write(3, FIRST)
+    for k, exit_high in enumerate((None, 2_000)):
+        line.sleep(8_000, exit_high=exit_high)
+        if k == late:
+            line.time += 1500
+        line.write(2 + k, SECOND)
     values = clean_figures(run_wake(tmp_path, line, (500.0, 500.0)))
-    assert values["t_first_edge_ns"] == pytest.approx(WAKE - benches.WAKE_MARGIN - benches.EDGE / 2, abs=1)
+    # the other wake's edge comes WAKE_MARGIN inside WAKE after its latched sleep, the pin's at half an
+    # edge later than the source and clk's fall at its middle
+    other = WAKE - benches.WAKE_MARGIN - (benches.EDGE / 2 if late == 1 else 0)
+    assert values["t_first_edge_ns"] == pytest.approx(other, abs=1)
 
 
 def high_node(row, bit):

@@ -94,7 +94,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | clk | in | clock; the low phase precharges and opens the input latches, the high phase reads or writes |
 | ce | in | chip enable, latched; a cycle with ce low is idle |
 | we | in | write enable, latched |
-| sleep | in | sleep, latched while clk is low; high keeps the data and powers down the periphery |
+| sleep | in | sleep, latched while clk is low; high keeps the data and powers down the periphery. The wake-up counts from the latched sleep falling, the later of sleep falling and the next falling edge of clk |
 | a[3:0] | in | word address, latched |
 | d[15:0] | in | write data, latched |
 | q[15:0] | out | read data, held from the end of a read until the next read, through idle cycles and sleep |
@@ -104,11 +104,14 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Clock | stopped to 1 MHz | the benches run 1 MHz with a 500 ns high phase; the longest high phase run is 20 us (hold_one bench) |
+| Clock | stopped to 1 MHz | the benches run 1 MHz with a 500 ns high phase; a clock may stop high or low, and the longest high phase run is 200 us (hold_one bench) |
 | Setup of ce, we, sleep, a, d before the rising edge of clk | 940 ns used by the benches | inputs change 60 ns after each rising edge |
 | Hold after the rising edge | 60 ns used by the benches | |
 | Read access, rising edge to the last q crossing 50% | see results | q may glitch before its access time |
-| Wake-up, sleep falling (clk low) or clk falling (sleep already low) to the first rising edge with ce high | 2 us | the wake bench runs it at every corner |
+| Wake-up, from the latched sleep falling to the first rising edge with ce high | 2 us, stated | the latched sleep falls with the later of sleep falling and the next falling edge of clk; the wake bench runs it at every corner, once with sleep falling inside a 2 us high phase |
+
+- t_wake_ns, which the wake bench prints, is this stated 2 us, the setting that the bench runs, and not a measurement. The bench places each first edge 20 ns inside it. The wake_time row holds the measured time from the latched sleep falling to vact at 95% of vdd under the stated 2 us: 54.4 ns at ff to 1053.6 ns at ss (own runs on commit 1c90796, schematic, datasheet section "Wake-up").
+- A keeper in each sense block holds a read bitline that holds a one, so a clock stopped high after a read keeps q. The hold_one bench holds clk high for 200 us on a read of ones at sf, ff and fs 70 C, and rbl fell by less than 0.01 mV over the last 20 us at each (own runs on commit 1c90796, schematic, in the note "An rbl holding a one droops 109 mV at sf over a 20 us high phase").
 
 ## Modes
 
@@ -116,12 +119,13 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 |---|---|---|---|---|
 | Access | 0 | 1 | everything | one cycle |
 | Idle | 0 | 0 | everything, no wordline rises | the next edge |
-| Sleep | 1 | any | array and output keepers on vdd, vact off and drained | the wake-up time after sleep falls |
+| Sleep | 1 | any | array and output keepers on vdd, vact off and drained | the wake-up time after the latched sleep falls |
 
 - A cycle whose latched ce is low is idle at any count and any clock rate. It neither reads nor writes, whatever we, a and d do, and q keeps the last word read. The next cycle with ce high works at full speed.
 - sleep is latched while clk is low, as the other inputs are. With clk low it acts at once. With clk high it acts when clk falls, so a sleep edge never acts as a clock edge and never cuts an access short.
+- With clk stopped high the macro stays in the access of that edge whatever sleep does. After a read, q keeps the word read through the stopped phase and through the sleep that starts when clk falls. The pattern bench runs this with a word of ones and clk parked high for 8 us (own runs on commit 1c90796, schematic, 0 of 432 bits wrong at each of the five corners).
 - In sleep the header of vact is off and a drain NMOS empties vact within about 10 us. Every wordline is low, every bitline is precharged, and the latches and q hold. clk may run, park high or park low, and ce, we, a and d are ignored.
-- After sleep falls the first rising edge with ce high may come 2 us later. Edges before that must have ce low. With clk parked high through sleep, the 2 us count from the falling edge of clk.
+- The wake-up counts from the later of sleep falling and the next falling edge of clk. The first rising edge with ce high may come 2 us after that, and edges before it must have ce low. A sleep pin that falls inside a high phase therefore adds the rest of that phase to the wake-up.
 - Data is undefined after power-up until it is written.
 
 ## Design notes

@@ -17,16 +17,38 @@ Botkeep is a 256-bit SRAM macro (16 words of 16 bits) for an always-on sensor ch
 
 ## Timing
 
-The clock runs from a stopped clock to 1 MHz. The setup and hold figures are those that every bench uses, and the longest high phase run is 20 us, in a read of ones at the leakiest corners (hold_one bench).
+The clock runs from a stopped clock to 1 MHz and may stop high or low. The setup and hold figures are those that every bench uses. A keeper in each sense block holds a read bitline that holds a one, so a clock stopped high after a read keeps q. The longest high phase run is 200 us, in a read of ones at the leakiest corners (hold_one bench).
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Clock period | 1 us or longer | 500 ns high or longer; 20 us high run by the hold_one bench |
+| Clock period | 1 us or longer | 500 ns high or longer; 200 us high run by the hold_one bench |
 | Setup of ce, we, sleep, a and d before the rising edge of clk | 940 ns | inputs change 60 ns after each rising edge |
 | Hold after the rising edge | 60 ns | |
-| Read access, rising edge to the last q at 50% | 134.6 ns (CI run, schematic), limit 200 ns | ss, 0.6 V, 0 C |
+| Read access, rising edge to the last q at 50% | 136.0 ns (read bench, own run on commit 2250c8d, schematic), limit 200 ns | ss, 0.6 V, 0 C |
 | Write, rising edge to the storage nodes crossing | 104.2 ns (CI run, schematic), limit 200 ns | ss, 0.6 V, 0 C |
-| Wake-up, sleep falling to the first rising edge with ce high | 2 us | with clk parked high through sleep, from clk falling |
+| Wake-up, from the latched sleep falling to the first rising edge with ce high | 2 us | the latched sleep falls with the later of sleep falling and the next falling edge of clk |
+
+### Wake-up
+
+The wake-up counts from the later of sleep falling and the next falling edge of clk, because sleep is latched while clk is low. A sleep pin that falls inside a high phase acts only when clk falls, and the header of vact turns on then. Counted from the pin, a 2 us high phase over the fall of sleep left vact at 0.1 mV at an edge 2.04 us after the pin at ss, and lost a write (design review, row 36).
+
+The wake bench wakes twice from a drained vact: once with clk low when sleep falls, and once with sleep falling 60 ns into a 2 us high phase, so that the latched sleep falls 1.94 us after the pin. Each first edge with ce high comes 2 us after the latched sleep falls (1975.6 to 1978.6 ns at the pins, the bench placing it 20 ns inside the stated time) and writes a word that flips every bit, which is then read. t_wake_ns in the bench's output is this stated setting, not a measurement. The measured figure, held by the wake_time row, is the latched sleep falling to vact at 95% of vdd. The wake_half bench wakes once with the first edge at half the stated time, 1 us, and has its own row at ss.
+
+Own runs on commit 1c90796, schematic, one run a corner:
+
+| Bench | Corner | Bits wrong | Latched sleep to vact at 95%, worst | vact at the first edges | vcell at the first edges | Least high node at the first edges |
+|---|---|---|---|---|---|---|
+| wake | ss, 0.6 V, 0 C | 0 of 80 | 1053.6 ns | 0.600 and 0.600 V | 0.600 and 0.600 V | 0.600 and 0.600 V |
+| wake | tt, 0.65 V, 25 C | 0 of 80 | 154.9 ns | 0.650 and 0.650 V | 0.650 and 0.650 V | 0.650 and 0.650 V |
+| wake | ff, 0.75 V, 70 C | 0 of 80 | 54.4 ns | 0.729 and 0.729 V | 0.750 and 0.750 V | 0.729 and 0.729 V |
+| wake | sf, 0.6 V, 70 C | 0 of 80 | 352.2 ns | 0.600 and 0.600 V | 0.600 and 0.600 V | 0.600 and 0.600 V |
+| wake | fs, 0.6 V, 0 C | 0 of 80 | 310.8 ns | 0.598 and 0.598 V | 0.600 and 0.600 V | 0.598 and 0.598 V |
+| wake_half | ss, 0.6 V, 0 C | 0 of 48 | 1126.1 ns | 0.544 V | 0.600 V | 0.544 V |
+
+- The least high node is the lowest of vact, vcell and the high node of every cell of the array at the first rising edge after the wake. Where two figures stand, they are the wake with clk low and the wake inside the 2 us high phase.
+- The first edges came 1975.6 to 1978.6 ns after the latched sleep fell at the pins, and 995.6 ns in the wake_half bench. The latched sleep fell 1935.0 to 1936.1 ns after the sleep pin in the second wake.
+- At ff 70 C vact settles 21 mV under vdd at the first edges, and it is the least high node there.
+- At half the stated time at ss the first write still held, but it took 236.5 ns to the crossing against 105.8 ns at the stated time, and vact reached 95% of vdd 1126 ns after the latched sleep fell, later than the 1054 ns of a wake with no access, since the first edge draws on it. So at ss the stated 2 us is about twice what function needs, and at 1 us an access is not yet at full speed.
 
 ### Read output window
 
@@ -39,12 +61,13 @@ The clock runs from a stopped clock to 1 MHz. The setup and hold figures are tho
 |---|---|---|---|---|
 | Access | 0 | 1 | everything | one cycle |
 | Idle | 0 | 0 | everything, no wordline rises | the next edge |
-| Sleep | 1 | any | array and output keepers on vdd, vact off and drained | 2 us after sleep falls |
+| Sleep | 1 | any | array and output keepers on vdd, vact off and drained | 2 us after the latched sleep falls |
 
 - A cycle whose latched ce is low neither reads nor writes, whatever we, a and d do. Idle cycles run at any count and any clock rate, and the next cycle with ce high works at full speed.
 - sleep is latched while clk is low. With clk low it acts at once, and with clk high it acts when clk falls, so a sleep edge never acts as a clock edge and never cuts an access short.
+- With clk stopped high the macro stays in the access of that edge whatever sleep does, and a read keeps driving q. The pattern bench reads a word of ones, parks clk high for 8 us with sleep raised 50 ns after the edge, lets clk fall so that sleep acts, and wakes 8 us later. q held the ones through the parked phase, the sleep and the wake-up, and the next read worked (pattern bench, own runs on commit 1c90796 at the five corners, schematic, 0 of 432 bits wrong at each).
 - In sleep clk may run, park high or park low, and ce, we, a and d are ignored. vact drains to a few mV within 8 us.
-- After sleep falls, rising edges within 2 us must have ce low. The first rising edge with ce high may come 2 us after sleep falls, or after clk falls where clk was parked high through sleep.
+- The wake-up counts from the latched sleep falling, the later of sleep falling and the next falling edge of clk. Rising edges within 2 us of it must have ce low, and the first rising edge with ce high may come 2 us after it.
 - Data is undefined after power-up until it is written.
 
 ## Operating conditions
@@ -54,7 +77,8 @@ The clock runs from a stopped clock to 1 MHz. The setup and hold figures are tho
 | Supply for reads and writes | 0.6 to 0.75 V | reads and writes fail at ss and 0.55 V |
 | Supply for holding data | 0.5 V and up | retention stretch row at 70 C and the five corners, no access |
 | Temperature | 0 to 70 C | |
-| Clock | stopped to 1 MHz | high phase of 500 ns to 20 us run |
+| Clock | stopped to 1 MHz | high phase of 500 ns to 200 us run |
+| Wake-up | 2 us | from the later of sleep falling and the next falling edge of clk |
 | Output load | 10 fF and one kit inverter on each q | as in every bench |
 
 ## Results
