@@ -27,7 +27,7 @@ The port order up to q is the macro's. Icarus 13 carries a real port (`input rea
 - A write stores d after `write_time`, so a read of that word sees it only from then on.
 - A cycle with ce low is idle at any count and any clock rate, and q keeps the last word read. The next access runs at full speed.
 - sleep is latched while clk is low. With clk parked low it acts at once, and with clk high at the next falling edge. In sleep every clock edge is ignored, whatever ce, we, a and d do, and the words and q hold.
-- A rising edge with ce high must come at least `t_wake_ns` after the latched sleep falls. Power-up counts as a fall of sleep at time 0. An earlier access is reported with `$error`, which lets the run go on, and q and the addressed word become unknown (every word if a is unknown), since the we latch and the decoder on a recovering vact may turn a read into a write. An access with the latched sleep unknown is treated alike.
+- A rising edge with ce high must come at least `t_wake_ns` after the latched sleep falls, which is the later of sleep falling and the next falling edge of clk, as in the datasheet. Power-up counts as a fall of sleep at time 0. An earlier access is reported with `$error`, which lets the run go on, and q and the addressed word become unknown (every word if a is unknown), since the we latch and the decoder on a recovering vact may turn a read into a write. An access with the latched sleep unknown is treated alike.
 - A missing file, a line that does not parse, an unknown, repeated or missing parameter, and a value that must be positive but is not, end the run with `$fatal`, which makes vvp exit with 1.
 
 We checked which reads move q on a copy of the model bench's column deck (schematic), replaying the sampled edges of the tt and ss runs on commit 4dd3ed4 for reads of a one, a zero, the zero again, a one, the one again and a zero. It was run outside the bench. The table gives the farthest excursion of q within 450 ns of each edge.
