@@ -6,7 +6,7 @@ Each sense block has a keeper on its rbl, a PMOS from vdd whose gate is the sens
 We chose a keeper over a self-timed read that latches q. The keeper needs one device a column and no timing, and the numbers below show that a weak one both holds rbl and costs reads about 1 ns.
 
 ## What the keeper has to beat
-The keeper block bench (benches/blocks/keeper.sp, bench `keeper`) holds one column on a read of a one for 200 us, with the 15 other cells holding the data that leaks most into rbl, and prints what the keeper supplies at the end, which is the column's net leak. On the chosen keeper (schematic, commit 2250c8d) that was 0.30 nA at sf 70 C 0.6 V, 0.32 nA at sf 0.75 V, 0.17 and 0.06 nA at ff 70 C (0.75 and 0.6 V) and 0.01 nA at fs 70 C. At ff and fs the off precharge PMOS supplies most of the stacks' leak by itself. At sf it supplies 11 pA of the 0.28 nA, which is why rbl fell to 0.11 V over 200 us before there was a keeper (design review, row 37).
+The keeper block bench (benches/blocks/keeper.sp, bench `keeper`) holds one column on a read of a one for 200 us, with the 15 other cells holding the data that leaks most into rbl, and prints what the keeper supplies at the end, which is the column's net leak. On the chosen keeper (schematic, commit 2250c8d) that was 0.30 nA at sf 70 C 0.6 V, 0.32 nA at sf 0.75 V, 0.17 and 0.06 nA at ff 70 C (0.75 and 0.6 V) and 0.01 nA at fs 70 C. At ff and fs the off precharge PMOS supplies most of the stacks' leak by itself. At sf it supplies about 11 pA against the stacks' 0.28 nA (operating point of the devices alone at rbl 20 mV below vdd, own deck outside the project), which is why rbl fell to 0.11 V over 200 us before there was a keeper (design review, row 37).
 
 ## The lvt keeper failed at fs
 The first keeper was a pfet_01v8_lvt of 0.42 x 4 um on sensed. It held rbl within 1 mV at sf, but it cost reads of a zero.
@@ -15,7 +15,7 @@ The first keeper was a pfet_01v8_lvt of 0.42 x 4 um on sensed. It held rbl withi
 - Its 1.7 um2 of gate is about half of sensed's load, and sensed drives the output pull-down directly.
 - The block read of a zero (rwl to q at 50%) took 70.5 ns at fs and 67.2 ns at ss, against 55.3 and 63.0 ns with no keeper.
 
-Longer lvt devices made it worse through their gate (74.5 ns at ss and 95.9 ns at fs for 0.42 x 20 um on sensed). Driving the keeper's gate from its own inverter off sensed_bar took the load off sensed (64.7 ns at ss) but left the fight at fs (69.9 ns), and a long keeper then held its gate low for longer.
+Longer lvt devices made it worse through their gate (74.5 ns at ss and 95.9 ns at fs for 0.42 x 20 um on sensed). Driving the keeper's gate from its own inverter off sensed_bar took the load off sensed (64.7 ns at ss) but left the fight at fs (69.9 ns). Longer keepers from that inverter gave 65.7 ns (0.42 x 8 um) and 68.8 ns (0.42 x 20 um) at fs, as their gate slowed the inverter that turns them off.
 
 ## Fix
 The keeper is a standard-threshold pfet_01v8 of 0.42 x 0.5 um on sensed. At 0.6 V it runs below threshold, so it is strong where the read stacks leak (hot) and weak where reads are slow (cold), and its gate is an eighth of the lvt keeper's.
