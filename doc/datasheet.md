@@ -24,7 +24,7 @@ The clock runs from a stopped clock to 1 MHz and may stop high or low. The setup
 | Clock period | 1 us or longer | 500 ns high or longer; 200 us high run by the hold_one bench |
 | Setup of ce, we, sleep, a and d before the rising edge of clk | 940 ns | inputs change 60 ns after each rising edge |
 | Hold after the rising edge | 60 ns | |
-| Read access, rising edge to the last q at 50% | 136.0 ns (read bench, own run on commit 2250c8d, schematic), limit 200 ns | ss, 0.6 V, 0 C |
+| Read access, rising edge to the last q at 50% | 136.0 ns (read bench, own run on commit 2250c8d, schematic; 136.9 ns with the maximum step divided by five), limit 200 ns | ss, 0.6 V, 0 C |
 | Write, rising edge to the storage nodes crossing | 104.2 ns (CI run, schematic), limit 200 ns | ss, 0.6 V, 0 C |
 | Wake-up, from the latched sleep falling to the first rising edge with ce high | 2 us | the latched sleep falls with the later of sleep falling and the next falling edge of clk |
 
@@ -48,6 +48,7 @@ Own runs on commit 1c90796, schematic, one run a corner:
 - The least high node is the lowest of vact, vcell and the high node of every cell of the array at the first rising edge after the wake. Where two figures stand, they are the wake with clk low and the wake inside the 2 us high phase.
 - The first edges came 1975.6 to 1978.6 ns after the latched sleep fell at the pins, and 995.6 ns in the wake_half bench. The latched sleep fell 1935.0 to 1936.1 ns after the sleep pin in the second wake.
 - At ff 70 C vact settles 21 mV under vdd at the first edges, and it is the least high node there.
+- With the maximum step divided by five (max_step_divisor=5) the wake bench at ss gave 1043.6 ns to vact at 95% and 0 bits wrong, and the wake_half bench 0 bits wrong with vact at 0.547 V at its first edge (own runs on commit 1c90796).
 - At half the stated time at ss the first write still held, but it took 236.5 ns to the crossing against 105.8 ns at the stated time, and vact reached 95% of vdd 1126 ns after the latched sleep fell, later than the 1054 ns of a wake with no access, since the first edge draws on it. So at ss the stated 2 us is about twice what function needs, and at 1 us an access is not yet at full speed.
 
 ### Read output window

@@ -23,4 +23,4 @@ The hold_one bench now holds clk high for 200 us, checks q at the end, and print
 
 - rbl falls by less than 0.01 mV over the last 20 us at every corner, so it has levelled off where the keeper meets the leak. We have run 200 us and no longer.
 - In the keeper block bench (commit 2250c8d) rbl at sf 70 C 0.6 V dips 7.3 mV at 1 us, as rwl rises, and sits 5.5 mV below vdd from 10 us on. The worst of 30 fixed-seed mismatch samples of the block, in a scratch copy with the same keeper, sits 10.4 mV below. The sense trips 240 mV below vdd at sf (note "Sense output path took two gates after the sense node").
-- Read access with the keeper, own runs on commit 2250c8d: 136.0 ns at ss (134.8 ns in the CI run without a keeper) and 89.7 ns at fs. Under three mismatch samples of the whole macro 149.5 to 171.6 ns at ss and 100.9 to 108.2 ns at fs, under the row's 180 ns. The slice's mean plus 3 sigma over 30 samples is 186.8 ns at ss (184.2 ns in the CI run) and 120.7 ns at fs, with 0 bits wrong in all 60 samples.
+- Read access with the keeper, own runs on commit 2250c8d: 136.0 ns at ss (134.8 ns in the CI run without a keeper) and 89.7 ns at fs. Under three mismatch samples of the whole macro 149.5 to 171.6 ns at ss and 100.9 to 108.2 ns at fs, under the row's 180 ns. The slice's mean plus 3 sigma over 30 samples is 186.8 ns at ss (184.2 ns in the CI run) and 120.7 ns at fs, with 0 bits wrong in all 60 samples. With the maximum step divided by five at ss, read access was 136.9 ns, the three samples 151.2 to 171.8 ns and the slice 187.0 ns.
