@@ -307,6 +307,32 @@ def test_pattern_bench_runs_every_case():
     assert "held_output_errors" in text
 
 
+def source_points(text, name):
+    values = re.search(rf"vsource_{name} \S+ 0 pwl\((.*)\)", text).group(1).split()
+    return [(float(values[k][:-1]), values[k + 1] == "{vdd}") for k in range(0, len(values), 2)]
+
+
+def rising_edges(points):
+    return [(start + end) / 2 for (start, low), (end, high) in zip(points, points[1:]) if not low and high]
+
+
+def test_wake_half_bench_gives_its_first_edge_half_the_stated_time():
+    text = benches.wake_half_bench()
+    sleep = source_points(text, "sleep")
+    fall = [(start + end) / 2 for (start, high), (end, low) in zip(sleep, sleep[1:]) if high and not low][-1]
+    first = min(edge for edge in rising_edges(source_points(text, "clk")) if edge > fall)
+    assert first - fall == pytest.approx(WAKE / 2 - benches.EDGE / 2, abs=0.1)
+    assert 'echo "t_wake_ns = 1000"' in text
+
+
+def test_hold_one_bench_holds_clk_high_for_its_long_read():
+    text = benches.hold_one_bench()
+    clk = source_points(text, "clk")
+    longest = max(end - start for (start, high), (end, _) in zip(clk, clk[1:]) if high)
+    assert longest == pytest.approx(benches.HOLD_ONE_HIGH - benches.EDGE, abs=0.1)
+    assert "rbl_droop_last20_mv" in text
+
+
 # WRITTEN START
 def array_names():
     return set(re.findall(r"\b(q_\d+_\d+|qb_\d+_\d+)\b", (ROOT / "spice" / "botkeep_array.sp").read_text()))
