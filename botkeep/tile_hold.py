@@ -13,6 +13,9 @@ from botkeep import qcrit, run_cost
 WINDOW = 1e-3
 STEPS = 200
 HELD_FRACTION = 0.5
+# Mismatch can leave a cell able to hold one value and not the other, so each cell is written
+# both ways, in two runs of the same sample.
+ORDERS = ("data", "complement")
 
 RECORD_PATTERN = re.compile(r"^tile_hold: cell (\S+) (\S+) split (\S+)$")
 
@@ -53,13 +56,20 @@ let points = length(time)
 """
 
 
-def storage_pairs(subckts, cell, bitcell):
-    """(high, low) of every latch in the tile, the struck cell first, neighbours alternating."""
+def storage_pairs(subckts, cell, bitcell, order="data"):
+    """(high, low) of every latch in the tile, the struck cell first, neighbours alternating.
+
+    The complement order swaps every pair.
+    """
+    if order not in ORDERS:
+        raise ValueError(f"unknown order {order}")
     others = qcrit.other_storage_nets(subckts, cell, bitcell, "strike_q", "strike_qb")
     pairs = [("strike_q", "strike_qb")]
     for index, (q, qb) in enumerate(others):
         high, low = (q, qb) if index % 2 == 0 else (qb, q)
         pairs.append((f"xtile.{high}", f"xtile.{low}"))
+    if order == "complement":
+        pairs = [(low, high) for high, low in pairs]
     return pairs
 
 
@@ -96,20 +106,22 @@ def run(header, netlist, cell, bitcell, directory, vcell_text, window=WINDOW):
     vdd = qcrit.corner_vdd(header)
     vcell = qcrit.read_vcell(vcell_text, vdd)
     ports = qcrit.tile_connections(subckts[cell]["ports"], "strike_q", "strike_qb")
-    pairs = storage_pairs(subckts, cell, bitcell)
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text(qcrit.SPICEINIT)
-    deck_path = directory / "tile_hold.sp"
-    deck_path.write_text(build_deck(header, netlist, cell, ports, pairs, vcell, window))
-    completed = qcrit.subprocess.run(["ngspice", "-b", str(deck_path)], cwd=directory,
-                                     stdin=qcrit.subprocess.DEVNULL, capture_output=True, text=True,
-                                     errors="replace")
-    output = completed.stdout + completed.stderr
-    (directory / "tile_hold.log").write_text(output)
-    splits = parse_splits(output, pairs)
-    if completed.returncode != 0:
-        raise qcrit.QcritError(f"ngspice exited with {completed.returncode}")
+    splits = []
+    for order in ORDERS:
+        pairs = storage_pairs(subckts, cell, bitcell, order)
+        deck_path = directory / f"tile_hold_{order}.sp"
+        deck_path.write_text(build_deck(header, netlist, cell, ports, pairs, vcell, window))
+        completed = qcrit.subprocess.run(["ngspice", "-b", str(deck_path)], cwd=directory,
+                                         stdin=qcrit.subprocess.DEVNULL, capture_output=True, text=True,
+                                         errors="replace")
+        output = completed.stdout + completed.stderr
+        (directory / f"tile_hold_{order}.log").write_text(output)
+        splits += parse_splits(output, pairs)
+        if completed.returncode != 0:
+            raise qcrit.QcritError(f"ngspice exited with {completed.returncode} on the {order} order")
     return vcell, splits
 
 
@@ -135,7 +147,7 @@ def main(argv=None):
     finally:
         run_cost.print_children_cost(sys.stderr)
     print(f"bits_lost = {bits_lost(splits, vcell)}")
-    print(f"cells_held = {len(splits)}")
+    print(f"bits_checked = {len(splits)}")
     print(f"least_split_v = {min(splits):.4f}")
     return 0
 

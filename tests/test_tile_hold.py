@@ -39,7 +39,7 @@ def figures(completed):
 @pytest.mark.parametrize("vcell", [0.3, 0.45])
 def test_held_tile_loses_nothing(tmp_path, vcell):
     values = figures(run_command(tmp_path, CASES / "hold_tile.sp", "--vcell", str(vcell)))
-    assert values == {"bits_lost": 0, "cells_held": 3, "least_split_v": pytest.approx(vcell, abs=1e-3)}
+    assert values == {"bits_lost": 0, "bits_checked": 6, "least_split_v": pytest.approx(vcell, abs=1e-3)}
 
 
 @pytest.mark.parametrize("tile", ["hold_sink_struck_tile.sp", "hold_sink_neighbour_tile.sp"])
@@ -56,13 +56,27 @@ def test_rail_level_decides_a_weak_cell(tmp_path, vcell, lost):
     assert values["bits_lost"] == lost
 
 
-def test_deck_writes_every_cell_and_its_rail(tmp_path):
+# A sink on a node that is low in the written data shows only in the complement. Flipped, the
+# node sits 0.1 V below 0 V against the other node on the rail.
+@pytest.mark.parametrize("vcell, lost, least", [(0.3, 0, 0.2), (0.15, 1, -0.25)])
+def test_complement_is_held_too(tmp_path, vcell, lost, least):
+    values = figures(run_command(tmp_path, CASES / "hold_sink_complement_tile.sp", "--vcell", str(vcell)))
+    assert values["bits_lost"] == lost
+    assert values["least_split_v"] == pytest.approx(least, abs=0.005)
+
+
+@pytest.mark.parametrize("order, expected", [
+    ("data", [("strike_q", "0.4", "strike_qb", "0"), ("xtile.q_0_0", "0.4", "xtile.qb_0_0", "0"),
+              ("xtile.qb_0_2", "0.4", "xtile.q_0_2", "0")]),
+    ("complement", [("strike_qb", "0.4", "strike_q", "0"), ("xtile.qb_0_0", "0.4", "xtile.q_0_0", "0"),
+                    ("xtile.q_0_2", "0.4", "xtile.qb_0_2", "0")]),
+])
+def test_deck_writes_every_cell_and_its_rail(tmp_path, order, expected):
     figures(run_command(tmp_path, CASES / "hold_tile.sp", "--vcell", "0.4"))
-    deck = (tmp_path / "tile_hold.sp").read_text()
+    deck = (tmp_path / f"tile_hold_{order}.sp").read_text()
     assert "\nvrail vcell 0 0.4\n" in deck and "\nvsupply vdd 0 {vdd}\n" in deck
     nodesets = re.findall(r"^\.nodeset v\((\S+)\)=(\S+) v\((\S+)\)=(\S+)$", deck, re.MULTILINE)
-    assert nodesets == [("strike_q", "0.4", "strike_qb", "0"), ("xtile.q_0_0", "0.4", "xtile.qb_0_0", "0"),
-                        ("xtile.qb_0_2", "0.4", "xtile.q_0_2", "0")]
+    assert nodesets == expected
 
 
 def test_bits_lost_counts_splits_below_half_the_rail():
