@@ -214,13 +214,13 @@ def cell_node(row, bit, side="q"):
     return f"v(xmacro.xarray.{side}_{row}_{bit})"
 
 
-def written(word, true_node, false_node):
+def written(word, true_node, false_node, level="{vdd}"):
     """An .ic line that puts each bit of word on a latch, its true node high for a one."""
     terms = []
     for bit in range(BITS):
         one = (word >> bit) & 1
-        terms.append(f"{true_node(bit)}={'{vdd}' if one else 0}")
-        terms.append(f"{false_node(bit)}={0 if one else '{vdd}'}")
+        terms.append(f"{true_node(bit)}={level if one else 0}")
+        terms.append(f"{false_node(bit)}={0 if one else level}")
     return ".ic " + " ".join(terms) + "\n"
 
 
@@ -709,29 +709,32 @@ def asleep_timeline():
     return timeline
 
 
-def settled_sleep_start(output):
-    """.ic lines for the operating point in sleep: every cell's low node, the latches of sleep and ce, and q."""
+def settled_sleep_start(output, level="{vdd}"):
+    """.ic lines for the operating point in sleep: every cell's low node, the latches of sleep and ce, and q.
+
+    level is the supply at the start.
+    """
     lines = ["\n* SETTLED SLEEP START\n",
              "* .ic without uic holds these nodes for the operating point only; the high nodes and vcell\n",
              "* are left free, so the operating point puts them on the settled rail\n"]
     for row, word in enumerate(INITIAL):
         low = [cell_node(row, bit, "qb" if (word >> bit) & 1 else "q") for bit in range(BITS)]
         lines.append(".ic " + " ".join(f"{node}=0" for node in low) + "\n")
-    lines.append(".ic v(xmacro.asleep)={vdd} v(xmacro.xctrl.asleep_bar)=0 v(xmacro.xctrl.sleep_node)={vdd}"
+    lines.append(f".ic v(xmacro.asleep)={level} v(xmacro.xctrl.asleep_bar)=0 v(xmacro.xctrl.sleep_node)={level}"
                  " v(xmacro.xctrl.sleep_node_bar)=0 v(xmacro.xctrl.ce_node)=0\n")
-    lines.append(written(output, lambda bit: f"v(q{bit})", lambda bit: f"v(xmacro.xsense{bit}.q_bar)"))
+    lines.append(written(output, lambda bit: f"v(q{bit})", lambda bit: f"v(xmacro.xsense{bit}.q_bar)", level))
     # ngspice puts gmin (1e-12 S by default) across every junction, more than a cell leaks at ss 0 C,
     # and the 512 pull-up sources on vcell would feed it from the n-wells
     lines.append("* gmin below the cells' leakage at every corner\n.option gmin=1e-15\n")
     return "".join(lines)
 
 
-def settled_sleep(text, output):
+def settled_sleep(text, output, level="{vdd}"):
     """A deck from deck() turned into one that starts from the operating point in sleep."""
     start = initial_conditions()
     if text.count(start) != 1 or text.count(" uic\n") != 1:
         raise ValueError("deck has no single written start and uic transient")
-    return text.replace(start, settled_sleep_start(output)).replace(" uic\n", "\n")
+    return text.replace(start, settled_sleep_start(output, level)).replace(" uic\n", "\n")
 
 
 def rail_level_checks(times):
@@ -818,43 +821,44 @@ def standby_bench():
 SLEEP_HOLD = 20_000.0
 
 
-def sleep_hold_bench():
-    timeline = asleep_timeline()
-    # from the settled sleep, clk parked low; then every word is read after the wake-up
-    exit_time = SLEEP_HOLD
+def wake_and_read(timeline, exit_time):
+    """sleep falls at exit_time with clk parked low, and every word is read after the wake-up."""
     timeline.set("sleep", 0, exit_time)
     timeline.sleeps.append((0.0, exit_time, exit_time, "low"))
     timeline.ready = exit_time + WAKE - WAKE_MARGIN
     timeline.time = exit_time + HOLD + PERIOD / 4
     for address in range(WORDS):
         timeline.read(address)
-    stop = timeline.finish()
+    return timeline.finish()
+
+
+def sleep_hold_bench():
+    timeline = asleep_timeline()
+    exit_time = SLEEP_HOLD
+    stop = wake_and_read(timeline, exit_time)
     measures = (split_checks([SETTLE, exit_time - EDGE]) + rail_level_checks([SETTLE, exit_time - EDGE])
                 + bit_checks(timeline))
     text = deck("Botkeep data held in sleep bench", timeline, stop, measures, max_step=LONG_MAX_STEP)
     return settled_sleep(text, INITIAL_OUTPUT)
 
 
-RETENTION = 10_000.0  # at the lowered rail
+# RETENTION
+# The supply sits at vhold from the start, so the operating point puts the cells' rail where it
+# settles at vhold, below its level at vdd. The supply comes back to vdd in sleep before the wake-up.
+RETENTION = 10_000.0
+RAMP = 1_000.0
 
 
 def retention_bench():
-    timeline = Timeline()
-    # in sleep from the start on the written cells; the rail falls to vhold and comes back
-    # before the wake-up
-    low_start = START + 1000
-    low_end = low_start + 1000 + RETENTION
-    timeline.sleep(low_end + 2000 - START, clock="low")
-    # words that hold both values in every column
-    for address in (0, 3, 6, 9, 15):
-        timeline.read(address)
-    stop = timeline.finish()
-    supply = (f"pwl(0 {{vdd}} {low_start:.1f}n {{vdd}} {low_start + 1000:.1f}n {{vhold}} "
-              f"{low_end:.1f}n {{vhold}} {low_end + 1000:.1f}n {{vdd}})")
+    timeline = asleep_timeline()
+    ramp_start = RETENTION
+    stop = wake_and_read(timeline, ramp_start + RAMP + SETTLE)
+    supply = (f"pwl(0 {{vhold}} {ramp_start:.1f}n {{vhold}} {ramp_start + RAMP:.1f}n {{vdd}})")
     header = ".param vhold=0.5\n"
-    measures = split_checks([low_start]) + bit_checks(timeline)
+    measures = (split_checks([SETTLE, ramp_start]) + rail_level_checks([SETTLE, ramp_start])
+                + bit_checks(timeline))
     text = deck("Botkeep retention bench", timeline, stop, measures, supply=supply, max_step=LONG_MAX_STEP)
-    return text.replace(BANNER, BANNER + header, 1)
+    return settled_sleep(text.replace(BANNER, BANNER + header, 1), INITIAL_OUTPUT, "{vhold}")
 
 
 def wake_bench():

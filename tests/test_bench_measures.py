@@ -873,7 +873,7 @@ def test_maximum_step_is_divided(tmp_path, divisor):
     assert clean_figures(completed)["largest_step_ns"] == pytest.approx(10 / divisor, rel=1e-3)
 
 
-SETTLED_SLEEP = {"standby", "sleep_hold"}
+SETTLED_SLEEP = {"standby", "sleep_hold", "retention"}
 
 
 def test_every_bench_names_its_maximum_step_and_the_divisor():
@@ -1111,3 +1111,20 @@ def test_sleep_hold_reads_every_word_after_the_wake_up():
     samples = [float(sample[:-1]) for sample in re.search(r"^set read_samples = \( (.*) \)$", text,
                                                            re.MULTILINE)[1].split()]
     assert min(samples) > benches.SLEEP_HOLD + WAKE
+
+
+def test_retention_settles_at_the_held_supply_and_reads_every_word_at_vdd():
+    text = benches.retention_bench()
+    assert re.search(r"^vdd vdd 0 pwl\(0 \{vhold\} (\S+)n \{vhold\} (\S+)n \{vdd\}\)$", text, re.MULTILINE)
+    ramp_end = benches.RETENTION + benches.RAMP
+    # the latches that the operating point holds sit at the held supply
+    start = text.split("* SETTLED SLEEP START", 1)[1].split("* SAVED VECTORS", 1)[0]
+    assert "{vhold}" in start and "{vdd}" not in start
+    words = re.search(r"^set read_words = \( (.*) \)$", text, re.MULTILINE)[1].split()
+    assert [int(word) for word in words] == INITIAL
+    samples = [float(sample[:-1]) for sample in re.search(r"^set read_samples = \( (.*) \)$", text,
+                                                           re.MULTILINE)[1].split()]
+    assert min(samples) > ramp_end + WAKE
+    # the rail is read while the supply is held
+    times = re.findall(r"^meas tran vcell_(?:first|last) find \S+ at=(\S+)n$", text, re.MULTILINE)
+    assert [float(time) for time in times] == [benches.SETTLE, benches.RETENTION]
