@@ -697,7 +697,10 @@ def power_bench():
 # enters sleep measures a rail still on its way down. The sleep benches start instead from the
 # operating point with the sleep pin high and clk low, which is the settled sleep: each cell's low
 # node is held at 0 V for it, and the high node, vcell, vact and every current take their settled
-# values with the written data.
+# values with the written data. The low node then rises to its own level, which takes tens of
+# microseconds at 70 C; where a cell cannot hold, at fs 70 C with the supply at 0.5 V, its nodes met
+# about 200 us after the start. A .nodeset in place of the .ic found every cell at its balance point
+# at tt 70 C, where the tile holds, so the benches keep the .ic and sleep for 400 us.
 GROUP_CELLS = 32     # cells for each header and follower of the array
 
 
@@ -818,7 +821,7 @@ def standby_bench():
 
 
 # DATA HELD IN SLEEP
-SLEEP_HOLD = 20_000.0
+SLEEP_HOLD = 400_000.0
 
 
 def wake_and_read(timeline, exit_time):
@@ -845,7 +848,7 @@ def sleep_hold_bench():
 # RETENTION
 # The supply sits at vhold from the start, so the operating point puts the cells' rail where it
 # settles at vhold, below its level at vdd. The supply comes back to vdd in sleep before the wake-up.
-RETENTION = 10_000.0
+RETENTION = 400_000.0
 RAMP = 1_000.0
 
 
