@@ -508,7 +508,7 @@ STANDBY_STOP = 100_000.0
 
 
 def standby_deck(header, netlist):
-    """The periphery in sleep by its pin, vact drained, clk parked low and then high, and one cell of each state."""
+    """The periphery in sleep by its pin, vact drained, clk parked low and then high."""
     clock = steps([(STANDBY_STOP / 2, 1)])
     lines = [heading("Botkeep model: standby leakage", header, netlist), "\n* INPUTS\n",
              driven("clk", clock), driven("sleep", [(0.0, 1)]), driven("low", [(0.0, 0)]),
@@ -523,28 +523,51 @@ def standby_deck(header, netlist):
         lines.append(f"xsense{bit} rbl{bit} rclk pch asleep vact q{bit} vdd_periphery 0 botkeep_sense\n")
         lines.append(f"xload{bit} q{bit} vbench 0 bench_load\n")
     lines.append(wire_loads(range(WORDS), range(BITS)))
-    lines += ["\n* CELLS\n* one in each state, bitlines precharged and wordlines low; vcell stays on vdd, so this is\n"
-              "* the cells' leakage before the rail falls in sleep\n",
-              "vcells vdd_cells 0 {vdd}\n",
-              "xcell_one 0 0 vdd_cells vdd_cells vdd_cells one_q one_qb vdd_cells vdd_cells 0 botkeep_bitcell\n",
-              "xcell_zero 0 0 vdd_cells vdd_cells vdd_cells zero_q zero_qb vdd_cells vdd_cells 0 botkeep_bitcell\n",
-              "\n* STATE\n* sleep: vact drained and asleep high, q held alternately\n",
-              ".ic v(one_q)={vdd} v(one_qb)=0 v(zero_q)=0 v(zero_qb)={vdd}\n",
+    lines += ["\n* STATE\n* sleep: vact drained and asleep high, q held alternately\n",
               ".ic v(vact)=0 v(xctrl.ce_node)=0 v(asleep)={vdd} v(xctrl.asleep_bar)=0 v(xctrl.sleep_node)={vdd}"
               " v(xctrl.sleep_node_bar)=0\n",
               ".ic " + " ".join(f"v(q{bit})={'{vdd}' if bit % 2 else 0} v(xsense{bit}.q_bar)={0 if bit % 2 else '{vdd}'}"
                                for bit in range(BITS)) + "\n",
-              saved(("i(vperiphery)", "i(vcells)")),
+              saved(("i(vperiphery)",)),
               f".tran 1n {STANDBY_STOP:.1f}n 0 {benches.LONG_MAX_STEP:.1f}n uic\n",
               ".control\nset num_threads=1\nrun\n",
               f"meas tran periphery_low avg i(vperiphery) from={STANDBY_STOP / 2 - 1000:.1f}n to={STANDBY_STOP / 2:.1f}n\n",
               f"meas tran periphery_high avg i(vperiphery) from={STANDBY_STOP - 1000:.1f}n to={STANDBY_STOP:.1f}n\n",
-              f"meas tran cells avg i(vcells) from={STANDBY_STOP - 1000:.1f}n to={STANDBY_STOP:.1f}n\n",
               "let periphery = max(-periphery_low, -periphery_high)\n",
-              f"let leakage_pa_per_bit = (periphery - cells*{WORDS * BITS // 2})*1e12/{WORDS * BITS}\n",
-              "echo \"leakage_pa_per_bit = $&leakage_pa_per_bit\"\n",
+              f"let periphery_pa_per_bit = periphery*1e12/{WORDS * BITS}\n",
+              "echo \"periphery_pa_per_bit = $&periphery_pa_per_bit\"\n",
               ".endc\n.end\n"]
     return "".join(lines)
+
+
+# CELLS ON THEIR RAIL
+# The cells' rail falls in sleep over milliseconds at ss 0 C, so their share starts from the
+# operating point in sleep, as in the standby bench: one header, one follower and their 32 cells.
+RAIL_STOP = 2_000.0
+
+
+def rail_deck(header, netlist):
+    """An eighth of the array in sleep from its settled rail, on a supply of its own."""
+    lines = [heading("Botkeep model: cells on their rail in sleep", header, netlist), "\n* CELLS\n",
+             benches.lone_group(),
+             "* gmin below the cells' leakage at every corner\n.option gmin=1e-15\n",
+             saved(("i(vcells)", "v(group_vcell)")),
+             f".tran 1n {RAIL_STOP:.1f}n 0 {benches.LONG_MAX_STEP:.1f}n\n",
+             ".control\nset num_threads=1\nrun\n",
+             f"meas tran cells avg i(vcells) from={RAIL_STOP / 2:.1f}n to={RAIL_STOP:.1f}n\n",
+             f"meas tran rail find v(group_vcell) at={RAIL_STOP:.1f}n\n",
+             "let group_pa = -cells*1e12\n",
+             "echo \"group_pa = $&group_pa\"\necho \"vcell_sleep_v = $&rail\"\n",
+             ".endc\n.end\n"]
+    return "".join(lines)
+
+
+def standby_per_bit(periphery_pa_per_bit, group_pa):
+    """Standby a bit: the periphery's, and the array's as eight groups of 32 cells."""
+    if periphery_pa_per_bit <= 0 or group_pa <= 0:
+        raise BenchError(f"standby currents must be positive: periphery {periphery_pa_per_bit} pA a bit, "
+                         f"group {group_pa} pA")
+    return periphery_pa_per_bit + group_pa * netlists.RAIL_COPIES / (WORDS * BITS)
 
 
 # WHOLE MACRO
@@ -696,8 +719,11 @@ def compare(arguments):
             run_ngspice(column_deck(header, netlist, front, samples, trip, test_current, divisor), "column",
                         directory),
             COLUMN_FIGURES)
-        leakage = ngspice_figures(run_ngspice(standby_deck(header, netlist), "standby", directory),
-                                  ["leakage_pa_per_bit"])["leakage_pa_per_bit"]
+        periphery = ngspice_figures(run_ngspice(standby_deck(header, netlist), "standby", directory),
+                                    ["periphery_pa_per_bit"])["periphery_pa_per_bit"]
+        group = ngspice_figures(run_ngspice(rail_deck(header, netlist), "rail", directory),
+                                ["group_pa"])["group_pa"]
+        leakage = standby_per_bit(periphery, group)
         for name, value in {**front, **column, "leakage_pa_per_bit": leakage}.items():
             if value <= 0:
                 raise BenchError(f"block figure {name} = {value} is not positive")

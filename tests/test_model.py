@@ -355,6 +355,7 @@ def every_deck(tmp_path):
             "stack": bench.stack_deck(header, netlist, 0.65, 0.64),
             "column": bench.column_deck(header, netlist, front, samples, 0.45, 1000.0, 1.0),
             "standby": bench.standby_deck(header, netlist),
+            "rail": bench.rail_deck(header, netlist),
             "macro": bench.macro_deck(header, netlist, 1.0)}
 
 
@@ -373,7 +374,7 @@ def save_mismatch(deck):
     return read - saved, saved - read
 
 
-@pytest.mark.parametrize("name", ["front", "stack", "column", "standby", "macro"])
+@pytest.mark.parametrize("name", ["front", "stack", "column", "standby", "rail", "macro"])
 def test_each_deck_saves_what_its_measures_read(tmp_path, name):
     # An avg of a vector that was not saved reads 0 in ngspice without an error.
     assert save_mismatch(every_deck(tmp_path)[name]) == (set(), set())
@@ -403,6 +404,32 @@ def test_standby_deck_sleeps_by_its_pin(tmp_path):
     assert control[1:5] == ["clk", "low", "low", "sleep"]
     assert "vsource_sleep source_sleep 0 pwl(0.0n {vdd})" in deck
     assert "v(asleep)={vdd}" in deck and "v(vact)=0" in deck
+
+
+def test_rail_deck_starts_from_the_settled_sleep(tmp_path):
+    deck = every_deck(tmp_path)["rail"]
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran "))
+    assert not tran.endswith(" uic")
+    assert ".option gmin=1e-15" in deck
+    # the header is off, and each cell's low node is held for the operating point alone
+    header = next(line.split() for line in deck.splitlines() if line.startswith("xgroup_header "))
+    assert header[1:5] == ["group_vcell", "vdd_cells", "vdd_cells", "vdd_cells"]
+    pinned = re.findall(r"v\((group_q\w*)_(\d+)\)=0", deck)
+    assert sorted(int(cell) for _, cell in pinned) == list(range(32))
+    assert {side for side, cell in pinned if int(cell) % 2} == {"group_qb"}
+    assert {side for side, cell in pinned if int(cell) % 2 == 0} == {"group_q"}
+
+
+# 100 pA a bit of periphery and 3200 pA for each group of 32 cells: eight groups add 100 pA a bit.
+@pytest.mark.parametrize("periphery, group, expected", [(100.0, 3200.0, 200.0), (3200.0, 100.0, 3203.125)])
+def test_standby_adds_eight_groups_to_the_periphery(periphery, group, expected):
+    assert bench.standby_per_bit(periphery, group) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("periphery, group", [(0.0, 3200.0), (100.0, -5.0)])
+def test_standby_without_a_current_fails(periphery, group):
+    with pytest.raises(bench.BenchError):
+        bench.standby_per_bit(periphery, group)
 
 
 # COMMAND
