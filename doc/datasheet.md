@@ -52,25 +52,26 @@ The clock runs from a stopped clock to 1 MHz. The setup and hold figures are tho
 | Condition | Range | Note |
 |---|---|---|
 | Supply for reads and writes | 0.6 to 0.75 V | reads and writes fail at ss and 0.55 V |
-| Supply for holding data | 0.5 V and up | retention stretch row at 70 C and the five corners, no access |
+| Supply for holding data | 0.6 to 0.75 V | in sleep, from the settled cell rail (sleep_hold bench). At 0.5 V and 70 C the data is held at tt, ss, ff and sf but lost at fs (note "Data lost at fs 70 C with the supply held at 0.5 V in sleep") |
 | Temperature | 0 to 70 C | |
 | Clock | stopped to 1 MHz | high phase of 500 ns to 20 us run |
 | Output load | 10 fF and one kit inverter on each q | as in every bench |
 
 ## Results
 
-The signed-off figures come from `bash .ci/run` in a fresh clone of commit 11390a5, which runs `signoff run` on both configurations and passed (the CI run). Critical charge comes from the extracted tile. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. The model's figures are in "Model" below.
+The signed-off figures come from `bash .ci/run` in a fresh clone of commit 11390a5, which runs `signoff run` on both configurations and passed (the CI run). The cells' own rail (vcell) came into the macro and the drawn tile after that run, so every figure that the rail moves comes from an own `signoff sim` run on the commit named in the Run column, each in its own folder. Critical charge comes from the extracted tile. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. The model's figures are in "Model" below.
 
 | Figure | Condition | Value | Run | Source |
 |---|---|---|---|---|
-| Critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.39 fC (sf), up to 19.70 fC | CI run | extracted tile |
-| Critical-charge spread, sigma over mean of 30 samples | tt, 0.6 V | 1.85% | CI run | extracted tile |
-| Guaranteed critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.39 fC (sf), at least 8 fC guaranteed | CI run | extracted tile |
+| Critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.50 fC (sf), up to 19.73 fC | qcrit run on 980e7cb | extracted tile, drawn with vcell |
+| Critical-charge spread, sigma over mean of 30 samples | tt, 0.6 V | 1.96% | qcrit run on 980e7cb | extracted tile, drawn with vcell |
+| Guaranteed critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.50 fC (sf), at least 8 fC guaranteed | qcrit run on 980e7cb | extracted tile, drawn with vcell |
+| Guaranteed critical charge in sleep, pull-up sources at the lowest settled rail (0.389 V), n-wells and bitlines at 0.6 V | 500 ps, five corners | 10.42 fC (ff), up to 12.44 fC, at least 8 fC guaranteed | qcrit run on 980e7cb | extracted tile, drawn with vcell |
 | Read access | ss, 0.6 V, 0 C | 134.8 ns | CI run | schematic |
 | Write to the storage nodes crossing | ss, 0.6 V, 0 C | 104.5 ns | CI run | schematic |
-| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 508 ns | CI run | schematic |
-| Standby leakage a bit in sleep, worst of clk parked low, parked high and running at 1 MHz | ff, 0.75 V, 70 C | 412.2 pA (391.1 clk low, 390.7 clk high) | CI run | schematic |
-| Cell leakage at standby bias, mean of the two states | ff, 0.75 V, 70 C | 305.5 pA, of which the off pull-up 273 pA | CI run | schematic |
+| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 550.5 ns (508 ns in the CI run, before the cell rail) | write run on 8cf9b02 | schematic |
+| Standby leakage a bit in sleep, worst of clk parked low, parked high and running at 1 MHz, from the settled cell rail | ff, 0.75 V, 70 C | 199.0 pA (177.1 clk low, 177.4 clk high) | standby run on 8cf9b02 | schematic |
+| Cell leakage at standby bias with its rail on vdd, mean of the two states | ff, 0.75 V, 70 C | 305.5 pA, of which the off pull-up 273 pA | CI run | schematic |
 | Average power, alternating reads and writes, every write flipping its word | tt, 0.65 V, 25 C, 1 MHz | 0.849 uW | CI run | schematic |
 | March, every word in both polarities | tt | 0 of 512 bits wrong | CI run | schematic |
 | Pattern with idle cycles, sleep with the clock running, parked low and parked high, and wake-ups | five corners | 0 of 384 bits wrong at each | CI run | schematic |
@@ -142,9 +143,19 @@ The tile's layout is shown in "Tile layout".
 
 ## Guaranteed critical charge
 
-We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps strike at 0.6 V, on the extracted tile. It is an own sign-off row, qcrit_guaranteed, of the critical-charge bench.
+We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps strike at 0.6 V, on the extracted tile, awake and in sleep. These are own sign-off rows of the critical-charge bench: qcrit_guaranteed with the cells' rail on vdd, and qcrit_sleep with the pull-up sources at 0.389 V, the lowest level at which the rail settles in sleep (ff 70 C, 0.6 V, sleep_hold bench), while the n-wells and bitlines stay at 0.6 V.
 
-- With the MIM the weakest corner holds 16.39 fC (sf), twice the guarantee.
+| Corner | Awake (fC) | In sleep, vcell 0.389 V (fC) |
+|---|---|---|
+| tt, 25 C | 17.95 | 11.15 |
+| ss, 0 C | 18.93 | 12.44 |
+| ff, 70 C | 17.63 | 10.42 |
+| sf, 70 C | 16.50 | 10.77 |
+| fs, 0 C | 19.73 | 11.54 |
+
+Run: `signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs --samples 0` on 980e7cb, extracted tile drawn with its vcell line.
+
+- Awake, the weakest corner holds 16.50 fC (sf), twice the guarantee. In sleep it holds 10.42 fC (ff), 2.4 fC above it. The same rail sits lower than the rail of any corner but ff at 0.6 V, so the sleep figures at the other corners are below what their own rails give.
 - The cell drawn without its MIM falls below 8 fC at all five corners (4.78 to 7.10 fC), so the row fails for a cell whose capacitor is missing, which the specification's 2.0 fC row cannot see. The sign-off plants this as a fault and checks that the row fails.
 - With only the MIM device removed from the extraction and its plates' wiring kept, ff and fs still hold 8.86 and 8.15 fC. The guarantee has 0.9 fC of margin over a cell drawn without its MIM at ff.
 

@@ -1,12 +1,12 @@
 # Cell rails and taps for the 16 x 16 array
 
-The array gets a rail of its own for the pull-up sources, vcell. The cell's n-well stays on true vdd, and the NMOS sources and substrate taps stay on vss as they are today. In sleep vcell falls until the pull-ups, reverse-biased by their n-wells on vdd, leak no more than the array's headers supply, so at ff 70 C they leak about a quarter of what they leak today. The choice rests on the runs in the deep-retention note (lowered array rail). All figures here are from the schematic.
+The array has a rail of its own for the pull-up sources, vcell. The cell's n-well stays on true vdd, and the NMOS sources and substrate taps stay on vss. In sleep vcell falls until the pull-ups, reverse-biased by their n-wells on vdd, leak no more than the array's headers supply, so at ff 70 C they leak about a third of what they leak on vdd. The choice rests on the 32-cell study in the deep-retention note, and the macro now runs it: 199.0 pA a bit in sleep at ff 70 C and 0.75 V (standby bench, schematic), against 412.2 pA with the pull-ups on vdd.
 
 ## Rails of the cell
 
 | Rail | Carries | Level awake | Level in sleep |
 |---|---|---|---|
-| vcell | sources of xpull_up_q and xpull_up_qb | vdd, through the array headers | 0.41 to 0.53 V, by corner |
+| vcell | sources of xpull_up_q and xpull_up_qb | vdd, through the array headers | 0.390 to 0.628 V, by corner and supply (sleep_hold bench) |
 | vdd | n-well taps only (pull-up bodies) | vdd | vdd |
 | vss | NMOS sources, substrate taps | 0 V | 0 V |
 
@@ -20,26 +20,26 @@ The bitlines stay precharged from vdd in sleep, as today, so the access and read
 
 ## Numbers that decide it
 
-| Figure | Today | Lowered vcell | Raised source |
-|---|---|---|---|
-| Array in sleep, a bit, ff 70 C 0.75 V (slice) | 302.6 pA | 94.5 pA | 256.7 pA |
-| Macro estimate, a bit, ff (array + control 57 + rest 22, clk parked) | 381.6 pA | 174 pA | 335.7 pA |
-| Data held at all five corners in sleep | yes | yes | no (fs) |
-| Least critical charge at the sleep rail (proxy, extracted tile) | 16.39 fC at 0.6 V (datasheet, CI run) | 11.18 fC (sf, 0.40 V) | not run |
-| Write restore, ss 0 C (slice) | 432 ns | 472 ns | not run |
+| Figure | Pull-ups on vdd (last CI run) | Lowered vcell, study | Lowered vcell, macro | Raised source, study |
+|---|---|---|---|---|
+| Array in sleep, a bit, ff 70 C 0.75 V | 307 pA (macro) | 94.5 pA (slice) | 94.6 pA | 256.7 pA (slice) |
+| Macro in sleep, a bit, ff, worst clock case | 412.2 pA | about 200 pA (estimate) | 199.0 pA | about 362 pA (estimate) |
+| Data held at all five corners in sleep | yes | yes | yes, at 0.6 and 0.75 V | no (fs) |
+| Least critical charge in sleep, extracted tile | 16.39 fC at 0.6 V | 11.18 fC (sf, 0.40 V, proxy) | 10.42 fC (ff, vcell 0.389 V, n-wells on 0.6 V) | not run |
+| Write restore, ss 0 C | 508 ns (macro) | 472 ns (slice study, against 432 ns there) | 550.5 ns (macro) | not run |
 
-Runs: the deep-retention note's (schematic slice of 32 cells; critical charge from the extracted tile at the sleep rail's level).
-
+- The study's figures are the deep-retention note's (32-cell schematic slice). The macro's come from the standby, sleep_hold, qcrit and write benches on 8cf9b02 and 980e7cb (deep-retention note, "In the macro"). All but the critical charge are from the schematic.
 - The off pull-up leaks 273 pA, 88% of a cell's 305 pA at ff (`signoff sim signoff/botkeep.toml cell_leakage --corner ff`, schematic), so only a rail that reaches the pull-up's body cuts standby.
 - The bitlines feed 27 pA a bit at ff through the access device on the low node (17.7 pA) and the read stack (12 to 13 pA). A lowered vcell does not touch that.
+- The headers cost write restore: one whole-macro mismatch sample at ss restores a cell 79 ns after the next edge (note "Write restore under mismatch with the cell rail").
 
-## What the array needs besides the cell
+## What the array has besides the cell
 
-Eight copies, one for every 32 cells, at the array's edge:
+Eight copies, one for every 32 cells, typed out by scripts/generate_netlists.py into spice/botkeep_array.sp:
 
 | Device | Type and size (um) | Drain | Gate | Source | Body |
 |---|---|---|---|---|---|
-| array header | pfet_01v8_lvt 4 / 1 | vcell | asleep | vdd | vdd |
-| follower | nfet_01v8_lvt 0.42 / 1 | vdd | vdd | vcell | vss |
+| xheader_K | pfet_01v8_lvt 4 / 1 | vcell | asleep | vdd | vdd |
+| xfollower_K | nfet_01v8_lvt 0.42 / 1 | vdd | vdd | vcell | vss |
 
-With these, a write at ss 0 C restores in 472 ns against 432 ns today, and vcell is back within 10 mV of vdd 644 ns after sleep falls at ss (deep-retention note, third attempt). The rail devices are about 33 um of gate width for the whole array, which fit in the dummy columns or beside the decoder.
+asleep comes from the control block (spice/botkeep.sp). The rail devices are about 33 um of gate width for the whole array. They are not drawn yet; the drawn tile has the cell's vcell line and brings it out as a port.

@@ -1,8 +1,97 @@
-# Deep retention: three attempts at 250 pA a bit
+# Deep retention: the cells' own rail
 
-The macro leaks 386 pA a bit in sleep at ff 70 C and 0.75 V with clk parked (array 307, control 57, rest 22, standby bench). The goal is 250 pA a bit. We kept the third attempt: the array's pull-ups get a rail of their own (vcell), which an lvt header holds at vdd while awake, and which falls in sleep until the pull-ups, reverse-biased by their n-wells on vdd, leak no more than the header supplies. An NMOS follower from vdd stops the fall where NMOS leakage would otherwise pull the rail down (sf). The estimate for the whole macro is 174 pA a bit with clk parked and about 200 pA a bit with the clock running. Every figure below is from the schematic; the critical charge is from the extracted tile.
+The macro's pull-up sources sit on a rail of their own, vcell, and their n-wells on vdd. Eight lvt headers hold vcell at vdd while the macro is awake. In sleep they turn off and vcell falls until the pull-ups, reverse-biased by their n-wells, leak no more than the headers supply. An NMOS follower from vdd beside each header stops the fall where NMOS leakage would otherwise pull vcell down (sf). This was the third attempt of the 32-cell study below, and it now runs in the macro. In sleep the macro leaks 199.0 pA a bit at ff 70 C and 0.75 V, against 412.2 pA on vdd and the goal of 250 pA.
 
-## Where the array's current goes
+| Device, one for every 32 cells | Type, W / L (um) | Drain | Gate | Source | Body |
+|---|---|---|---|---|---|
+| xheader_K | pfet_01v8_lvt 4 / 1 | vcell | asleep | vdd | vdd |
+| xfollower_K | nfet_01v8_lvt 0.42 / 1 | vdd | vdd | vcell | vss |
+
+- The cell's port vcell feeds both pull-up sources, and its n-well tap stays on vdd (cell-rails note).
+- scripts/generate_netlists.py types the eight pairs into the array, spice/botkeep.sp routes asleep from the control block to their gates, and the slice keeps all eight. The drawn tile brings vcell out as a port, so the critical-charge and tile-hold benches set it apart from vdd.
+- The sleep benches (standby, sleep_hold, retention) start from the settled sleep: the operating point with sleep high and each cell's low node held at 0 V, so vcell, the high nodes and every current take their settled values. vcell takes about 0.1 ms to settle at ff and far longer at ss 0 C, so a bench that entered sleep from vdd would measure a rail on its way down.
+
+## In the macro
+
+| Figure | Condition | Value | Source |
+|---|---|---|---|
+| Standby a bit in sleep, worst of clk parked low, high and running | ff, 0.75 V, 70 C | 199.0 pA (177.1 clk low, 177.4 clk high) | schematic |
+| Array's share of it | ff, 0.75 V, 70 C | 24.2 nA, 94.6 pA a bit | schematic |
+| vcell in sleep, settled | five corners, 0.6 and 0.75 V | 0.390 V (ff, 0.6 V) to 0.628 V (tt, 0.75 V) | schematic |
+| Bits wrong after a sleep from the settled rail | five corners, 0.6 and 0.75 V, and tt at 0.65 V | 0 of 256 at each | schematic |
+| Bits lost on the tile, rail at 0.339 V, 30 mismatch samples, both values | five corners | 0 of 60 in each of 150 runs | extracted tile |
+| Critical charge in sleep, vcell 0.389 V, n-wells and bitlines on vdd | five corners, 0.6 V | 10.42 fC (ff) to 12.44 fC (ss) | extracted tile |
+| Critical charge awake, vcell on vdd | five corners, 0.6 V | 16.50 fC (sf) to 19.73 fC (fs) | extracted tile |
+| Write restore to 0.9 vdd | ss, 0.6 V, 0 C | 550.5 ns (508 ns on vdd) | schematic |
+| Write restore, 3 whole-macro mismatch samples | ss, 0.6 V, 0 C | 646.4, 665.2 and 1079.4 ns | schematic |
+
+Runs, each `signoff sim signoff/botkeep.toml BENCH --corner C --out FOLDER` with its own folder: standby at ff and sleep_hold at tt on 8cf9b02, sleep_hold at the other corners with `--at vdd=0.6,0.75` on 8cf9b02, tile_hold with `--at vcell=0.339 --samples 30` on ae9ecf2, qcrit with `--samples 0` on 980e7cb, write at ss on 8cf9b02. The critical charge runs on the tile that signoff extracts from the drawn layout (`make layout`).
+
+### Standby
+
+The standby bench's array figure is one header, one follower and their 32 cells on a supply of their own, times eight. Its vcell settles at 0.5312 V, the same as the array's to 0.1 mV.
+
+| Window, ff 0.75 V 70 C | Macro (pA a bit) | Control (nA) | Array (nA) | Rest (nA) |
+|---|---|---|---|---|
+| clk parked low | 177.1 | 15.8 | 24.2 | 5.3 |
+| clk parked high | 177.4 | 15.9 | 24.2 | 5.3 |
+| clk running at 1 MHz | 199.0 | 21.2 | 24.2 | 5.5 |
+
+- The array fell from 78.6 nA (307 pA a bit) on vdd to 24.2 nA, as the study's 94.5 pA a bit foretold. The control block is now the largest share, and the running clock adds 22 pA a bit through it.
+- The standby_goal row is met, 51 pA under the goal.
+
+### Settled rail and data held in sleep
+
+The sleep_hold bench starts from the settled sleep with the written words, stays asleep for 20 us with clk parked low, wakes, and reads all 16 words 2 us after sleep falls. Every read is compared with the word that the start wrote. It prints vcell 1 us after the start and how far it moved by the end of the sleep (vcell_drift_mv). The row sleep_hold_function runs it at five corners, at 0.6 and 0.75 V.
+
+| Corner | vcell at 0.6 V | vcell at the corner's own supply | vcell at 0.75 V | Bits wrong |
+|---|---|---|---|---|
+| tt 25 C | 0.4829 | 0.5311 (0.65 V) | 0.6278 | 0 of 256 at each supply |
+| ss 0 C | 0.4402 | | 0.5688 | 0 of 256 at each supply |
+| ff 70 C | 0.3897 | 0.5312 (0.75 V) | | 0 of 256 at each supply |
+| sf 70 C | 0.4091 | | 0.5383 | 0 of 256 at each supply |
+| fs 0 C | 0.4221 | | 0.5673 | 0 of 256 at each supply |
+
+- vcell moved by at most 0.1 mV (fs, 0.6 V) over the 19 us, so the start is the settled rail. The least split of any cell equalled vcell within 0.5 mV at every point.
+- The lowest settled rail is at ff and 0.6 V, 0.3897 V, below the 0.409 V of sf that the study took as the lowest. The tile rows take their rail from it.
+
+### Under mismatch
+
+The tile_hold bench sets vcell apart on the extracted tile, with n-wells and bitlines on vdd and wordlines low. It writes every latch of the tile, from the operating point nearest the written state, runs 1 ms, and counts the latches whose split in the direction of their data ends below half of vcell. It writes the tile twice, once with the data and once with its complement, in two runs of the same sample, because mismatch can leave a latch able to hold one value and not the other. The tile's 30 latches (12 cells and the 18 dummies of its ring) give 60 values a sample. We checked that the two runs draw the same mismatch: the delvto of two devices printed the same in both runs of sample 1 at sf, and differed in sample 2.
+
+The row tile_hold_mismatch holds vcell at 0.339 V, 50 mV below the lowest settled rail (0.3897 V, ff at 0.6 V), at five corners with 30 samples each. No latch lost its value in any of the 150 runs. The least split was 0.3115 V of the 0.339 V rail (fs), and 0.3229 V at sf.
+
+### Critical charge in sleep
+
+The qcrit_sleep row runs the critical-charge bench on the extracted tile with vdd at 0.6 V on n-wells and bitlines and the pull-up sources at 0.389 V, the lowest settled rail, at every corner. This replaces the study's proxy, which lowered the n-wells with the sources.
+
+| Corner | Awake, vcell on vdd (fC) | In sleep, vcell 0.389 V (fC) | Weakest case in sleep |
+|---|---|---|---|
+| tt | 17.95 | 11.15 | q_high |
+| ss | 18.93 | 12.44 | q_high |
+| ff | 17.63 | 10.42 | q_high |
+| sf | 16.50 | 10.77 | qb_high |
+| fs | 19.73 | 11.54 | q_high |
+
+- The weakest node in sleep holds 10.42 fC (ff), 2.4 fC above the guaranteed 8 fC. At sf the proxy gave 11.18 fC at 0.40 V, and the real bias gives 10.77 fC at 0.389 V.
+- The tile's own sign-off configuration still runs the critical charge with vcell on vdd only.
+
+### Write restore
+
+The headers carry a written row's current. At ss 0 C the nominal macro restores its new high node to 0.9 vdd in 550.5 ns, against 508 ns on vdd in the last CI run. The slice's 30 samples at ss gave a mean of 596.0 ns and at most 708.9 ns. One of the three whole-macro mismatch samples at ss restores one cell 79 ns after the next edge, which the architecture's restore budget does not allow. Note "Write restore under mismatch with the cell rail" gives the cause and what we tried.
+
+## What has not run
+
+- Entry into sleep from vdd on the whole macro. The sleep benches start from the settled rail, and the wake bench enters sleep from vdd for 8 us only.
+- Data held with the rail lowered below 0.339 V on the macro, and temperatures other than each corner's own.
+- The critical charge in sleep under mismatch, and at the rail of each corner rather than the lowest.
+- A read or write of the first cycle after sleep with the maximum step divided by five, on the macro with vcell.
+
+## The 32-cell study
+
+The study below chose the rail. Its figures come from a 32-cell slice of the array, before the rail went into the macro.
+
+### Where the array's current goes
 
 The cell_leakage bench types out every device of the cell with an ammeter on each terminal and holds a one and a zero at standby bias (wordlines low, bl, blb and rbl at vdd). Currents are averaged over 2 us after a 1 us settle, from a transient that starts from the written state.
 
@@ -27,7 +116,7 @@ Runs: `signoff sim signoff/botkeep.toml cell_leakage --corner ff` and `--corner 
 
 Run: `signoff sim benches/retention/retention.toml pull_up_body --corner ff` (benches/retention/pull_up_body.sp).
 
-## The study benches
+### The study benches
 
 Each attempt is a 32-cell slice of the array (two rows of 16, 16 ones and 16 zeros) typed out by scripts/generate_retention.py from the cell netlist. Only the cell's supply terminals move: pull-up sources to vcell, pull-up bodies to nwell, NMOS bodies to the substrate. Each attempt's rail devices are one eighth of the array's, because the macro would repeat them once for every 32 cells.
 
@@ -38,7 +127,7 @@ Each attempt is a 32-cell slice of the array (two rows of 16, 16 ones and 16 zer
 
 Runs: `make retention-study` (benches/retention/retention.toml; each run in build/retention). The sweeps below name their `--at` settings.
 
-## First attempt: lowered array rail, header 1 um a copy
+### First attempt: lowered array rail, header 1 um a copy
 
 A pfet_01v8_lvt header of 1 x 1 um for every 32 cells (gate asleep) and an nfet_01v8_lvt follower of 0.42 x 1 um (drain and gate on vdd, source on vcell).
 
@@ -58,7 +147,7 @@ We first used a diode-connected pfet_01v8_lvt keeper in place of the follower. A
 
 Runs: `signoff sim benches/retention/retention.toml lowered_rail_sleep --corner tt,ss,ff,sf,fs -j 1` and `lowered_rail_write --corner ss -j 1`; the critical charge from `signoff sim signoff/botkeep.toml qcrit --corner C --at vdd=LEVEL --samples 0 -j 1` at the levels in the table, which serve the third attempt too.
 
-## Second attempt: raised source rail
+### Second attempt: raised source rail
 
 The cells' NMOS sources go to a rail of their own, with an nfet_01v8_lvt footer of 4 x 0.25 um for every 32 cells (gate awake) and a diode-connected nfet_01v8_lvt keeper of 0.42 x 1 um. The NMOS bodies stay on the substrate, so the substrate taps leave the cell and the read and write currents pass the footer.
 
@@ -74,7 +163,7 @@ The cells' NMOS sources go to a rail of their own, with an nfet_01v8_lvt footer 
 - At fs the slow NMOS keeper lets the source rise to 0.285 V and the cells lose their data.
 - Rejected on leakage and on data at fs. We did not measure its write or its critical charge.
 
-## Third attempt: lowered array rail, header 4 um a copy
+### Third attempt: lowered array rail, header 4 um a copy
 
 The first attempt with a 4 x 1 um header a copy. A wider header costs little in sleep, because the body bias, not the header, sets how far the rail falls: the array rose from 86.4 to 94.5 pA a bit at ff. It restores and wakes faster.
 
@@ -94,7 +183,7 @@ The first attempt with a 4 x 1 um header a copy. A wider header costs little in 
 
 Runs: `signoff sim benches/retention/retention.toml lowered_rail_sleep --corner tt,ss,ff,sf,fs --at header_w=2,4 -j 1` and `lowered_rail_write --corner ss --at header_w=4 -j 1`, the same netlists as the committed lowered_rail_wide benches, and the qcrit runs named in the table. The cell and slice runs were made before the kit option bypass=1 came into the configuration; the cell_leakage bench at ff moved by 0.03% with it (273.3 pA off pull-up, 305.5 pA cell mean).
 
-## Cutting the vact header
+### Cutting the vact header
 
 The control block's header leaks 14 nA (57 pA a bit). We checked whether another flavour could carry its 2.7 uA at 40 mV at ss 0 C for less leakage (benches/retention/header_flavours.sp, ss and ff):
 
@@ -105,21 +194,3 @@ The control block's header leaks 14 nA (57 pA a bit). We checked whether another
 | pfet_01v8_hvt, 0.15 um | 0.114 | 0.567 | 23600 | 13.4 |
 
 A standard-threshold header would cut the leakage eight times but needs 74 times the width, more area than the array, so the header stays as it is. The lowered array rail meets the goal without it.
-
-## Verdict
-
-The third attempt is kept on the schematic slice: it lowers the estimate to 174 pA a bit (about 200 with the clock running), holds data at all five corners in sleep, and keeps at least 11.18 fC at the sleep rail (proxy, extracted tile). It costs 9% of write restore at ss 0 C and 644 ns of wake-up at ss. What has not run: the restore under mismatch, the critical charge with the n-wells on vdd (the proxy's gap), the entry into sleep from vdd at corners other than ff, and any whole-macro bench with the new rail, since the control and top-level netlists are not ours to change.
-
-## What the macro needs
-
-- Cell: pull-up sources on a new port vcell, pull-up bodies on vdd (cell-rails note).
-- Array: vcell as one net over all 256 cells, and eight copies of the rail devices:
-
-| Device | Type, W / L (um) | Drain | Gate | Source | Body |
-|---|---|---|---|---|---|
-| xarray_header_K | pfet_01v8_lvt 4 / 1 | vcell | asleep | vdd | vdd |
-| xarray_follower_K | nfet_01v8_lvt 0.42 / 1 | vdd | vdd | vcell | vss |
-
-- Control: asleep, already a port of botkeep_ctrl, routed to the eight header gates. No new pin on the macro.
-- Wake-up: vcell returns within 644 ns at ss, while vact returns, so the 2000 ns stated for the first edge stands. The wake bench should print vcell with vact.
-- The array and the slice netlists must type out the new cell port.
