@@ -78,7 +78,10 @@ The signed-off figures come from `bash .ci/run` in a fresh clone of commit 11390
 | Wake-up, first write and read 2 us after sleep falls with vact drained | five corners | 0 of 48 bits wrong at each | CI run | schematic |
 | vact at 95% of vdd after sleep falls | five corners | 54 ns (ff) to 1049 ns (ss) | CI run | schematic |
 | Read of ones with a 20 us high phase | ff 70 C at 0.6 and 0.75 V, fs 70 C, sf | 0 of 48 bits wrong at each | CI run | schematic |
-| Retention | 0.5 V, 70 C, five corners | 0 of 80 bits wrong at each | CI run | schematic |
+| Data held in sleep, 400 us from the settled cell rail, then every word read | five corners and fs at 70 C, 0.6 and 0.75 V | 0 of 256 bits wrong at each; vcell settles at 0.390 to 0.628 V | sleep_hold runs on da8fa57 | schematic |
+| Retention, 400 us asleep with the supply at 0.5 V | 70 C, five corners | 0 of 256 bits wrong at tt, ss, ff and sf; 128 of 256 at fs | retention runs on da8fa57 | schematic |
+| Bits lost with the cell rail at 0.339 V, 50 mV below its lowest settled level, both values, 30 mismatch samples | five corners | 0 of 60 in every sample | tile_hold runs on ae9ecf2 | extracted tile |
+| The same at fs 70 C | fs, 70 C, vcell 0.339, 0.36 and 0.39 V | lost in 15, 3 and 0 of 30 samples | tile_hold runs on da8fa57 | extracted tile |
 | Read access, 3 mismatch samples | ss and fs | 103.5 to 176.6 ns | CI run | schematic |
 | Write, 3 mismatch samples | ss and fs | 114.6 to 165.4 ns | CI run | schematic |
 | Slice read access, mean plus 3 sigma of 30 samples | ss | 184.2 ns | CI run | schematic |

@@ -24,14 +24,15 @@ The bitlines stay precharged from vdd in sleep, as today, so the access and read
 |---|---|---|---|---|
 | Array in sleep, a bit, ff 70 C 0.75 V | 307 pA (macro) | 94.5 pA (slice) | 94.6 pA | 256.7 pA (slice) |
 | Macro in sleep, a bit, ff, worst clock case | 412.2 pA | about 200 pA (estimate) | 199.0 pA | about 362 pA (estimate) |
-| Data held at all five corners in sleep | yes | yes | yes, at 0.6 and 0.75 V | no (fs) |
+| Data held at all five corners in sleep | yes | yes | yes, at 0.6 and 0.75 V and at fs 70 C; lost at fs 70 C with the supply at 0.5 V | no (fs) |
 | Least critical charge in sleep, extracted tile | 16.39 fC at 0.6 V | 11.18 fC (sf, 0.40 V, proxy) | 10.42 fC (ff, vcell 0.389 V, n-wells on 0.6 V) | not run |
 | Write restore, ss 0 C | 508 ns (macro) | 472 ns (slice study, against 432 ns there) | 550.5 ns (macro) | not run |
 
-- The study's figures are the deep-retention note's (32-cell schematic slice). The macro's come from the standby, sleep_hold, qcrit and write benches on 8cf9b02 and 980e7cb (deep-retention note, "In the macro"). All but the critical charge are from the schematic.
+- The study's figures are the deep-retention note's (32-cell schematic slice). The macro's come from the standby, sleep_hold, qcrit and write benches on 8cf9b02, 980e7cb and da8fa57 (deep-retention note, "In the macro"). All but the critical charge are from the schematic.
 - The off pull-up leaks 273 pA, 88% of a cell's 305 pA at ff (`signoff sim signoff/botkeep.toml cell_leakage --corner ff`, schematic), so only a rail that reaches the pull-up's body cuts standby.
 - The bitlines feed 27 pA a bit at ff through the access device on the low node (17.7 pA) and the read stack (12 to 13 pA). A lowered vcell does not touch that.
 - The headers cost write restore: one whole-macro mismatch sample at ss restores a cell 79 ns after the next edge (note "Write restore under mismatch with the cell rail").
+- At fs 70 C the rail settles at 0.390 V, and the tile under mismatch holds there but loses values 30 mV lower (note "Data lost at fs 70 C with the supply held at 0.5 V in sleep").
 
 ## What the array has besides the cell
 

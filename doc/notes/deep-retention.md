@@ -17,15 +17,17 @@ The macro's pull-up sources sit on a rail of their own, vcell, and their n-wells
 |---|---|---|---|
 | Standby a bit in sleep, worst of clk parked low, high and running | ff, 0.75 V, 70 C | 199.0 pA (177.1 clk low, 177.4 clk high) | schematic |
 | Array's share of it | ff, 0.75 V, 70 C | 24.2 nA, 94.6 pA a bit | schematic |
-| vcell in sleep, settled | five corners, 0.6 and 0.75 V | 0.390 V (ff, 0.6 V) to 0.628 V (tt, 0.75 V) | schematic |
-| Bits wrong after a sleep from the settled rail | five corners, 0.6 and 0.75 V, and tt at 0.65 V | 0 of 256 at each | schematic |
+| vcell in sleep, settled | five corners and fs at 70 C, 0.6 and 0.75 V | 0.390 V (ff, 0.6 V) to 0.628 V (tt, 0.75 V) | schematic |
+| Bits wrong after 400 us asleep from the settled rail | five corners and fs at 70 C, 0.6 and 0.75 V | 0 of 256 at each | schematic |
+| Bits wrong after 400 us asleep with the supply at 0.5 V | 70 C, five corners | 0 of 256, but 128 at fs | schematic |
 | Bits lost on the tile, rail at 0.339 V, 30 mismatch samples, both values | five corners | 0 of 60 in each of 150 runs | extracted tile |
+| The same at fs 70 C | fs, 70 C | up to 33 of 60, in 15 of 30 samples | extracted tile |
 | Critical charge in sleep, vcell 0.389 V, n-wells and bitlines on vdd | five corners, 0.6 V | 10.42 fC (ff) to 12.44 fC (ss) | extracted tile |
 | Critical charge awake, vcell on vdd | five corners, 0.6 V | 16.50 fC (sf) to 19.73 fC (fs) | extracted tile |
 | Write restore to 0.9 vdd | ss, 0.6 V, 0 C | 550.5 ns (508 ns on vdd) | schematic |
 | Write restore, 3 whole-macro mismatch samples | ss, 0.6 V, 0 C | 646.4, 665.2 and 1079.4 ns | schematic |
 
-Runs, each `signoff sim signoff/botkeep.toml BENCH --corner C --out FOLDER` with its own folder: standby at ff and sleep_hold at tt on 8cf9b02, sleep_hold at the other corners with `--at vdd=0.6,0.75` on 8cf9b02, tile_hold with `--at vcell=0.339 --samples 30` on ae9ecf2, qcrit with `--samples 0` on 980e7cb, write at ss on 8cf9b02. The critical charge runs on the tile that signoff extracts from the drawn layout (`make layout`).
+Runs, each `signoff sim signoff/botkeep.toml BENCH ...` with its own `--out` folder: standby at ff and write at ss on 8cf9b02; sleep_hold and retention at every point of their rows (`signoff sim signoff/botkeep.toml sleep_hold retention -j 3`) on da8fa57; tile_hold with `--at vcell=0.339 --samples 30` on ae9ecf2, and at fs 70 C on da8fa57; qcrit with `--samples 0` on 980e7cb. The critical charge and the tile hold run on the tile that signoff extracts from the drawn layout (`make layout`).
 
 ### Standby
 
@@ -42,24 +44,36 @@ The standby bench's array figure is one header, one follower and their 32 cells 
 
 ### Settled rail and data held in sleep
 
-The sleep_hold bench starts from the settled sleep with the written words, stays asleep for 20 us with clk parked low, wakes, and reads all 16 words 2 us after sleep falls. Every read is compared with the word that the start wrote. It prints vcell 1 us after the start and how far it moved by the end of the sleep (vcell_drift_mv). The row sleep_hold_function runs it at five corners, at 0.6 and 0.75 V.
+The sleep_hold bench starts from the settled sleep with the written words, stays asleep for 400 us with clk parked low, wakes, and reads all 16 words 2 us after sleep falls. Every read is compared with the word that the start wrote. It prints vcell 1 us after the start and how far it moved by the end of the sleep (vcell_drift_mv), and the least split of any cell at those two times. The row sleep_hold_function runs it at five corners, at 0.6 and 0.75 V, and sleep_hold_function_fs_hot at fs and 70 C. Its maximum step is 200 ns, since it prints bit counts and levels only.
 
-| Corner | vcell at 0.6 V | vcell at the corner's own supply | vcell at 0.75 V | Bits wrong |
+| Corner | vcell at 0.6 V (V) | vcell at 0.75 V (V) | Largest drift over 399 us (mV) | Bits wrong |
 |---|---|---|---|---|
-| tt 25 C | 0.4829 | 0.5311 (0.65 V) | 0.6278 | 0 of 256 at each supply |
-| ss 0 C | 0.4402 | | 0.5688 | 0 of 256 at each supply |
-| ff 70 C | 0.3897 | 0.5312 (0.75 V) | | 0 of 256 at each supply |
-| sf 70 C | 0.4091 | | 0.5383 | 0 of 256 at each supply |
-| fs 0 C | 0.4221 | | 0.5673 | 0 of 256 at each supply |
+| tt 25 C | 0.4829 | 0.6278 | 0.20 | 0 of 256 at each supply |
+| ss 0 C | 0.4402 | 0.5688 | 0.15 | 0 of 256 at each supply |
+| ff 70 C | 0.3897 | 0.5312 | 0.18 | 0 of 256 at each supply |
+| sf 70 C | 0.4091 | 0.5383 | 0.05 | 0 of 256 at each supply |
+| fs 0 C | 0.4221 | 0.5673 | 0.09 | 0 of 256 at each supply |
+| fs 70 C | 0.3904 | 0.5309 | 3.69 | 0 of 256 at each supply |
 
-- vcell moved by at most 0.1 mV (fs, 0.6 V) over the 19 us, so the start is the settled rail. The least split of any cell equalled vcell within 0.5 mV at every point.
-- The lowest settled rail is at ff and 0.6 V, 0.3897 V, below the 0.409 V of sf that the study took as the lowest. The tile rows take their rail from it.
+- At tt and 0.65 V, the corner's own supply, the first form of the bench (20 us asleep, on 8cf9b02) gave vcell 0.5311 V and 0 of 256 wrong.
+- The start holds each cell's low node at 0 V for the operating point, and the low node then rises to its own level. Where that level is far from 0 V the least split falls through the sleep: at fs 70 C and 0.6 V it ended 10.7 mV below vcell's level at the start, elsewhere within 0.7 mV. At fs 70 C with the supply at 0.5 V every cell lost its data within 200 us, which a 10 us sleep did not show (note "Data lost at fs 70 C with the supply held at 0.5 V in sleep"). So the bench sleeps for 400 us.
+- The lowest settled rail is at ff and 0.6 V, 0.3897 V, with fs 70 C at 0.3904 V, both below the 0.409 V of sf that the study took as the lowest. The tile rows take their rail from it.
 
 ### Under mismatch
 
 The tile_hold bench sets vcell apart on the extracted tile, with n-wells and bitlines on vdd and wordlines low. It writes every latch of the tile, from the operating point nearest the written state, runs 1 ms, and counts the latches whose split in the direction of their data ends below half of vcell. It writes the tile twice, once with the data and once with its complement, in two runs of the same sample, because mismatch can leave a latch able to hold one value and not the other. The tile's 30 latches (12 cells and the 18 dummies of its ring) give 60 values a sample. We checked that the two runs draw the same mismatch: the delvto of two devices printed the same in both runs of sample 1 at sf, and differed in sample 2.
 
 The row tile_hold_mismatch holds vcell at 0.339 V, 50 mV below the lowest settled rail (0.3897 V, ff at 0.6 V), at five corners with 30 samples each. No latch lost its value in any of the 150 runs. The least split was 0.3115 V of the 0.339 V rail (fs), and 0.3229 V at sf.
+
+fs at 70 C is the weak point. Without mismatch the tile holds there down to 0.30 V and loses every value at 0.25 V (vdd 0.6 V). Under mismatch, 30 samples each:
+
+| vcell, fs 70 C 0.6 V | Samples that lose a value | Most values lost in one sample |
+|---|---|---|
+| 0.339 V | 15 of 30 | 33 of 60 |
+| 0.36 V | 3 of 30 | 14 of 60 |
+| 0.39 V | 0 of 30 | 0 |
+
+The macro's rail settles at 0.3904 V there, so the cells hold at their own rail with no margin under mismatch. The row tile_hold_mismatch_fs_hot fails, and the note "Data lost at fs 70 C with the supply held at 0.5 V in sleep" gives the cause.
 
 ### Critical charge in sleep
 
@@ -83,8 +97,10 @@ The headers carry a written row's current. At ss 0 C the nominal macro restores 
 ## What has not run
 
 - Entry into sleep from vdd on the whole macro. The sleep benches start from the settled rail, and the wake bench enters sleep from vdd for 8 us only.
-- Data held with the rail lowered below 0.339 V on the macro, and temperatures other than each corner's own.
-- The critical charge in sleep under mismatch, and at the rail of each corner rather than the lowest.
+- Temperatures other than each corner's own, except fs at 70 C in every sleep figure and one sleep_hold run at tt, 70 C and 0.6 V (vcell 0.4638 V, 0 of 256 wrong, on b07492e with a 50 ns step).
+- The whole macro under mismatch in sleep. Mismatch runs on the tile alone.
+- The critical charge in sleep under mismatch, at fs 70 C, and at the rail of each corner rather than the lowest.
+- A fix for fs at 70 C, where the cells hold at their settled rail with no margin under mismatch and lose their data at 0.5 V.
 - A read or write of the first cycle after sleep with the maximum step divided by five, on the macro with vcell.
 
 ## The 32-cell study

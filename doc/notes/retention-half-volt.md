@@ -11,7 +11,7 @@ The retention bench holds the macro asleep with its supply at 0.5 V, starting fr
 | sf | 0.324 | 0 of 256 |
 | fs | 0.304 | 128 of 256 |
 
-Runs: `signoff sim signoff/botkeep.toml retention --corner C --at temp=70 --at vhold=0.5`, schematic; fs on b07492e with the 400 us hold, the other corners on fa705a6 with a 10 us hold (see below).
+Runs: `signoff sim signoff/botkeep.toml retention --corner tt,ss,ff,sf,fs --at temp=70 --at vhold=0.5` on da8fa57, schematic, 400 us asleep.
 
 ## Cause
 - In sleep the pull-down of the low node has its gate on the high node, which sits at vcell. At fs the pull-down is a slow standard-threshold NMOS, and at 0.30 V of gate it sinks less than the lvt access device leaks into the low node from its bitline at the supply, and the fast pull-up leaks from vcell. The low node rises, the pull-down of the high node turns on, and the latch has no state but its balance point.
@@ -21,5 +21,16 @@ Runs: `signoff sim signoff/botkeep.toml retention --corner C --at temp=70 --at v
 ## The bench hid it at first
 The sleep benches start from the operating point in sleep with each cell's low node held at 0 V, and the low node only then climbs to its own level. In the bench's first form the hold lasted 10 us, and at fs 70 C 0.5 V the least split fell from 0.282 to 0.248 V in that time while every bit still read back right. The same start run for 400 us asleep showed both nodes of every cell meeting at 0.279 V by 200 us. The sleep and retention benches now hold for 400 us. A .nodeset in place of the held low nodes is no cure: at tt 70 C and 0.6 V it found every cell at its balance point with vcell at 0.285 V, while the held start settles at 0.464 V and reads back every bit after 400 us.
 
+## Under mismatch at 0.6 V
+The same cells hold at fs 70 C and 0.6 V, where vcell settles at 0.3904 V (sleep_hold, 0 of 256 wrong after 400 us), but with no margin under mismatch. On the extracted tile at fs 70 C and vdd 0.6 V, 30 samples each (`signoff sim signoff/botkeep.toml tile_hold --corner fs --at temp=70 --at vcell=... --samples 30` on da8fa57):
+
+| vcell | Samples that lose a value | Most values lost in one sample |
+|---|---|---|
+| 0.339 V | 15 of 30 | 33 of 60 |
+| 0.36 V | 3 of 30 | 14 of 60 |
+| 0.39 V | 0 of 30 | 0 |
+
+The row tile_hold_mismatch_fs_hot, which holds the tile 50 mV below the lowest settled rail as tile_hold_mismatch does at the five corners, fails here.
+
 ## Fix
-Not done. At 0.6 V and 70 C, fs settles at 0.390 V and holds (0 of 256 wrong after 400 us), so the stated supply range is met and only the stretch goal fails. A stronger follower would hold vcell higher where the slow NMOS corners need it, at some cost in standby at ff. Until then the datasheet states 0.6 V as the least supply for holding data at 70 C.
+Not done. The nominal macro holds its data over the stated supply range at fs 70 C, and the stretch goal at 0.5 V fails. A stronger follower would hold vcell higher where the slow NMOS corners need it, at some cost in standby at ff. Until then the datasheet states 0.6 V as the least supply for holding data at 70 C.
