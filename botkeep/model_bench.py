@@ -555,7 +555,7 @@ def rail_deck(header, netlist):
              f".tran 1n {RAIL_STOP:.1f}n 0 {benches.LONG_MAX_STEP:.1f}n\n",
              ".control\nset num_threads=1\nrun\n",
              f"meas tran cells avg i(vcells) from={RAIL_STOP / 2:.1f}n to={RAIL_STOP:.1f}n\n",
-             f"meas tran rail find v(group_vcell) at={RAIL_STOP:.1f}n\n",
+             f"meas tran rail find v(group_vcell) at={RAIL_STOP / 2:.1f}n\n",
              "let group_pa = -cells*1e12\n",
              "echo \"group_pa = $&group_pa\"\necho \"vcell_sleep_v = $&rail\"\n",
              ".endc\n.end\n"]
