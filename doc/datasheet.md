@@ -87,17 +87,17 @@ The signed-off figures come from `bash .ci/run` in a fresh clone of commit 11390
 | Slice read access, mean plus 3 sigma of 30 samples | ss | 184.2 ns | CI run | schematic |
 | Slice write, mean plus 3 sigma of 30 samples | fs | 165.2 ns | CI run | schematic |
 | Model read access against the transistors | five corners | 1.67% at tt, at most 1.42% elsewhere | CI run | model against schematic |
-| Critical charge with the MIM removed from the extraction | 500 ps, 0.6 V, five corners | 6.56 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
-| Critical charge of the cell drawn without its MIM | 500 ps, 0.6 V, five corners | 4.78 fC (ss), up to 7.10 fC | make qcrit-drawn-without-mim | extracted tile, drawn without MIM |
-| Critical charge against strike time constant | tt, 0.6 V, 250 to 750 ps | 17.41 to 18.39 fC | make datasheet-runs | extracted tile |
-| Critical charge against supply | tt, 500 ps, 0.5 to 0.75 V | 14.70 to 22.98 fC | make datasheet-runs | extracted tile |
+| Critical charge with the MIM removed from the extraction | 500 ps, 0.6 V, five corners | 6.55 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
+| Critical charge of the cell drawn without its MIM | 500 ps, 0.6 V, five corners | 4.79 fC (ss), up to 7.12 fC | make qcrit-drawn-without-mim | extracted tile, drawn without MIM |
+| Critical charge against strike time constant | tt, 0.6 V, 250 to 750 ps | 17.53 to 18.46 fC | make datasheet-runs | extracted tile |
+| Critical charge against supply, vcell on vdd | tt, 500 ps, 0.5 to 0.75 V | 14.76 to 23.11 fC | make datasheet-runs | extracted tile |
 | Read access against supply | ss, 0 C, 0.6 to 0.75 V | 134.8 down to 35.0 ns | make datasheet-runs | schematic |
-| Standby leakage a bit in sleep against temperature | ff, 0.75 V, 0 to 70 C | 26.3 up to 412.2 pA | make datasheet-runs | schematic |
+| Standby leakage a bit in sleep against temperature | ff, 0.75 V, 0 to 70 C | 15.2 up to 199.0 pA | make datasheet-runs | schematic |
 
 - An earlier fresh-clone run on commit 151a418, before the critical-charge search altered the strike's gain in place, gave every row the same figure.
 - In the 20 us reads of ones an rbl holding a one fell by 0.47 mV at ff and 0.14 mV at fs 70 C, and by 109 mV at sf, where the slow precharge PMOS leaks less than the fast read stacks draw. No bit was wrong, but a high phase longer than 20 us has not been run.
 
-The last six rows come from the datasheet's own runs. The cell drawn without its MIM ran on commit 1a069f6, and the other critical-charge rows on commit c5621ef, whose tile and critical-charge method are those of the CI run; the run at 500 ps repeats the CI run's figures to the last digit. The read and standby sweeps ran again on commit 32d51b8, with the sleep pin.
+The last six rows come from the datasheet's own runs. The critical-charge rows ran on commits 17f2ff1 (with and without the MIM) and 9540705 (time constant and supply), on the tile drawn with its vcell line, and the standby sweep on 9540705. The read sweep ran on commit 32d51b8, with the sleep pin and before the cell rail.
 
 ## The cell with and without its MIM
 
@@ -110,17 +110,19 @@ We compare the cell with the same cell without its capacitor, at the same 0.6 V 
 
 | Corner | Temperature | With MIM | MIM removed from the extraction | Drawn without MIM | Ratio, with to drawn without |
 |---|---|---|---|---|---|
-| tt | 25 C | 17.86 fC (q_high) | 7.25 fC (q_high) | 5.47 fC (q_high) | 3.3 |
-| ss | 0 C | 18.81 fC (q_high) | 6.56 fC (q_high) | 4.78 fC (q_high) | 3.9 |
-| ff | 70 C | 17.55 fC (q_high) | 8.86 fC (q_high) | 7.10 fC (q_high) | 2.5 |
-| sf | 70 C | 16.39 fC (q_high) | 6.89 fC (q_high) | 5.11 fC (q_high) | 3.2 |
-| fs | 0 C | 19.70 fC (q_high) | 8.15 fC (q_low) | 6.12 fC (q_low) | 3.2 |
+| tt | 25 C | 17.95 fC (q_high) | 7.25 fC (q_high) | 5.48 fC (q_high) | 3.3 |
+| ss | 0 C | 18.93 fC (q_high) | 6.55 fC (q_high) | 4.79 fC (q_high) | 4.0 |
+| ff | 70 C | 17.63 fC (q_high) | 8.86 fC (q_high) | 7.12 fC (q_high) | 2.5 |
+| sf | 70 C | 16.50 fC (q_high) | 6.88 fC (q_high) | 5.12 fC (q_high) | 3.2 |
+| fs | 0 C | 19.73 fC (q_high) | 8.09 fC (q_low) | 6.09 fC (q_low) | 3.2 |
+
+These ran on commit 17f2ff1, on the tile drawn with its vcell line, with vcell on vdd (make qcrit-with-mim, qcrit-without-mim and qcrit-drawn-without-mim). On the tile before its vcell line (c5621ef and 1a069f6) each figure was within 0.06 fC of these.
 
 ![Critical charge by corner with and without the MIM](qcrit_corners.png)
 
-- The MIM raises the critical charge 2.5 to 3.9 times over the cell drawn without it. Without it the weakest corner is ss, and with it sf.
+- The MIM raises the critical charge 2.5 to 4.0 times over the cell drawn without it. Without it the weakest corner is ss, and with it sf.
 - Both cells meet the specification's 2.0 fC at every corner. Only the cell with its MIM meets the guaranteed 8 fC below.
-- The first build's schematic cell without its MIM held 3.1 to 5.4 fC (design review, row 19). The cell drawn without its MIM holds 4.78 to 7.10 fC. We have not split the difference between the changes to the cell since then and the extracted wiring.
+- The first build's schematic cell without its MIM held 3.1 to 5.4 fC (design review, row 19). The cell drawn without its MIM holds 4.79 to 7.12 fC. We have not split the difference between the changes to the cell since then and the extracted wiring.
 
 ## Plots
 
@@ -128,11 +130,11 @@ Each plot names in its footnote the make target and the run folder it comes from
 
 ![Critical charge against the strike's time constant](qcrit_tau.png)
 
-Critical charge at tt and 0.6 V rises from 17.41 fC at 250 ps to 17.86 fC at 500 ps and 18.39 fC at 750 ps. A slower pulse leaves the restoring transistor more time to carry charge away while the pulse lasts, so the figure rises, by 6% from 250 to 750 ps.
+Critical charge at tt and 0.6 V rises from 17.53 fC at 250 ps to 17.95 fC at 500 ps and 18.46 fC at 750 ps. A slower pulse leaves the restoring transistor more time to carry charge away while the pulse lasts, so the figure rises, by 5% from 250 to 750 ps.
 
 ![Critical charge against supply](qcrit_supply.png)
 
-Critical charge at tt with a 500 ps strike grows almost in proportion to the rail, from 14.70 fC at 0.5 V to 22.98 fC at 0.75 V, because the strike must move the storage nodes through a swing that scales with vdd.
+Critical charge at tt with a 500 ps strike grows almost in proportion to the rail, from 14.76 fC at 0.5 V to 23.11 fC at 0.75 V, because the strike must move the storage nodes through a swing that scales with vdd.
 
 ![Read access against supply at ss](read_supply.png)
 
@@ -140,7 +142,7 @@ Read access at ss and 0 C falls from 134.8 ns at 0.6 V to 64.2, 43.9 and 35.0 ns
 
 ![Standby leakage against temperature at ff](standby_temperature.png)
 
-Standby leakage in sleep at ff and 0.75 V, the worst of clk parked low, parked high and running at 1 MHz, is 26.3, 49.3, 164.3 and 412.2 pA a bit at 0, 25, 50 and 70 C. At 70 C the cells are most of it (78.6 of 105.5 nA for the macro) and the running clock adds 21 pA a bit to the 391 pA with clk parked. At 0 C the running clock doubles the figure (26.3 against 14.3 pA with clk low), because the sleep latch's small clock gate then costs more than every leaking device together.
+Standby leakage in sleep at ff and 0.75 V, the worst of clk parked low, parked high and running at 1 MHz, is 15.2, 24.1, 80.6 and 199.0 pA a bit at 0, 25, 50 and 70 C, each from the cells' rail settled at that temperature (0.576 V at 0 C down to 0.531 V at 70 C). At 70 C the array is 24.2 of 51.0 nA for the macro, and the running clock adds 22 pA a bit to the 177 pA with clk parked. At 0 C the running clock is most of the figure (15.2 against 1.9 pA a bit with clk low), because the sleep latch's small clock gate then costs more than every leaking device together. With the pull-ups on vdd the same sweep gave 26.3, 49.3, 164.3 and 412.2 pA a bit (commit 32d51b8).
 
 The tile's layout is shown in "Tile layout".
 
@@ -159,8 +161,8 @@ We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps s
 Run: `signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs --samples 0` on 980e7cb, extracted tile drawn with its vcell line.
 
 - Awake, the weakest corner holds 16.50 fC (sf), twice the guarantee. In sleep it holds 10.42 fC (ff), 2.4 fC above it. The same rail sits lower than the rail of any corner but ff at 0.6 V, so the sleep figures at the other corners are below what their own rails give.
-- The cell drawn without its MIM falls below 8 fC at all five corners (4.78 to 7.10 fC), so the row fails for a cell whose capacitor is missing, which the specification's 2.0 fC row cannot see. The sign-off plants this as a fault and checks that the row fails.
-- With only the MIM device removed from the extraction and its plates' wiring kept, ff and fs still hold 8.86 and 8.15 fC. The guarantee has 0.9 fC of margin over a cell drawn without its MIM at ff.
+- The cell drawn without its MIM falls below 8 fC at all five corners (4.79 to 7.12 fC), so the row fails for a cell whose capacitor is missing, which the specification's 2.0 fC row cannot see. The sign-off plants this as a fault and checks that the row fails.
+- With only the MIM device removed from the extraction and its plates' wiring kept, ff and fs still hold 8.86 and 8.09 fC. The guarantee has 0.9 fC of margin over a cell drawn without its MIM at ff.
 
 ## Model
 
@@ -181,7 +183,7 @@ The macro has a real-number SystemVerilog model, module botkeep in model/botkeep
 
 ## Runs
 
-Every datasheet run is `signoff sim` with `-j 3 --samples 0` and its own `--out` folder under build/datasheet/, whose spec/values.csv and spec/table.md hold the figures. `make plots` reads those files and writes the PNG files here. The critical-charge lines ran on commit c5621ef (the cell drawn without its MIM on 1a069f6), whose tile and critical-charge tool are those of today. The three read and standby lines ran again with the same commands on commit 32d51b8, with the sleep pin (the working tree differed from it only in the pending list), and their two plots were drawn from those runs with the plot script's own functions, because the critical-charge sweeps were not rerun. The CPU time of each command below is the user time of the first pass on c5621ef.
+Every datasheet run is `signoff sim` with `-j 3 --samples 0` and its own `--out` folder under build/datasheet/, whose spec/values.csv and spec/table.md hold the figures. `make plots` reads those files and writes the PNG files here. The critical-charge lines ran again after the tile was drawn with its vcell line, on commits 17f2ff1 (the three make targets) and 9540705 (the time-constant and supply sweeps), and the standby line on 9540705, with the cell rail; their plots were drawn from those runs with the plot script's own functions. The two read lines ran on commit 32d51b8, before the cell rail, and their plot was not redrawn. The CPU time of each command below is the user time of the first pass on c5621ef, before the qcrit row in sleep, which the same commands now also run.
 
 | Target | Command | Folder | CPU time |
 |---|---|---|---|

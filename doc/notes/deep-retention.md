@@ -9,7 +9,7 @@ The macro's pull-up sources sit on a rail of their own, vcell, and their n-wells
 
 - The cell's port vcell feeds both pull-up sources, and its n-well tap stays on vdd (cell-rails note).
 - scripts/generate_netlists.py types the eight pairs into the array, spice/botkeep.sp routes asleep from the control block to their gates, and the slice keeps all eight. The drawn tile brings vcell out as a port, so the critical-charge and tile-hold benches set it apart from vdd.
-- The sleep benches (standby, sleep_hold, retention) start from the settled sleep: the operating point with sleep high and each cell's low node held at 0 V, so vcell, the high nodes and every current take their settled values. vcell takes about 0.1 ms to settle at ff and far longer at ss 0 C, so a bench that entered sleep from vdd would measure a rail on its way down.
+- The sleep benches (standby, sleep_hold, retention) start from the settled sleep: the operating point with sleep high and each cell's low node held at 0 V for it, so vcell, the high nodes and every current take their settled values. vcell takes about 0.1 ms to settle at ff and far longer at ss 0 C, so a bench that entered sleep from vdd would measure a rail on its way down. The low node is free from the first time step and climbs to its own level, so the benches of data held in sleep stay asleep for 400 us.
 
 ## In the macro
 
@@ -39,7 +39,7 @@ The standby bench's array figure is one header, one follower and their 32 cells 
 | clk parked high | 177.4 | 15.9 | 24.2 | 5.3 |
 | clk running at 1 MHz | 199.0 | 21.2 | 24.2 | 5.5 |
 
-- The array fell from 78.6 nA (307 pA a bit) on vdd to 24.2 nA, as the study's 94.5 pA a bit foretold. The control block is now the largest share, and the running clock adds 22 pA a bit through it.
+- The array fell from 78.6 nA (307 pA a bit) on vdd to 24.2 nA, as the study's 94.5 pA a bit foretold. The control block is now almost as large as the array, and the running clock adds 22 pA a bit through it.
 - The standby_goal row is met, 51 pA under the goal.
 
 ### Settled rail and data held in sleep
@@ -65,7 +65,7 @@ The tile_hold bench sets vcell apart on the extracted tile, with n-wells and bit
 
 The row tile_hold_mismatch holds vcell at 0.339 V, 50 mV below the lowest settled rail (0.3897 V, ff at 0.6 V), at five corners with 30 samples each. No latch lost its value in any of the 150 runs. The least split was 0.3115 V of the 0.339 V rail (fs), and 0.3229 V at sf.
 
-fs at 70 C is the weak point. Without mismatch the tile holds there down to 0.30 V and loses every value at 0.25 V (vdd 0.6 V). Under mismatch, 30 samples each:
+fs at 70 C is the weak point. Without mismatch the tile holds there down to 0.30 V and loses every value at 0.25 V (vdd 0.6 V; `tile_hold --corner fs --at temp=70 --at vdd=0.5,0.6 --at vcell=0.25,0.3,0.339,0.39 --samples 0` on 980e7cb). Under mismatch, 30 samples each (`--at temp=70 --at vcell=0.339`, and `vcell=0.36,0.39`, on da8fa57):
 
 | vcell, fs 70 C 0.6 V | Samples that lose a value | Most values lost in one sample |
 |---|---|---|
@@ -88,6 +88,7 @@ The qcrit_sleep row runs the critical-charge bench on the extracted tile with vd
 | fs | 19.73 | 11.54 | q_high |
 
 - The weakest node in sleep holds 10.42 fC (ff), 2.4 fC above the guaranteed 8 fC. At sf the proxy gave 11.18 fC at 0.40 V, and the real bias gives 10.77 fC at 0.389 V.
+- At fs and 70 C, off the five corners, the same bias gives 12.24 fC (`--at temp=70 --at vcell=0.389`, on 9540705).
 - The tile's own sign-off configuration still runs the critical charge with vcell on vdd only.
 
 ### Write restore
@@ -99,7 +100,7 @@ The headers carry a written row's current. At ss 0 C the nominal macro restores 
 - Entry into sleep from vdd on the whole macro. The sleep benches start from the settled rail, and the wake bench enters sleep from vdd for 8 us only.
 - Temperatures other than each corner's own, except fs at 70 C in every sleep figure and one sleep_hold run at tt, 70 C and 0.6 V (vcell 0.4638 V, 0 of 256 wrong, on b07492e with a 50 ns step).
 - The whole macro under mismatch in sleep. Mismatch runs on the tile alone.
-- The critical charge in sleep under mismatch, at fs 70 C, and at the rail of each corner rather than the lowest.
+- The critical charge in sleep under mismatch, and at the rail of each corner rather than the lowest.
 - A fix for fs at 70 C, where the cells hold at their settled rail with no margin under mismatch and lose their data at 0.5 V.
 - A read or write of the first cycle after sleep with the maximum step divided by five, on the macro with vcell.
 
