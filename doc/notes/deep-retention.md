@@ -41,6 +41,7 @@ The standby bench's array figure is one header, one follower and their 32 cells 
 
 - The array fell from 78.6 nA (307 pA a bit) on vdd to 24.2 nA, as the study's 94.5 pA a bit foretold. The control block is now almost as large as the array, and the running clock adds 22 pA a bit through it.
 - The standby_goal row is met, 51 pA under the goal.
+- The model bench now takes the array's share from the same group of 32 cells settled in sleep, in a deck of its own, and adds eight of them to its periphery deck. At ff its model gives 195.55 pA a bit, the worse of clk parked low and high, against 408.15 pA in the last CI run with one cell of each state on vdd (`signoff sim signoff/botkeep.toml model --corner ff --samples 0` on 7ee6106; group 3026.6 pA, periphery 101.0 pA a bit).
 
 ### Settled rail and data held in sleep
 
