@@ -70,6 +70,7 @@ The signed-off figures come from `bash .ci/run` in a fresh clone of commit 11390
 | Read access | ss, 0.6 V, 0 C | 134.8 ns | CI run | schematic |
 | Write to the storage nodes crossing | ss, 0.6 V, 0 C | 104.5 ns | CI run | schematic |
 | Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 550.5 ns (508 ns in the CI run, before the cell rail) | write run on 8cf9b02 | schematic |
+| Write restore, 3 mismatch samples | ss, 0.6 V, 0 C | 646.4, 665.2 and 1079.4 ns; the last 79 ns after the next edge (note "Write restore under mismatch with the cell rail") | write run on 8cf9b02 | schematic |
 | Standby leakage a bit in sleep, worst of clk parked low, parked high and running at 1 MHz, from the settled cell rail | ff, 0.75 V, 70 C | 199.0 pA (177.1 clk low, 177.4 clk high) | standby run on 8cf9b02 | schematic |
 | Cell leakage at standby bias with its rail on vdd, mean of the two states | ff, 0.75 V, 70 C | 305.5 pA, of which the off pull-up 273 pA | CI run | schematic |
 | Average power, alternating reads and writes, every write flipping its word | tt, 0.65 V, 25 C, 1 MHz | 0.849 uW | CI run | schematic |
@@ -85,7 +86,7 @@ The signed-off figures come from `bash .ci/run` in a fresh clone of commit 11390
 | Read access, 3 mismatch samples | ss and fs | 103.5 to 176.6 ns | CI run | schematic |
 | Write, 3 mismatch samples | ss and fs | 114.6 to 165.4 ns | CI run | schematic |
 | Slice read access, mean plus 3 sigma of 30 samples | ss | 184.2 ns | CI run | schematic |
-| Slice write, mean plus 3 sigma of 30 samples | fs | 165.2 ns | CI run | schematic |
+| Slice write, mean plus 3 sigma of 30 samples | fs | 158.3 ns (ss 125.4 ns; restore at ss at most 708.9 ns) | slice_write run on 8cf9b02, with the cell rail | schematic |
 | Model read access against the transistors | five corners | 1.67% at tt, at most 1.42% elsewhere | CI run | model against schematic |
 | Critical charge with the MIM removed from the extraction | 500 ps, 0.6 V, five corners | 6.55 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
 | Critical charge of the cell drawn without its MIM | 500 ps, 0.6 V, five corners | 4.79 fC (ss), up to 7.12 fC | make qcrit-drawn-without-mim | extracted tile, drawn without MIM |
