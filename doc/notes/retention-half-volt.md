@@ -33,4 +33,13 @@ The same cells hold at fs 70 C and 0.6 V, where vcell settles at 0.3904 V (sleep
 The row tile_hold_mismatch_fs_hot, which holds the tile 50 mV below the lowest settled rail as tile_hold_mismatch does at the five corners, fails here.
 
 ## Fix
-Not done. The nominal macro holds its data over the stated supply range at fs 70 C, and the stretch goal at 0.5 V fails. A stronger follower would hold vcell higher where the slow NMOS corners need it, at some cost in standby at ff. Until then the datasheet states 0.6 V as the least supply for holding data at 70 C.
+Not found. The nominal macro holds its data over the stated supply range at fs 70 C, and the stretch goal at 0.5 V fails. The datasheet states 0.6 V as the least supply for holding data.
+
+We tried a follower four times as wide (1.68 x 1 um a copy, edited in copies of the runs' decks, schematic):
+
+| Follower | vcell, fs 70 C 0.6 V | vcell, fs 70 C 0.5 V | Bits wrong at 0.5 V | Standby at ff, worst clock case |
+|---|---|---|---|---|
+| 0.42 x 1 um, as built | 0.3904 V | 0.3041 V | 128 of 256 | 199.0 pA a bit |
+| 1.68 x 1 um | 0.3916 V | 0.3058 V | 128 of 256 | 201.8 pA a bit |
+
+The follower hardly moves the rail at fs, so what sinks vcell there is not what the follower feeds. A fix needs the cell's hold at fs 70 C (its standard-threshold pull-down against the lvt access device's leakage), or a floor for vcell that does not cost standby at ff; neither has been tried.
