@@ -42,4 +42,4 @@ We tried a follower four times as wide (1.68 x 1 um a copy, edited in copies of 
 | 0.42 x 1 um, as built | 0.3904 V | 0.3041 V | 128 of 256 | 199.0 pA a bit |
 | 1.68 x 1 um | 0.3916 V | 0.3058 V | 128 of 256 | 201.8 pA a bit |
 
-The follower hardly moves the rail at fs, so what sinks vcell there is not what the follower feeds. A fix needs the cell's hold at fs 70 C (its standard-threshold pull-down against the lvt access device's leakage), or a floor for vcell that does not cost standby at ff; neither has been tried.
+The cells draw a current from vcell that rises so steeply with it at fs 70 C that four times the follower's current lifts the rail by 1.2 to 1.7 mV. A fix needs the cell's hold at fs 70 C (its standard-threshold pull-down against the lvt access device's leakage), or a floor for vcell that does not cost standby at ff; neither has been tried.
