@@ -161,7 +161,8 @@ We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps s
 
 Run: `signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs --samples 0` on 980e7cb, extracted tile drawn with its vcell line.
 
-- Awake, the weakest corner holds 16.50 fC (sf), twice the guarantee. In sleep it holds 10.42 fC (ff), 2.4 fC above it. The same rail sits lower than the rail of any corner but ff at 0.6 V, so the sleep figures at the other corners are below what their own rails give.
+- Awake, the weakest corner holds 16.50 fC (sf), twice the guarantee. In sleep it holds 10.42 fC (ff), 2.4 fC above it. Every corner runs at the lowest rail, so at corners whose rail settles higher the figure understates their own.
+- At fs and 70 C the same bias gives 12.24 fC (run on 9540705).
 - The cell drawn without its MIM falls below 8 fC at all five corners (4.79 to 7.12 fC), so the row fails for a cell whose capacitor is missing, which the specification's 2.0 fC row cannot see. The sign-off plants this as a fault and checks that the row fails.
 - With only the MIM device removed from the extraction and its plates' wiring kept, ff and fs still hold 8.86 and 8.09 fC. The guarantee has 0.9 fC of margin over a cell drawn without its MIM at ff.
 
