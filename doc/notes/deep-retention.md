@@ -94,7 +94,7 @@ The qcrit_sleep row runs the critical-charge bench on the extracted tile with vd
 
 ### Write restore
 
-The headers carry a written row's current. At ss 0 C the nominal macro restores its new high node to 0.9 vdd in 550.5 ns, against 508 ns on vdd in the last CI run. The slice's 30 samples at ss gave a mean of 596.0 ns and at most 708.9 ns. One of the three whole-macro mismatch samples at ss restores one cell 79 ns after the next edge, which the architecture's restore budget does not allow. Note "Write restore under mismatch with the cell rail" gives the cause and what we tried.
+The headers carry a written row's current. At ss 0 C the nominal macro restores its new high node to 0.9 vdd in 550.5 ns, against 508 ns on vdd in the last CI run. The slice's 30 samples at ss gave a mean of 596.0 ns and at most 708.9 ns. One of the three whole-macro mismatch samples at ss restores one cell 79 ns after the next edge, which the architecture's restore budget does not allow. At fs the nominal macro restores in 154.1 ns and its three samples in 177.1 to 190.4 ns, with writes crossing in 116.6 and 138.6 to 149.7 ns (`signoff sim signoff/botkeep.toml write --corner fs` on 41f22d6). Note "Write restore under mismatch with the cell rail" gives the cause and what we tried.
 
 ## What has not run
 
