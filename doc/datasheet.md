@@ -76,7 +76,7 @@ Own runs on commit 1c90796, schematic, one run a corner:
 | Condition | Range | Note |
 |---|---|---|
 | Supply for reads and writes | 0.6 to 0.75 V | reads and writes fail at ss and 0.55 V |
-| Supply for holding data | 0.5 V and up | retention stretch row at 70 C and the five corners, no access |
+| Supply for holding data | 0.6 to 0.75 V | in sleep, from the settled cell rail (sleep_hold bench). At 0.5 V and 70 C the data is held at tt, ss, ff and sf but lost at fs (note "Data lost at fs 70 C with the supply held at 0.5 V in sleep") |
 | Temperature | 0 to 70 C | |
 | Clock | stopped to 1 MHz | high phase of 500 ns to 200 us run |
 | Wake-up | 2 us | from the later of sleep falling and the next falling edge of clk |
@@ -84,41 +84,46 @@ Own runs on commit 1c90796, schematic, one run a corner:
 
 ## Results
 
-The signed-off figures come from `bash .ci/run` in a fresh clone of commit 11390a5, which runs `signoff run` on both configurations and passed (the CI run). Critical charge comes from the extracted tile. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. The model's figures are in "Model" below.
+The signed-off figures come from `bash .ci/run` in a fresh clone of commit 11390a5, which runs `signoff run` on both configurations and passed (the CI run). The cells' own rail (vcell) came into the macro and the drawn tile after that run, so every figure that the rail moves comes from an own `signoff sim` run on the commit named in the Run column, each in its own folder. Critical charge comes from the extracted tile. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. The model's figures are in "Model" below.
 
 | Figure | Condition | Value | Run | Source |
 |---|---|---|---|---|
-| Critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.39 fC (sf), up to 19.70 fC | CI run | extracted tile |
-| Critical-charge spread, sigma over mean of 30 samples | tt, 0.6 V | 1.85% | CI run | extracted tile |
-| Guaranteed critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.39 fC (sf), at least 8 fC guaranteed | CI run | extracted tile |
+| Critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.50 fC (sf), up to 19.73 fC | qcrit run on 980e7cb | extracted tile, drawn with vcell |
+| Critical-charge spread, sigma over mean of 30 samples | tt, 0.6 V | 1.96% | qcrit run on 980e7cb | extracted tile, drawn with vcell |
+| Guaranteed critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.50 fC (sf), at least 8 fC guaranteed | qcrit run on 980e7cb | extracted tile, drawn with vcell |
+| Guaranteed critical charge in sleep, pull-up sources at the lowest settled rail (0.389 V), n-wells and bitlines at 0.6 V | 500 ps, five corners | 10.42 fC (ff), up to 12.44 fC, at least 8 fC guaranteed | qcrit run on 980e7cb | extracted tile, drawn with vcell |
 | Read access | ss, 0.6 V, 0 C | 134.8 ns | CI run | schematic |
 | Write to the storage nodes crossing | ss, 0.6 V, 0 C | 104.5 ns | CI run | schematic |
-| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 508 ns | CI run | schematic |
-| Standby leakage a bit in sleep, worst of clk parked low, parked high and running at 1 MHz | ff, 0.75 V, 70 C | 412.2 pA (391.1 clk low, 390.7 clk high) | CI run | schematic |
-| Cell leakage at standby bias, mean of the two states | ff, 0.75 V, 70 C | 305.5 pA, of which the off pull-up 273 pA | CI run | schematic |
+| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 550.5 ns (508 ns in the CI run, before the cell rail) | write run on 8cf9b02 | schematic |
+| Write restore, 3 mismatch samples | ss, 0.6 V, 0 C | 646.4, 665.2 and 1079.4 ns; the last 79 ns after the next edge (note "Write restore under mismatch with the cell rail") | write run on 8cf9b02 | schematic |
+| Standby leakage a bit in sleep, worst of clk parked low, parked high and running at 1 MHz, from the settled cell rail | ff, 0.75 V, 70 C | 199.0 pA (177.1 clk low, 177.4 clk high) | standby run on 8cf9b02 | schematic |
+| Cell leakage at standby bias with its rail on vdd, mean of the two states | ff, 0.75 V, 70 C | 305.5 pA, of which the off pull-up 273 pA | CI run | schematic |
 | Average power, alternating reads and writes, every write flipping its word | tt, 0.65 V, 25 C, 1 MHz | 0.849 uW | CI run | schematic |
 | March, every word in both polarities | tt | 0 of 512 bits wrong | CI run | schematic |
 | Pattern with idle cycles, sleep with the clock running, parked low and parked high, and wake-ups | five corners | 0 of 384 bits wrong at each | CI run | schematic |
 | Wake-up, first write and read 2 us after sleep falls with vact drained | five corners | 0 of 48 bits wrong at each | CI run | schematic |
 | vact at 95% of vdd after sleep falls | five corners | 54 ns (ff) to 1049 ns (ss) | CI run | schematic |
 | Read of ones with a 20 us high phase | ff 70 C at 0.6 and 0.75 V, fs 70 C, sf | 0 of 48 bits wrong at each | CI run | schematic |
-| Retention | 0.5 V, 70 C, five corners | 0 of 80 bits wrong at each | CI run | schematic |
+| Data held in sleep, 400 us from the settled cell rail, then every word read | five corners and fs at 70 C, 0.6 and 0.75 V | 0 of 256 bits wrong at each; vcell settles at 0.390 to 0.628 V | sleep_hold runs on da8fa57 | schematic |
+| Retention, 400 us asleep with the supply at 0.5 V | 70 C, five corners | 0 of 256 bits wrong at tt, ss, ff and sf; 128 of 256 at fs | retention runs on da8fa57 | schematic |
+| Bits lost with the cell rail at 0.339 V, 50 mV below its lowest settled level, both values, 30 mismatch samples | five corners | 0 of 60 in every sample | tile_hold runs on ae9ecf2 | extracted tile |
+| The same at fs 70 C | fs, 70 C, vcell 0.339, 0.36 and 0.39 V | lost in 15, 3 and 0 of 30 samples | tile_hold runs on da8fa57 | extracted tile |
 | Read access, 3 mismatch samples | ss and fs | 103.5 to 176.6 ns | CI run | schematic |
 | Write, 3 mismatch samples | ss and fs | 114.6 to 165.4 ns | CI run | schematic |
 | Slice read access, mean plus 3 sigma of 30 samples | ss | 184.2 ns | CI run | schematic |
-| Slice write, mean plus 3 sigma of 30 samples | fs | 165.2 ns | CI run | schematic |
+| Slice write, mean plus 3 sigma of 30 samples | fs | 158.3 ns (ss 125.4 ns; restore at ss at most 708.9 ns) | slice_write run on 8cf9b02, with the cell rail | schematic |
 | Model read access against the transistors | five corners | 1.67% at tt, at most 1.42% elsewhere | CI run | model against schematic |
-| Critical charge with the MIM removed from the extraction | 500 ps, 0.6 V, five corners | 6.56 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
-| Critical charge of the cell drawn without its MIM | 500 ps, 0.6 V, five corners | 4.78 fC (ss), up to 7.10 fC | make qcrit-drawn-without-mim | extracted tile, drawn without MIM |
-| Critical charge against strike time constant | tt, 0.6 V, 250 to 750 ps | 17.41 to 18.39 fC | make datasheet-runs | extracted tile |
-| Critical charge against supply | tt, 500 ps, 0.5 to 0.75 V | 14.70 to 22.98 fC | make datasheet-runs | extracted tile |
+| Critical charge with the MIM removed from the extraction | 500 ps, 0.6 V, five corners | 6.55 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
+| Critical charge of the cell drawn without its MIM | 500 ps, 0.6 V, five corners | 4.79 fC (ss), up to 7.12 fC | make qcrit-drawn-without-mim | extracted tile, drawn without MIM |
+| Critical charge against strike time constant | tt, 0.6 V, 250 to 750 ps | 17.53 to 18.46 fC | make datasheet-runs | extracted tile |
+| Critical charge against supply, vcell on vdd | tt, 500 ps, 0.5 to 0.75 V | 14.76 to 23.11 fC | make datasheet-runs | extracted tile |
 | Read access against supply | ss, 0 C, 0.6 to 0.75 V | 134.8 down to 35.0 ns | make datasheet-runs | schematic |
-| Standby leakage a bit in sleep against temperature | ff, 0.75 V, 0 to 70 C | 26.3 up to 412.2 pA | make datasheet-runs | schematic |
+| Standby leakage a bit in sleep against temperature | ff, 0.75 V, 0 to 70 C | 15.2 up to 199.0 pA | make datasheet-runs | schematic |
 
 - An earlier fresh-clone run on commit 151a418, before the critical-charge search altered the strike's gain in place, gave every row the same figure.
 - In the 20 us reads of ones an rbl holding a one fell by 0.47 mV at ff and 0.14 mV at fs 70 C, and by 109 mV at sf, where the slow precharge PMOS leaks less than the fast read stacks draw. No bit was wrong, but a high phase longer than 20 us has not been run.
 
-The last six rows come from the datasheet's own runs. The cell drawn without its MIM ran on commit 1a069f6, and the other critical-charge rows on commit c5621ef, whose tile and critical-charge method are those of the CI run; the run at 500 ps repeats the CI run's figures to the last digit. The read and standby sweeps ran again on commit 32d51b8, with the sleep pin.
+The last six rows come from the datasheet's own runs. The critical-charge rows ran on commits 17f2ff1 (with and without the MIM) and 9540705 (time constant and supply), on the tile drawn with its vcell line, and the standby sweep on 9540705. The read sweep ran on commit 32d51b8, with the sleep pin and before the cell rail.
 
 ## The cell with and without its MIM
 
@@ -131,17 +136,19 @@ We compare the cell with the same cell without its capacitor, at the same 0.6 V 
 
 | Corner | Temperature | With MIM | MIM removed from the extraction | Drawn without MIM | Ratio, with to drawn without |
 |---|---|---|---|---|---|
-| tt | 25 C | 17.86 fC (q_high) | 7.25 fC (q_high) | 5.47 fC (q_high) | 3.3 |
-| ss | 0 C | 18.81 fC (q_high) | 6.56 fC (q_high) | 4.78 fC (q_high) | 3.9 |
-| ff | 70 C | 17.55 fC (q_high) | 8.86 fC (q_high) | 7.10 fC (q_high) | 2.5 |
-| sf | 70 C | 16.39 fC (q_high) | 6.89 fC (q_high) | 5.11 fC (q_high) | 3.2 |
-| fs | 0 C | 19.70 fC (q_high) | 8.15 fC (q_low) | 6.12 fC (q_low) | 3.2 |
+| tt | 25 C | 17.95 fC (q_high) | 7.25 fC (q_high) | 5.48 fC (q_high) | 3.3 |
+| ss | 0 C | 18.93 fC (q_high) | 6.55 fC (q_high) | 4.79 fC (q_high) | 4.0 |
+| ff | 70 C | 17.63 fC (q_high) | 8.86 fC (q_high) | 7.12 fC (q_high) | 2.5 |
+| sf | 70 C | 16.50 fC (q_high) | 6.88 fC (q_high) | 5.12 fC (q_high) | 3.2 |
+| fs | 0 C | 19.73 fC (q_high) | 8.09 fC (q_low) | 6.09 fC (q_low) | 3.2 |
+
+These ran on commit 17f2ff1, on the tile drawn with its vcell line, with vcell on vdd (make qcrit-with-mim, qcrit-without-mim and qcrit-drawn-without-mim). On the tile before its vcell line (c5621ef and 1a069f6) each figure was within 0.06 fC of these.
 
 ![Critical charge by corner with and without the MIM](qcrit_corners.png)
 
-- The MIM raises the critical charge 2.5 to 3.9 times over the cell drawn without it. Without it the weakest corner is ss, and with it sf.
+- The MIM raises the critical charge 2.5 to 4.0 times over the cell drawn without it. Without it the weakest corner is ss, and with it sf.
 - Both cells meet the specification's 2.0 fC at every corner. Only the cell with its MIM meets the guaranteed 8 fC below.
-- The first build's schematic cell without its MIM held 3.1 to 5.4 fC (design review, row 19). The cell drawn without its MIM holds 4.78 to 7.10 fC. We have not split the difference between the changes to the cell since then and the extracted wiring.
+- The first build's schematic cell without its MIM held 3.1 to 5.4 fC (design review, row 19). The cell drawn without its MIM holds 4.79 to 7.12 fC. We have not split the difference between the changes to the cell since then and the extracted wiring.
 
 ## Plots
 
@@ -149,11 +156,11 @@ Each plot names in its footnote the make target and the run folder it comes from
 
 ![Critical charge against the strike's time constant](qcrit_tau.png)
 
-Critical charge at tt and 0.6 V rises from 17.41 fC at 250 ps to 17.86 fC at 500 ps and 18.39 fC at 750 ps. A slower pulse leaves the restoring transistor more time to carry charge away while the pulse lasts, so the figure rises, by 6% from 250 to 750 ps.
+Critical charge at tt and 0.6 V rises from 17.53 fC at 250 ps to 17.95 fC at 500 ps and 18.46 fC at 750 ps. A slower pulse leaves the restoring transistor more time to carry charge away while the pulse lasts, so the figure rises, by 5% from 250 to 750 ps.
 
 ![Critical charge against supply](qcrit_supply.png)
 
-Critical charge at tt with a 500 ps strike grows almost in proportion to the rail, from 14.70 fC at 0.5 V to 22.98 fC at 0.75 V, because the strike must move the storage nodes through a swing that scales with vdd.
+Critical charge at tt with a 500 ps strike grows almost in proportion to the rail, from 14.76 fC at 0.5 V to 23.11 fC at 0.75 V, because the strike must move the storage nodes through a swing that scales with vdd.
 
 ![Read access against supply at ss](read_supply.png)
 
@@ -161,17 +168,28 @@ Read access at ss and 0 C falls from 134.8 ns at 0.6 V to 64.2, 43.9 and 35.0 ns
 
 ![Standby leakage against temperature at ff](standby_temperature.png)
 
-Standby leakage in sleep at ff and 0.75 V, the worst of clk parked low, parked high and running at 1 MHz, is 26.3, 49.3, 164.3 and 412.2 pA a bit at 0, 25, 50 and 70 C. At 70 C the cells are most of it (78.6 of 105.5 nA for the macro) and the running clock adds 21 pA a bit to the 391 pA with clk parked. At 0 C the running clock doubles the figure (26.3 against 14.3 pA with clk low), because the sleep latch's small clock gate then costs more than every leaking device together.
+Standby leakage in sleep at ff and 0.75 V, the worst of clk parked low, parked high and running at 1 MHz, is 15.2, 24.1, 80.6 and 199.0 pA a bit at 0, 25, 50 and 70 C, each from the cells' rail settled at that temperature (0.576 V at 0 C down to 0.531 V at 70 C). At 70 C the array is 24.2 of 51.0 nA for the macro, and the running clock adds 22 pA a bit to the 177 pA with clk parked. At 0 C the running clock is most of the figure (15.2 against 1.9 pA a bit with clk low), because the sleep latch's small clock gate then costs more than every leaking device together. With the pull-ups on vdd the same sweep gave 26.3, 49.3, 164.3 and 412.2 pA a bit (commit 32d51b8).
 
 The tile's layout is shown in "Tile layout".
 
 ## Guaranteed critical charge
 
-We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps strike at 0.6 V, on the extracted tile. It is an own sign-off row, qcrit_guaranteed, of the critical-charge bench.
+We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps strike at 0.6 V, on the extracted tile, awake and in sleep. These are own sign-off rows of the critical-charge bench: qcrit_guaranteed with the cells' rail on vdd, and qcrit_sleep with the pull-up sources at 0.389 V, the lowest level at which the rail settles in sleep (ff 70 C, 0.6 V, sleep_hold bench), while the n-wells and bitlines stay at 0.6 V.
 
-- With the MIM the weakest corner holds 16.39 fC (sf), twice the guarantee.
-- The cell drawn without its MIM falls below 8 fC at all five corners (4.78 to 7.10 fC), so the row fails for a cell whose capacitor is missing, which the specification's 2.0 fC row cannot see. The sign-off plants this as a fault and checks that the row fails.
-- With only the MIM device removed from the extraction and its plates' wiring kept, ff and fs still hold 8.86 and 8.15 fC. The guarantee has 0.9 fC of margin over a cell drawn without its MIM at ff.
+| Corner | Awake (fC) | In sleep, vcell 0.389 V (fC) |
+|---|---|---|
+| tt, 25 C | 17.95 | 11.15 |
+| ss, 0 C | 18.93 | 12.44 |
+| ff, 70 C | 17.63 | 10.42 |
+| sf, 70 C | 16.50 | 10.77 |
+| fs, 0 C | 19.73 | 11.54 |
+
+Run: `signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs --samples 0` on 980e7cb, extracted tile drawn with its vcell line.
+
+- Awake, the weakest corner holds 16.50 fC (sf), twice the guarantee. In sleep it holds 10.42 fC (ff), 2.4 fC above it. Every corner runs at the lowest rail, so at corners whose rail settles higher the figure understates their own.
+- At fs and 70 C the same bias gives 12.24 fC (run on 9540705).
+- The cell drawn without its MIM falls below 8 fC at all five corners (4.79 to 7.12 fC), so the row fails for a cell whose capacitor is missing, which the specification's 2.0 fC row cannot see. The sign-off plants this as a fault and checks that the row fails.
+- With only the MIM device removed from the extraction and its plates' wiring kept, ff and fs still hold 8.86 and 8.09 fC. The guarantee has 0.9 fC of margin over a cell drawn without its MIM at ff.
 
 ## Model
 
@@ -192,7 +210,7 @@ The macro has a real-number SystemVerilog model, module botkeep in model/botkeep
 
 ## Runs
 
-Every datasheet run is `signoff sim` with `-j 3 --samples 0` and its own `--out` folder under build/datasheet/, whose spec/values.csv and spec/table.md hold the figures. `make plots` reads those files and writes the PNG files here. The critical-charge lines ran on commit c5621ef (the cell drawn without its MIM on 1a069f6), whose tile and critical-charge tool are those of today. The three read and standby lines ran again with the same commands on commit 32d51b8, with the sleep pin (the working tree differed from it only in the pending list), and their two plots were drawn from those runs with the plot script's own functions, because the critical-charge sweeps were not rerun. The CPU time of each command below is the user time of the first pass on c5621ef.
+Every datasheet run is `signoff sim` with `-j 3 --samples 0` and its own `--out` folder under build/datasheet/, whose spec/values.csv and spec/table.md hold the figures. `make plots` reads those files and writes the PNG files here. The critical-charge lines ran again after the tile was drawn with its vcell line, on commits 17f2ff1 (the three make targets) and 9540705 (the time-constant and supply sweeps), and the standby line on 9540705, with the cell rail; their plots were drawn from those runs with the plot script's own functions. The two read lines ran on commit 32d51b8, before the cell rail, and their plot was not redrawn. The CPU time of each command below is the user time of the first pass on c5621ef, before the qcrit row in sleep, which the same commands now also run.
 
 | Target | Command | Folder | CPU time |
 |---|---|---|---|
