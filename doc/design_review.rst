@@ -282,6 +282,37 @@ says what was built.
      - serious
      - The array keeps its estimated wire loads; they are updated from the drawn cell's pitch.
      - scripts/generate_netlists.py writes them into every array
+   * - 36
+     - Wake-up counted from the sleep pin. With a 2 us high phase, sleep falling just after a rising
+       edge is latched only when clk falls, so the header turned on 100 ns before the first edge
+       that the datasheet allowed, and a write at ss 0 C was lost with vact at 0.1 mV.
+     - serious
+     - The wake-up counts from the latched sleep, the later of sleep falling and the next falling
+       edge of clk, in the datasheet, the README and the model, which already counted so. The wake
+       bench measures from the latched sleep and wakes a second time from a sleep that falls 60 ns
+       into a 2 us high phase.
+     - wake bench at the five corners (wake_function, wake_time)
+   * - 37
+     - A read of ones and then the clock stopped high lost every q at sf 70 C between 40 and 60 us.
+       The 15 unselected lvt read stacks leak rbl down faster than the off precharge PMOS supplies.
+     - serious
+     - Each sense block has a keeper on rbl, a pfet_01v8 of 0.42 x 0.5 um from vdd gated by the
+       sense output. It supplies the read stacks' leakage at sf 70 C and takes under 1% of a read's
+       current at ss and fs. A long lvt keeper held rbl too but slowed a read of a zero at fs by
+       15 ns (rbl keeper note). The pattern bench parks clk high after a read of ones, enters sleep
+       there and checks q after the wake.
+     - hold_one with a 200 us high phase at sf (0.6 and 0.75 V), ff 70 C (0.6 and 0.75 V) and
+       fs 70 C, printing rbl's droop over its last 20 us; read, read mismatch and slice read rows;
+       pattern bench
+   * - 38
+     - t_wake_ns was the bench's own edge, 20 ns inside the stated 2 us, so the wake_time row could
+       not fail, and no run showed how much of the 2 us is margin.
+     - serious as a record
+     - t_wake_ns is printed as the stated time that the bench runs. The wake_time row holds a
+       measured figure, the latched sleep falling to vact at 95% of vdd. The bench prints vact, the
+       cells' rail and the least high node at the first edge after each wake. One wake at ss puts
+       the first edge at half the stated time.
+     - wake bench (wake_time); wake_half bench at ss (wake_half_time_ss)
    * - 39
      - CI gated on CPU seconds. A fresh-clone run found 76.3 core-minutes where the same work had
        taken 158.9 and 171.1 on other machines, and a stale run_cpu row made it exit 1. CPU time
