@@ -58,6 +58,7 @@ The sleep_hold bench starts from the settled sleep with the written words, stays
 
 - At tt and 0.65 V, the corner's own supply, the first form of the bench (20 us asleep, on 8cf9b02) gave vcell 0.5311 V and 0 of 256 wrong.
 - The start holds each cell's low node at 0 V for the operating point, and the low node then rises to its own level. Where that level is far from 0 V the least split falls through the sleep: at fs 70 C and 0.6 V it ended 10.7 mV below vcell's level at the start, elsewhere within 0.7 mV. At fs 70 C with the supply at 0.5 V every cell lost its data within 200 us, which a 10 us sleep did not show (note "Data lost at fs 70 C with the supply held at 0.5 V in sleep"). So the bench sleeps for 400 us.
+- With the maximum step divided by five (40 ns) at ss, the bench gave the same vcell to 2 uV and 0 of 256 wrong at 0.6 and 0.75 V; the drift read -0.32 and -0.71 mV against -0.03 and -0.15 mV, so drifts below 1 mV are at the step's resolution (`--at max_step_divisor=5` on 480235d). The same run at ss and 70 C, 0.6 V, settled at 0.4602 V with 0 of 256 wrong.
 - The lowest settled rail is at ff and 0.6 V, 0.3897 V, with fs 70 C at 0.3904 V, both below the 0.409 V of sf that the study took as the lowest. The tile rows take their rail from it.
 
 ### Under mismatch
