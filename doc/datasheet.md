@@ -62,7 +62,7 @@ Own runs on commit 1c90796, schematic, one run a corner:
 |---|---|---|---|---|
 | Access | 0 | 1 | everything | one cycle |
 | Idle | 0 | 0 | everything, no wordline rises | the next edge |
-| Sleep | 1 | any | array and output keepers on vdd, vact off and drained | 2 us after the latched sleep falls |
+| Sleep | 1 | any | cells' pull-ups on vcell, which falls to its settled level (0.39 to 0.63 V), output keepers on vdd, vact off and drained | 2 us after the latched sleep falls |
 
 - A cycle whose latched ce is low neither reads nor writes, whatever we, a and d do. Idle cycles run at any count and any clock rate, and the next cycle with ce high works at full speed.
 - sleep is latched while clk is low. With clk low it acts at once, and with clk high it acts when clk falls, so a sleep edge never acts as a clock edge and never cuts an access short.

@@ -80,7 +80,7 @@ One `name = value` a line, `#` for comments. Three tables give two numbers a lin
 | t_clock_to_write_clock_bar_ns | ns | control and decoder | clk to wclkb falling through 50% |
 | t_write_wordline_ns | ns | control and decoder | wclkb to wwl at 50% |
 | t_cell_write_ns | ns | column | wwl at 50% to q and qb crossing |
-| leakage_pa_per_bit | pA | standby | periphery in sleep with vact drained, worse of clk parked low and high, and one cell of each state, over 256 bits |
+| leakage_pa_per_bit | pA | standby, cells on their rail | periphery in sleep with vact drained, worse of clk parked low and high, over 256 bits, plus eight times one header, one follower and their 32 cells in sleep from the settled rail, over 256 bits |
 | t_wake_ns | ns | | latched sleep falling to the first access; the wake bench's stated figure, the constant WAKE of scripts/generate_benches.py |
 | read_current = V I | V, nA | read stack | selected cell against rbl, rwl at v_read_wordline_v |
 | read_gate = V I | V, nA | read stack | selected cell against rwl, rbl at vdd |
@@ -88,12 +88,13 @@ One `name = value` a line, `#` for comments. Three tables give two numbers a lin
 
 ## Model bench
 
-`python3 -m botkeep.model_bench` is the command bench `model` in signoff/botkeep.toml. At each corner it runs five ngspice decks in its run folder, one after the other:
+`python3 -m botkeep.model_bench` is the command bench `model` in signoff/botkeep.toml. At each corner it runs six ngspice decks in its run folder, one after the other:
 
 - control and decoder: botkeep_ctrl and botkeep_decoder driving one row of 16 cells, 16 column blocks and 16 sense blocks with bench loads on q, with the array's wire loads on every line; a read, a write and a timed read;
 - read stack: one column of 16 cells with its column block and sense block, swept against rbl and against rwl;
 - column: the same column with the sampled rwl, rclk and wwl edges and vact at its read level; a test current on rbl, a read of a one, a read of a zero and a write;
-- standby: the periphery in sleep by its pin (sleep high, vact drained), clk parked low for 50 us and then high for 50 us, and one cell of each state;
+- standby: the periphery in sleep by its pin (sleep high, vact drained), clk parked low for 50 us and then high for 50 us;
+- cells on their rail: one header, one follower and their 32 cells, half holding one, from the operating point in sleep (the settled rail), on a supply of their own, averaged over the second microsecond;
 - whole macro: spice/botkeep.sp with spice/botkeep_array.sp and benches/bench_io.sp from a written state (.ic on every cell and output keeper, uic), reads of word 3 (zeros), word 12 (ones) and word 3 again, with a 5 ns maximum step divided by max_step_divisor.
 
 Each deck saves only the vectors that its measures read (.save), since ngspice averages a vector that was not saved as zero without an error. It then writes botkeep_params.txt, runs model/botkeep_read_tb.sv in Icarus on the same reads after writing the two words, and takes the model's access time from the last change of q after each timed edge in that run. It prints `read_error_pct`, the absolute difference as a percent of the transistors' access time, and exits with 1 on any failed simulation or garbled line.
