@@ -14,7 +14,7 @@ The bitlines stay precharged from vdd in sleep, as today, so the access and read
 
 ## Where the taps go
 
-- The n-well tap stays in every cell, under a true vdd line. The pull-up sources move from today's metal1 vdd rail to a vcell line of their own in the n-well band, so the cell carries two lines there (vdd for the tap, vcell for the sources). The drawn cell must show that both fit in its 4.9 um height. If they do not, the n-well taps may move to the dummy columns of the ring and to tap cells inside the row, within the kit's tap-distance rule, and the in-cell vdd line goes.
+- The n-well tap stays in every cell, under a true vdd line. The pull-up sources move from today's metal1 vdd rail to a vcell line of their own in the n-well band, so the cell carries two lines there (vdd for the tap, vcell for the sources). The redrawn cell carries both within its 4.9 um height, vcell at 3.29 to 3.61 um over the pull-ups and vdd at 4.0 to 4.31 um over the tap, and the tile passes DRC and LVS with them (layout note, Rails and taps). The fallback of tap cells in the row is not needed.
 - The substrate taps stay in every cell on vss. The raised source rail, which would have taken them out of the cell, was rejected (deep-retention note, second attempt).
 - vcell runs as one net over the whole array (a strap on metal4 between the MIM contacts, as vdd and vss do today), so every header serves the row being written.
 
