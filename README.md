@@ -70,7 +70,7 @@ On a fresh machine, `bash .ci/run` installs what the project needs, rebuilds the
 
 | Command | What it does |
 |---|---|
-| `make test` | runs the model's self-checking testbench (`make model-test`) and the project's own tests (pytest: the critical-charge tool, the bench measurements, the model bench, the run-cost tool and the datasheet's reader) |
+| `make test` | runs the model's self-checking testbench (`make model-test`) and the project's own tests (pytest: the critical-charge tool, the tile-hold tool, the bench measurements, the model bench, the run-cost tool and the datasheet's reader) |
 | `make model-test` | runs the model's self-checking testbench in Icarus Verilog |
 | `make signoff` | runs `signoff run` on each configuration in signoff/ |
 | `make devices` | prints the drain current a um of every device flavour and length used, at each corner |
@@ -119,12 +119,12 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 |---|---|---|---|---|
 | Access | 0 | 1 | everything | one cycle |
 | Idle | 0 | 0 | everything, no wordline rises | the next edge |
-| Sleep | 1 | any | array and output keepers on vdd, vact off and drained | the wake-up time after the latched sleep falls |
+| Sleep | 1 | any | cells' pull-ups on vcell, which falls to its settled level, output keepers on vdd, vact off and drained | the wake-up time after the latched sleep falls |
 
 - A cycle whose latched ce is low is idle at any count and any clock rate. It neither reads nor writes, whatever we, a and d do, and q keeps the last word read. The next cycle with ce high works at full speed.
 - sleep is latched while clk is low, as the other inputs are. With clk low it acts at once. With clk high it acts when clk falls, so a sleep edge never acts as a clock edge and never cuts an access short.
 - With clk stopped high the macro stays in the access of that edge whatever sleep does. After a read, q keeps the word read through the stopped phase and through the sleep that starts when clk falls. The pattern bench runs this with a word of ones and clk parked high for 8 us (own runs on commit 1c90796, schematic, 0 of 432 bits wrong at each of the five corners).
-- In sleep the header of vact is off and a drain NMOS empties vact within about 10 us. Every wordline is low, every bitline is precharged, and the latches and q hold. clk may run, park high or park low, and ce, we, a and d are ignored.
+- In sleep the header of vact is off and a drain NMOS empties vact within about 10 us. The array's eight headers turn off, and the cells' rail vcell falls until the pull-ups, reverse-biased by their n-wells on vdd, leak no more than the headers supply (0.39 to 0.63 V over the corners and supplies, sleep_hold bench). Every wordline is low, every bitline is precharged, and the latches and q hold. clk may run, park high or park low, and ce, we, a and d are ignored.
 - The wake-up counts from the later of sleep falling and the next falling edge of clk. The first rising edge with ce high may come 2 us after that, and edges before it must have ce low. A sleep pin that falls inside a high phase therefore adds the rest of that phase to the wake-up.
 - Data is undefined after power-up until it is written.
 
