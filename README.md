@@ -29,40 +29,48 @@ Every block is a hand-written SPICE subcircuit on the kit's transistors. The arr
 
 ## Results
 
-Run: `bash .ci/run` in a fresh clone of commit 11390a5 with an empty HOME, which runs `signoff run` on both configurations and passed. The tile's configuration ends in SIGNOFF PASS. The macro's ends in SIGNOFF OPEN, because its own standby goal of 250 pA a bit is missed and stands in signoff/pending. Critical charge comes from the extracted tile. Every other figure comes from the schematic macro (transistors with junction areas), whose array carries the wire loads extracted from the drawn cell. The model's row compares the model with a whole-macro read on transistors at each corner. An earlier fresh-clone run on 151a418 gave every row the same figure.
+Run: `bash .ci/run` in a fresh clone of commit d18a70b with an empty HOME (the CI run), which runs `signoff run` on both configurations and passed. The tile's configuration ends in SIGNOFF PASS. The macro's ends in SIGNOFF OPEN, because its own row tile_hold_mismatch_fs_hot is missed and stands in signoff/pending. Critical charge and the tile's hold come from the extracted tile. Every other figure comes from the schematic macro (transistors with junction areas), whose array carries the wire loads extracted from the drawn cell. The model's row compares the model with a whole-macro read on transistors at each corner.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Critical charge, weakest of four cases, 500 ps pulse, 0.6 V | at least 2.0 fC | 16.39 fC (16.39 to 19.70 over the five corners) | sf | extracted tile |
-| Critical charge, stretch | at least 3.0 fC | 16.39 fC | sf | extracted tile |
-| Critical-charge spread, 30 fixed-seed samples | at most 10% | 1.85% | tt | extracted tile |
-| Guaranteed critical charge (own row, datasheet) | at least 8 fC | 16.39 fC | sf | extracted tile |
-| Read access, clock edge to the last q at 50% | at most 200 ns | 134.8 ns | ss, 0.6 V, 0 C | schematic |
-| Write, clock edge to the storage nodes crossing | at most 200 ns | 104.5 ns (restore to 0.9 vdd 508 ns) | ss, 0.6 V, 0 C | schematic |
-| Standby leakage a bit in sleep, worst of clk parked low, parked high and running | at most 500 pA | 412.2 pA (391.1 clk low, 390.7 clk high) | ff, 0.75 V, 70 C | schematic |
-| Standby goal (own row) | at most 250 pA | 412.2 pA, missed, pending | ff, 0.75 V, 70 C | schematic |
-| Cell leakage at standby bias (own row) | at most 400 pA | 305.5 pA, of which the off pull-up 273 pA | ff, 0.75 V, 70 C | schematic |
-| Average power at 1 MHz, alternating reads and writes, every write flipping its word | at most 1 uW | 0.849 uW | tt, 0.65 V, 25 C | schematic |
+| Critical charge, weakest of four cases, 500 ps pulse, 0.6 V | at least 2.0 fC | 16.50 fC (16.50 to 19.73 over the five corners) | sf | extracted tile |
+| Critical charge, stretch | at least 3.0 fC | 16.50 fC | sf | extracted tile |
+| Critical-charge spread, 30 fixed-seed samples | at most 10% | 1.96% | tt | extracted tile |
+| Guaranteed critical charge (own row, datasheet) | at least 8 fC | 16.50 fC | sf | extracted tile |
+| Guaranteed critical charge in sleep, pull-up sources at 0.389 V, n-wells and bitlines at 0.6 V (own row) | at least 8 fC | 10.42 fC (10.42 to 12.44) | ff | extracted tile |
+| Read access, clock edge to the last q at 50% | at most 200 ns | 136.0 ns | ss, 0.6 V, 0 C | schematic |
+| Write, clock edge to the storage nodes crossing | at most 200 ns | 104.4 ns (restore to 0.9 vdd 550.5 ns) | ss, 0.6 V, 0 C | schematic |
+| Standby leakage a bit in sleep from the settled cell rail, worst of clk parked low, parked high and running | at most 500 pA | 199.0 pA (177.1 clk low, 177.4 clk high) | ff, 0.75 V, 70 C | schematic |
+| Standby goal (own row) | at most 250 pA | 199.0 pA | ff, 0.75 V, 70 C | schematic |
+| Cell leakage at standby bias, its rail on vdd (own row) | at most 400 pA | 305.5 pA, of which the off pull-up 273 pA | ff, 0.75 V, 70 C | schematic |
+| Average power at 1 MHz, alternating reads and writes, every write flipping its word | at most 1 uW | 0.852 uW | tt, 0.65 V, 25 C | schematic |
 | March, every word both polarities | 0 bit errors | 0 of 512 | tt | schematic |
-| Pattern with idle cycles, sleep with the clock running, parked low and parked high, and wake-ups | 0 bit errors | 0 of 384 at each corner | five corners | schematic |
-| Wake-up: first write and read 2 us after sleep falls, vact drained (own rows) | 0 bit errors, within 2000 ns | 0 of 48, 1975.6 to 1978.6 ns | five corners | schematic |
-| Read of ones with a 20 us high phase (own rows) | 0 bit errors | 0 of 48 | ff at 0.6 and 0.75 V, fs 70 C, sf | schematic |
-| Retention at 0.5 V and 70 C (stretch) | 0 bit errors | 0 of 80 at each corner | five corners | schematic |
-| Model read access against the transistors | at most 15% | 1.67% (22.94 against 23.33 ns), 0.37 to 1.42% at the other corners | tt | model against schematic |
-| Read access, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 103.5 to 176.6 ns | ss and fs | schematic |
-| Write, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 114.6 to 165.4 ns | ss and fs | schematic |
-| Slice read access, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 184.2 ns | ss (fs lower) | schematic |
-| Slice write, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 165.2 ns | fs (ss lower) | schematic |
-| Tile DRC (KLayout and Magic's full rules), LVS, layout fault | clean, match, caught | clean, match, caught | | drawn tile |
-| Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.78 fC (ss) and fails, with the slow read stack read access reads 430.7 ns (ss) against 134.8 and fails | ss | extracted tile, schematic |
+| Pattern with idle cycles, sleep with the clock running, parked low and parked high, a read of ones with clk parked high into sleep, and wake-ups | 0 bit errors | 0 of 432 at each corner | five corners | schematic |
+| Data held in sleep, 400 us from the settled cell rail, then every word read (own rows) | 0 bit errors | 0 of 256 at each | five corners and fs 70 C, at 0.6 and 0.75 V | schematic |
+| Tile hold, rail at 0.339 V, 50 mV below its lowest settled level, both values, 30 samples (own row) | 0 bits lost | 0 in every sample | tt | extracted tile |
+| The same at fs 70 C (own row) | 0 bits lost | missed: values lost in 15 of 30 samples, at most 33 of 60, pending | fs, 70 C | extracted tile |
+| Wake-up, first write and read after two wakes, one from a sleep falling inside a 2 us high phase (own row) | 0 bit errors | 0 of 80 | five corners | schematic |
+| Wake-up, latched sleep falling to vact at 95% of vdd (own row) | within 2000 ns | 54.4 (ff) to 1053.6 ns (ss) | five corners | schematic |
+| Wake-up with the first edge at half the stated time (own row) | 0 bit errors | 0 of 48, first write 236.5 ns | ss | schematic |
+| Read of ones with a 200 us high phase (own rows) | 0 bit errors | 0 of 48 at each | ff and sf 70 C at 0.6 and 0.75 V, fs 70 C | schematic |
+| Retention at 0.5 V and 70 C (stretch) | 0 bit errors | 0 of 256 at tt, ss, ff and sf; missed at fs, 128 of 256 | five corners | schematic |
+| Model read access against the transistors | at most 15% | 1.64% (23.13 against 23.52 ns), 0.25 to 1.62% at the other corners | tt | model against schematic |
+| Read access, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 100.9 to 171.6 ns | ss and fs | schematic |
+| Write, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 113.1 to 148.8 ns | ss and fs | schematic |
+| Slice read access, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 186.8 ns | ss (fs lower) | schematic |
+| Slice write, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 157.9 ns | fs (ss lower) | schematic |
+| Tile DRC (KLayout and Magic's full rules), LVS, layout fault | clean, match, caught | clean, 270 devices and 22 ports match, caught | | drawn tile |
+| Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.79 fC (ss) and fails, with the slow read stack read access reads 437.6 ns (ss) and fails | ss | extracted tile, schematic |
 
-The macro's own rows hold the whole-macro mismatch samples 10% inside the specification's 200 ns, because new samples move them by 20 ns or more. The sleep pin added devices to the control block, so every sample is a new draw: the read at ss sample 2 went from 164.0 to 176.6 ns. The one-column slice (doc/slice.md) gives a figure for the weakest of 256 cells that the netlist order does not reshuffle.
+The macro's own rows hold the whole-macro mismatch samples 10% inside the specification's 200 ns, because new samples move them by 20 ns or more. The cells' rail and the rbl keeper added devices to the netlist, so every sample is a new draw. The one-column slice (doc/slice.md) gives a figure for the weakest of 256 cells that the netlist order does not reshuffle.
 
-- Standby leakage in sleep at ff splits into the array (78.6 nA, one cell in each state times 128), the control block alone (15.8 nA with clk parked, 21.2 nA with the clock running) and the rest of the periphery (5.6 nA).
-- The pattern bench measured read access of 24.4 ns at tt, 139.2 ns at ss, 9.8 ns at ff, 132.6 ns at sf and 91.9 ns at fs, and a least gap of 3.7 ns (ff) from a write wordline falling to precharge returning. vact was below 1.1 mV before every wake-up, and every cell's |q - qb| was within 0.4 mV of vdd at the start of every bench's measured window.
-- The wake bench found vact at 95% of vdd 54 ns (ff) to 1049 ns (ss) after sleep fell, and its first read after the wake-up took 127.6 ns at ss, at full speed.
-- In the 20 us reads of ones an rbl holding a one fell by at most 0.47 mV at ff and 0.14 mV at fs 70 C, but by 109 mV at sf, where the slow precharge PMOS leaks less than the fast read stacks draw. q stayed correct.
-- CI took 171.1 core-minutes of CPU (158.9 in a later fresh-clone run of the same circuits and benches) against a budget of 150 (pending, doc/notes/ci-budget.md), and its largest run held 1.67 GB against a goal of 1 GB (pending, doc/notes/run-memory.md). The wall time was 30 minutes on 8 cores, 1798 s from the tests onward.
+- Standby leakage in sleep at ff splits into the array (24.2 nA, one header, one follower and their 32 cells times eight, on a rail settled at 0.531 V), the control block alone (15.8 nA with clk parked, 21.2 nA with the clock running) and the rest of the periphery (5.5 nA). With the pull-ups on vdd it was 412.2 pA a bit (CI run of 11390a5).
+- In sleep the cells' rail settled at 0.390 V (ff, 0.6 V) to 0.628 V (tt, 0.75 V) in the sleep_hold runs, 0.390 V at fs 70 C. The tile rows take 0.389 V for the critical charge in sleep and 50 mV under it for the hold.
+- The pattern bench measured read access of 24.6 ns at tt, 140.5 ns at ss, 9.4 ns at ff, 129.6 ns at sf and 93.5 ns at fs, and a least gap of 3.7 ns (ff) from a write wordline falling to precharge returning. vact was below 1.1 mV before every wake-up.
+- The wake bench printed, at the first edge after each wake, a least high node of 0.598 V (fs) to 0.650 V (tt), and 0.729 V at ff, where vact is the least. Its sleeps last 8 us, so vcell is still within 0.1 mV of vdd there; the wake from a settled rail is the sleep_hold bench's, whose first read comes 2 us after the latched sleep falls.
+- In the 200 us reads of ones an rbl holding a one fell by at most 0.0054 mV over the last 20 us (sf, 0.6 V). The keeper is a pfet_01v8 of 0.42 x 0.5 um in each sense block (note "The rbl keeper: an lvt keeper slowed reads at fs by 15 ns").
+- One of the three whole-macro write samples at ss restores a cell in 1079.5 ns, past the next edge at 1 MHz, though the next read is right (pending, note "Write restore under mismatch with the cell rail").
+- CI took 130.8 core-minutes of CPU, against the aim of 150 for a 2-core machine, which CI prints and does not judge. Its largest run held 1686 MB against a goal of 1 GB (pending, doc/notes/run-memory.md). The wall time was 24 minutes on 8 cores. Earlier runs of the same work took 76.3 to 171.1 core-minutes on other machines (doc/notes/ci-budget.md).
 
 ## Running it
 

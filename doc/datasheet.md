@@ -25,7 +25,7 @@ The clock runs from a stopped clock to 1 MHz and may stop high or low. The setup
 | Setup of ce, we, sleep, a and d before the rising edge of clk | 940 ns | inputs change 60 ns after each rising edge |
 | Hold after the rising edge | 60 ns | |
 | Read access, rising edge to the last q at 50% | 136.0 ns (read bench, own run on commit 2250c8d, schematic; 136.9 ns with the maximum step divided by five), limit 200 ns | ss, 0.6 V, 0 C |
-| Write, rising edge to the storage nodes crossing | 104.2 ns (CI run, schematic), limit 200 ns | ss, 0.6 V, 0 C |
+| Write, rising edge to the storage nodes crossing | 104.4 ns (CI run, schematic), limit 200 ns | ss, 0.6 V, 0 C |
 | Wake-up, from the latched sleep falling to the first rising edge with ce high | 2 us | the latched sleep falls with the later of sleep falling and the next falling edge of clk |
 
 ### Wake-up
@@ -84,35 +84,36 @@ Own runs on commit 1c90796, schematic, one run a corner:
 
 ## Results
 
-The signed-off figures come from `bash .ci/run` in a fresh clone of commit 11390a5, which runs `signoff run` on both configurations and passed (the CI run). The cells' own rail (vcell) came into the macro and the drawn tile after that run, so every figure that the rail moves comes from an own `signoff sim` run on the commit named in the Run column, each in its own folder. Critical charge comes from the extracted tile. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. The model's figures are in "Model" below.
+The signed-off figures come from `bash .ci/run` in a fresh clone of commit d18a70b, which runs `signoff run` on both configurations and passed (the CI run). Figures that CI does not print come from own `signoff sim` runs on the commit named in the Run column, each in its own folder. Critical charge and the tile's hold come from the extracted tile, drawn with its vcell line. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. The model's figures are in "Model" below.
 
 | Figure | Condition | Value | Run | Source |
 |---|---|---|---|---|
-| Critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.50 fC (sf), up to 19.73 fC | qcrit run on 980e7cb | extracted tile, drawn with vcell |
-| Critical-charge spread, sigma over mean of 30 samples | tt, 0.6 V | 1.96% | qcrit run on 980e7cb | extracted tile, drawn with vcell |
-| Guaranteed critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.50 fC (sf), at least 8 fC guaranteed | qcrit run on 980e7cb | extracted tile, drawn with vcell |
-| Guaranteed critical charge in sleep, pull-up sources at the lowest settled rail (0.389 V), n-wells and bitlines at 0.6 V | 500 ps, five corners | 10.42 fC (ff), up to 12.44 fC, at least 8 fC guaranteed | qcrit run on 980e7cb | extracted tile, drawn with vcell |
-| Read access | ss, 0.6 V, 0 C | 134.8 ns | CI run | schematic |
-| Write to the storage nodes crossing | ss, 0.6 V, 0 C | 104.5 ns | CI run | schematic |
-| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 550.5 ns (508 ns in the CI run, before the cell rail) | write run on 8cf9b02 | schematic |
-| Write restore, 3 mismatch samples | ss, 0.6 V, 0 C | 646.4, 665.2 and 1079.4 ns; the last 79 ns after the next edge (note "Write restore under mismatch with the cell rail") | write run on 8cf9b02 | schematic |
-| Standby leakage a bit in sleep, worst of clk parked low, parked high and running at 1 MHz, from the settled cell rail | ff, 0.75 V, 70 C | 199.0 pA (177.1 clk low, 177.4 clk high) | standby run on 8cf9b02 | schematic |
+| Critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.50 fC (sf), up to 19.73 fC | CI run | extracted tile |
+| Critical-charge spread, sigma over mean of 30 samples | tt, 0.6 V | 1.96% | CI run | extracted tile |
+| Guaranteed critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.50 fC (sf), at least 8 fC guaranteed | CI run | extracted tile |
+| Guaranteed critical charge in sleep, pull-up sources at the lowest settled rail (0.389 V), n-wells and bitlines at 0.6 V | 500 ps, five corners | 10.42 fC (ff), up to 12.44 fC, at least 8 fC guaranteed | CI run | extracted tile |
+| Read access | ss, 0.6 V, 0 C | 136.0 ns | CI run | schematic |
+| Write to the storage nodes crossing | ss, 0.6 V, 0 C | 104.4 ns | CI run | schematic |
+| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 550.5 ns (508 ns in the CI run of 11390a5, before the cell rail) | CI run | schematic |
+| Write restore, 3 mismatch samples | ss, 0.6 V, 0 C | 646.4, 665.3 and 1079.5 ns; the last 79 ns after the next edge (note "Write restore under mismatch with the cell rail") | CI run | schematic |
+| Standby leakage a bit in sleep, worst of clk parked low, parked high and running at 1 MHz, from the settled cell rail | ff, 0.75 V, 70 C | 199.0 pA (177.1 clk low, 177.4 clk high) | CI run | schematic |
 | Cell leakage at standby bias with its rail on vdd, mean of the two states | ff, 0.75 V, 70 C | 305.5 pA, of which the off pull-up 273 pA | CI run | schematic |
-| Average power, alternating reads and writes, every write flipping its word | tt, 0.65 V, 25 C, 1 MHz | 0.849 uW | CI run | schematic |
+| Average power, alternating reads and writes, every write flipping its word | tt, 0.65 V, 25 C, 1 MHz | 0.852 uW | CI run | schematic |
 | March, every word in both polarities | tt | 0 of 512 bits wrong | CI run | schematic |
-| Pattern with idle cycles, sleep with the clock running, parked low and parked high, and wake-ups | five corners | 0 of 384 bits wrong at each | CI run | schematic |
-| Wake-up, first write and read 2 us after sleep falls with vact drained | five corners | 0 of 48 bits wrong at each | CI run | schematic |
-| vact at 95% of vdd after sleep falls | five corners | 54 ns (ff) to 1049 ns (ss) | CI run | schematic |
-| Read of ones with a 20 us high phase | ff 70 C at 0.6 and 0.75 V, fs 70 C, sf | 0 of 48 bits wrong at each | CI run | schematic |
-| Data held in sleep, 400 us from the settled cell rail, then every word read | five corners and fs at 70 C, 0.6 and 0.75 V | 0 of 256 bits wrong at each; vcell settles at 0.390 to 0.628 V | sleep_hold runs on da8fa57 | schematic |
-| Retention, 400 us asleep with the supply at 0.5 V | 70 C, five corners | 0 of 256 bits wrong at tt, ss, ff and sf; 128 of 256 at fs | retention runs on da8fa57 | schematic |
+| Pattern with idle cycles, sleep with the clock running, parked low and parked high, a read of ones with clk parked high into sleep, and wake-ups | five corners | 0 of 432 bits wrong at each | CI run | schematic |
+| Wake-up, first write and read 2 us after the latched sleep falls with vact drained, twice, once with sleep falling inside a 2 us high phase | five corners | 0 of 80 bits wrong at each | CI run | schematic |
+| Latched sleep falling to vact at 95% of vdd, worse of the two wakes | five corners | 54.4 ns (ff) to 1053.6 ns (ss) | CI run | schematic |
+| Wake-up with the first edge at half the stated time | ss, 0.6 V, 0 C | 0 of 48 bits wrong, first write 236.5 ns | CI run | schematic |
+| Read of ones with a 200 us high phase | ff and sf 70 C at 0.6 and 0.75 V, fs 70 C | 0 of 48 bits wrong at each; rbl fell at most 0.0054 mV over the last 20 us (sf, 0.6 V) | CI run | schematic |
+| Data held in sleep, 400 us from the settled cell rail, then every word read | five corners and fs at 70 C, 0.6 and 0.75 V | 0 of 256 bits wrong at each; vcell settles at 0.390 to 0.628 V | CI run | schematic |
+| Retention, 400 us asleep with the supply at 0.5 V | 70 C, five corners | 0 of 256 bits wrong at tt, ss, ff and sf; 128 of 256 at fs | CI run | schematic |
 | Bits lost with the cell rail at 0.339 V, 50 mV below its lowest settled level, both values, 30 mismatch samples | five corners | 0 of 60 in every sample | tile_hold runs on ae9ecf2 | extracted tile |
-| The same at fs 70 C | fs, 70 C, vcell 0.339, 0.36 and 0.39 V | lost in 15, 3 and 0 of 30 samples | tile_hold runs on da8fa57 | extracted tile |
-| Read access, 3 mismatch samples | ss and fs | 103.5 to 176.6 ns | CI run | schematic |
-| Write, 3 mismatch samples | ss and fs | 114.6 to 165.4 ns | CI run | schematic |
-| Slice read access, mean plus 3 sigma of 30 samples | ss | 184.2 ns | CI run | schematic |
-| Slice write, mean plus 3 sigma of 30 samples | fs | 158.3 ns (ss 125.4 ns; restore at ss at most 708.9 ns) | slice_write run on 8cf9b02, with the cell rail | schematic |
-| Model read access against the transistors | five corners | 1.67% at tt, at most 1.42% elsewhere | CI run | model against schematic |
+| The same at fs 70 C | fs, 70 C, vcell 0.339, 0.36 and 0.39 V | lost in 15, 3 and 0 of 30 samples (0.339 V in the CI run, the others tile_hold runs on da8fa57) | CI run, own runs | extracted tile |
+| Read access, 3 mismatch samples | ss and fs | 100.9 to 171.6 ns | CI run | schematic |
+| Write, 3 mismatch samples | ss and fs | 113.1 to 148.8 ns | CI run | schematic |
+| Slice read access, mean plus 3 sigma of 30 samples | ss | 186.8 ns | CI run | schematic |
+| Slice write, mean plus 3 sigma of 30 samples | fs | 157.9 ns (ss lower; restore at ss at most 708.9 ns in the slice_write run on 8cf9b02) | CI run | schematic |
+| Model read access against the transistors | five corners | 1.64% at tt, at most 1.62% elsewhere | CI run | model against schematic |
 | Critical charge with the MIM removed from the extraction | 500 ps, 0.6 V, five corners | 6.55 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
 | Critical charge of the cell drawn without its MIM | 500 ps, 0.6 V, five corners | 4.79 fC (ss), up to 7.12 fC | make qcrit-drawn-without-mim | extracted tile, drawn without MIM |
 | Critical charge against strike time constant | tt, 0.6 V, 250 to 750 ps | 17.53 to 18.46 fC | make datasheet-runs | extracted tile |
@@ -120,8 +121,7 @@ The signed-off figures come from `bash .ci/run` in a fresh clone of commit 11390
 | Read access against supply | ss, 0 C, 0.6 to 0.75 V | 134.8 down to 35.0 ns | make datasheet-runs | schematic |
 | Standby leakage a bit in sleep against temperature | ff, 0.75 V, 0 to 70 C | 15.2 up to 199.0 pA | make datasheet-runs | schematic |
 
-- An earlier fresh-clone run on commit 151a418, before the critical-charge search altered the strike's gain in place, gave every row the same figure.
-- In the 20 us reads of ones an rbl holding a one fell by 0.47 mV at ff and 0.14 mV at fs 70 C, and by 109 mV at sf, where the slow precharge PMOS leaks less than the fast read stacks draw. No bit was wrong, but a high phase longer than 20 us has not been run.
+- Before the rbl keeper, a 20 us read of ones let rbl fall by 109 mV at sf, and a 200 us high phase lost every q (design review, row 37). With the keeper rbl settles within 7.2 mV of vdd at sf (note "An rbl holding a one droops 109 mV at sf over a 20 us high phase").
 
 The last six rows come from the datasheet's own runs. The critical-charge rows ran on commits 17f2ff1 (with and without the MIM) and 9540705 (time constant and supply), on the tile drawn with its vcell line, and the standby sweep on 9540705. The read sweep ran on commit 32d51b8, with the sleep pin and before the cell rail.
 
@@ -197,16 +197,16 @@ The macro has a real-number SystemVerilog model, module botkeep in model/botkeep
 
 | Corner | Model access | Transistor access | Error | Model write | Model standby a bit |
 |---|---|---|---|---|---|
-| tt, 0.65 V, 25 C | 22.94 ns | 23.33 ns | 1.67% | 19.04 ns | 9.31 pA |
-| ss, 0.6 V, 0 C | 136.76 ns | 134.84 ns | 1.42% | 97.79 ns | 8.02 pA |
-| ff, 0.75 V, 70 C | 9.15 ns | 9.21 ns | 0.61% | 5.99 ns | 408.15 pA |
-| sf, 0.6 V, 70 C | 137.63 ns | 136.52 ns | 0.81% | 27.51 ns | 57.37 pA |
-| fs, 0.6 V, 0 C | 88.67 ns | 88.34 ns | 0.37% | 109.16 ns | 31.05 pA |
+| tt, 0.65 V, 25 C | 23.13 ns | 23.52 ns | 1.64% | 19.04 ns | 4.62 pA |
+| ss, 0.6 V, 0 C | 138.27 ns | 136.07 ns | 1.62% | 97.81 ns | 4.41 pA |
+| ff, 0.75 V, 70 C | 9.15 ns | 9.21 ns | 0.60% | 5.99 ns | 195.57 pA |
+| sf, 0.6 V, 70 C | 137.72 ns | 136.52 ns | 0.88% | 27.51 ns | 53.19 pA |
+| fs, 0.6 V, 0 C | 89.87 ns | 89.64 ns | 0.25% | 109.19 ns | 11.14 pA |
 
-- Every figure comes from the CI run. The specification holds the model within 15% of the transistors, and the worst corner is tt at 1.67%.
-- The transistor access here is the model bench's own whole-macro read of two words, so it is not the read-access row's figure (134.80 ns at ss), though the two agree within 0.04 ns there.
-- The model's standby at ff is 408.15 pA a bit, the worse of clk parked low and high, against 391.1 pA with clk parked from the standby bench on the whole macro. Its deck holds the periphery alone and one cell of each state (model/README.md). We have not split the difference.
-- The model's write time at ss is 97.79 ns against 104.48 ns from the write bench on the whole macro, 6.4% lower. Its column deck replays the wordline edge sampled in the control and decoder deck. No row holds the model's write time or standby, and we have not split these differences either.
+- Every figure comes from the CI run. The specification holds the model within 15% of the transistors, and the worst corner is tt at 1.64%.
+- The transistor access here is the model bench's own whole-macro read of two words, so it is not the read-access row's figure (136.02 ns at ss), though the two agree within 0.05 ns there.
+- The model's standby at ff is 195.57 pA a bit, the worse of clk parked low and high, against 177.4 pA with clk parked from the standby bench on the whole macro. Its decks hold the periphery alone and one header, one follower and their 32 cells from the settled rail, times eight (model/README.md). We have not split the difference.
+- The model's write time at ss is 97.81 ns against 104.44 ns from the write bench on the whole macro, 6.4% lower. Its column deck replays the wordline edge sampled in the control and decoder deck. No row holds the model's write time or standby, and we have not split these differences either.
 
 ## Runs
 

@@ -101,7 +101,7 @@ Extracted tile: `signoff run signoff/botkeep_tile.toml`. Schematic tile: `signof
 
 The weakest case is q struck while high at every corner, on both netlists. The extracted tile holds about a quarter more charge, since the wiring adds about 4 fF to each storage node and 1.4 fF between them.
 
-The spread under mismatch was run on the extracted tile too: `signoff sim signoff/botkeep.toml qcrit --corner tt` drew 30 fixed-seed samples and gave sigma over mean of 1.86% against the 10% row. The macro's configuration gave the same 17.86 fC at tt for the nominal tile, so its critical-charge rows do run on the extraction.
+The spread under mismatch runs on the extracted tile too: in the CI run of d18a70b the macro's configuration drew 30 fixed-seed samples at tt and gave sigma over mean of 1.96% against the 10% row. It gave the same figures as the tile's configuration for the nominal tile at each corner, so its critical-charge rows do run on the extraction.
 
 ## Effect on the macro
 
