@@ -570,14 +570,25 @@ def smallest(figures):
 
 
 # COMMAND
-def parse_arguments(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m botkeep.qcrit",
-                                     description="Critical charge of the struck cell of a tile")
+def tile_parser(prog, description):
+    """Options of a command bench on a tile, with signoff's variables as defaults."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--cell", default="botkeep_tile")
     parser.add_argument("--bitcell", default="botkeep_bitcell")
+    return parser
+
+
+def require_paths(parser, arguments):
+    for name in ("netlist", "header", "dir"):
+        if not getattr(arguments, name):
+            parser.error(f"--{name} is not given and its SIGNOFF_ variable is not set")
+
+
+def parse_arguments(argv):
+    parser = tile_parser("python3 -m botkeep.qcrit", "Critical charge of the struck cell of a tile")
     parser.add_argument("--node-q", default="strike_q")
     parser.add_argument("--node-qb", default="strike_qb")
     parser.add_argument("--cases", default=",".join(CASES))
@@ -588,9 +599,7 @@ def parse_arguments(argv):
     parser.add_argument("--vcell", default=os.environ.get("SIGNOFF_VCELL"),
                         help="level of the tile's port vcell in V, vdd when not given")
     arguments = parser.parse_args(argv)
-    for name in ("netlist", "header", "dir"):
-        if not getattr(arguments, name):
-            parser.error(f"--{name} is not given and its SIGNOFF_ variable is not set")
+    require_paths(parser, arguments)
     if arguments.upper <= 0 or not 1 <= arguments.halvings <= 16:
         parser.error("--upper must be positive and --halvings between 1 and 16")
     try:

@@ -1,4 +1,3 @@
-import argparse
 import os
 import re
 import sys
@@ -126,18 +125,10 @@ def run(header, netlist, cell, bitcell, directory, vcell_text, window=WINDOW):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m botkeep.tile_hold",
-                                     description="Cells of a tile that lose their data at a cell rail")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--cell", default="botkeep_tile")
-    parser.add_argument("--bitcell", default="botkeep_bitcell")
+    parser = qcrit.tile_parser("python3 -m botkeep.tile_hold", "Cells of a tile that lose their data at a cell rail")
     parser.add_argument("--vcell", default=os.environ.get("SIGNOFF_VCELL"), help="level of the port vcell in V")
     arguments = parser.parse_args(argv)
-    for name in ("netlist", "header", "dir"):
-        if not getattr(arguments, name):
-            parser.error(f"--{name} is not given and its SIGNOFF_ variable is not set")
+    qcrit.require_paths(parser, arguments)
     try:
         vcell, splits = run(arguments.header, arguments.netlist, arguments.cell.lower(),
                             arguments.bitcell.lower(), arguments.dir, arguments.vcell)
