@@ -47,7 +47,7 @@ Run: `bash .ci/run` in a fresh clone of commit d18a70b with an empty HOME (the C
 | March, every word both polarities | 0 bit errors | 0 of 512 | tt | schematic |
 | Pattern with idle cycles, sleep with the clock running, parked low and parked high, a read of ones with clk parked high into sleep, and wake-ups | 0 bit errors | 0 of 432 at each corner | five corners | schematic |
 | Data held in sleep, 400 us from the settled cell rail, then every word read (own rows) | 0 bit errors | 0 of 256 at each | five corners and fs 70 C, at 0.6 and 0.75 V | schematic |
-| Tile hold, rail at 0.339 V, 50 mV below its lowest settled level, both values, 30 samples (own row) | 0 bits lost | 0 in every sample | tt | extracted tile |
+| Tile hold, rail at 0.339 V, 50 mV below its lowest settled level, both values, 30 samples (own row) | 0 bits lost | 0 in every sample (tt in the CI run; 0 in 150 samples at the five corners in an own run on f6997fc, whose CI runs them all) | five corners | extracted tile |
 | The same at fs 70 C (own row) | 0 bits lost | missed: values lost in 15 of 30 samples, at most 33 of 60, pending | fs, 70 C | extracted tile |
 | Wake-up, first write and read after two wakes, one from a sleep falling inside a 2 us high phase (own row) | 0 bit errors | 0 of 80 | five corners | schematic |
 | Wake-up, latched sleep falling to vact at 95% of vdd (own row) | within 2000 ns | 54.4 (ff) to 1053.6 ns (ss) | five corners | schematic |

@@ -107,7 +107,7 @@ The signed-off figures come from `bash .ci/run` in a fresh clone of commit d18a7
 | Read of ones with a 200 us high phase | ff and sf 70 C at 0.6 and 0.75 V, fs 70 C | 0 of 48 bits wrong at each; rbl fell at most 0.0054 mV over the last 20 us (sf, 0.6 V) | CI run | schematic |
 | Data held in sleep, 400 us from the settled cell rail, then every word read | five corners and fs at 70 C, 0.6 and 0.75 V | 0 of 256 bits wrong at each; vcell settles at 0.390 to 0.628 V | CI run | schematic |
 | Retention, 400 us asleep with the supply at 0.5 V | 70 C, five corners | 0 of 256 bits wrong at tt, ss, ff and sf; 128 of 256 at fs | CI run | schematic |
-| Bits lost with the cell rail at 0.339 V, 50 mV below its lowest settled level, both values, 30 mismatch samples | five corners | 0 of 60 in every sample | tile_hold runs on ae9ecf2 | extracted tile |
+| Bits lost with the cell rail at 0.339 V, 50 mV below its lowest settled level, both values, 30 mismatch samples | five corners | 0 of 60 in every sample | tile_hold run on f6997fc (150 samples) | extracted tile |
 | The same at fs 70 C | fs, 70 C, vcell 0.339, 0.36 and 0.39 V | lost in 15, 3 and 0 of 30 samples (0.339 V in the CI run, the others tile_hold runs on da8fa57) | CI run, own runs | extracted tile |
 | Read access, 3 mismatch samples | ss and fs | 100.9 to 171.6 ns | CI run | schematic |
 | Write, 3 mismatch samples | ss and fs | 113.1 to 148.8 ns | CI run | schematic |
