@@ -29,7 +29,7 @@ Every block is a hand-written SPICE subcircuit on the kit's transistors. The arr
 
 ## Results
 
-Run: `bash .ci/run` in a fresh clone of commit d18a70b with an empty HOME (the CI run), which runs `signoff run` on both configurations and passed. The tile's configuration ends in SIGNOFF PASS. The macro's ends in SIGNOFF OPEN, because its own row tile_hold_mismatch_fs_hot is missed and stands in signoff/pending. Critical charge and the tile's hold come from the extracted tile. Every other figure comes from the schematic macro (transistors with junction areas), whose array carries the wire loads extracted from the drawn cell. The model's row compares the model with a whole-macro read on transistors at each corner.
+Run: `bash .ci/run` in a fresh clone of commit d18a70b with an empty HOME (the CI run), which runs `signoff run` on both configurations and passed. The tile's configuration ends in SIGNOFF PASS. The macro's ends in SIGNOFF OPEN, because its own row tile_hold_mismatch_fs_hot is missed and stands in signoff/pending. Critical charge and the tile's hold come from the extracted tile. Every other figure comes from the schematic macro (transistors with junction areas), whose array carries the wire loads extracted from the drawn cell. The model's row compares the model with a whole-macro read on transistors at each corner. The final fresh-clone run, of commit 7cb6674 beside the locked limits (lock passed in both configurations), gave every row the same figure and ran the tile hold at the five corners.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Run: `bash .ci/run` in a fresh clone of commit d18a70b with an empty HOME (the C
 | March, every word both polarities | 0 bit errors | 0 of 512 | tt | schematic |
 | Pattern with idle cycles, sleep with the clock running, parked low and parked high, a read of ones with clk parked high into sleep, and wake-ups | 0 bit errors | 0 of 432 at each corner | five corners | schematic |
 | Data held in sleep, 400 us from the settled cell rail, then every word read (own rows) | 0 bit errors | 0 of 256 at each | five corners and fs 70 C, at 0.6 and 0.75 V | schematic |
-| Tile hold, rail at 0.339 V, 50 mV below its lowest settled level, both values, 30 samples (own row) | 0 bits lost | 0 in every sample (tt in the CI run; 0 in 150 samples at the five corners in an own run on f6997fc, whose CI runs them all) | five corners | extracted tile |
+| Tile hold, rail at 0.339 V, 50 mV below its lowest settled level, both values, 30 samples (own row) | 0 bits lost | 0 in every sample, 150 in all (final run of 7cb6674; tt only in the run of d18a70b) | five corners | extracted tile |
 | The same at fs 70 C (own row) | 0 bits lost | missed: values lost in 15 of 30 samples, at most 33 of 60, pending | fs, 70 C | extracted tile |
 | Wake-up, first write and read after two wakes, one from a sleep falling inside a 2 us high phase (own row) | 0 bit errors | 0 of 80 | five corners | schematic |
 | Wake-up, latched sleep falling to vact at 95% of vdd (own row) | within 2000 ns | 54.4 (ff) to 1053.6 ns (ss) | five corners | schematic |
@@ -70,7 +70,7 @@ The macro's own rows hold the whole-macro mismatch samples 10% inside the specif
 - The wake bench printed, at the first edge after each wake, a least high node of 0.598 V (fs) to 0.650 V (tt), and 0.729 V at ff, where vact is the least. Its sleeps last 8 us, so vcell is still within 0.1 mV of vdd there; the wake from a settled rail is the sleep_hold bench's, whose first read comes 2 us after the latched sleep falls.
 - In the 200 us reads of ones an rbl holding a one fell by at most 0.0054 mV over the last 20 us (sf, 0.6 V). The keeper is a pfet_01v8 of 0.42 x 0.5 um in each sense block (note "The rbl keeper: an lvt keeper slowed reads at fs by 15 ns").
 - One of the three whole-macro write samples at ss restores a cell in 1079.5 ns, past the next edge at 1 MHz, though the next read is right (pending, note "Write restore under mismatch with the cell rail").
-- CI took 130.8 core-minutes of CPU, against the aim of 150 for a 2-core machine, which CI prints and does not judge. Its largest run held 1686 MB against a goal of 1 GB (pending, doc/notes/run-memory.md). The wall time was 24 minutes on 8 cores. Earlier runs of the same work took 76.3 to 171.1 core-minutes on other machines (doc/notes/ci-budget.md).
+- The final fresh-clone CI run, of 7cb6674, took 145.4 core-minutes of CPU against the aim of 150 for a 2-core machine, which CI prints and does not judge, and 26 minutes on 8 cores (130.8 core-minutes and 24 minutes for d18a70b). Its largest run held 1686 MB against a goal of 1 GB (pending, doc/notes/run-memory.md). Earlier runs of the same work took 76.3 to 171.1 core-minutes on other machines (doc/notes/ci-budget.md).
 
 ## Running it
 

@@ -43,3 +43,5 @@ The search now alters the strike's gain in place instead of `alterparam` and `re
 The same circuits and benches took 158.9 and 171.1 core-minutes in fresh-clone runs on the machines where they were written, and 76.3 core-minutes in a fresh clone of ce8628a on an otherwise idle 8-core machine (design review, row 39). CPU time follows the machine and its load as much as the work, so a gate on it fails a fast machine that carries a pending row and a slow one that does not. The cost table now prints the total against the aim of 150 core-minutes for a 2-core machine and judges only memory and its own records. Where work needs a limit, it is a count of runs or of time points.
 
 The fresh-clone run of d18a70b, with the cells' rail, the rbl keeper and the new sleep, wake and hold rows, took 130.8 core-minutes and 24 minutes on 8 cores (macro configuration 127.9, tile 1.5, tests 1.4). The largest shares were sleep_hold 30.0 (12 runs of 400 us asleep), pattern 15.1, qcrit 12.2 with 0.9 for its fault, retention 12.2 and hold_one 9.3 (five 200 us high phases). The table printed it against the aim and CI passed.
+
+The final fresh-clone run, of 7cb6674, ran the tile hold under mismatch at the five corners (180 runs in all, 4.8 core-minutes) and took 145.4 core-minutes and 26 minutes on 8 cores (macro configuration 142.3, tile 1.6, tests 1.4), with every figure the same as on d18a70b.
