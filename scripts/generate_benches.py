@@ -848,10 +848,7 @@ def lone_group():
     lines = ["* one header and one follower of the array with their 32 cells, half holding one, on a supply of\n"
              "* their own with bitlines precharged, wordlines low and the header off\n",
              "vcells vdd_cells 0 {vdd}\n",
-             f"xgroup_header group_vcell vdd_cells vdd_cells vdd_cells sky130_fd_pr__pfet_01v8_lvt"
-             f" w={netlists.HEADER_W} l={netlists.HEADER_L} {netlists.junctions(netlists.HEADER_W)}\n",
-             f"xgroup_follower vdd_cells vdd_cells group_vcell 0 sky130_fd_pr__nfet_01v8_lvt"
-             f" w={netlists.FOLLOWER_W} l={netlists.FOLLOWER_L} {netlists.junctions(netlists.FOLLOWER_W)}\n"]
+             netlists.rail_pair("xgroup_header", "xgroup_follower", "group_vcell", "vdd_cells", "vdd_cells", "0")]
     for cell in range(GROUP_CELLS):
         lines.append(f"xgroup_{cell} 0 0 vdd_cells vdd_cells vdd_cells group_q_{cell} group_qb_{cell}"
                      " group_vcell vdd_cells 0 botkeep_bitcell\n")

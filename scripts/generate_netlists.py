@@ -32,6 +32,14 @@ def junctions(width):
     return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
 
 
+def rail_pair(header, follower, vcell, asleep, vdd, vss):
+    """One header and one follower of the cells' rail, on the given nets."""
+    return (f"{header} {vcell} {asleep} {vdd} {vdd} sky130_fd_pr__pfet_01v8_lvt "
+            f"w={HEADER_W} l={HEADER_L} {junctions(HEADER_W)}\n"
+            f"{follower} {vdd} {vdd} {vcell} {vss} sky130_fd_pr__nfet_01v8_lvt "
+            f"w={FOLLOWER_W} l={FOLLOWER_L} {junctions(FOLLOWER_W)}\n")
+
+
 def rail_devices():
     lines = ["\n* CELL RAIL\n",
              "* vcell feeds the pull-up sources; the n-wells stay on vdd. While awake the headers hold vcell\n",
@@ -42,10 +50,7 @@ def rail_devices():
              "* vcell back in about 0.65 us at ss; a 1 um header took 1.45 us. The follower is long and narrow,\n",
              "* so it holds vcell near 0.41 V at sf and barely moves it at ff.\n"]
     for copy in range(RAIL_COPIES):
-        lines.append(f"xheader_{copy} vcell asleep vdd vdd sky130_fd_pr__pfet_01v8_lvt "
-                     f"w={HEADER_W} l={HEADER_L} {junctions(HEADER_W)}\n")
-        lines.append(f"xfollower_{copy} vdd vdd vcell vss sky130_fd_pr__nfet_01v8_lvt "
-                     f"w={FOLLOWER_W} l={FOLLOWER_L} {junctions(FOLLOWER_W)}\n")
+        lines.append(rail_pair(f"xheader_{copy}", f"xfollower_{copy}", "vcell", "asleep", "vdd", "vss"))
     return "".join(lines)
 
 
