@@ -59,22 +59,27 @@ def array_netlist():
         [f"wwl{r}" for r in range(ROWS)] + [f"rwl{r}" for r in range(ROWS)]
         + [f"bl{c}" for c in range(COLUMNS)] + [f"blb{c}" for c in range(COLUMNS)]
         + [f"rbl{c}" for c in range(COLUMNS)] + ["asleep", "vdd", "vss"])
-    lines = [BANNER, "* 16 x 16 cells on their own rail vcell, with wire loads from the drawn cell\n",
+    lines = [BANNER, "* 16 x 16 cells on their own rail vcell inside a ring of dummy cells, as drawn\n",
              f".subckt botkeep_array {ports}\n"]
     for r in range(ROWS):
         lines.append(f"\n* ROW {r}\n")
         for c in range(COLUMNS):
             lines.append(f"xcell_{r}_{c} wwl{r} rwl{r} bl{c} blb{c} rbl{c} q_{r}_{c} qb_{r}_{c} vcell vdd vss botkeep_bitcell\n")
+    lines.append(dummy_ring(ROWS, COLUMNS))
     lines.append(rail_devices())
-    lines.append("\n* WIRE LOADS\n")
-    lines.append(f"* extracted from the tile, a {CELL_WIDTH_UM} x {CELL_HEIGHT_UM} um cell pitch\n")
-    for r in range(ROWS):
-        for line in ("wwl", "rwl"):
-            lines.append(f"cwire_{line}{r} {line}{r} vss {COLUMNS * WIRE_FF_PER_CELL[line]:.3f}f\n")
-    for c in range(COLUMNS):
-        for line in ("bl", "blb", "rbl"):
-            lines.append(f"cwire_{line}{c} {line}{c} vss {ROWS * WIRE_FF_PER_CELL[line]:.3f}f\n")
     lines.append(".ends botkeep_array\n")
+    return "".join(lines)
+
+
+def dummy_ring(rows, columns):
+    lines = ["\n* DUMMY RING\n",
+             "* access gates and drains tied to vss inside each dummy, so real lines can cross the ring\n"]
+    for r in range(-1, rows + 1):
+        for c in range(-1, columns + 1):
+            if 0 <= r < rows and 0 <= c < columns:
+                continue
+            name = f"{r}_{c}".replace("-", "m")
+            lines.append(f"xdummy_{name} vss vss vss vss vss dummy_q_{name} dummy_qb_{name} vcell vdd vss botkeep_bitcell\n")
     return "".join(lines)
 
 
@@ -93,14 +98,7 @@ def tile_netlist():
             else:
                 q, qb = f"q_{r}_{c}", f"qb_{r}_{c}"
             lines.append(f"xcell_{r}_{c} wwl{r} rwl{r} bl{c} blb{c} rbl{c} {q} {qb} vcell vdd vss botkeep_bitcell\n")
-    lines.append("\n* DUMMY RING\n")
-    lines.append("* access gates and drains tied to vss inside each dummy, so real lines can cross the ring\n")
-    for r in range(-1, TILE_ROWS + 1):
-        for c in range(-1, TILE_COLUMNS + 1):
-            if 0 <= r < TILE_ROWS and 0 <= c < TILE_COLUMNS:
-                continue
-            name = f"{r}_{c}".replace("-", "m")
-            lines.append(f"xdummy_{name} vss vss vss vss vss dummy_q_{name} dummy_qb_{name} vcell vdd vss botkeep_bitcell\n")
+    lines.append(dummy_ring(TILE_ROWS, TILE_COLUMNS))
     lines.append(".ends botkeep_tile\n")
     return "".join(lines)
 
