@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := ss,0,0.6,0.6 ff,70,0.75,0 tt,25,0.65,0.65 fs,0,0.6,0.6 sf,70,0.6,0
 
 .PHONY: all netlists benches slice cell-leakage retention-benches retention-study check-generated test model-test signoff devices layout picture \
-	crossings qcrit-without-mim qcrit-drawn-without-mim qcrit-with-mim datasheet-runs plots clean
+	array-cost crossings qcrit-without-mim qcrit-drawn-without-mim qcrit-with-mim datasheet-runs plots clean
 
 all: netlists benches
 
@@ -71,6 +71,13 @@ layout:
 # The picture in the layout notes, from the GDS that make layout wrote
 picture:
 	klayout -zz -r scripts/tile_picture.py -rd gds=build/layout/botkeep_tile.gds -rd png=doc/tile.png
+
+# The CPU time and memory that the extracted array adds to a read at ss, outside CI
+array-cost:
+	rm -rf build/array-cost
+	signoff sim signoff/botkeep.toml read --corner ss --schematic --out build/array-cost/schematic
+	signoff sim signoff/botkeep.toml read --corner ss --out build/array-cost/extracted
+	$(PYTHON) -m botkeep.run_cost compare build/array-cost/schematic build/array-cost/extracted
 
 test: model-test
 	$(PYTHON) -m pytest -q tests

@@ -229,6 +229,19 @@ def pending_keys(path):
             if line.strip() and not line.lstrip().startswith("#")}
 
 
+# COMPARISON
+def compare(before, after):
+    """Lines giving the CPU seconds and largest run of two run folders, and what the second adds."""
+    cpu = [sum(run.cpu_s for run in runs) for runs in (before, after)]
+    peak = [largest(runs).peak_kb for runs in (before, after)]
+    if cpu[0] <= 0 or peak[0] <= 0:
+        raise CostError("the first folder's runs hold no CPU time or memory")
+    return [f"CPU: {cpu[0]:.1f} s against {cpu[1]:.1f} s, {cpu[1] - cpu[0]:+.1f} s "
+            f"({100 * (cpu[1] / cpu[0] - 1):+.1f}%)",
+            f"Largest run: {peak[0] / 1024:.0f} MB against {peak[1] / 1024:.0f} MB, "
+            f"{(peak[1] - peak[0]) / 1024:+.0f} MB ({100 * (peak[1] / peak[0] - 1):+.1f}%)"]
+
+
 # COMMAND
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m botkeep.run_cost",
@@ -244,6 +257,9 @@ def parse_arguments(argv):
     report.add_argument("--aim-minutes", type=float, default=AIM_CORE_MINUTES,
                         help="printed beside the total, never judged")
     report.add_argument("--limit-bytes", type=float, default=LIMIT_PEAK_BYTES)
+    pair = actions.add_parser("compare", help="the CPU time and memory that one run folder adds to another")
+    pair.add_argument("before", help="signoff sim's folder of the first runs")
+    pair.add_argument("after", help="signoff sim's folder of the same runs on the other netlist")
     return parser.parse_args(argv)
 
 
@@ -255,6 +271,14 @@ def main(argv=None):
         except (CostError, OSError, ValueError, IndexError) as error:
             print(f"run_cost failed: {error}", file=sys.stderr)
             return 1
+        return 0
+    if arguments.action == "compare":
+        try:
+            lines = compare(read_runs(arguments.before), read_runs(arguments.after))
+        except CostError as error:
+            print(f"run_cost: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
         return 0
 
     configurations = []

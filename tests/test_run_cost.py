@@ -247,3 +247,51 @@ def test_every_signoff_deck_prints_its_record():
     for deck in decks:
         control = (ROOT / deck).read_text().split(".control", 1)[1]
         assert "shell python3 $ROOT/botkeep/run_cost.py probe\n.endc" in control, deck
+
+
+# COMPARISON
+def runs_folder(top, records):
+    for point, (cpu, peak) in records.items():
+        log = top / "spec" / "read" / point / "run.log"
+        log.parent.mkdir(parents=True)
+        log.with_name("run.log.cmd").write_text("ngspice -b run.sp\n")
+        log.write_text(run_cost.record(cpu, peak) + "\n")
+    return top
+
+
+def compare_command(before, after):
+    return subprocess.run([sys.executable, "-m", "botkeep.run_cost", "compare", str(before), str(after)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_compare_known_folders(tmp_path):
+    before = runs_folder(tmp_path / "schematic", {"ss": (100, 1024000)})
+    after = runs_folder(tmp_path / "extracted", {"ss": (150, 1536000)})
+    completed = compare_command(before, after)
+    assert completed.returncode == 0, completed.stderr
+    assert "CPU: 100.0 s against 150.0 s, +50.0 s (+50.0%)" in completed.stdout
+    assert "1000 MB against 1500 MB, +500 MB (+50.0%)" in completed.stdout
+    reverse = compare_command(after, before)
+    assert "CPU: 150.0 s against 100.0 s, -50.0 s (-33.3%)" in reverse.stdout
+
+
+def test_compare_takes_the_largest_run_and_sums_cpu(tmp_path):
+    before = runs_folder(tmp_path / "before", {"ss": (10, 200000), "fs": (30, 100000)})
+    after = runs_folder(tmp_path / "after", {"ss": (20, 100000), "fs": (20, 400000)})
+    lines = run_cost.compare(run_cost.read_runs(before), run_cost.read_runs(after))
+    assert lines[0].startswith("CPU: 40.0 s against 40.0 s, +0.0 s")
+    assert "195 MB against 391 MB" in lines[1]
+
+
+@pytest.mark.parametrize("broken", ["missing", "garbled"])
+def test_compare_fails_on_a_missing_or_garbled_folder(tmp_path, broken):
+    good = runs_folder(tmp_path / "good", {"ss": (10, 1000)})
+    bad = tmp_path / "bad"
+    if broken == "garbled":
+        log = bad / "spec" / "read" / "ss" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.with_name("run.log.cmd").write_text("ngspice -b run.sp\n")
+        log.write_text("run_cost: cpu_s ten peak_kb 1000\n")
+    for pair in ((good, bad), (bad, good)):
+        completed = compare_command(*pair)
+        assert completed.returncode == 1 and "run_cost:" in completed.stderr
