@@ -65,12 +65,16 @@ check-generated:
 	for file in build/generated/benches/*.sp; do diff -q $$file benches/$$(basename $$file) || exit 1; done
 
 # LAYOUT
-layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/botkeep_tile.tcl
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# The picture in the layout notes, from the GDS that make layout wrote
+layout:
+	$(MAGIC) layout/botkeep_tile.tcl
+	$(MAGIC) layout/botkeep_array.tcl
+
+# The pictures in the layout notes, from the GDS that make layout wrote
 picture:
 	klayout -zz -r scripts/tile_picture.py -rd gds=build/layout/botkeep_tile.gds -rd png=doc/tile.png
+	klayout -zz -r scripts/tile_picture.py -rd gds=build/layout/botkeep_array.gds -rd png=doc/array.png
 
 test: model-test
 	$(PYTHON) -m pytest -q tests
