@@ -1,6 +1,6 @@
 # Tile layout
 
-The 4 x 3 tile and its ring of 18 dummy cells are drawn by one Magic Tcl script, layout/botkeep_tile.tcl, from the kit's device generators under the ordinary logic rules. `make layout` runs it in batch, checks the tile with Magic's full rules and writes build/layout/botkeep_tile.gds. `make picture` renders doc/tile.png from that GDS. Neither the GDS nor the extraction is committed.
+The 4 x 3 tile and the 16 x 16 array, each in its ring of dummy cells, are drawn by short Magic Tcl scripts, layout/botkeep_tile.tcl and layout/botkeep_array.tcl, from the kit's device generators under the ordinary logic rules. Both source layout/botkeep_cell.tcl, which draws the cell and its dummy variant and holds the helpers that place and label them. `make layout` runs both in batch, checks each with Magic's full rules and writes build/layout/botkeep_tile.gds and build/layout/botkeep_array.gds. `make picture` renders doc/tile.png and doc/array.png from them. Neither the GDS nor the extraction is committed.
 
 ![The tile as drawn: 4 x 3 cells inside the dummy ring](tile.png)
 
@@ -114,3 +114,62 @@ The macro's benches keep the schematic cell with the extracted loads. The first 
 | power, power_uw at tt | at most 1 uW | 0.992 | 1.053, missed | 0.813 |
 
 The first build's power figures also carry the crowbar current of unwritten cells (design review, row 14).
+
+# Array
+
+The array steps the cell into 16 rows of 16 inside a ring of 68 dummy cells (rows -1 and 16, columns -1 and 16), as in the array schematic. The cells are not mirrored. Each carries its own n-well band, taps and rails, and the tile passes the full rules stepped the same way.
+
+![The array as drawn: 16 x 16 cells, the dummy ring, the spines and the rail devices on the right](array.png)
+
+| Port | Layer | Leaves at | Pitch |
+|---|---|---|---|
+| wwl0 to wwl15, rwl0 to rwl15 | metal1 | the left edge, the decoder's, across the left dummy column | 4.9 um |
+| bl, rbl and blb 0 to 15 | metal2 | the bottom edge, the column slices', across the bottom dummy row | 6.7 um |
+| asleep | metal2 | the bottom edge, right of the spines | |
+| vdd, vss | metal3 | the left spines | |
+
+vcell is internal and carries a plain label on its left spine.
+
+## Supply straps
+
+Each row's band between the MIMs carries three metal4 straps across the whole array, one for each metal1 line of the cells. The vss strap serves the next row's line. Row -2 holds only the bottom row's vss strap and row 16 only its own vcell and vdd straps.
+
+| Strap | Height in the row (um) | Line it joins (um) | Riser right of the cell's axis (um) |
+|---|---|---|---|
+| vcell | 3.64 to 4.04 | 3.45 | 1.28 |
+| vdd | 4.34 to 4.74 | 4.155 | 1.74 |
+| vss | 5.04 to 5.66 | 4.9, the next row's | 2.2 |
+
+- In every column of every row a stack joins each line to its strap: via1 with its own piece of the line, a metal2 riser between the bitlines, and via2 under via3 on a metal3 pad.
+- Metal3 keeps 1.34 um from any MIM that it does not belong to (capm.11). Only 1.04 to 3.06 um right of a cell's axis is that far from both neighbouring capacitors, so all three pads sit there.
+- Each strap lands by via3 on a metal3 spine of its net on both sides of the ring. The spines are 1.0 um wide at a 1.4 um pitch, vcell nearest the ring, then vdd, then vss.
+
+## Rail devices
+
+Eight header and follower pairs stand right of the right spines, one pair for every two rows, on the straps of the lower row. The header (pfet_01v8_lvt, 4 / 1 um) sits in its own n-well with an n-tap on vdd. The follower (nfet_01v8_lvt, 0.42 / 1 um) has its gate joined to its drain in metal1 and a substrate tap on vss. The headers' gates join the asleep line through metal1.
+
+## Checks
+
+Run: `signoff run signoff/botkeep_array.toml -j 2` on 4129805 (extracted array, capacitance only).
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 2932 devices and 83 ports match |
+| PEX | 5101 fF of wiring |
+| Area | 138.8 x 88.37 um, 12,266 um2, 47.9 um2 a bit with the ring, spines and rail devices |
+
+The configuration has no row of its own yet, so its spec check stops with an error and the run ends in SIGNOFF FAIL. The 256 cells alone take 107.2 x 78.4 um (8,404 um2).
+
+`signoff extract signoff/botkeep_array.toml botkeep_array` writes 2932 devices (2608 transistors and 324 MIMs) and 13,877 capacitors. Wire capacitance of the last line of each kind, coupling to every other net included:
+
+| Net | Extracted (fF) | Tile's share of a cell, times 16 (fF) |
+|---|---|---|
+| wwl15 | 32.26 | 29.31 |
+| rwl15 | 25.18 | 23.17 |
+| bl15 | 22.23 | 20.83 |
+| blb15 | 20.07 | 19.74 |
+| rbl15 | 18.06 | 16.29 |
+| asleep | 19.92 | |
+
+The wordlines also cross the left dummy column and the spines, and the bitlines the bottom dummy row. The straps and risers add 0.41 to 0.46 fF to each storage node, which holds 4.79 fF on q and 4.30 fF on qb against the tile's 4.33 and 3.89 fF.
