@@ -14,6 +14,8 @@ set straps {
     vdd 4.155 4.34 4.74 1.74
     vss 4.9 5.04 5.66 2.2
 }
+# The spines keep clear of the MIM contacts that stick 0.61 um out of the left column.
+set spine_offset 1.55
 set spine_width 1.0
 set spine_pitch 1.4
 
@@ -35,13 +37,13 @@ proc tap {type x y} {
 
 # WIRING
 proc wiring {} {
-    global rows columns pairs width height straps spine_width spine_pitch
+    global rows columns pairs width height straps spine_offset spine_width spine_pitch
     set bottom [expr {-$height - 0.33}]
     set ring_left [expr {-1.5 * $width}]
     set ring_right [expr {($columns + 0.5) * $width}]
     set core_right [expr {($columns - 0.5) * $width}]
-    set left [expr {$ring_left - 1.55 - 2 * $spine_pitch - $spine_width / 2}]
-    set asleep [expr {$ring_right + 1.55 + 2 * $spine_pitch + 1.2}]
+    set left [expr {$ring_left - $spine_offset - 2 * $spine_pitch - $spine_width / 2}]
+    set asleep [expr {$ring_right + $spine_offset + 2 * $spine_pitch + 1.2}]
     set header [expr {$asleep + 2.5}]
     set follower [expr {$header + 2.6}]
     set right [expr {$follower + 2.7}]
@@ -70,7 +72,7 @@ proc wiring {} {
     set spine_top [expr {$rows * $height + 4.74}]
     set index 0
     foreach {net line strap_bottom strap_top riser} $straps {
-        set offset [expr {1.55 + $index * $spine_pitch}]
+        set offset [expr {$spine_offset + $index * $spine_pitch}]
         set spines [list [expr {$ring_left - $offset}] [expr {$ring_right + $offset}]]
         foreach x $spines {
             rect m3 [expr {$x - $spine_width / 2}] $spine_bottom [expr {$x + $spine_width / 2}] $spine_top
