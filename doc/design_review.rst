@@ -249,7 +249,9 @@ says what was built.
        bitline pads. Its access gates and drains are tied to its vss line in local interconnect,
        off the real lines' tracks, so the same dummy can ring the 16 x 16 array.
      - tile LVS in the tile's configuration (every dummy matches botkeep_bitcell with its lines on
-       vss); LVS of the drawn array is not run yet, since the array is not drawn
+       vss); LVS of the drawn 16 x 16 array in the array's configuration, where its wordlines cross
+       the left dummy column and its bitlines the bottom dummy row: 2932 devices and 83 ports match
+       (signoff run signoff/botkeep_array.toml on 4129805). The row is closed by that LVS.
    * - 31
      - Reads and writes never simulated with mismatch, so a weak cell of 256 can fail.
      - serious

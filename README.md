@@ -82,12 +82,13 @@ On a fresh machine, `bash .ci/run` installs what the project needs, rebuilds the
 | `make model-test` | runs the model's self-checking testbench in Icarus Verilog |
 | `make signoff` | runs `signoff run` on each configuration in signoff/ |
 | `make devices` | prints the drain current a um of every device flavour and length used, at each corner |
-| `make layout` | draws the tile in Magic, checks it with Magic's full rules and writes build/layout/botkeep_tile.gds |
-| `make picture` | renders doc/tile.png from that GDS with KLayout |
+| `make layout` | draws the tile and the 16 x 16 array in Magic, checks each with Magic's full rules and writes build/layout/botkeep_tile.gds and build/layout/botkeep_array.gds |
+| `make picture` | renders doc/tile.png and doc/array.png from those GDS files with KLayout |
 | `make check-generated` | regenerates the array, tile, slice and benches and fails if they differ from the committed ones |
 | `make slice` | types out the one-column slice from the macro and the array |
 | `make cell-leakage`, `make retention-benches` | type out the cell leakage bench and the deep-retention study benches from the cell netlist |
 | `make retention-study` | runs the deep-retention study on a 32-cell slice at the five corners, outside CI (doc/notes/deep-retention.md) |
+| `make array-cost` | runs the read bench at ss on the schematic array and on the extracted array, and prints the CPU time and memory that the extraction adds |
 | `make crossings` | runs the shortest benches once at the crossings of the specification's ranges, outside CI |
 | `make qcrit-with-mim`, `make qcrit-without-mim`, `make qcrit-drawn-without-mim` | critical charge of the extracted tile at the five corners, as drawn, with the MIM removed from a copy of the extraction, and drawn without its MIM, outside CI |
 | `make datasheet-runs` | the datasheet's sweeps of critical charge, read access and standby leakage, outside CI |
