@@ -170,6 +170,19 @@ Read access at ss and 0 C falls from 134.8 ns at 0.6 V to 64.2, 43.9 and 35.0 ns
 
 Standby leakage in sleep at ff and 0.75 V, the worst of clk parked low, parked high and running at 1 MHz, is 15.2, 24.1, 80.6 and 199.0 pA a bit at 0, 25, 50 and 70 C, each from the cells' rail settled at that temperature (0.576 V at 0 C down to 0.531 V at 70 C). At 70 C the array is 24.2 of 51.0 nA for the macro, and the running clock adds 22 pA a bit to the 177 pA with clk parked. At 0 C the running clock is most of the figure (15.2 against 1.9 pA a bit with clk low), because the sleep latch's small clock gate then costs more than every leaking device together. With the pull-ups on vdd the same sweep gave 26.3, 49.3, 164.3 and 412.2 pA a bit (commit 32d51b8).
 
+## Layout
+
+The array is drawn: 16 x 16 cells stepped without mirroring inside a ring of 68 dummy cells with their dummy MIMs, metal4 straps of vcell, vdd and vss in every row between the MIMs, metal3 spines on both sides, and the eight header and follower pairs of the cells' rail along the right edge. Wordlines leave on metal1 at the left edge at the 4.9 um row pitch and bitlines on metal2 at the bottom edge at the 6.7 um column pitch. The layout notes give the floorplan, the straps and the checks.
+
+![The 16 x 16 array as drawn, with its dummy ring, spines and rail devices](array.png)
+
+| Area | Size | um2 a bit |
+|---|---|---|
+| 256 cells | 107.2 x 78.4 um, 8,404 um2 | 32.8 |
+| Array with its dummy ring, spines and rail devices | 138.8 x 88.37 um, 12,266 um2 | 47.9 |
+
+Run: `make layout`, then `signoff run signoff/botkeep_array.toml` on 4129805 (drawn array: DRC clean in the kit's KLayout deck and Magic's full rules, LVS 2932 devices and 83 ports matched). The decoder, column, sense and control blocks are not drawn yet, so the macro's area is not known. The plan's goal for the whole macro is 80 um2 a bit.
+
 The tile's layout is shown in "Tile layout".
 
 ## Guaranteed critical charge
