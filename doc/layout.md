@@ -1,4 +1,4 @@
-# Tile layout
+# Tile and array layout
 
 The 4 x 3 tile and the 16 x 16 array, each in its ring of dummy cells, are drawn by short Magic Tcl scripts, layout/botkeep_tile.tcl and layout/botkeep_array.tcl, from the kit's device generators under the ordinary logic rules. Both source layout/botkeep_cell.tcl, which draws the cell and its dummy variant and holds the helpers that place and label them. `make layout` runs both in batch, checks each with Magic's full rules and writes build/layout/botkeep_tile.gds and build/layout/botkeep_array.gds. `make picture` renders doc/tile.png and doc/array.png from them. Neither the GDS nor the extraction is committed.
 
@@ -115,7 +115,7 @@ The macro's benches keep the schematic cell with the extracted loads. The first 
 
 The first build's power figures also carry the crowbar current of unwritten cells (design review, row 14).
 
-# Array
+## Array
 
 The array steps the cell into 16 rows of 16 inside a ring of 68 dummy cells (rows -1 and 16, columns -1 and 16), as in the array schematic. The cells are not mirrored. Each carries its own n-well band, taps and rails, and the tile passes the full rules stepped the same way.
 
@@ -130,7 +130,14 @@ The array steps the cell into 16 rows of 16 inside a ring of 68 dummy cells (row
 
 vcell is internal and carries a plain label on its left spine.
 
-## Supply straps
+### Floorplan and matching
+
+- The array sits with its wordline edge against the decoder's row slices on the left and its bitline edge against the column and sense slices below, as in the plan's floorplan (Botkeep architecture, Floorplan and layout). The right edge holds the rail devices, and the top edge is free.
+- Every cell of the core has a drawn cell on each side, a dummy in the ring where the core ends, so each active MIM and device sees the same neighbours in every direction. The ring's MIMs are drawn and wired like the core's.
+- No cell is mirrored. Every cell, its MIM and its read stack keep one orientation, so a gradient or an angled implant moves all 256 cells alike, and q and qb of every cell sit on the same sides.
+- The eight header and follower pairs are spread along the right edge, one pair for every two rows, rather than grouped in a corner. Each row's straps reach a pair within one row, and the rail's load is shared evenly along the spines.
+
+### Supply straps
 
 Each row's band between the MIMs carries three metal4 straps across the whole array, one for each metal1 line of the cells. The vss strap serves the next row's line. Row -2 holds only the bottom row's vss strap and row 16 only its own vcell and vdd straps.
 
@@ -144,11 +151,11 @@ Each row's band between the MIMs carries three metal4 straps across the whole ar
 - Metal3 keeps 1.34 um from any MIM that it does not belong to (capm.11). Only 1.04 to 3.06 um right of a cell's axis is that far from both neighbouring capacitors, so all three pads sit there.
 - Each strap lands by via3 on a metal3 spine of its net on both sides of the ring. The spines are 1.0 um wide at a 1.4 um pitch, vcell nearest the ring, then vdd, then vss.
 
-## Rail devices
+### Rail devices
 
 Eight header and follower pairs stand right of the right spines, one pair for every two rows, on the straps of the lower row. The header (pfet_01v8_lvt, 4 / 1 um) sits in its own n-well with an n-tap on vdd. The follower (nfet_01v8_lvt, 0.42 / 1 um) has its gate joined to its drain in metal1 and a substrate tap on vss. The headers' gates join the asleep line through metal1.
 
-## Checks
+### Checks
 
 Run: `signoff run signoff/botkeep_array.toml -j 2` on 4129805 (extracted array, capacitance only).
 
