@@ -58,6 +58,8 @@ def read_table(path):
     if len(lines) < 3:
         raise ArrayError(f"waveform file {path} holds fewer than two points")
     names = [name.lower() for name in lines[0]]
+    if names[0] != "time" or any(NUMBER.fullmatch(name) for name in names):
+        raise ArrayError(f"waveform file {path} has no header of vector names")
     if len(set(names)) != len(names):
         raise ArrayError(f"waveform file {path} names a vector twice")
     columns = {name: [] for name in names}
@@ -68,7 +70,7 @@ def read_table(path):
             if not NUMBER.fullmatch(word):
                 raise ArrayError(f"{path} line {number}: garbled number {word}")
             columns[name].append(float(word))
-    time = columns.get(names[0])
+    time = columns["time"]
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise ArrayError(f"{path}: time runs backwards")
     return columns
@@ -241,7 +243,6 @@ def sense_trip(header, vdd, directory):
 
 
 def read_array(name, header, netlists, vdd, trip, divisor, directory):
-    check_nets(subckt_nets(netlists))
     data = f"{name}.dat"
     bench.run_ngspice(array_deck(f"Botkeep array read, row {READ_ROW}, {name} array", header, netlists,
                                  divisor, data), name, directory)
@@ -280,9 +281,12 @@ def compare(arguments):
         directory.mkdir(parents=True, exist_ok=True)
         (directory / ".spiceinit").write_text(SPICEINIT)
         vdd = corner_vdd(arguments.header)
+        arrays = {"drawn": [arguments.netlist], "schematic": SCHEMATIC}
+        for netlists in arrays.values():
+            check_nets(subckt_nets(netlists))
         trip = sense_trip(arguments.header, vdd, directory)
         reads = {}
-        for name, netlists in (("drawn", [arguments.netlist]), ("schematic", SCHEMATIC)):
+        for name, netlists in arrays.items():
             reads[name] = read_array(name, arguments.header, netlists, vdd, trip,
                                      arguments.max_step_divisor, directory)
     except (ArrayError, bench.BenchError, QcritError, OSError, ValueError) as error:
