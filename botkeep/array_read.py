@@ -18,8 +18,8 @@ PERIPHERY = [ROOT / "spice" / "botkeep_column.sp", ROOT / "spice" / "botkeep_sen
 
 # READ
 # Row 15 is the row farthest from the sense edge. It holds zeros in the odd columns, the far
-# column among them, and ones in the even ones, so every rbl that falls has neighbours that hold
-# and every rbl that holds sits between two that fall. The other rows hold ones.
+# column among them, and ones in the even ones, so the neighbours of every rbl hold the other
+# value. The other rows hold ones.
 READ_ROW = ROWS - 1
 ZERO_COLUMNS = tuple(column for column in range(COLUMNS) if column % 2 == 1)
 RELEASE = 100.0          # ns, precharge off and the sense node let go
@@ -27,8 +27,8 @@ RISE = 150.0             # ns, rwl15's source edge
 # An rbl holding a one is judged over the macro's read high phase
 WINDOW = bench.HIGH
 STOP = RISE + WINDOW + 4 * bench.EDGE
-# The rbl of a zero falls to the trip in about 5 ns at ss. The macro benches' 5 ns step moved that
-# by 4.5% against a fifth of it.
+# A zero's rbl falls to the trip within a few ns at ss. The macro benches' 5 ns step moved the
+# schematic's time by 4.5% against a fifth of it.
 MAX_STEP = 1.0
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -242,10 +242,17 @@ def sense_trip(header, vdd, directory):
     return bench.ngspice_figures(output, ["v_sense_trip_v"])["v_sense_trip_v"]
 
 
+def check_output(output):
+    for line in output.splitlines():
+        if bench.ERROR_PATTERN.search(line):
+            raise ArrayError(f"ngspice: {line.strip()}")
+
+
 def read_array(name, header, netlists, vdd, trip, divisor, directory):
     data = f"{name}.dat"
-    bench.run_ngspice(array_deck(f"Botkeep array read, row {READ_ROW}, {name} array", header, netlists,
-                                 divisor, data), name, directory)
+    output = bench.run_ngspice(array_deck(f"Botkeep array read, row {READ_ROW}, {name} array", header,
+                                          netlists, divisor, data), name, directory)
+    check_output(output)
     return measure(read_table(Path(directory) / data), vdd, trip)
 
 

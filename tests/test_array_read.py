@@ -235,3 +235,15 @@ def test_command_fails_on_a_missing_netlist(tmp_path):
     status = read.main(["--netlist", str(tmp_path / "absent.spice"), "--header", str(header),
                         "--dir", str(tmp_path / "run")])
     assert status == 1
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: xarray botkeep_array",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1.5e-07",
+                                  "Warning: can't find node xarray.q_15_15"])
+def test_an_ngspice_complaint_fails(line):
+    with pytest.raises(read.ArrayError, match="ngspice"):
+        read.check_output(f"Circuit: botkeep array read\n{line}\nNote: done\n")
+
+
+def test_a_clean_ngspice_log_passes():
+    read.check_output("Circuit: botkeep array read\nNote: Simulation executed from .control section\n")
