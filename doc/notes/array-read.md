@@ -19,7 +19,7 @@ The command bench array_read (`python3 -m botkeep.array_read`) reads the row far
 The maximum step is 1 ns. At the macro benches' 5 ns the schematic's figure moved by 4.5% against a fifth of the step.
 
 ## Results
-Run: `signoff run signoff/botkeep_array.toml -j 2`, ss 0 C 0.6 V, commit 43562ea. SIGNOFF FAIL on the row against the schematic.
+Run: `signoff run signoff/botkeep_array.toml -j 2`, ss 0 C 0.6 V, commit 43562ea. SIGNOFF FAIL on the row against the schematic. A rerun on commit c0cf9f3 gave the same figures.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -64,4 +64,4 @@ The schematic array with the former estimated wire loads (0.993 fF a cell on eac
 The planted fault draws rbl15 from row 0 upwards, so it stops short of the dummy row and of its pin at the sense edge. `signoff run` catches it by LVS: the port rbl15 has no label on a drawn shape.
 
 ## Cost
-The whole configuration took 107 s of CPU (1:33 on 2 cores), of which the bench took 66 s. The bench's run of the extracted array held 1.61 GB.
+The whole configuration took 107 s of CPU (1:33 on 2 cores), of which the bench took 66 s, and 107 s again on c0cf9f3. The bench's run of the extracted array held 1.61 GB.
