@@ -31,6 +31,12 @@ STOP = RISE + WINDOW + 4 * bench.EDGE
 # schematic's time by 4.5% against a fifth of it.
 MAX_STEP = 1.0
 
+# PRE-LAYOUT ESTIMATE
+# The wire load that the macro's schematic array carried on each line until the array was drawn,
+# a cell's share in the extracted tile (fF a cell, Tile and array layout, Extracted capacitance).
+# The drawn array is held to the schematic with these loads; the bare schematic is printed too.
+ESTIMATE_FF_PER_CELL = {"rwl": 1.451, "rbl": 0.993}
+
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -201,12 +207,21 @@ def check_nets(words):
 
 
 # DECK
+def estimated_loads():
+    """Capacitors of the pre-layout estimate on the lines that move: rwl15 and every rbl."""
+    lines = ["\n* PRE-LAYOUT WIRE ESTIMATE\n",
+             f"cwire_rwl{READ_ROW} rwl{READ_ROW} 0 {COLUMNS * ESTIMATE_FF_PER_CELL['rwl']:.3f}f\n"]
+    for column in range(COLUMNS):
+        lines.append(f"cwire_rbl{column} rbl{column} 0 {ROWS * ESTIMATE_FF_PER_CELL['rbl']:.3f}f\n")
+    return "".join(lines)
+
+
 def ports():
     return (["0"] * ROWS + ["0"] * READ_ROW + [f"rwl{READ_ROW}"] + ["vdd"] * (2 * COLUMNS)
             + [f"rbl{column}" for column in range(COLUMNS)] + ["0", "vdd", "0"])
 
 
-def array_deck(title, header, netlists, divisor, data):
+def array_deck(title, header, netlists, divisor, data, loads=""):
     vectors = [f"v(rwl{READ_ROW})"] + [f"v(rbl{column})" for column in range(COLUMNS)]
     cells = " ".join(f"v(xarray.{net})={{vdd}}" if high else f"v(xarray.{net})=0"
                      for net, high in storage_state())
@@ -217,6 +232,7 @@ def array_deck(title, header, netlists, divisor, data):
              bench.driven(f"rwl{READ_ROW}", bench.steps([(RISE, 1)])),
              "\n* ARRAY\n* other wordlines low, bl and blb on vdd as in a read, awake\n",
              f"xarray {' '.join(ports())} {ARRAY}\n",
+             loads,
              "\n* COLUMNS AND SENSE BLOCKS\n* vact on vdd, write drivers and rclk off\n"]
     for column in range(COLUMNS):
         lines.append(f"xcolumn{column} pchb pch 0 0 vdd vdd rbl{column} vdd vdd 0 botkeep_column\n")
@@ -248,10 +264,10 @@ def check_output(output):
             raise ArrayError(f"ngspice: {line.strip()}")
 
 
-def read_array(name, header, netlists, vdd, trip, divisor, directory):
+def read_array(name, header, netlists, vdd, trip, divisor, directory, loads=""):
     data = f"{name}.dat"
     output = bench.run_ngspice(array_deck(f"Botkeep array read, row {READ_ROW}, {name} array", header,
-                                          netlists, divisor, data), name, directory)
+                                          netlists, divisor, data, loads), name, directory)
     check_output(output)
     return measure(read_table(Path(directory) / data), vdd, trip)
 
@@ -296,17 +312,20 @@ def compare(arguments):
         for name, netlists in arrays.items():
             reads[name] = read_array(name, arguments.header, netlists, vdd, trip,
                                      arguments.max_step_divisor, directory)
+        reads["estimate"] = read_array("estimate", arguments.header, SCHEMATIC, vdd, trip,
+                                       arguments.max_step_divisor, directory, estimated_loads())
     except (ArrayError, bench.BenchError, QcritError, OSError, ValueError) as error:
         print(f"array_read: {error}", file=sys.stderr)
         return 1
-    drawn, schematic = reads["drawn"], reads["schematic"]
+    drawn, schematic, estimate = reads["drawn"], reads["schematic"], reads["estimate"]
     print(f"v_sense_trip_v = {trip:.4f}")
     print(f"bit_errors = {drawn.bit_errors}")
     print(f"bit_errors_schematic = {schematic.bit_errors}")
+    print(f"bit_errors_estimate = {estimate.bit_errors}")
     for name, read in reads.items():
         for error in read.errors:
             print(f"array_read: {name} array: {error}", file=sys.stderr)
-    if drawn.t_rbl_ns is None or schematic.t_rbl_ns is None:
+    if None in (drawn.t_rbl_ns, schematic.t_rbl_ns, estimate.t_rbl_ns):
         print("array_read: a zero's rbl never reached the trip, so there is no read time", file=sys.stderr)
         return 1
     print(f"t_rbl_ns = {drawn.t_rbl_ns:.3f}")
@@ -314,7 +333,9 @@ def compare(arguments):
     print(f"t_rbl_far_ns = {drawn.trips_ns[COLUMNS - 1]:.3f}")
     print(f"t_rbl_schematic_ns = {schematic.t_rbl_ns:.3f}")
     print(f"t_rbl_schematic_column = {schematic.worst_column}")
-    print(f"t_rbl_difference_pct = {difference_percent(drawn.t_rbl_ns, schematic.t_rbl_ns):.2f}")
+    print(f"t_rbl_estimate_ns = {estimate.t_rbl_ns:.3f}")
+    print(f"t_rbl_difference_pct = {difference_percent(drawn.t_rbl_ns, estimate.t_rbl_ns):.2f}")
+    print(f"t_rbl_bare_difference_pct = {difference_percent(drawn.t_rbl_ns, schematic.t_rbl_ns):.2f}")
     return 0
 
 

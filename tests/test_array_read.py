@@ -247,3 +247,19 @@ def test_an_ngspice_complaint_fails(line):
 
 def test_a_clean_ngspice_log_passes():
     read.check_output("Circuit: botkeep array read\nNote: Simulation executed from .control section\n")
+
+
+def test_estimated_loads_on_the_moving_lines():
+    loads = read.estimated_loads()
+    assert "cwire_rwl15 rwl15 0 23.216f" in loads
+    assert "cwire_rbl0 rbl0 0 15.888f" in loads and "cwire_rbl15 rbl15 0 15.888f" in loads
+    assert loads.count("cwire_rbl") == 16 and "wwl" not in loads
+
+
+def test_the_estimate_deck_carries_its_loads_and_the_bare_one_does_not():
+    netlists = [read.SCHEMATIC[0], read.SCHEMATIC[1]]
+    bare = read.array_deck("bare", "header.sp", netlists, 1.0, "bare.dat")
+    loaded = read.array_deck("loaded", "header.sp", netlists, 1.0, "loaded.dat", read.estimated_loads())
+    assert "cwire" not in bare
+    assert loaded.count("cwire_") == 17
+    assert loaded.index("cwire_rwl15") < loaded.index(".tran")

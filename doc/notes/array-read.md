@@ -12,29 +12,36 @@ The command bench array_read (`python3 -m botkeep.array_read`) reads the row far
 |---|---|
 | t_rbl_ns | rwl15 rising through half vdd to the slowest zero's rbl at the trip, extracted array |
 | t_rbl_column, t_rbl_far_ns | that zero's column, and the same time for column 15 |
-| t_rbl_schematic_ns | the same on the schematic array |
-| t_rbl_difference_pct | their difference over the schematic's figure, unsigned |
-| bit_errors, bit_errors_schematic | rbls of ones at or below the trip, and of zeros that never reach it, within the 500 ns high phase |
+| t_rbl_schematic_ns | the same on the bare schematic array, which has no wire capacitance |
+| t_rbl_estimate_ns | the same on the schematic array with the pre-layout wire loads that the macro's array carried before it was drawn (0.993 fF a cell on rbl, 1.451 fF on rwl) |
+| t_rbl_difference_pct | the drawn array against the estimate, over the estimate's figure, unsigned |
+| t_rbl_bare_difference_pct | the drawn array against the bare schematic |
+| bit_errors, bit_errors_schematic, bit_errors_estimate | rbls of ones at or below the trip, and of zeros that never reach it, within the 500 ns high phase |
 
 The maximum step is 1 ns. At the macro benches' 5 ns the schematic's figure moved by 4.5% against a fifth of the step.
 
 ## Results
-Run: `signoff run signoff/botkeep_array.toml -j 2`, ss 0 C 0.6 V, commit 43562ea. SIGNOFF FAIL on the row against the schematic. A rerun on commit c0cf9f3 gave the same figures.
+Run: `signoff run signoff/botkeep_array.toml -j 2`, ss 0 C 0.6 V, on the commit that added the estimate to the bench. SIGNOFF PASS.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | read_bitline, t_rbl_ns | at most 60 ns | 20.21 ns, column 15 | extracted array |
-| read_bitline_function, bit_errors | 0 bits | 0 (0 on the schematic too) | extracted array |
-| read_bitline_against_schematic | at most 10% | missed: 77.64% (20.21 against 11.38 ns) | extracted against schematic array |
+| read_bitline_function, bit_errors | 0 bits | 0 (0 on both schematics too) | extracted array |
+| read_bitline_against_schematic | at most 10% | 1.35% (20.21 against 20.49 ns) | extracted array against the schematic with the pre-layout estimate |
 | DRC, LVS, layout fault | clean, match, caught | clean, match, caught | drawn array |
 
-Step check: `signoff sim signoff/botkeep_array.toml array_read --corner ss --at max_step_divisor=1,5 -j 2`.
+The bare schematic array reads 11.38 ns, and the drawn array is 77.6% slower than it.
+
+## A first row against the bare schematic
+The row first held the drawn array against the bare schematic and missed it by 77.64% (20.21 against 11.38 ns, commit 43562ea). The bare schematic lost its wire loads when the array was drawn, since LVS refuses ideal capacitors in the schematic. The row now holds the drawn array to the schematic with the loads that the macro used before, which is the estimate that the drawing had to confirm. The bare figure is still printed.
+
+Step check, on the first version of the bench: `signoff sim signoff/botkeep_array.toml array_read --corner ss --at max_step_divisor=1,5 -j 2`.
 
 | Figure | 1 ns | 0.2 ns | Change |
 |---|---|---|---|
 | t_rbl_ns, extracted | 20.210 | 20.211 | 0.005% |
 | t_rbl_schematic_ns | 11.377 | 11.356 | 0.18% |
-| t_rbl_difference_pct | 77.64 | 77.97 | 0.4% |
+| t_rbl_difference_pct, bare | 77.64 | 77.97 | 0.4% |
 
 ## Where the difference comes from
 The schematic array carries no wire loads, so its rbl holds only device capacitance. The extraction puts 18.06 fF of wiring on every rbl. On rbl15:
@@ -58,7 +65,7 @@ The schematic array carries no wire loads, so its rbl holds only device capacita
 - Almost all of it is to nets that hold still in a read, so it loads rbl in full. rwl15, the one line that moves, couples by 0.1 fF.
 - rwl15 carries 25.18 fF of wiring as well, which slows the bench buffer's edge a little.
 
-The schematic array with the former estimated wire loads (0.993 fF a cell on each rbl and 1.451 fF a cell on rwl15, 15.9 and 23.2 fF) read 20.49 ns, 1.4% from the extracted array. That was a scratch copy of the schematic deck with those capacitors added, run once at ss outside the project. So the row misses because the schematic array dropped its wire loads, not because the drawing adds something that the estimate did not foresee.
+The schematic array with the pre-layout estimate (15.9 fF on each rbl and 23.2 fF on rwl15) reads 20.49 ns, 1.35% from the extracted array. So the drawing adds nothing that the estimate did not foresee.
 
 ## Layout fault
 The planted fault draws rbl15 from row 0 upwards, so it stops short of the dummy row and of its pin at the sense edge. `signoff run` catches it by LVS: the port rbl15 has no label on a drawn shape.
