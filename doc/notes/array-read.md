@@ -71,4 +71,4 @@ The schematic array with the pre-layout estimate (15.9 fF on each rbl and 23.2 f
 The planted fault draws rbl15 from row 0 upwards, so it stops short of the dummy row and of its pin at the sense edge. `signoff run` catches it by LVS: the port rbl15 has no label on a drawn shape.
 
 ## Cost
-The whole configuration took 107 s of CPU (1:33 on 2 cores), of which the bench took 66 s, and 107 s again on c0cf9f3. The bench's run of the extracted array held 1.61 GB.
+The whole configuration took 107 s of CPU (1:33 on 2 cores) on c0cf9f3, of which the bench took 66 s, and 133 s (2:06 on 2 cores) with the estimate's run added. The bench's run of the extracted array held 1.61 GB.
