@@ -30,11 +30,12 @@ HOLD = benches.HOLD
 EDGE = benches.EDGE
 MAX_STEP = benches.MAX_STEP
 LEAD = benches.LEAD
-# WIRE LOADS
-# a wordline crosses every column and a bitline every row, as in the array
-WIRE_FF = {line: cells * netlists.WIRE_FF_PER_CELL[line]
-           for line, cells in (("wwl", netlists.COLUMNS), ("rwl", netlists.COLUMNS),
-                               ("bl", netlists.ROWS), ("blb", netlists.ROWS), ("rbl", netlists.ROWS))}
+# ARRAY
+# The control, decoder and column runs drive the array that the macro's benches take, extracted or
+# as a schematic, so its cells and its wiring load their lines.
+ARRAY_PORTS = ([f"wwl{row}" for row in range(WORDS)] + [f"rwl{row}" for row in range(WORDS)]
+               + [f"bl{bit}" for bit in range(BITS)] + [f"blb{bit}" for bit in range(BITS)]
+               + [f"rbl{bit}" for bit in range(BITS)] + ["asleep", "vdd", "vss"])
 
 # WAKE-UP
 # The model holds the first access after sleep to the wake bench's stated figure.
@@ -231,14 +232,19 @@ def saved(vectors):
     return ".save " + " ".join(vectors) + "\n"
 
 
-def wire_loads(rows=None, columns=None):
+def array(nets):
+    """The array instance, with its ports on the given nets."""
+    return "xarray " + " ".join(nets.get(port, port) for port in ARRAY_PORTS) + " botkeep_array\n"
+
+
+def array_state(words):
+    """.ic lines for every cell of the array at the given word of each row, its dummies and its rail."""
     lines = []
-    for row in (rows or []):
-        lines.append(f"cwire_wwl{row} wwl{row} 0 {WIRE_FF['wwl']:.3f}f\n")
-        lines.append(f"cwire_rwl{row} rwl{row} 0 {WIRE_FF['rwl']:.3f}f\n")
-    for column in (columns or []):
-        for line in ("bl", "blb", "rbl"):
-            lines.append(f"cwire_{line}{column} {line}{column} 0 {WIRE_FF[line]:.3f}f\n")
+    for row, word in enumerate(words):
+        lines.append(benches.written(word, lambda bit, row=row: f"v(xarray.q_{row}_{bit})",
+                                     lambda bit, row=row: f"v(xarray.qb_{row}_{bit})"))
+    lines.append(benches.dummy_conditions(array="xarray"))
+    lines.append(".ic v(xarray.vcell)={vdd}\n")
     return "".join(lines)
 
 
@@ -296,7 +302,7 @@ FRONT_EDGES = (START, START + PERIOD, START + 2 * PERIOD)   # read, write, read 
 
 
 def front_deck(header, netlist, divisor):
-    """Control and decoder driving one row of cells, 16 columns and 16 sense blocks."""
+    """Control and decoder driving the array, 16 columns and 16 sense blocks."""
     read_edge, write_edge, timed_edge = FRONT_EDGES
     clock = pulses(FRONT_EDGES, -EDGE / 2, HIGH - EDGE / 2)
     write_enable = steps([(read_edge + HOLD, 1), (write_edge + HOLD, 0)])
@@ -310,16 +316,15 @@ def front_deck(header, netlist, divisor):
              + " ".join(f"wwl{row}" for row in range(WORDS)) + " "
              + " ".join(f"rwl{row}" for row in range(WORDS)) + " vdd 0 botkeep_decoder\n",
              "\n* LOADS\n",
-             "* row 0 of cells, every column and sense block, and the array's wire loads\n"]
+             "* the array, every column and sense block\n",
+             array({"vss": "0"})]
     for bit in range(BITS):
-        lines.append(f"xcell{bit} wwl0 rwl0 bl{bit} blb{bit} rbl{bit} q_{bit} qb_{bit} vdd vdd 0 botkeep_bitcell\n")
         lines.append(f"xcolumn{bit} pchb pch wclk low bl{bit} blb{bit} rbl{bit} vact vdd 0 botkeep_column\n")
         lines.append(f"xsense{bit} rbl{bit} rclk pch asleep vact q{bit} vdd 0 botkeep_sense\n")
         lines.append(f"xload{bit} q{bit} vbench 0 bench_load\n")
-    lines.append(wire_loads(range(WORDS), range(BITS)))
     lines.append("\n* STATE\n* vact starts charged and row 0 holds ones; the write stores zeros\n")
     lines.append(".ic v(vact)={vdd} v(xctrl.ce_node)={vdd} " + awake("xctrl.") + "\n")
-    lines.append(".ic " + " ".join(f"v(q_{bit})={{vdd}} v(qb_{bit})=0" for bit in range(BITS)) + "\n")
+    lines.append(array_state([0xFFFF] + benches.INITIAL[1:]))
     lines.append(saved(FRONT_VECTORS))
     lines.append(transient(stop, divisor))
     lines.append("".join([
@@ -417,7 +422,7 @@ def replay(name, samples, column, edges, high_time):
 
 
 def column_deck(header, netlist, front, samples, trip, test_current_na, divisor):
-    """One column of 16 cells with its column block, sense block and bench load.
+    """The array with every column block, sense block and bench load, column 0 timed.
 
     rwl and rclk repeat the edges that the control and decoder gave in their own read, and vact
     holds the level that it had there.
@@ -450,21 +455,26 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
              f"{CHARGE_START + precharge_off + 21:.1f}n 1 {CHARGE_START + HIGH:.1f}n 1 "
              f"{CHARGE_START + HIGH + 1:.1f}n 0)\n",
              f"btest rbl 0 i = v(test_on)*{test_current_na * 1e-9!r}*min(1, max(0, v(rbl))/0.05)\n",
-             "\n* COLUMN\n",
-             "xcolumn pchb pch wclk data bl blb rbl vact vdd 0 botkeep_column\n"]
-    for row in range(WORDS):
-        wordlines = (f"wwl{row}" if row == 0 else "0", f"rwl{row}" if row < 2 else "0")
-        lines.append(f"xcell{row} {wordlines[0]} {wordlines[1]} bl blb rbl q_{row} qb_{row} vdd vdd 0 botkeep_bitcell\n")
-    lines.append(wire_loads(columns=[""]))
-    lines += ["xsense rbl rclk pch asleep vact q vdd 0 botkeep_sense\n", "xload q vbench 0 bench_load\n",
-              "\n* STATE\n* row 0 holds a zero, row 1 a one, the others alternate; q starts low\n"]
-    states = []
-    for row in range(WORDS):
-        one = row == 1 or (row > 1 and row % 2 == 0)
-        states.append(f"v(q_{row})={'{vdd}' if one else 0} v(qb_{row})={0 if one else '{vdd}'}")
-    lines.append(".ic " + " ".join(states) + "\n")
-    lines.append(".ic v(q)=0 v(xsense.q_bar)={vdd}\n")
-    lines.append(saved(("v(vdd)", "v(rbl)", "v(rclk)", "v(q)", "v(rwl0)", "v(wwl0)", "v(q_0)", "v(qb_0)")))
+             "\n* COLUMNS\n",
+             "* column 0 is timed; every column reads and writes the same data, as in the macro's reads of\n",
+             "* a word of zeros and of ones\n"]
+    for bit in range(BITS):
+        bl, blb, rbl, q = ("bl", "blb", "rbl", "q") if bit == 0 else (f"bl{bit}", f"blb{bit}", f"rbl{bit}", f"q{bit}")
+        sense = "xsense" if bit == 0 else f"xsense{bit}"
+        lines.append(f"xcolumn{bit} pchb pch wclk data {bl} {blb} {rbl} vact vdd 0 botkeep_column\n")
+        lines.append(f"{sense} {rbl} rclk pch asleep vact {q} vdd 0 botkeep_sense\n")
+        lines.append(f"xload{bit} {q} vbench 0 bench_load\n")
+    wordlines = {f"wwl{row}": "0" for row in range(1, WORDS)} | {f"rwl{row}": "0" for row in range(2, WORDS)}
+    lines += ["\n* ARRAY\n",
+              array(wordlines | {"bl0": "bl", "blb0": "blb", "rbl0": "rbl", "vss": "0"}),
+              "\n* STATE\n* row 0 holds zeros, row 1 ones, the others alternate; q starts low\n"]
+    words = [0xFFFF if row == 1 or (row > 1 and row % 2 == 0) else 0x0000 for row in range(WORDS)]
+    lines.append(array_state(words))
+    lines.append(".ic " + " ".join(f"v({'q' if bit == 0 else f'q{bit}'})=0 "
+                                   f"v({'xsense' if bit == 0 else f'xsense{bit}'}.q_bar)={{vdd}}"
+                                   for bit in range(BITS)) + "\n")
+    lines.append(saved(("v(vdd)", "v(rbl)", "v(rclk)", "v(q)", "v(rwl0)", "v(wwl0)", "v(xarray.q_0_0)",
+                        "v(xarray.qb_0_0)")))
     lines.append(transient(stop, divisor))
     charge_from = CHARGE_START + precharge_off + 20
     lines.append("".join([
@@ -488,7 +498,7 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
         "let t_rbl_transistors_ns = (zero_trip - zero_wordline)*1e9\n",
         "* WRITE: write wordline to the crossing of row 0\n",
         f"meas tran write_wordline when v(wwl0)=half rise=1 td={write_edge:.1f}n\n",
-        "let split = v(q_0) - v(qb_0)\n",
+        "let split = v(xarray.q_0_0) - v(xarray.qb_0_0)\n",
         f"meas tran write_cross when split=0 cross=1 td={write_edge:.1f}n\n",
         "let t_cell_write_ns = (write_cross - write_wordline)*1e9\n",
         "echo \"charge_start_v = $&charge_start\"\n",
@@ -508,7 +518,10 @@ STANDBY_STOP = 100_000.0
 
 
 def standby_deck(header, netlist):
-    """The periphery in sleep by its pin, vact drained, clk parked low and then high."""
+    """The periphery in sleep by its pin, vact drained, clk parked low and then high.
+
+    Its lines carry no array, whose capacitance draws nothing once the windows have settled.
+    """
     clock = steps([(STANDBY_STOP / 2, 1)])
     lines = [heading("Botkeep model: standby leakage", header, netlist), "\n* INPUTS\n",
              driven("clk", clock), driven("sleep", [(0.0, 1)]), driven("low", [(0.0, 0)]),
@@ -522,7 +535,6 @@ def standby_deck(header, netlist):
         lines.append(f"xcolumn{bit} pchb pch wclk low bl{bit} blb{bit} rbl{bit} vact vdd_periphery 0 botkeep_column\n")
         lines.append(f"xsense{bit} rbl{bit} rclk pch asleep vact q{bit} vdd_periphery 0 botkeep_sense\n")
         lines.append(f"xload{bit} q{bit} vbench 0 bench_load\n")
-    lines.append(wire_loads(range(WORDS), range(BITS)))
     lines += ["\n* STATE\n* sleep: vact drained and asleep high, q held alternately\n",
               ".ic v(vact)=0 v(xctrl.ce_node)=0 v(asleep)={vdd} v(xctrl.asleep_bar)=0 v(xctrl.sleep_node)={vdd}"
               " v(xctrl.sleep_node_bar)=0\n",
@@ -583,8 +595,7 @@ def macro_timeline():
 def macro_deck(header, netlist, divisor):
     edges, clock, addresses = macro_timeline()
     stop = edges[-1] + HIGH
-    lines = [heading("Botkeep model: whole-macro read", header, netlist,
-                     (ROOT / "spice" / "botkeep_array.sp", ROOT / "spice" / "botkeep.sp")),
+    lines = [heading("Botkeep model: whole-macro read", header, netlist, (ROOT / "spice" / "botkeep.sp",)),
              "\n* INPUTS\n", driven("clk", clock), driven("ce", [(0.0, 1)]), driven("low", [(0.0, 0)])]
     for bit in range(4):
         lines.append(driven(f"a{bit}", addresses[bit]))
@@ -596,6 +607,7 @@ def macro_deck(header, netlist, divisor):
     lines.append(".ic v(xmacro.vact)={vdd} v(xmacro.xctrl.ce_node)={vdd} " + awake("xmacro.xctrl.", "xmacro.")
                  + "\n")
     lines.append(f".ic {benches.CELL_RAIL}={{vdd}}\n")
+    lines.append(benches.dummy_conditions())
     for row in range(WORDS):
         word = {ZERO_WORD: 0x0000, ONE_WORD: 0xFFFF}.get(row, benches.INITIAL[row])
         lines.append(benches.written(word, lambda bit, row=row: benches.cell_node(row, bit),

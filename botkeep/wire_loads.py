@@ -51,6 +51,18 @@ def share_of_a_cell(totals, rows, columns):
     return shares
 
 
+def line_totals(totals, rows, columns):
+    """Each wordline's and bitline's whole wire capacitance, in the order of the lines."""
+    lines = {}
+    for prefix, count in [(line, rows) for line in WORDLINES] + [(line, columns) for line in BITLINES]:
+        for index in range(count):
+            net = f"{prefix}{index}"
+            if net not in totals:
+                raise LoadError(f"the netlist has no capacitance on {net}")
+            lines[net] = totals[net]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m botkeep.wire_loads",
                                      description="Wire capacitance a cell on each line of a tile")
@@ -59,10 +71,13 @@ def main(argv=None):
     parser.add_argument("--columns", type=int, default=3)
     parser.add_argument("--nodes", default="strike_q,strike_qb",
                         help="nets whose whole wire capacitance is printed too")
+    parser.add_argument("--lines", action="store_true",
+                        help="print each line's whole wire capacitance as well")
     arguments = parser.parse_args(argv)
     try:
         totals = net_capacitance(arguments.netlist)
         shares = share_of_a_cell(totals, arguments.rows, arguments.columns)
+        lines = line_totals(totals, arguments.rows, arguments.columns) if arguments.lines else {}
         nodes = [node for node in arguments.nodes.split(",") if node]
         for node in nodes:
             if node not in totals:
@@ -74,6 +89,8 @@ def main(argv=None):
         print(f"{prefix}_ff_per_cell = {farads * 1e15:.3f}")
     for node in nodes:
         print(f"{node}_ff = {totals[node] * 1e15:.3f}")
+    for net, farads in lines.items():
+        print(f"{net}_ff = {farads * 1e15:.3f}")
     return 0
 
 

@@ -244,13 +244,14 @@ def dummy_names():
     return names
 
 
-def dummy_node(name, side="q"):
-    return f"v(xmacro.xarray.dummy_{side}_{name})"
+def dummy_node(name, side="q", array="xmacro.xarray"):
+    return f"v({array}.dummy_{side}_{name})"
 
 
-def dummy_conditions(level="{vdd}", settled=False):
+def dummy_conditions(level="{vdd}", settled=False, array="xmacro.xarray"):
     """.ic lines for the dummy ring: q high and qb low, or only qb low for the settled sleep."""
-    terms = [f"{dummy_node(name, 'qb')}=0" if settled else f"{dummy_node(name)}={level} {dummy_node(name, 'qb')}=0"
+    terms = [f"{dummy_node(name, 'qb', array)}=0" if settled
+             else f"{dummy_node(name, 'q', array)}={level} {dummy_node(name, 'qb', array)}=0"
              for name in dummy_names()]
     step = 16 if settled else 8
     return "".join(".ic " + " ".join(terms[k:k + step]) + "\n" for k in range(0, len(terms), step))

@@ -38,13 +38,34 @@ def test_slice_holds_one_full_column_and_one_full_row():
     assert cells == {(7, column) for column in range(16)} | {(row, 5) for row in range(16)}
 
 
-def test_slice_keeps_every_wire_load_of_the_array():
-    array = committed("spice/botkeep_array.sp")
-    loads = re.findall(r"^c\S+ .*$", array, re.MULTILINE)
-    assert len(loads) == 80
+def test_slice_loads_every_line_of_the_array():
     text = committed("spice/botkeep_slice.sp")
-    for load in loads:
-        assert text.count(load + "\n") == 1, load
+    loads = re.findall(r"^cwire_(\w+) (\w+) vss ([\d.]+)f$", text, re.MULTILINE)
+    lines = {f"{line}{index}" for line in ("wwl", "rwl") for index in range(16)}
+    lines |= {f"{line}{index}" for line in ("bl", "blb", "rbl") for index in range(16)}
+    assert len(loads) == 80
+    assert {net for _, net, _ in loads} == lines and all(name == net for name, net, _ in loads)
+    assert {net: float(value) for _, net, value in loads} == pytest.approx(
+        {net: farads for net, farads in generator.WIRE_FF.items()}, abs=1e-3)
+    # a line of 16 cells carries half a femtofarad to six a cell
+    assert all(8 < float(value) < 100 for _, _, value in loads)
+
+
+def test_slice_leaves_out_the_dummy_ring():
+    array = committed("spice/botkeep_array.sp")
+    assert len(re.findall(r"^xdummy_", array, re.MULTILINE)) == generator.RING_CELLS == 68
+    text = committed("spice/botkeep_slice.sp")
+    assert "dummy" not in text.replace("without its ring of dummy cells", "")
+
+
+def test_dummy_outside_the_ring_is_refused():
+    macro, array = committed("spice/botkeep.sp"), committed("spice/botkeep_array.sp")
+    dummy = re.search(r"^xdummy_m1_m1 .*\n", array, re.MULTILINE)[0]
+    moved = array.replace(dummy, "").replace("* CELL RAIL\n", "* CELL RAIL\n" + dummy)
+    with pytest.raises(ValueError):
+        generator.slice_netlist(macro, moved)
+    with pytest.raises(ValueError):
+        generator.slice_netlist(macro, array.replace(dummy, ""))
 
 
 def test_slice_keeps_every_rail_device_of_the_array():

@@ -10,9 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-def run_command(netlist):
+def run_command(netlist, *options):
     return subprocess.run(
-        [sys.executable, "-m", "botkeep.wire_loads", str(netlist), "--rows", "2", "--columns", "2"],
+        [sys.executable, "-m", "botkeep.wire_loads", str(netlist), "--rows", "2", "--columns", "2", *options],
         cwd=ROOT, capture_output=True, text=True)
 
 
@@ -25,6 +25,21 @@ def test_round_tile_figures():
                 "blb_ff_per_cell": 1.0, "rbl_ff_per_cell": 0.4, "strike_q_ff": 2.1,
                 "strike_qb_ff": 1.5}
     assert {name: float(value) for name, value in figures.items()} == pytest.approx(expected)
+
+
+def test_each_line_of_the_round_tile():
+    completed = run_command(CASES / "wire_loads_tile.spice", "--lines")
+    assert completed.returncode == 0, completed.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in completed.stdout.splitlines())}
+    expected = {"wwl0_ff": 4.0, "wwl1_ff": 2.0, "rwl0_ff": 1.0, "rwl1_ff": 1.2, "bl0_ff": 4.0, "bl1_ff": 2.0,
+                "blb0_ff": 2.0, "blb1_ff": 1.0, "rbl0_ff": 0.6, "rbl1_ff": 0.8}
+    assert {name: figures[name] for name in expected} == pytest.approx(expected)
+
+
+def test_line_totals_need_every_line():
+    totals = {"wwl0": 1e-15, "rwl0": 1e-15, "bl0": 1e-15, "blb0": 1e-15}
+    with pytest.raises(wire_loads.LoadError, match="no capacitance on rbl0"):
+        wire_loads.line_totals(totals, rows=1, columns=1)
 
 
 # LARGEST LINE
