@@ -6,7 +6,8 @@ Read and write time are set by the weakest of the 256 cells. A few fixed-seed sa
 
 - spice/botkeep_slice.sp is typed out by scripts/generate_slice.py (`make slice`) from spice/botkeep.sp and spice/botkeep_array.sp. The subcircuit botkeep_slice has the macro's ports and its own instances of botkeep_ctrl, botkeep_decoder, 16 botkeep_column and 16 botkeep_sense, so every clock and wordline driver sees its real load and the slice follows every change inside those blocks.
 - Its array keeps the 16 cells of column 5 and the 15 other cells of row 7 (31 cells). The wordlines of row 7 carry their 16 cells. Every other column has its one cell of row 7.
-- The array netlist carries no wiring, since the macro's benches take the extracted array. The slice's array gives each of the 80 lines the whole wire capacitance of that line in the array, coupling included, lumped to vss, so each bitline carries the wire of a full column and each wordline that of a full row. Until the array's extraction is in, every line takes 16 cells' share of the extracted tile (1.833, 1.451, 1.292, 1.224 and 0.993 fF a cell on wwl, rwl, bl, blb and rbl), the loads the array netlist carried before.
+- The array netlist carries no wiring, since the macro's benches take the extracted array. The slice's array gives each of the 80 lines the whole wire capacitance of that line in the extracted array, coupling included, lumped to vss, so each bitline carries the wire of a full column and each wordline that of a full row (32.26 fF on wwl, 25.17 fF on rwl, 20.5 to 22.2 fF on bl, 20.1 to 21.5 fF on blb and 18.06 fF on rbl). scripts/generate_slice.py holds them as `python3 -m botkeep.wire_loads build/extracted/botkeep_array.spice --rows 16 --columns 16 --nodes "" --lines` printed them, after `signoff extract signoff/botkeep.toml botkeep_array`; they are about 10% above the 16 cells' share of the extracted tile that the array netlist carried before.
+- The slice's cells are schematic cells, so their storage nodes lack the wiring of the drawn cell (0.41 to 0.46 fF of straps and risers on each node in the array, and the coupling of q to qb beside the MIM).
 - The ring of 68 dummy cells is left out. It holds no line of the slice, and on vcell it would add the leakage and capacitance of 68 cells to a rail that carries 31.
 - benches/slice_cells.sp, typed out by the same script, gives every slice cell and every q a written state by .ic. Row 7 holds 0 in every column, so all 16 read buffers discharge their rbl together, as in the macro read bench's word of zeros. The rest of column 5 holds 1.
 - tests/test_slice_benches.py fails when the committed slice differs from one typed out of the current macro and array. After `make netlists` or a change to the macro, run `make slice`.
