@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from botkeep.qcrit import SPICEINIT, QcritError, corner_vdd
-from botkeep import run_cost
+from botkeep import run_cost, wire_loads
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -31,8 +31,10 @@ EDGE = benches.EDGE
 MAX_STEP = benches.MAX_STEP
 LEAD = benches.LEAD
 # ARRAY
-# The control, decoder and column runs drive the array that the macro's benches take, extracted or
-# as a schematic, so its cells and its wiring load their lines.
+# The control and decoder drive the array that the macro's benches take, extracted or as a
+# schematic, so its cells and its wiring load their lines. The column run loads its 16 cells with
+# the wire of the array's most loaded line of each kind, read from the same netlist. With the whole
+# extracted array in its place, the column run at tt had not reached 1 us after 10 minutes of CPU.
 ARRAY_PORTS = ([f"wwl{row}" for row in range(WORDS)] + [f"rwl{row}" for row in range(WORDS)]
                + [f"bl{bit}" for bit in range(BITS)] + [f"blb{bit}" for bit in range(BITS)]
                + [f"rbl{bit}" for bit in range(BITS)] + ["asleep", "vdd", "vss"])
@@ -232,6 +234,20 @@ def saved(vectors):
     return ".save " + " ".join(vectors) + "\n"
 
 
+def column_loads(netlist):
+    """The largest wire capacitance in F of a bl, blb and rbl of the array in netlist, coupling included.
+
+    A schematic array holds no capacitor, as the macro that the model is compared with, and loads
+    the column with none; an array with wiring must have it on every bitline.
+    """
+    totals = wire_loads.subcircuit_capacitance(netlist, "botkeep_array")
+    if not totals:
+        return {line: 0.0 for line in wire_loads.BITLINES}
+    lines = wire_loads.line_totals(totals, rows=WORDS, columns=BITS)
+    return {line: max(farads for net, farads in lines.items() if re.fullmatch(rf"{line}\d+", net))
+            for line in wire_loads.BITLINES}
+
+
 def array(nets):
     """The array instance, with its ports on the given nets."""
     return "xarray " + " ".join(nets.get(port, port) for port in ARRAY_PORTS) + " botkeep_array\n"
@@ -421,8 +437,9 @@ def replay(name, samples, column, edges, high_time):
     return f"vreplay_{name} {name} 0 pwl({text})\n"
 
 
-def column_deck(header, netlist, front, samples, trip, test_current_na, divisor):
-    """The array with every column block, sense block and bench load, column 0 timed.
+def column_deck(header, netlist, front, samples, trip, test_current_na, divisor, loads):
+    """One column of 16 cells with its column block, sense block, bench load and the array's bitline
+    wire, loads in F by line.
 
     rwl and rclk repeat the edges that the control and decoder gave in their own read, and vact
     holds the level that it had there.
@@ -455,26 +472,22 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
              f"{CHARGE_START + precharge_off + 21:.1f}n 1 {CHARGE_START + HIGH:.1f}n 1 "
              f"{CHARGE_START + HIGH + 1:.1f}n 0)\n",
              f"btest rbl 0 i = v(test_on)*{test_current_na * 1e-9!r}*min(1, max(0, v(rbl))/0.05)\n",
-             "\n* COLUMNS\n",
-             "* column 0 is timed; every column reads and writes the same data, as in the macro's reads of\n",
-             "* a word of zeros and of ones\n"]
-    for bit in range(BITS):
-        bl, blb, rbl, q = ("bl", "blb", "rbl", "q") if bit == 0 else (f"bl{bit}", f"blb{bit}", f"rbl{bit}", f"q{bit}")
-        sense = "xsense" if bit == 0 else f"xsense{bit}"
-        lines.append(f"xcolumn{bit} pchb pch wclk data {bl} {blb} {rbl} vact vdd 0 botkeep_column\n")
-        lines.append(f"{sense} {rbl} rclk pch asleep vact {q} vdd 0 botkeep_sense\n")
-        lines.append(f"xload{bit} {q} vbench 0 bench_load\n")
-    wordlines = {f"wwl{row}": "0" for row in range(1, WORDS)} | {f"rwl{row}": "0" for row in range(2, WORDS)}
-    lines += ["\n* ARRAY\n",
-              array(wordlines | {"bl0": "bl", "blb0": "blb", "rbl0": "rbl", "vss": "0"}),
-              "\n* STATE\n* row 0 holds zeros, row 1 ones, the others alternate; q starts low\n"]
-    words = [0xFFFF if row == 1 or (row > 1 and row % 2 == 0) else 0x0000 for row in range(WORDS)]
-    lines.append(array_state(words))
-    lines.append(".ic " + " ".join(f"v({'q' if bit == 0 else f'q{bit}'})=0 "
-                                   f"v({'xsense' if bit == 0 else f'xsense{bit}'}.q_bar)={{vdd}}"
-                                   for bit in range(BITS)) + "\n")
-    lines.append(saved(("v(vdd)", "v(rbl)", "v(rclk)", "v(q)", "v(rwl0)", "v(wwl0)", "v(xarray.q_0_0)",
-                        "v(xarray.qb_0_0)")))
+             "\n* COLUMN\n",
+             "xcolumn pchb pch wclk data bl blb rbl vact vdd 0 botkeep_column\n"]
+    for row in range(WORDS):
+        wordlines = (f"wwl{row}" if row == 0 else "0", f"rwl{row}" if row < 2 else "0")
+        lines.append(f"xcell{row} {wordlines[0]} {wordlines[1]} bl blb rbl q_{row} qb_{row} vdd vdd 0 botkeep_bitcell\n")
+    lines.append("* the wire of the array's most loaded bitlines\n")
+    lines += [f"cwire_{line} {line} 0 {farads!r}\n" for line, farads in loads.items()]
+    lines += ["xsense rbl rclk pch asleep vact q vdd 0 botkeep_sense\n", "xload q vbench 0 bench_load\n",
+              "\n* STATE\n* row 0 holds a zero, row 1 a one, the others alternate; q starts low\n"]
+    states = []
+    for row in range(WORDS):
+        one = row == 1 or (row > 1 and row % 2 == 0)
+        states.append(f"v(q_{row})={'{vdd}' if one else 0} v(qb_{row})={0 if one else '{vdd}'}")
+    lines.append(".ic " + " ".join(states) + "\n")
+    lines.append(".ic v(q)=0 v(xsense.q_bar)={vdd}\n")
+    lines.append(saved(("v(vdd)", "v(rbl)", "v(rclk)", "v(q)", "v(rwl0)", "v(wwl0)", "v(q_0)", "v(qb_0)")))
     lines.append(transient(stop, divisor))
     charge_from = CHARGE_START + precharge_off + 20
     lines.append("".join([
@@ -498,7 +511,7 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
         "let t_rbl_transistors_ns = (zero_trip - zero_wordline)*1e9\n",
         "* WRITE: write wordline to the crossing of row 0\n",
         f"meas tran write_wordline when v(wwl0)=half rise=1 td={write_edge:.1f}n\n",
-        "let split = v(xarray.q_0_0) - v(xarray.qb_0_0)\n",
+        "let split = v(q_0) - v(qb_0)\n",
         f"meas tran write_cross when split=0 cross=1 td={write_edge:.1f}n\n",
         "let t_cell_write_ns = (write_cross - write_wordline)*1e9\n",
         "echo \"charge_start_v = $&charge_start\"\n",
@@ -727,9 +740,10 @@ def compare(arguments):
         if not 0 < trip < vdd:
             raise BenchError(f"sense trip {trip} V lies outside the rail")
         test_current = min(current for voltage, current in stack if voltage >= trip)
+        loads = column_loads(netlist)
         column = ngspice_figures(
-            run_ngspice(column_deck(header, netlist, front, samples, trip, test_current, divisor), "column",
-                        directory),
+            run_ngspice(column_deck(header, netlist, front, samples, trip, test_current, divisor, loads),
+                        "column", directory),
             COLUMN_FIGURES)
         periphery = ngspice_figures(run_ngspice(standby_deck(header, netlist), "standby", directory),
                                     ["periphery_pa_per_bit"])["periphery_pa_per_bit"]
@@ -752,7 +766,7 @@ def compare(arguments):
         transistors = ngspice_figures(run_ngspice(macro_deck(header, netlist, divisor), "macro", directory),
                                       ["t_access_ns"])["t_access_ns"]
         error = error_percent(model, transistors)
-    except (BenchError, QcritError, OSError, ValueError) as error_text:
+    except (BenchError, QcritError, OSError, ValueError, wire_loads.LoadError) as error_text:
         print(f"model_bench: {error_text}", file=sys.stderr)
         return 1
     print(f"t_access_model_ns = {model:.3f}")
@@ -761,6 +775,8 @@ def compare(arguments):
     print(f"t_rbl_model_ns = {figures['t_rbl_model_ns']:.3f}")
     print(f"t_rbl_column_ns = {column['t_rbl_transistors_ns']:.3f}")
     print(f"c_rbl_ff = {column['c_read_bitline_ff']:.3f}")
+    for line, farads in loads.items():
+        print(f"c_wire_{line}_ff = {farads * 1e15:.3f}")
     print(f"v_sense_trip_v = {trip:.4f}")
     print(f"t_write_model_ns = {figures['t_write_model_ns']:.3f}")
     print(f"standby_pa_per_bit_model = {figures['standby_current_a'] / (WORDS * BITS) * 1e12:.2f}")

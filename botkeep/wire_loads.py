@@ -36,6 +36,37 @@ def net_capacitance(path):
     return totals
 
 
+def subcircuit_capacitance(path, name):
+    """net_capacitance of the capacitors between .subckt NAME and its .ends in a netlist of several."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoadError(f"netlist {path} does not exist")
+    totals = {}
+    inside = found = False
+    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = raw.split()
+        if words[:2] == [".subckt", name]:
+            inside = found = True
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0][0] in "cC":
+            if len(words) != 4:
+                raise LoadError(f"{path}:{number}: capacitor line is not NAME NET NET VALUE: {raw}")
+            try:
+                farads = float(words[3])
+            except ValueError:
+                raise LoadError(f"{path}:{number}: capacitance {words[3]} is not a number") from None
+            if not 0 <= farads < 1e-9:
+                raise LoadError(f"{path}:{number}: capacitance {farads} F is out of range")
+            for net in words[1:3]:
+                totals[net] = totals.get(net, 0.0) + farads
+    if not found:
+        raise LoadError(f"netlist {path} holds no subcircuit {name}")
+    if inside:
+        raise LoadError(f"subcircuit {name} in {path} has no .ends")
+    return totals
+
+
 def share_of_a_cell(totals, rows, columns):
     shares = {}
     for prefix, count, crossed in [(line, rows, columns) for line in WORDLINES] + \

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from botkeep import model_bench as bench
+from botkeep import model_bench as bench, wire_loads
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "botkeep.sv"
@@ -353,7 +353,8 @@ def every_deck(tmp_path):
     samples = [(offset, 0.3, 0.3, 0.3) for offset in bench.SAMPLE_OFFSETS]
     return {"front": bench.front_deck(header, netlist, 1.0),
             "stack": bench.stack_deck(header, netlist, 0.65, 0.64),
-            "column": bench.column_deck(header, netlist, front, samples, 0.45, 1000.0, 1.0),
+            "column": bench.column_deck(header, netlist, front, samples, 0.45, 1000.0, 1.0,
+                                        {"bl": 22e-15, "blb": 21e-15, "rbl": 18e-15}),
             "standby": bench.standby_deck(header, netlist),
             "rail": bench.rail_deck(header, netlist),
             "macro": bench.macro_deck(header, netlist, 1.0)}
@@ -430,6 +431,49 @@ def test_standby_adds_eight_groups_to_the_periphery(periphery, group, expected):
 def test_standby_without_a_current_fails(periphery, group):
     with pytest.raises(bench.BenchError):
         bench.standby_per_bit(periphery, group)
+
+
+# COLUMN LOADS
+ARRAY_LOADS = ROOT / "tests" / "cases" / "model_array_loads.spice"
+
+
+def test_column_loads_of_a_known_array():
+    loads = bench.column_loads(ARRAY_LOADS)
+    assert loads == pytest.approx({"bl": 5e-15, "blb": 4e-15, "rbl": 3e-15}, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, last, largest", [("9e-15", "1e-15", 11e-15), ("1e-15", "9e-15", 11e-15)])
+def test_column_loads_take_the_largest_line_in_either_order(tmp_path, first, last, largest):
+    text = ARRAY_LOADS.read_text().replace(".ends botkeep_array",
+                                           f"Cfirst rbl0 vss {first}\nClast rbl15 vss {last}\n.ends botkeep_array")
+    (tmp_path / "array.spice").write_text(text)
+    assert bench.column_loads(tmp_path / "array.spice")["rbl"] == pytest.approx(largest, rel=1e-9)
+
+
+def test_column_loads_of_a_schematic_array_are_none(tmp_path):
+    text = re.sub(r"^C\d+ .*\n", "", ARRAY_LOADS.read_text(), flags=re.MULTILINE)
+    (tmp_path / "array.spice").write_text(text)
+    assert bench.column_loads(tmp_path / "array.spice") == {"bl": 0.0, "blb": 0.0, "rbl": 0.0}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("C61 rbl9 vss 2e-15\n", "", "no capacitance on rbl9"),
+    ("C61 rbl9 vss 2e-15", "C61 rbl9 vss 2f-15", "is not a number"),
+    (".ends botkeep_array", "", "has no .ends"),
+    (".subckt botkeep_array", ".subckt botkeep_other", "no subcircuit botkeep_array"),
+])
+def test_column_loads_refuse_a_broken_array(tmp_path, old, new, message):
+    text = ARRAY_LOADS.read_text()
+    assert old in text
+    (tmp_path / "array.spice").write_text(text.replace(old, new))
+    with pytest.raises(wire_loads.LoadError, match=message):
+        bench.column_loads(tmp_path / "array.spice")
+
+
+def test_column_deck_carries_its_loads(tmp_path):
+    deck = every_deck(tmp_path)["column"]
+    assert re.findall(r"^cwire_(\w+) (\w+) 0 (\S+)$", deck, re.MULTILINE) == [
+        ("bl", "bl", "2.2e-14"), ("blb", "blb", "2.1e-14"), ("rbl", "rbl", "1.8e-14")]
 
 
 # COMMAND
