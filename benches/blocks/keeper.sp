@@ -26,10 +26,12 @@ xdrive_rwl source_rwl rwl vbench 0 bench_driver
 xdrive_low source_low low vbench 0 bench_driver
 
 * COLUMN HOLD
+* crbl is the wire of an rbl of the extracted array, 18.056 fF on each of its 16 lines
+* (python3 -m botkeep.wire_loads build/extracted/botkeep_array.spice --rows 16 --columns 16 --nodes "" --lines)
 xcolumn_hold pchb pch low low bl_hold blb_hold rbl_hold vdd vdd 0 botkeep_column
 xsense_hold rbl_hold rclk pch low vdd q_hold vdd 0 botkeep_sense
 xload_hold q_hold vbench 0 bench_load
-crbl_hold rbl_hold 0 15.888f
+crbl_hold rbl_hold 0 18.056f
 xcell_hold_0 low rwl bl_hold blb_hold rbl_hold hold_q0 hold_qb0 vdd vdd 0 botkeep_bitcell
 xcell_hold_1 low low bl_hold blb_hold rbl_hold hold_q1 hold_qb1 vdd vdd 0 botkeep_bitcell
 xcell_hold_2 low low bl_hold blb_hold rbl_hold hold_q2 hold_qb2 vdd vdd 0 botkeep_bitcell
@@ -58,7 +60,7 @@ xcell_hold_15 low low bl_hold blb_hold rbl_hold hold_q15 hold_qb15 vdd vdd 0 bot
 xcolumn_read pchb pch low low bl_read blb_read rbl_read vdd vdd 0 botkeep_column
 xsense_read rbl_read rclk pch low vdd q_read vdd 0 botkeep_sense
 xload_read q_read vbench 0 bench_load
-crbl_read rbl_read 0 15.888f
+crbl_read rbl_read 0 18.056f
 xcell_read_0 low rwl bl_read blb_read rbl_read read_q0 read_qb0 vdd vdd 0 botkeep_bitcell
 xcell_read_1 low low bl_read blb_read rbl_read read_q1 read_qb1 vdd vdd 0 botkeep_bitcell
 xcell_read_2 low low bl_read blb_read rbl_read read_q2 read_qb2 vdd vdd 0 botkeep_bitcell
