@@ -238,7 +238,7 @@ def column_loads(netlist):
     """The largest wire capacitance in F of a bl, blb and rbl of the array in netlist, coupling included.
 
     A schematic array holds no capacitor, as the macro that the model is compared with, and loads
-    the column with none; an array with wiring must have it on every bitline.
+    the column with none; an array with wiring must have it on every line.
     """
     totals = wire_loads.subcircuit_capacitance(netlist, "botkeep_array")
     if not totals:
