@@ -45,3 +45,10 @@ The same circuits and benches took 158.9 and 171.1 core-minutes in fresh-clone r
 The fresh-clone run of d18a70b, with the cells' rail, the rbl keeper and the new sleep, wake and hold rows, took 130.8 core-minutes and 24 minutes on 8 cores (macro configuration 127.9, tile 1.5, tests 1.4). The largest shares were sleep_hold 30.0 (12 runs of 400 us asleep), pattern 15.1, qcrit 12.2 with 0.9 for its fault, retention 12.2 and hold_one 9.3 (five 200 us high phases). The table printed it against the aim and CI passed.
 
 The final fresh-clone run, of 7cb6674, ran the tile hold under mismatch at the five corners (180 runs in all, 4.8 core-minutes) and took 145.4 core-minutes and 26 minutes on 8 cores (macro configuration 142.3, tile 1.6, tests 1.4), with every figure the same as on d18a70b.
+
+## The extracted array
+The macro's benches now take the extracted array with its ring of 68 dummy cells (note "The macro's benches on the extracted array"). We have no CI run of it yet. From single runs at each bench's hardest corner on a loaded machine, scaled to CI's run counts and to the shares of the CI run of d18a70b (sleep_hold, pattern, retention and hold_one), the whole-macro runs grow from about 96 to about 162 core-minutes, so CI would take about 210 core-minutes before the array's own DRC, LVS and extraction.
+- The ring adds 544 transistors, about a quarter of a whole-macro run's time (read at ss 61.4 s before it, 76.9 s with it on the schematic array).
+- The extraction's 13,877 capacitors add 8 to 78% more by bench (read at ss 118 to 141 s). The largest shares of the rise are pattern (about 15 core-minutes over its five corners), sleep_hold (14), hold_one (7), read (7), retention (5), write (5), model (5) and march (4).
+- One capacitor to vss for each net of the extraction keeps every femtofarad and ran the read at ss in 81.5 s, 1.1% faster than the extraction (140.45 against 142.02 ns). signoff signs off on a netlist of the project's own with `extracted = "path"` if it matches the schematic and holds at least half of Magic's capacitance. This is not adopted.
+

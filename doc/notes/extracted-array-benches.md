@@ -32,7 +32,10 @@ Each figure is one `signoff sim signoff/botkeep.toml BENCH --corner CORNER -j 1`
 | sleep_hold_function | sleep_hold.bit_errors | ff, 0.6 V | 0 | 0 | 0 |
 | model_agreement | model.read_error_pct | tt | 1.20 | 2.53 | at most 15 |
 | model_agreement | model.read_error_pct | ss | 1.07 (column on the schematic array) | 2.79 | at most 15 |
-| slice_read_access | slice_read.t_access_ns, mean plus 3 sigma of 30 | ss | 186.8 (tile's loads, CI run of 7cb6674) | 193.45 (extracted array's loads) | at most 200 |
+| slice_read_access | slice_read.t_access_ns, mean plus 3 sigma of 30 | ss | 186.8 (tile's loads, CI run of 7cb6674) | 193.45 (extracted array's loads, 2a460a8) | at most 200 |
+| slice_write_time | slice_write.t_write_ns, mean plus 3 sigma of 30 | fs | 157.9 (tile's loads, CI run of 7cb6674) | 158.97 (extracted array's loads, 2a460a8) | at most 200 |
+
+The slice's 30 samples at ss for read and at fs for write read back every bit. Its other two corners were not run. The 30 read runs took 292 s of CPU and the 30 write runs 246 s.
 
 Other figures of the same runs, schematic array then extracted array:
 - read at ss: second_read_crossings 0 and 16. Every q rises past half of vdd in the second read of a word of zeros, as the crossings and the datasheet already note at ss and 0.6 V, and falls back before it is sampled. The samples print 15.
