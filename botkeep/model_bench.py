@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from botkeep.qcrit import SPICEINIT, QcritError, corner_vdd
-from botkeep import run_cost
+from botkeep import run_cost, wire_loads
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -30,11 +30,14 @@ HOLD = benches.HOLD
 EDGE = benches.EDGE
 MAX_STEP = benches.MAX_STEP
 LEAD = benches.LEAD
-# WIRE LOADS
-# a wordline crosses every column and a bitline every row, as in the array
-WIRE_FF = {line: cells * netlists.WIRE_FF_PER_CELL[line]
-           for line, cells in (("wwl", netlists.COLUMNS), ("rwl", netlists.COLUMNS),
-                               ("bl", netlists.ROWS), ("blb", netlists.ROWS), ("rbl", netlists.ROWS))}
+# ARRAY
+# The control and decoder drive the array that the macro's benches take, extracted or as a
+# schematic, so its cells and its wiring load their lines. The column run loads its 16 cells with
+# the wire of the array's most loaded line of each kind, read from the same netlist. With the whole
+# extracted array in its place, the column run at tt had not reached 1 us after 10 minutes of CPU.
+ARRAY_PORTS = ([f"wwl{row}" for row in range(WORDS)] + [f"rwl{row}" for row in range(WORDS)]
+               + [f"bl{bit}" for bit in range(BITS)] + [f"blb{bit}" for bit in range(BITS)]
+               + [f"rbl{bit}" for bit in range(BITS)] + ["asleep", "vdd", "vss"])
 
 # WAKE-UP
 # The model holds the first access after sleep to the wake bench's stated figure.
@@ -231,14 +234,33 @@ def saved(vectors):
     return ".save " + " ".join(vectors) + "\n"
 
 
-def wire_loads(rows=None, columns=None):
+def column_loads(netlist):
+    """The largest wire capacitance in F of a bl, blb and rbl of the array in netlist, coupling included.
+
+    A schematic array holds no capacitor, as the macro that the model is compared with, and loads
+    the column with none; an array with wiring must have it on every line.
+    """
+    totals = wire_loads.subcircuit_capacitance(netlist, "botkeep_array")
+    if not totals:
+        return {line: 0.0 for line in wire_loads.BITLINES}
+    lines = wire_loads.line_totals(totals, rows=WORDS, columns=BITS)
+    return {line: max(farads for net, farads in lines.items() if re.fullmatch(rf"{line}\d+", net))
+            for line in wire_loads.BITLINES}
+
+
+def array(nets):
+    """The array instance, with its ports on the given nets."""
+    return "xarray " + " ".join(nets.get(port, port) for port in ARRAY_PORTS) + " botkeep_array\n"
+
+
+def array_state(words):
+    """.ic lines for every cell of the array at the given word of each row, its dummies and its rail."""
     lines = []
-    for row in (rows or []):
-        lines.append(f"cwire_wwl{row} wwl{row} 0 {WIRE_FF['wwl']:.3f}f\n")
-        lines.append(f"cwire_rwl{row} rwl{row} 0 {WIRE_FF['rwl']:.3f}f\n")
-    for column in (columns or []):
-        for line in ("bl", "blb", "rbl"):
-            lines.append(f"cwire_{line}{column} {line}{column} 0 {WIRE_FF[line]:.3f}f\n")
+    for row, word in enumerate(words):
+        lines.append(benches.written(word, lambda bit, row=row: f"v(xarray.q_{row}_{bit})",
+                                     lambda bit, row=row: f"v(xarray.qb_{row}_{bit})"))
+    lines.append(benches.dummy_conditions(array="xarray"))
+    lines.append(".ic v(xarray.vcell)={vdd}\n")
     return "".join(lines)
 
 
@@ -296,7 +318,7 @@ FRONT_EDGES = (START, START + PERIOD, START + 2 * PERIOD)   # read, write, read 
 
 
 def front_deck(header, netlist, divisor):
-    """Control and decoder driving one row of cells, 16 columns and 16 sense blocks."""
+    """Control and decoder driving the array, 16 columns and 16 sense blocks."""
     read_edge, write_edge, timed_edge = FRONT_EDGES
     clock = pulses(FRONT_EDGES, -EDGE / 2, HIGH - EDGE / 2)
     write_enable = steps([(read_edge + HOLD, 1), (write_edge + HOLD, 0)])
@@ -310,16 +332,15 @@ def front_deck(header, netlist, divisor):
              + " ".join(f"wwl{row}" for row in range(WORDS)) + " "
              + " ".join(f"rwl{row}" for row in range(WORDS)) + " vdd 0 botkeep_decoder\n",
              "\n* LOADS\n",
-             "* row 0 of cells, every column and sense block, and the array's wire loads\n"]
+             "* the array, every column and sense block\n",
+             array({"vss": "0"})]
     for bit in range(BITS):
-        lines.append(f"xcell{bit} wwl0 rwl0 bl{bit} blb{bit} rbl{bit} q_{bit} qb_{bit} vdd vdd 0 botkeep_bitcell\n")
         lines.append(f"xcolumn{bit} pchb pch wclk low bl{bit} blb{bit} rbl{bit} vact vdd 0 botkeep_column\n")
         lines.append(f"xsense{bit} rbl{bit} rclk pch asleep vact q{bit} vdd 0 botkeep_sense\n")
         lines.append(f"xload{bit} q{bit} vbench 0 bench_load\n")
-    lines.append(wire_loads(range(WORDS), range(BITS)))
     lines.append("\n* STATE\n* vact starts charged and row 0 holds ones; the write stores zeros\n")
     lines.append(".ic v(vact)={vdd} v(xctrl.ce_node)={vdd} " + awake("xctrl.") + "\n")
-    lines.append(".ic " + " ".join(f"v(q_{bit})={{vdd}} v(qb_{bit})=0" for bit in range(BITS)) + "\n")
+    lines.append(array_state([0xFFFF] + benches.INITIAL[1:]))
     lines.append(saved(FRONT_VECTORS))
     lines.append(transient(stop, divisor))
     lines.append("".join([
@@ -416,8 +437,9 @@ def replay(name, samples, column, edges, high_time):
     return f"vreplay_{name} {name} 0 pwl({text})\n"
 
 
-def column_deck(header, netlist, front, samples, trip, test_current_na, divisor):
-    """One column of 16 cells with its column block, sense block and bench load.
+def column_deck(header, netlist, front, samples, trip, test_current_na, divisor, loads):
+    """One column of 16 cells with its column block, sense block, bench load and the array's bitline
+    wire, loads in F by line.
 
     rwl and rclk repeat the edges that the control and decoder gave in their own read, and vact
     holds the level that it had there.
@@ -455,7 +477,8 @@ def column_deck(header, netlist, front, samples, trip, test_current_na, divisor)
     for row in range(WORDS):
         wordlines = (f"wwl{row}" if row == 0 else "0", f"rwl{row}" if row < 2 else "0")
         lines.append(f"xcell{row} {wordlines[0]} {wordlines[1]} bl blb rbl q_{row} qb_{row} vdd vdd 0 botkeep_bitcell\n")
-    lines.append(wire_loads(columns=[""]))
+    lines.append("* the wire of the array's most loaded bitlines\n")
+    lines += [f"cwire_{line} {line} 0 {farads!r}\n" for line, farads in loads.items()]
     lines += ["xsense rbl rclk pch asleep vact q vdd 0 botkeep_sense\n", "xload q vbench 0 bench_load\n",
               "\n* STATE\n* row 0 holds a zero, row 1 a one, the others alternate; q starts low\n"]
     states = []
@@ -508,7 +531,10 @@ STANDBY_STOP = 100_000.0
 
 
 def standby_deck(header, netlist):
-    """The periphery in sleep by its pin, vact drained, clk parked low and then high."""
+    """The periphery in sleep by its pin, vact drained, clk parked low and then high.
+
+    Its lines carry no array, whose capacitance draws nothing once the windows have settled.
+    """
     clock = steps([(STANDBY_STOP / 2, 1)])
     lines = [heading("Botkeep model: standby leakage", header, netlist), "\n* INPUTS\n",
              driven("clk", clock), driven("sleep", [(0.0, 1)]), driven("low", [(0.0, 0)]),
@@ -522,7 +548,6 @@ def standby_deck(header, netlist):
         lines.append(f"xcolumn{bit} pchb pch wclk low bl{bit} blb{bit} rbl{bit} vact vdd_periphery 0 botkeep_column\n")
         lines.append(f"xsense{bit} rbl{bit} rclk pch asleep vact q{bit} vdd_periphery 0 botkeep_sense\n")
         lines.append(f"xload{bit} q{bit} vbench 0 bench_load\n")
-    lines.append(wire_loads(range(WORDS), range(BITS)))
     lines += ["\n* STATE\n* sleep: vact drained and asleep high, q held alternately\n",
               ".ic v(vact)=0 v(xctrl.ce_node)=0 v(asleep)={vdd} v(xctrl.asleep_bar)=0 v(xctrl.sleep_node)={vdd}"
               " v(xctrl.sleep_node_bar)=0\n",
@@ -583,8 +608,7 @@ def macro_timeline():
 def macro_deck(header, netlist, divisor):
     edges, clock, addresses = macro_timeline()
     stop = edges[-1] + HIGH
-    lines = [heading("Botkeep model: whole-macro read", header, netlist,
-                     (ROOT / "spice" / "botkeep_array.sp", ROOT / "spice" / "botkeep.sp")),
+    lines = [heading("Botkeep model: whole-macro read", header, netlist, (ROOT / "spice" / "botkeep.sp",)),
              "\n* INPUTS\n", driven("clk", clock), driven("ce", [(0.0, 1)]), driven("low", [(0.0, 0)])]
     for bit in range(4):
         lines.append(driven(f"a{bit}", addresses[bit]))
@@ -596,6 +620,7 @@ def macro_deck(header, netlist, divisor):
     lines.append(".ic v(xmacro.vact)={vdd} v(xmacro.xctrl.ce_node)={vdd} " + awake("xmacro.xctrl.", "xmacro.")
                  + "\n")
     lines.append(f".ic {benches.CELL_RAIL}={{vdd}}\n")
+    lines.append(benches.dummy_conditions())
     for row in range(WORDS):
         word = {ZERO_WORD: 0x0000, ONE_WORD: 0xFFFF}.get(row, benches.INITIAL[row])
         lines.append(benches.written(word, lambda bit, row=row: benches.cell_node(row, bit),
@@ -715,9 +740,10 @@ def compare(arguments):
         if not 0 < trip < vdd:
             raise BenchError(f"sense trip {trip} V lies outside the rail")
         test_current = min(current for voltage, current in stack if voltage >= trip)
+        loads = column_loads(netlist)
         column = ngspice_figures(
-            run_ngspice(column_deck(header, netlist, front, samples, trip, test_current, divisor), "column",
-                        directory),
+            run_ngspice(column_deck(header, netlist, front, samples, trip, test_current, divisor, loads),
+                        "column", directory),
             COLUMN_FIGURES)
         periphery = ngspice_figures(run_ngspice(standby_deck(header, netlist), "standby", directory),
                                     ["periphery_pa_per_bit"])["periphery_pa_per_bit"]
@@ -740,7 +766,7 @@ def compare(arguments):
         transistors = ngspice_figures(run_ngspice(macro_deck(header, netlist, divisor), "macro", directory),
                                       ["t_access_ns"])["t_access_ns"]
         error = error_percent(model, transistors)
-    except (BenchError, QcritError, OSError, ValueError) as error_text:
+    except (BenchError, QcritError, OSError, ValueError, wire_loads.LoadError) as error_text:
         print(f"model_bench: {error_text}", file=sys.stderr)
         return 1
     print(f"t_access_model_ns = {model:.3f}")
@@ -749,6 +775,8 @@ def compare(arguments):
     print(f"t_rbl_model_ns = {figures['t_rbl_model_ns']:.3f}")
     print(f"t_rbl_column_ns = {column['t_rbl_transistors_ns']:.3f}")
     print(f"c_rbl_ff = {column['c_read_bitline_ff']:.3f}")
+    for line, farads in loads.items():
+        print(f"c_wire_{line}_ff = {farads * 1e15:.3f}")
     print(f"v_sense_trip_v = {trip:.4f}")
     print(f"t_write_model_ns = {figures['t_write_model_ns']:.3f}")
     print(f"standby_pa_per_bit_model = {figures['standby_current_a'] / (WORDS * BITS) * 1e12:.2f}")
