@@ -37,6 +37,8 @@ Each figure is one `signoff sim signoff/botkeep.toml BENCH --corner CORNER -j 1`
 
 The slice's 30 samples at ss for read and at fs for write read back every bit. Its other two corners were not run. The 30 read runs took 292 s of CPU and the 30 write runs 246 s.
 
+The planted fault read_stack_standard_threshold, rebuilt into the layout of the array by `make layout` in its copy, read 458.6 ns at ss on the extracted array and fails read_access (`signoff run signoff/botkeep.toml --only faults -j 3` on 03e0d3b; we stopped the run once the faults' own runs were done, while its clean copy ran every row again).
+
 Other figures of the same runs, schematic array then extracted array:
 - read at ss: second_read_crossings 0 and 16. Every q rises past half of vdd in the second read of a word of zeros, as the crossings and the datasheet already note at ss and 0.6 V, and falls back before it is sampled. The samples print 15.
 - write at ss: t_restore_ns 540.7 and 648.3; in the samples 1005.7, 632.3 and 649.8 against 855.0, 917.3 and 832.9.
