@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := ss,0,0.6,0.6 ff,70,0.75,0 tt,25,0.65,0.65 fs,0,0.6,0.6 sf,70,0.6,0
 
-.PHONY: all netlists benches slice cell-leakage retention-benches retention-study check-generated test model-test signoff devices layout picture \
+.PHONY: all netlists benches slice cell-leakage retention-benches retention-study check-generated test model-test signoff devices layout extraction picture \
 	array-cost crossings qcrit-without-mim qcrit-drawn-without-mim qcrit-with-mim datasheet-runs plots clean
 
 all: netlists benches
@@ -70,6 +70,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout:
 	$(MAGIC) layout/botkeep_tile.tcl
 	$(MAGIC) layout/botkeep_array.tcl
+
+# The macro's benches take the array's extraction with its couplings under 0.1 fF grounded at
+# both nets, which keeps every net's load and cuts a whole-macro run's time by about a fifth.
+extraction:
+	signoff extract signoff/botkeep_array.toml botkeep_array
+	$(PYTHON) -m botkeep.reduce_extraction build/extracted/botkeep_array.spice build/extracted/botkeep_array_reduced.spice
 
 # The pictures in the layout notes, from the GDS that make layout wrote
 picture:

@@ -5,14 +5,6 @@ import pathlib
 
 ROWS, COLUMNS = 16, 16
 
-# WIRE LOADS
-# Wire capacitance that one drawn cell puts on each line, coupling included, from the tile's
-# extraction (signoff extract signoff/botkeep_tile.toml botkeep_tile, then
-# python3 -m botkeep.wire_loads build/extracted/botkeep_tile.spice): the largest of the tile's
-# lines of each kind, on the 6.7 x 4.9 um cell pitch.
-CELL_WIDTH_UM, CELL_HEIGHT_UM = 6.7, 4.9
-WIRE_FF_PER_CELL = {"wwl": 1.833, "rwl": 1.451, "bl": 1.292, "blb": 1.224, "rbl": 0.993}
-
 # CELL RAIL
 # One header and one follower for every 32 cells, as in the deep-retention study's slice, so the
 # array's rail falls in sleep to the level that the study measured.
