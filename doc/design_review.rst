@@ -282,8 +282,13 @@ says what was built.
    * - 35
      - Wire loads removed from the macro once the cell is drawn.
      - serious
-     - The array keeps its estimated wire loads; they are updated from the drawn cell's pitch.
-     - scripts/generate_netlists.py writes them into every array
+     - The array is drawn, and every macro bench takes its extraction (capacitance only, couplings
+       under 0.1 fF grounded at both nets). The estimated loads and their constants are gone from
+       the array's netlist. The slice and the model's column run take each line's load measured on
+       the extracted array.
+     - the macro's configuration lists the array with its layout and extraction; the array's own
+       configuration holds the drawn array's read bitline within 10% of the schematic with the
+       former estimate
    * - 36
      - Wake-up counted from the sleep pin. With a 2 us high phase, sleep falling just after a rising
        edge is latched only when clk falls, so the header turned on 100 ns before the first edge

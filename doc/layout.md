@@ -6,7 +6,7 @@ The 4 x 3 tile and the 16 x 16 array, each in its ring of dummy cells, are drawn
 
 ## Bit cell
 
-The cell is 6.7 um wide and 4.9 um tall (32.8 um2), the pitch that the array's wire loads and the floorplan assume. Its devices are the schematic cell's, each drawn by its generator without a guard ring and with its contacts on local interconnect only.
+The cell is 6.7 um wide and 4.9 um tall (32.8 um2), the pitch that the floorplan assumes. Its devices are the schematic cell's, each drawn by its generator without a guard ring and with its contacts on local interconnect only.
 
 | Device | Size (um) | Place |
 |---|---|---|

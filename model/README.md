@@ -90,12 +90,12 @@ One `name = value` a line, `#` for comments. Three tables give two numbers a lin
 
 `python3 -m botkeep.model_bench` is the command bench `model` in signoff/botkeep.toml. At each corner it runs six ngspice decks in its run folder, one after the other:
 
-- control and decoder: botkeep_ctrl and botkeep_decoder driving one row of 16 cells, 16 column blocks and 16 sense blocks with bench loads on q, with the array's wire loads on every line; a read, a write and a timed read;
+- control and decoder: botkeep_ctrl and botkeep_decoder driving one row of 16 cells, 16 column blocks and 16 sense blocks with bench loads on q, all driving the array that the macro's benches take (the extracted array under sign-off); a read, a write and a timed read;
 - read stack: one column of 16 cells with its column block and sense block, swept against rbl and against rwl;
-- column: the same column with the sampled rwl, rclk and wwl edges and vact at its read level; a test current on rbl, a read of a one, a read of a zero and a write;
+- column: the same column, its bl, blb and rbl loaded with the wire of the array's most loaded line of each kind from the array's netlist (none on a schematic array), with the sampled rwl, rclk and wwl edges and vact at its read level; a test current on rbl, a read of a one, a read of a zero and a write;
 - standby: the periphery in sleep by its pin (sleep high, vact drained), clk parked low for 50 us and then high for 50 us;
 - cells on their rail: one header, one follower and their 32 cells, half holding one, from the operating point in sleep (the settled rail), on a supply of their own, averaged over the second microsecond;
-- whole macro: spice/botkeep.sp with spice/botkeep_array.sp and benches/bench_io.sp from a written state (.ic on every cell and output keeper, uic), reads of word 3 (zeros), word 12 (ones) and word 3 again, with a 5 ns maximum step divided by max_step_divisor.
+- whole macro: spice/botkeep.sp with the same array and benches/bench_io.sp from a written state (.ic on every cell and output keeper, uic), reads of word 3 (zeros), word 12 (ones) and word 3 again, with a 5 ns maximum step divided by max_step_divisor.
 
 Each deck saves only the vectors that its measures read (.save), since ngspice averages a vector that was not saved as zero without an error. It then writes botkeep_params.txt, runs model/botkeep_read_tb.sv in Icarus on the same reads after writing the two words, and takes the model's access time from the last change of q after each timed edge in that run. It prints `read_error_pct`, the absolute difference as a percent of the transistors' access time, and exits with 1 on any failed simulation or garbled line.
 
