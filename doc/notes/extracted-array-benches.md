@@ -84,3 +84,15 @@ Throwaway copies of the extraction, each run as the array of the read bench at s
 | schematic array, no wiring | 0 | 113.80 | 76.9 |
 
 The write bench at ss on the copy with one capacitor a net gave 112.43 ns (113.19 as extracted) in 61.0 s. The time follows the number of capacitors, not the load they carry: one capacitor a net keeps all the wiring and runs as fast as the schematic, and reads 1.1% faster than the extraction because it loses the coupling.
+
+## The reduced extraction
+We adopted a reduction of the extraction for the macro's benches. `make extraction` runs `signoff extract signoff/botkeep_array.toml botkeep_array` and `python3 -m botkeep.reduce_extraction`, which grounds every coupling under 0.1 fF at both of its nets, counts a capacitor to vdd or vss as a load on its other net, and merges capacitors between the same two nets. Every net keeps its whole load, and only the small couplings lose their Miller effect. The macro's configuration names the result with `extracted`, and signoff matches it to the schematic.
+
+| Netlist of the array | Capacitors | read t_access_ns at ss | CPU of the run (s) |
+|---|---|---|---|
+| Magic's extraction | 13,877 | 142.02 | 116.5 |
+| reduced, couplings under 0.1 fF grounded | 4,141 | 140.97 | 91.8 |
+
+Both runs are the read bench's deck at ss from the same folder, run side by side with ngspice on one core each. The reduced netlist holds 6,103.8 fF on the array's signal nets, as the extraction does. `make array-cost` then ran the read bench at ss with its three mismatch samples on the schematic array (314.2 s of CPU in all) and on the reduced extraction (375.1 s), 19.4% more, with the largest run at 1767 and 1768 MB. The samples read 175.34, 167.18 and 157.29 ns, against 176.99, 168.74 and 158.15 ns on Magic's extraction.
+
+The array's own configuration keeps Magic's extraction for its DRC, LVS, extraction and its read-bitline rows.
