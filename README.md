@@ -83,6 +83,7 @@ On a fresh machine, `bash .ci/run` installs what the project needs, rebuilds the
 | `make signoff` | runs `signoff run` on each configuration in signoff/ |
 | `make devices` | prints the drain current a um of every device flavour and length used, at each corner |
 | `make layout` | draws the tile and the 16 x 16 array in Magic, checks each with Magic's full rules and writes build/layout/botkeep_tile.gds and build/layout/botkeep_array.gds |
+| `make extraction` | extracts the array through `signoff extract` and writes build/extracted/botkeep_array_reduced.spice, its couplings under 0.1 fF grounded at both nets, which the macro's benches take |
 | `make picture` | renders doc/tile.png and doc/array.png from those GDS files with KLayout |
 | `make check-generated` | regenerates the array, tile, slice and benches and fails if they differ from the committed ones |
 | `make slice` | types out the one-column slice from the macro and the array |
