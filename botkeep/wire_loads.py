@@ -11,6 +11,20 @@ class LoadError(Exception):
     pass
 
 
+def add_capacitor(totals, words, path, number, raw):
+    """Adds a capacitor line's value to both of its nets; a coupling capacitor loads both."""
+    if len(words) != 4:
+        raise LoadError(f"{path}:{number}: capacitor line is not NAME NET NET VALUE: {raw}")
+    try:
+        farads = float(words[3])
+    except ValueError:
+        raise LoadError(f"{path}:{number}: capacitance {words[3]} is not a number") from None
+    if not 0 <= farads < 1e-9:
+        raise LoadError(f"{path}:{number}: capacitance {farads} F is out of range")
+    for net in words[1:3]:
+        totals[net] = totals.get(net, 0.0) + farads
+
+
 def net_capacitance(path):
     path = Path(path)
     if not path.is_file():
@@ -18,19 +32,8 @@ def net_capacitance(path):
     totals = {}
     for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
         words = raw.split()
-        if not words or words[0][0] not in "cC":
-            continue
-        if len(words) != 4:
-            raise LoadError(f"{path}:{number}: capacitor line is not NAME NET NET VALUE: {raw}")
-        try:
-            farads = float(words[3])
-        except ValueError:
-            raise LoadError(f"{path}:{number}: capacitance {words[3]} is not a number") from None
-        if not 0 <= farads < 1e-9:
-            raise LoadError(f"{path}:{number}: capacitance {farads} F is out of range")
-        # A coupling capacitor loads both of its nets.
-        for net in words[1:3]:
-            totals[net] = totals.get(net, 0.0) + farads
+        if words and words[0][0] in "cC":
+            add_capacitor(totals, words, path, number, raw)
     if not totals:
         raise LoadError(f"netlist {path} holds no capacitor")
     return totals
@@ -50,16 +53,7 @@ def subcircuit_capacitance(path, name):
         elif inside and words[:1] and words[0].lower() == ".ends":
             inside = False
         elif inside and words and words[0][0] in "cC":
-            if len(words) != 4:
-                raise LoadError(f"{path}:{number}: capacitor line is not NAME NET NET VALUE: {raw}")
-            try:
-                farads = float(words[3])
-            except ValueError:
-                raise LoadError(f"{path}:{number}: capacitance {words[3]} is not a number") from None
-            if not 0 <= farads < 1e-9:
-                raise LoadError(f"{path}:{number}: capacitance {farads} F is out of range")
-            for net in words[1:3]:
-                totals[net] = totals.get(net, 0.0) + farads
+            add_capacitor(totals, words, path, number, raw)
     if not found:
         raise LoadError(f"netlist {path} holds no subcircuit {name}")
     if inside:
