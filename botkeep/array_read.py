@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -276,18 +275,7 @@ def read_array(name, header, netlists, vdd, trip, divisor, directory, loads=""):
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m botkeep.array_read",
                                      description="Read bitline time of the array's farthest row, drawn and schematic")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--max-step-divisor", type=float,
-                        default=float(os.environ.get("SIGNOFF_MAX_STEP_DIVISOR", "1")))
-    arguments = parser.parse_args(argv)
-    for name in ("netlist", "header", "dir"):
-        if not getattr(arguments, name):
-            parser.error(f"--{name} is not given and its SIGNOFF_ variable is not set")
-    if arguments.max_step_divisor <= 0:
-        parser.error("--max-step-divisor must be positive")
-    return arguments
+    return bench.signoff_arguments(parser, argv)
 
 
 def main(argv=None):

@@ -695,13 +695,11 @@ def run_model(parameters, directory):
 
 
 # COMMAND
-def parse_arguments(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m botkeep.model_bench",
-                                     description="Model read access against the whole macro on transistors")
+def signoff_arguments(parser, argv):
+    """The run folder, header, netlist and step divisor of a command bench, from signoff's variables."""
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
     parser.add_argument("--max-step-divisor", type=float,
                         default=float(os.environ.get("SIGNOFF_MAX_STEP_DIVISOR", "1")))
     arguments = parser.parse_args(argv)
@@ -711,6 +709,13 @@ def parse_arguments(argv):
     if arguments.max_step_divisor <= 0:
         parser.error("--max-step-divisor must be positive")
     return arguments
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m botkeep.model_bench",
+                                     description="Model read access against the whole macro on transistors")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    return signoff_arguments(parser, argv)
 
 
 def main(argv=None):
