@@ -48,23 +48,9 @@ proc wiring {} {
     set follower [expr {$header + 2.6}]
     set right [expr {$follower + 2.7}]
 
-    # wordlines to the left edge
-    for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$row * $height}]
-        rect m1 $left [expr {$y + 0.43}] $core_right [expr {$y + 0.57}]
-        rect m1 $left [expr {$y + 0.95}] $core_right [expr {$y + 1.09}]
-        tag wwl$row m1 [expr {$left + 0.3}] [expr {$y + 0.5}] 1
-        tag rwl$row m1 [expr {$left + 0.3}] [expr {$y + 1.02}] 1
-    }
-
-    # bitlines to the bottom edge
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$column * $width}]
-        foreach {line offset} {bl -3.01 rbl 0.48 blb 3.01} {
-            rect m2 [expr {$x + $offset - 0.07}] $bottom [expr {$x + $offset + 0.07}] [expr {$rows * $height}]
-            tag $line$column m2 [expr {$x + $offset}] [expr {$bottom + 0.2}] 1
-        }
-    }
+    # wordlines to the left edge, bitlines to the bottom edge
+    wordlines $left $core_right [expr {$left + 0.3}]
+    bitlines $bottom [expr {$bottom + 0.2}]
 
     # straps, their stacks in every column, and the spines on both sides
     # Row -2 holds only the bottom row's vss strap, the top row only vcell and vdd.

@@ -213,6 +213,32 @@ proc rail_via {x bottom top} {
     cut via1 $x [expr {($bottom + $top) / 2}] 0.26
 }
 
+# Wordlines of every row on metal1 from left to right, their pins at x = pin
+# Lines are at minimum width between the cells' pads, which keeps them apart and cuts their
+# coupling to each other and to the rails.
+proc wordlines {left right pin} {
+    global rows height
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$row * $height}]
+        rect m1 $left [expr {$y + 0.43}] $right [expr {$y + 0.57}]
+        rect m1 $left [expr {$y + 0.95}] $right [expr {$y + 1.09}]
+        tag wwl$row m1 $pin [expr {$y + 0.5}] 1
+        tag rwl$row m1 $pin [expr {$y + 1.02}] 1
+    }
+}
+
+# bl, rbl and blb of every column on metal2 from bottom to the top of the core, pins at y = pin
+proc bitlines {bottom pin} {
+    global rows columns width height
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $width}]
+        foreach {line offset} {bl -3.01 rbl 0.48 blb 3.01} {
+            rect m2 [expr {$x + $offset - 0.07}] $bottom [expr {$x + $offset + 0.07}] [expr {$rows * $height}]
+            tag $line$column m2 [expr {$x + $offset}] $pin 1
+        }
+    }
+}
+
 # Storage node names on the cross-coupling wires of the cell at x y
 proc nodes {x y q qb port} {
     rect m1 [expr {$x - 2.4}] [expr {$y + 2.375}] [expr {$x - 2.0}] [expr {$y + 2.64}]

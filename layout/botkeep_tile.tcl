@@ -13,25 +13,9 @@ proc wiring {} {
     set core_left [expr {-$width / 2}]
     set core_right [expr {($columns - 0.5) * $width}]
 
-    # wordlines across the core
-    # Lines are at minimum width between the cells' pads, which keeps them apart and cuts
-    # their coupling to each other and to the rails.
-    for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$row * $height}]
-        rect m1 $core_left [expr {$y + 0.43}] $core_right [expr {$y + 0.57}]
-        rect m1 $core_left [expr {$y + 0.95}] $core_right [expr {$y + 1.09}]
-        tag wwl$row m1 [expr {$core_left + 1}] [expr {$y + 0.5}] 1
-        tag rwl$row m1 [expr {$core_left + 1}] [expr {$y + 1.02}] 1
-    }
-
-    # bitlines down the core
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$column * $width}]
-        foreach {line offset} {bl -3.01 rbl 0.48 blb 3.01} {
-            rect m2 [expr {$x + $offset - 0.07}] 0 [expr {$x + $offset + 0.07}] [expr {$rows * $height}]
-            tag $line$column m2 [expr {$x + $offset}] [expr {$height / 2}] 1
-        }
-    }
+    # wordlines across the core, bitlines up it
+    wordlines $core_left $core_right [expr {$core_left + 1}]
+    bitlines 0 [expr {$height / 2}]
 
     # supply straps in the dummy columns join every row's rails
     foreach column [list -1 $columns] {
