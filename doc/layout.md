@@ -105,13 +105,13 @@ The spread under mismatch runs on the extracted tile too: in the CI run of d18a7
 
 ## Effect on the macro
 
-The macro's benches keep the schematic cell with the extracted loads. The first column is the first build's control and sense blocks with the estimated loads, the second the same blocks with the extracted loads, both from `signoff sim signoff/botkeep.toml BENCH --corner X --samples 0` on the schematic macro. The third is the control and sense blocks of this build (doc/notes/vact-sag.md, doc/notes/sense-path.md) with the extracted loads, every cell written, at a 5 ns maximum step, from the time-step study (doc/notes/time-step.md).
+Until the array was drawn, the macro's benches took the schematic cell with the tile's share of each line as a wire load. They now take the extracted array (section Array), with couplings under 0.1 fF grounded at both nets (note "The macro's benches on the extracted array"). The first build's figures below show what wiring did before: the first column is its control and sense blocks with the estimated loads, the second the same blocks with the tile's extracted loads, both from `signoff sim signoff/botkeep.toml BENCH --corner X --samples 0` on the schematic macro.
 
-| Bench | Limit | First build, estimate | First build, extracted | This build, extracted |
-|---|---|---|---|---|
-| read, t_access_ns at ss | at most 200 ns | 172.3 | 194.4 | 134.6 |
-| write, t_write_ns at ss and fs | at most 200 ns | 150.2 and 150.8 | 163.9 and 158.2 | 104.2 and 118.3 |
-| power, power_uw at tt | at most 1 uW | 0.992 | 1.053, missed | 0.813 |
+| Bench | Limit | First build, estimate | First build, extracted loads |
+|---|---|---|---|
+| read, t_access_ns at ss | at most 200 ns | 172.3 | 194.4 |
+| write, t_write_ns at ss and fs | at most 200 ns | 150.2 and 150.8 | 163.9 and 158.2 |
+| power, power_uw at tt | at most 1 uW | 0.992 | 1.053, missed |
 
 The first build's power figures also carry the crowbar current of unwritten cells (design review, row 14).
 
