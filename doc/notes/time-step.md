@@ -42,3 +42,17 @@ The wake bench runs at the long 50 ns maximum step, because its row figures are 
 | t_access_ns, first read after the wake-up | 127.57 | 129.65 | 1.6% |
 
 The first read's access time moves by more than 1% at the long step. No row holds it, and the read bench's own figure at its 5 ns step is the one the datasheet states. The pattern, hold_one, retention and standby benches were not rerun at a finer step; their figures are bit counts and leakage.
+
+## Sleep and long high phases on the extracted array
+
+With the array extracted, the sleep benches cost about two thirds more CPU time, so we lengthened the steps of the benches whose figures are bit counts, rail levels and droop. sleep_hold and retention now take 1 us steps through their 400 us of sleep, and hold_one 200 ns through its 200 us high phase. We compared each at ff, 0.6 V, against the CI run of 9010a7a at the former steps (`signoff sim signoff/botkeep.toml sleep_hold --corner ff --at vdd=0.6 --at max_step_divisor=0.2`, and hold_one with `max_step_divisor=0.25`, extracted array).
+
+| Figure | Former step | Longer step | CPU of the run |
+|---|---|---|---|
+| sleep_hold vcell in sleep, first and last | 0.362743, 0.362562 V at 200 ns | 0.362742, 0.362562 V at 1 us | 224.3 s, then 163.8 s |
+| sleep_hold bit_errors | 0 | 0 | |
+| hold_one rbl_droop_mv | 0.3061 at 50 ns | 0.3032 at 200 ns | 177.5 s, then 76.8 s |
+| hold_one rbl_droop_last20_mv | 0.0011 | 0.0004 | |
+| hold_one bit_errors | 0 | 0 | |
+
+The retention bench takes the same step as sleep_hold and was not rerun apart.
