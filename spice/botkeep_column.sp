@@ -32,8 +32,10 @@ xkeep_blb blb bl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0
 
 * WRITE DRIVERS
 * lvt at 0.25 um gives twice the current of 0.15 um at a quarter of the leakage
-xdrive_bl   bl  wclk drive_bl_mid  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xselect_bl  drive_bl_mid  data_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrive_blb  blb wclk drive_blb_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xselect_blb drive_blb_mid data     vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 6 um, not 4: at fs under mismatch the weakest cell's crossing follows the bitline's fall, and
+* 4 um left one sample of the whole macro at 182 ns ("Write time under mismatch on the extracted array")
+xdrive_bl   bl  wclk drive_bl_mid  vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xselect_bl  drive_bl_mid  data_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrive_blb  blb wclk drive_blb_mid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xselect_blb drive_blb_mid data     vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends botkeep_column
