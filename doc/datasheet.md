@@ -187,7 +187,7 @@ The tile's layout is shown in "Tile layout".
 
 ## Guaranteed critical charge
 
-We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps strike at 0.6 V, on the extracted tile, awake and in sleep. These are own sign-off rows of the critical-charge bench: qcrit_guaranteed with the cells' rail on vdd, and qcrit_sleep with the pull-up sources at 0.389 V, the lowest level at which the rail settles in sleep (ff 70 C, 0.6 V, sleep_hold bench), while the n-wells and bitlines stay at 0.6 V.
+We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps strike at 0.6 V, on the extracted tile, awake and in sleep. These are own sign-off rows of the critical-charge bench: qcrit_guaranteed with the cells' rail on vdd, and qcrit_sleep with the pull-up sources at 0.389 V, the lowest level at which the rail settled in sleep before the array was drawn (ff 70 C, 0.6 V, sleep_hold bench), while the n-wells and bitlines stay at 0.6 V. With the drawn array's ring of dummy cells the rail settles lower, down to 0.352 V at fs 70 C (below).
 
 | Corner | Awake (fC) | In sleep, vcell 0.389 V (fC) |
 |---|---|---|
@@ -201,6 +201,7 @@ Run: `signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs --samples 0
 
 - Awake, the weakest corner holds 16.50 fC (sf), twice the guarantee. In sleep it holds 10.42 fC (ff), 2.4 fC above it. Every corner runs at the lowest rail, so at corners whose rail settles higher the figure understates their own.
 - At fs and 70 C the same bias gives 12.24 fC (run on 9540705).
+- With the drawn ring on the cells' rail, the lowest settled rail is 0.352 V (fs 70 C, 0.6 V, sleep_hold on the extracted array, CI run of 9010a7a). At 0.352 V the tile holds 9.29 to 10.09 fC at tt, ff, sf and fs (`signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs --at vdd=0.6 --at vcell=0.352 --samples 0` on 42392a6, extracted tile). At ss 0 C the search ended undecided, so we have no figure there and the guarantee in sleep stands only at 0.389 V until the ring is taken off the rail (pending, note "The dummy ring lowers the cells' rail in sleep").
 - The cell drawn without its MIM falls below 8 fC at all five corners (4.79 to 7.12 fC), so the row fails for a cell whose capacitor is missing, which the specification's 2.0 fC row cannot see. The sign-off plants this as a fault and checks that the row fails.
 - With only the MIM device removed from the extraction and its plates' wiring kept, ff and fs still hold 8.86 and 8.09 fC. The guarantee has 0.9 fC of margin over a cell drawn without its MIM at ff.
 

@@ -17,8 +17,8 @@ The ring is drawn from the cell's own procedure, so each dummy is a latch on the
 
 ## What it moves
 The tile's sleep rows were set from the former lowest rail: critical charge in sleep at 0.389 V and the tile's hold under mismatch at 0.339 V, 50 mV below it. They still run there, and their descriptions say so. At the new lowest rail we ran:
-- `signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs --at vdd=0.6 --at vcell=0.352 --samples 0` (extracted tile): 9.29 to 10.09 fC at tt, ff, sf and fs, above the guaranteed 8 fC. At ss 0 C the search ended undecided, since the cell regenerates too slowly for its fixed count of extensions, so ss gave no figure.
-- `signoff sim signoff/botkeep.toml tile_hold --corner tt,ss,ff,sf,fs --at vcell=0.302` (30 samples each, extracted tile): no bit lost at tt, ss, ff and sf, at 0 C and at 70 C. At fs 0 C two samples lost one bit each, and one sample's operating point did not converge. At fs 70 C 19 samples lost bits (at most 32) and 11 did not converge.
+- `signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs --at vdd=0.6 --at vcell=0.352 --samples 0` on 42392a6 (extracted tile): 9.29 to 10.09 fC at tt, ff, sf and fs, above the guaranteed 8 fC. At ss 0 C the search ended undecided, since the cell regenerates too slowly for its fixed count of extensions, so ss gave no figure.
+- `signoff sim signoff/botkeep.toml tile_hold --corner tt,ss,ff,sf,fs --at vcell=0.302` on 42392a6 (30 samples each, extracted tile): no bit lost at tt, ss, ff and sf, at 0 C and at 70 C. At fs 0 C two samples lost one bit each, and one sample's operating point did not converge. At fs 70 C 19 samples lost bits (at most 32) and 11 did not converge.
 
 ## Attempts
 1. Headers of 5 um instead of 4 (schematic array with its ring, `sleep_hold --corner fs,ff --at vdd=0.6 --schematic`): the rail settled at 0.362 V at ff and 0.365 V at fs 70 C, no higher at ff and lower at fs 0 C (0.383 V). The headers are off in sleep and do not set the level, so this was not kept.
