@@ -29,7 +29,13 @@ Every block is a hand-written SPICE subcircuit on the kit's transistors. The arr
 
 ## Results
 
-Run: `bash .ci/run` in a fresh clone of commit d18a70b with an empty HOME (the CI run), which runs `signoff run` on both configurations and passed. The tile's configuration ends in SIGNOFF PASS. The macro's ends in SIGNOFF OPEN, because its own row tile_hold_mismatch_fs_hot is missed and stands in signoff/pending. Critical charge and the tile's hold come from the extracted tile. Every other figure comes from the schematic macro (transistors with junction areas), whose array carries the wire loads extracted from the drawn cell. The model's row compares the model with a whole-macro read on transistors at each corner. The final fresh-clone run, of commit 7cb6674 beside the locked limits (lock passed in both configurations), gave every row the same figure and ran the tile hold at the five corners.
+Run: `bash .ci/run` in a fresh clone of commit 16e6a86 with an empty HOME, beside the locked limits (the CI run). It runs `signoff run` on the three configurations and passed, with lock passed in each. The tile's and the array's configurations end in SIGNOFF PASS. The macro's ends in SIGNOFF OPEN, because its own row tile_hold_mismatch_fs_hot is missed and stands in signoff/pending.
+
+Sources:
+- extracted tile: critical charge and the tile's hold, on the drawn 4 x 3 tile.
+- extracted array: the macro's benches take the drawn 16 x 16 array with its ring of 68 dummy cells, extracted with capacitance only, its couplings under 0.1 fF grounded at both nets (`make extraction`). The control, decoder, column and sense blocks are not drawn yet and are schematics (transistors with junction areas).
+- drawn array: the array's own configuration, on Magic's extraction.
+- The slice (doc/slice.md) is a schematic of one column and one row whose lines carry the extracted array's loads.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -38,39 +44,43 @@ Run: `bash .ci/run` in a fresh clone of commit d18a70b with an empty HOME (the C
 | Critical-charge spread, 30 fixed-seed samples | at most 10% | 1.96% | tt | extracted tile |
 | Guaranteed critical charge (own row, datasheet) | at least 8 fC | 16.50 fC | sf | extracted tile |
 | Guaranteed critical charge in sleep, pull-up sources at 0.389 V, n-wells and bitlines at 0.6 V (own row) | at least 8 fC | 10.42 fC (10.42 to 12.44) | ff | extracted tile |
-| Read access, clock edge to the last q at 50% | at most 200 ns | 136.0 ns | ss, 0.6 V, 0 C | schematic |
-| Write, clock edge to the storage nodes crossing | at most 200 ns | 104.4 ns (restore to 0.9 vdd 550.5 ns) | ss, 0.6 V, 0 C | schematic |
-| Standby leakage a bit in sleep from the settled cell rail, worst of clk parked low, parked high and running | at most 500 pA | 199.0 pA (177.1 clk low, 177.4 clk high) | ff, 0.75 V, 70 C | schematic |
-| Standby goal (own row) | at most 250 pA | 199.0 pA | ff, 0.75 V, 70 C | schematic |
-| Cell leakage at standby bias, its rail on vdd (own row) | at most 400 pA | 305.5 pA, of which the off pull-up 273 pA | ff, 0.75 V, 70 C | schematic |
-| Average power at 1 MHz, alternating reads and writes, every write flipping its word | at most 1 uW | 0.852 uW | tt, 0.65 V, 25 C | schematic |
-| March, every word both polarities | 0 bit errors | 0 of 512 | tt | schematic |
-| Pattern with idle cycles, sleep with the clock running, parked low and parked high, a read of ones with clk parked high into sleep, and wake-ups | 0 bit errors | 0 of 432 at each corner | five corners | schematic |
-| Data held in sleep, 400 us from the settled cell rail, then every word read (own rows) | 0 bit errors | 0 of 256 at each | five corners and fs 70 C, at 0.6 and 0.75 V | schematic |
-| Tile hold, rail at 0.339 V, 50 mV below its lowest settled level, both values, 30 samples (own row) | 0 bits lost | 0 in every sample, 150 in all (final run of 7cb6674; tt only in the run of d18a70b) | five corners | extracted tile |
+| Read access, clock edge to the last q at 50% | at most 200 ns | 140.8 ns | ss, 0.6 V, 0 C | extracted array |
+| Write, clock edge to the storage nodes crossing | at most 200 ns | 113.6 ns (restore to 0.9 vdd 646.5 ns) | ss, 0.6 V, 0 C | extracted array |
+| Standby leakage a bit in sleep from the settled cell rail, worst of clk parked low, parked high and running | at most 500 pA | 207.5 pA (185.6 clk low, 185.9 clk high) | ff, 0.75 V, 70 C | extracted array |
+| Standby goal (own row) | at most 250 pA | 207.5 pA | ff, 0.75 V, 70 C | extracted array |
+| Cell leakage at standby bias, its rail on vdd (own row) | at most 400 pA | 305.5 pA, of which the off pull-up 273 pA | ff, 0.75 V, 70 C | schematic cell |
+| Average power at 1 MHz, alternating reads and writes, every write flipping its word | at most 1 uW | 0.899 uW | tt, 0.65 V, 25 C | extracted array |
+| March, every word both polarities | 0 bit errors | 0 of 512 | tt | extracted array |
+| Pattern with idle cycles, sleep with the clock running, parked low and parked high, a read of ones with clk parked high into sleep, and wake-ups | 0 bit errors | 0 of 432 at each corner | five corners | extracted array |
+| Data held in sleep, 400 us from the settled cell rail, then every word read (own rows) | 0 bit errors | 0 of 256 at each | five corners and fs 70 C, at 0.6 and 0.75 V | extracted array |
+| Tile hold, rail at 0.339 V, 50 mV below the lowest settled level before the array was drawn, both values, 30 samples (own row) | 0 bits lost | 0 in every sample, 150 in all | five corners | extracted tile |
 | The same at fs 70 C (own row) | 0 bits lost | missed: values lost in 15 of 30 samples, at most 33 of 60, pending | fs, 70 C | extracted tile |
-| Wake-up, first write and read after two wakes, one from a sleep falling inside a 2 us high phase (own row) | 0 bit errors | 0 of 80 | five corners | schematic |
-| Wake-up, latched sleep falling to vact at 95% of vdd (own row) | within 2000 ns | 54.4 (ff) to 1053.6 ns (ss) | five corners | schematic |
-| Wake-up with the first edge at half the stated time (own row) | 0 bit errors | 0 of 48, first write 236.5 ns | ss | schematic |
-| Read of ones with a 200 us high phase (own rows) | 0 bit errors | 0 of 48 at each | ff and sf 70 C at 0.6 and 0.75 V, fs 70 C | schematic |
-| Retention at 0.5 V and 70 C (stretch) | 0 bit errors | 0 of 256 at tt, ss, ff and sf; missed at fs, 128 of 256 | five corners | schematic |
-| Model read access against the transistors | at most 15% | 1.64% (23.13 against 23.52 ns), 0.25 to 1.62% at the other corners | tt | model against schematic |
-| Read access, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 100.9 to 171.6 ns | ss and fs | schematic |
-| Write, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 113.1 to 148.8 ns | ss and fs | schematic |
-| Slice read access, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 186.8 ns | ss (fs lower) | schematic |
-| Slice write, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 157.9 ns | fs (ss lower) | schematic |
-| Tile DRC (KLayout and Magic's full rules), LVS, layout fault | clean, match, caught | clean, 270 devices and 22 ports match, caught | | drawn tile |
-| Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.79 fC (ss) and fails, with the slow read stack read access reads 437.6 ns (ss) and fails | ss | extracted tile, schematic |
+| Wake-up, first write and read after two wakes, one from a sleep falling inside a 2 us high phase (own row) | 0 bit errors | 0 of 80 | five corners | extracted array |
+| Wake-up, latched sleep falling to vact at 95% of vdd (own row) | within 2000 ns | 54.6 (ff) to 1060.7 ns (ss) | five corners | extracted array |
+| Wake-up with the first edge at half the stated time (own row) | 0 bit errors | 0 of 48, first write 255.5 ns | ss | extracted array |
+| Read of ones with a 200 us high phase (own rows) | 0 bit errors | 0 of 48 at each | ff and sf 70 C at 0.6 and 0.75 V, fs 70 C | extracted array |
+| Retention at 0.5 V and 70 C (stretch) | 0 bit errors | 0 of 256 at tt, ss, ff and sf; missed at fs, 128 of 256 | five corners | extracted array |
+| Model read access against the transistors | at most 15% | 2.57% at ss (137.23 against 140.85 ns), 0.55 to 2.38% at the other corners | five corners | model against extracted array |
+| Read access, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 98.8 to 175.2 ns | ss and fs | extracted array |
+| Write, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 119.3 to 136.8 ns | ss and fs | extracted array |
+| Slice read access, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 193.3 ns | ss (fs lower) | slice |
+| Slice write, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 130.0 ns | fs (ss 129.1) | slice |
+| Array read bitline, rwl15 at half vdd to the far zero's rbl at the sense trip (own row, array configuration) | at most 60 ns | 20.21 ns | ss | drawn array |
+| The same against the schematic array with its pre-layout wire loads (own row) | within 10% | 1.35% (20.49 ns on the schematic; 11.38 ns on the bare schematic) | ss | drawn array |
+| Tile and array DRC (KLayout and Magic's full rules), LVS, layout faults | clean, match, caught | clean; tile 270 devices and 22 ports, array 2932 devices and 83 ports match; both faults caught by LVS | | drawn tile and array |
+| Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.79 fC (ss) and fails, with the slow read stack read access reads 455.7 ns (ss) and fails | ss | extracted tile, extracted array |
 
-The macro's own rows hold the whole-macro mismatch samples 10% inside the specification's 200 ns, because new samples move them by 20 ns or more. The cells' rail and the rbl keeper added devices to the netlist, so every sample is a new draw. The one-column slice (doc/slice.md) gives a figure for the weakest of 256 cells that the netlist order does not reshuffle.
+The macro's own rows hold the whole-macro mismatch samples 10% inside the specification's 200 ns, because new samples move them by 20 ns or more. The ring of dummy cells added devices to the netlist, so every sample is a new draw. The one-column slice (doc/slice.md) gives a figure for the weakest of 256 cells that the netlist order does not reshuffle.
 
-- Standby leakage in sleep at ff splits into the array (24.2 nA, one header, one follower and their 32 cells times eight, on a rail settled at 0.531 V), the control block alone (15.8 nA with clk parked, 21.2 nA with the clock running) and the rest of the periphery (5.5 nA). With the pull-ups on vdd it was 412.2 pA a bit (CI run of 11390a5).
-- In sleep the cells' rail settled at 0.390 V (ff, 0.6 V) to 0.628 V (tt, 0.75 V) in the sleep_hold runs, 0.390 V at fs 70 C. The tile rows take 0.389 V for the critical charge in sleep and 50 mV under it for the hold.
-- The pattern bench measured read access of 24.6 ns at tt, 140.5 ns at ss, 9.4 ns at ff, 129.6 ns at sf and 93.5 ns at fs, and a least gap of 3.7 ns (ff) from a write wordline falling to precharge returning. vact was below 1.1 mV before every wake-up.
-- The wake bench printed, at the first edge after each wake, a least high node of 0.598 V (fs) to 0.650 V (tt), and 0.729 V at ff, where vact is the least. Its sleeps last 8 us, so vcell is still within 0.1 mV of vdd there; the wake from a settled rail is the sleep_hold bench's, whose first read comes 2 us after the latched sleep falls.
-- In the 200 us reads of ones an rbl holding a one fell by at most 0.0054 mV over the last 20 us (sf, 0.6 V). The keeper is a pfet_01v8 of 0.42 x 0.5 um in each sense block (note "The rbl keeper: an lvt keeper slowed reads at fs by 15 ns").
-- One of the three whole-macro write samples at ss restores a cell in 1079.5 ns, past the next edge at 1 MHz, though the next read is right (pending, note "Write restore under mismatch with the cell rail").
-- The final fresh-clone CI run, of 7cb6674, took 145.4 core-minutes of CPU against the aim of 150 for a 2-core machine, which CI prints and does not judge, and 26 minutes on 8 cores (130.8 core-minutes and 24 minutes for d18a70b). Its largest run held 1686 MB against a goal of 1 GB (pending, doc/notes/run-memory.md). Earlier runs of the same work took 76.3 to 171.1 core-minutes on other machines (doc/notes/ci-budget.md).
+- On the extracted array fs sample 3 first wrote in 181.9 ns, over its 180 ns row. The column's write drivers went from 4 to 6 um, which keeps every device in its place, so the same draws wrote in 126.7 to 136.8 ns at fs and the slice's mean plus 3 sigma fell from 159.0 to 130.0 ns (note "Write time under mismatch on the extracted array").
+- The drawn ring's 68 dummy cells hold their latches on the cells' rail, so the rail in sleep settles lower than before the array was drawn: 0.352 to 0.572 V over the sleep_hold runs (fs 70 C, 0.6 V, at the end of 400 us, to tt, 0.75 V), against 0.390 to 0.628 V. The tile rows still run at the former 0.389 and 0.339 V, and this stands in the pending list (note "The dummy ring lowers the cells' rail in sleep").
+- Standby leakage in sleep at ff splits into the array's eight groups (24.2 nA, one header, one follower and their 32 cells times eight), the control block alone (15.8 nA with clk parked, 21.2 nA with the clock running) and the rest, with the ring's dummy cells (7.7 nA).
+- The pattern bench measured read access of 25.3 ns at tt, 142.1 ns at ss, 9.3 ns at ff, 132.7 ns at sf and 96.3 ns at fs. vact was below 1.1 mV before every wake-up.
+- The wake bench printed, at the first edge after each wake, a least high node of 0.598 V (fs) to 0.650 V (tt), and 0.728 V at ff.
+- In the 200 us reads of ones an rbl holding a one fell by at most 0.0044 mV over the last 20 us (sf, 0.75 V), and by 6.2 mV in all at sf, 0.6 V.
+- The three whole-macro write samples at ss restore a cell to 0.9 vdd in 830.4 to 910.2 ns, before the next edge at 1 MHz. They are new draws; with the schematic array one sample took 1079.5 ns (note "Write restore under mismatch with the cell rail").
+- The CI run took 184.1 core-minutes of CPU against the aim of 150 for a 2-core machine, which CI prints and does not judge, and 33 minutes on 8 cores. Its largest run held 1998 MB against a goal of 1 GB (pending, doc/notes/run-memory.md). On a 2-core machine its runs alone would take about 92 minutes at the same CPU time a run (doc/notes/ci-budget.md).
+- The extracted array against the schematic array, one read bench at ss with its three samples each (`make array-cost` on 9010a7a): 375.1 s of CPU against 314.2 s (19.4% more), largest run 1768 MB against 1767 MB.
 
 ## Running it
 
