@@ -68,7 +68,7 @@ Sources:
 | Array read bitline, rwl15 at half vdd to the far zero's rbl at the sense trip (own row, array configuration) | at most 60 ns | 20.21 ns | ss | drawn array |
 | The same against the schematic array with its pre-layout wire loads (own row) | within 10% | 1.35% (20.49 ns on the schematic; 11.38 ns on the bare schematic) | ss | drawn array |
 | Tile and array DRC (KLayout and Magic's full rules), LVS, layout faults | clean, match, caught | clean; tile 270 devices and 22 ports, array 2932 devices and 83 ports match; both faults caught by LVS | | drawn tile and array |
-| Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.79 fC (ss) and fails, with the slow read stack read access reads 455.7 ns (ss) and fails | ss | extracted tile, extracted array |
+| Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.79 fC (ss) and fails, with the slow read stack read access reads 456.9 ns (ss) and fails | ss | extracted tile, extracted array |
 
 The macro's own rows hold the whole-macro mismatch samples 10% inside the specification's 200 ns, because new samples move them by 20 ns or more. The ring of dummy cells added devices to the netlist, so every sample is a new draw. The one-column slice (doc/slice.md) gives a figure for the weakest of 256 cells that the netlist order does not reshuffle.
 
