@@ -84,7 +84,7 @@ Own runs on commit 1c90796, schematic, one run a corner:
 
 ## Results
 
-The signed-off figures come from `bash .ci/run` in a fresh clone of commit d18a70b, which runs `signoff run` on both configurations and passed (the CI run). Figures that CI does not print come from own `signoff sim` runs on the commit named in the Run column, each in its own folder. Critical charge and the tile's hold come from the extracted tile, drawn with its vcell line. Every other figure comes from the schematic macro, with transistors and junction areas on every device, whose array carries the wire loads extracted from the drawn cell. The model's figures are in "Model" below.
+The signed-off figures come from `bash .ci/run` in a fresh clone of commit 16e6a86, which runs `signoff run` on the macro's, the tile's and the array's configurations and passed (the CI run). Figures that CI does not print come from own `signoff sim` runs on the commit named in the Run column, each in its own folder. Critical charge and the tile's hold come from the extracted tile, drawn with its vcell line. The macro's figures come from the extracted array (the drawn 16 x 16 array with its ring of dummy cells, capacitance only, couplings under 0.1 fF grounded at both nets) with the other blocks as schematics, transistors and junction areas on every device. Rows marked schematic ran before the array was drawn. The model's figures are in "Model" below.
 
 | Figure | Condition | Value | Run | Source |
 |---|---|---|---|---|
@@ -92,28 +92,28 @@ The signed-off figures come from `bash .ci/run` in a fresh clone of commit d18a7
 | Critical-charge spread, sigma over mean of 30 samples | tt, 0.6 V | 1.96% | CI run | extracted tile |
 | Guaranteed critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.50 fC (sf), at least 8 fC guaranteed | CI run | extracted tile |
 | Guaranteed critical charge in sleep, pull-up sources at the lowest settled rail (0.389 V), n-wells and bitlines at 0.6 V | 500 ps, five corners | 10.42 fC (ff), up to 12.44 fC, at least 8 fC guaranteed | CI run | extracted tile |
-| Read access | ss, 0.6 V, 0 C | 136.0 ns | CI run | schematic |
-| Write to the storage nodes crossing | ss, 0.6 V, 0 C | 104.4 ns | CI run | schematic |
-| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 550.5 ns (508 ns in the CI run of 11390a5, before the cell rail) | CI run | schematic |
-| Write restore, 3 mismatch samples | ss, 0.6 V, 0 C | 646.4, 665.3 and 1079.5 ns; the last 79 ns after the next edge (note "Write restore under mismatch with the cell rail") | CI run | schematic |
-| Standby leakage a bit in sleep, worst of clk parked low, parked high and running at 1 MHz, from the settled cell rail | ff, 0.75 V, 70 C | 199.0 pA (177.1 clk low, 177.4 clk high) | CI run | schematic |
-| Cell leakage at standby bias with its rail on vdd, mean of the two states | ff, 0.75 V, 70 C | 305.5 pA, of which the off pull-up 273 pA | CI run | schematic |
-| Average power, alternating reads and writes, every write flipping its word | tt, 0.65 V, 25 C, 1 MHz | 0.852 uW | CI run | schematic |
-| March, every word in both polarities | tt | 0 of 512 bits wrong | CI run | schematic |
-| Pattern with idle cycles, sleep with the clock running, parked low and parked high, a read of ones with clk parked high into sleep, and wake-ups | five corners | 0 of 432 bits wrong at each | CI run | schematic |
-| Wake-up, first write and read 2 us after the latched sleep falls with vact drained, twice, once with sleep falling inside a 2 us high phase | five corners | 0 of 80 bits wrong at each | CI run | schematic |
-| Latched sleep falling to vact at 95% of vdd, worse of the two wakes | five corners | 54.4 ns (ff) to 1053.6 ns (ss) | CI run | schematic |
-| Wake-up with the first edge at half the stated time | ss, 0.6 V, 0 C | 0 of 48 bits wrong, first write 236.5 ns | CI run | schematic |
-| Read of ones with a 200 us high phase | ff and sf 70 C at 0.6 and 0.75 V, fs 70 C | 0 of 48 bits wrong at each; rbl fell at most 0.0054 mV over the last 20 us (sf, 0.6 V) | CI run | schematic |
-| Data held in sleep, 400 us from the settled cell rail, then every word read | five corners and fs at 70 C, 0.6 and 0.75 V | 0 of 256 bits wrong at each; vcell settles at 0.390 to 0.628 V | CI run | schematic |
-| Retention, 400 us asleep with the supply at 0.5 V | 70 C, five corners | 0 of 256 bits wrong at tt, ss, ff and sf; 128 of 256 at fs | CI run | schematic |
-| Bits lost with the cell rail at 0.339 V, 50 mV below its lowest settled level, both values, 30 mismatch samples | five corners | 0 of 60 in every sample | tile_hold run on f6997fc (150 samples) | extracted tile |
+| Read access | ss, 0.6 V, 0 C | 140.8 ns | CI run | extracted array |
+| Write to the storage nodes crossing | ss, 0.6 V, 0 C | 113.6 ns | CI run | extracted array |
+| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 646.5 ns (550.5 ns on the schematic array, 508 ns before the cell rail) | CI run | extracted array |
+| Write restore, 3 mismatch samples | ss, 0.6 V, 0 C | 853.6, 910.2 and 830.4 ns, before the next edge; new draws, one of which took 1079.5 ns on the schematic array (note "Write restore under mismatch with the cell rail") | CI run | extracted array |
+| Standby leakage a bit in sleep, worst of clk parked low, parked high and running at 1 MHz, from the settled cell rail | ff, 0.75 V, 70 C | 207.5 pA (185.6 clk low, 185.9 clk high) | CI run | extracted array |
+| Cell leakage at standby bias with its rail on vdd, mean of the two states | ff, 0.75 V, 70 C | 305.5 pA, of which the off pull-up 273 pA | CI run | schematic cell |
+| Average power, alternating reads and writes, every write flipping its word | tt, 0.65 V, 25 C, 1 MHz | 0.899 uW | CI run | extracted array |
+| March, every word in both polarities | tt | 0 of 512 bits wrong | CI run | extracted array |
+| Pattern with idle cycles, sleep with the clock running, parked low and parked high, a read of ones with clk parked high into sleep, and wake-ups | five corners | 0 of 432 bits wrong at each | CI run | extracted array |
+| Wake-up, first write and read 2 us after the latched sleep falls with vact drained, twice, once with sleep falling inside a 2 us high phase | five corners | 0 of 80 bits wrong at each | CI run | extracted array |
+| Latched sleep falling to vact at 95% of vdd, worse of the two wakes | five corners | 54.6 ns (ff) to 1060.7 ns (ss) | CI run | extracted array |
+| Wake-up with the first edge at half the stated time | ss, 0.6 V, 0 C | 0 of 48 bits wrong, first write 255.5 ns | CI run | extracted array |
+| Read of ones with a 200 us high phase | ff and sf 70 C at 0.6 and 0.75 V, fs 70 C | 0 of 48 bits wrong at each; rbl fell at most 0.0044 mV over the last 20 us (sf, 0.75 V) | CI run | extracted array |
+| Data held in sleep, 400 us from the settled cell rail, then every word read | five corners and fs at 70 C, 0.6 and 0.75 V | 0 of 256 bits wrong at each; vcell settles at 0.352 to 0.572 V with the drawn ring on it (0.390 to 0.628 V before) | CI run | schematic |
+| Retention, 400 us asleep with the supply at 0.5 V | 70 C, five corners | 0 of 256 bits wrong at tt, ss, ff and sf; 128 of 256 at fs | CI run | extracted array |
+| Bits lost with the cell rail at 0.339 V, 50 mV below its lowest settled level before the array was drawn, both values, 30 mismatch samples | five corners | 0 of 60 in every sample | tile_hold run on f6997fc (150 samples) | extracted tile |
 | The same at fs 70 C | fs, 70 C, vcell 0.339, 0.36 and 0.39 V | lost in 15, 3 and 0 of 30 samples (0.339 V in the CI run, the others tile_hold runs on da8fa57) | CI run, own runs | extracted tile |
-| Read access, 3 mismatch samples | ss and fs | 100.9 to 171.6 ns | CI run | schematic |
-| Write, 3 mismatch samples | ss and fs | 113.1 to 148.8 ns | CI run | schematic |
-| Slice read access, mean plus 3 sigma of 30 samples | ss | 186.8 ns | CI run | schematic |
-| Slice write, mean plus 3 sigma of 30 samples | fs | 157.9 ns (ss lower; restore at ss at most 708.9 ns in the slice_write run on 8cf9b02) | CI run | schematic |
-| Model read access against the transistors | five corners | 1.64% at tt, at most 1.62% elsewhere | CI run | model against schematic |
+| Read access, 3 mismatch samples | ss and fs | 98.8 to 175.2 ns | CI run | extracted array |
+| Write, 3 mismatch samples | ss and fs | 119.3 to 136.8 ns | CI run | extracted array |
+| Slice read access, mean plus 3 sigma of 30 samples | ss | 193.3 ns | CI run | slice, lines loaded as the extracted array |
+| Slice write, mean plus 3 sigma of 30 samples | fs | 130.0 ns with the 6 um write drivers (159.0 ns with 4 um; ss 129.1 ns) | CI run | slice, lines loaded as the extracted array |
+| Model read access against the transistors | five corners | 2.57% at ss, at most 2.38% elsewhere | CI run | model against extracted array |
 | Critical charge with the MIM removed from the extraction | 500 ps, 0.6 V, five corners | 6.55 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
 | Critical charge of the cell drawn without its MIM | 500 ps, 0.6 V, five corners | 4.79 fC (ss), up to 7.12 fC | make qcrit-drawn-without-mim | extracted tile, drawn without MIM |
 | Critical charge against strike time constant | tt, 0.6 V, 250 to 750 ps | 17.53 to 18.46 fC | make datasheet-runs | extracted tile |
@@ -211,16 +211,16 @@ The macro has a real-number SystemVerilog model, module botkeep in model/botkeep
 
 | Corner | Model access | Transistor access | Error | Model write | Model standby a bit |
 |---|---|---|---|---|---|
-| tt, 0.65 V, 25 C | 23.13 ns | 23.52 ns | 1.64% | 19.04 ns | 4.62 pA |
-| ss, 0.6 V, 0 C | 138.27 ns | 136.07 ns | 1.62% | 97.81 ns | 4.41 pA |
-| ff, 0.75 V, 70 C | 9.15 ns | 9.21 ns | 0.60% | 5.99 ns | 195.57 pA |
-| sf, 0.6 V, 70 C | 137.72 ns | 136.52 ns | 0.88% | 27.51 ns | 53.19 pA |
-| fs, 0.6 V, 0 C | 89.87 ns | 89.64 ns | 0.25% | 109.19 ns | 11.14 pA |
+| tt, 0.65 V, 25 C | 23.44 ns | 24.01 ns | 2.38% | 19.25 ns | 4.40 pA |
+| ss, 0.6 V, 0 C | 137.23 ns | 140.85 ns | 2.57% | 101.28 ns | 4.77 pA |
+| ff, 0.75 V, 70 C | 9.15 ns | 9.20 ns | 0.55% | 6.17 ns | 197.05 pA |
+| sf, 0.6 V, 70 C | 137.62 ns | 136.51 ns | 0.81% | 28.66 ns | 55.18 pA |
+| fs, 0.6 V, 0 C | 89.22 ns | 91.30 ns | 2.27% | 91.61 ns | 11.20 pA |
 
-- Every figure comes from the CI run. The specification holds the model within 15% of the transistors, and the worst corner is tt at 1.64%.
-- The transistor access here is the model bench's own whole-macro read of two words, so it is not the read-access row's figure (136.02 ns at ss), though the two agree within 0.05 ns there.
-- The model's standby at ff is 195.57 pA a bit, the worse of clk parked low and high, against 177.4 pA with clk parked from the standby bench on the whole macro. Its decks hold the periphery alone and one header, one follower and their 32 cells from the settled rail, times eight (model/README.md). We have not split the difference.
-- The model's write time at ss is 97.81 ns against 104.44 ns from the write bench on the whole macro, 6.4% lower. Its column deck replays the wordline edge sampled in the control and decoder deck. No row holds the model's write time or standby, and we have not split these differences either.
+- Every figure comes from the CI run, with the whole macro on the extracted array. The specification holds the model within 15% of the transistors, and the worst corner is ss at 2.57%. The model's column run takes the wire of the array's most loaded bitlines from the same netlist, so it carries the drawn loads but not their coupling.
+- The transistor access here is the model bench's own whole-macro read of two words, so it is not the read-access row's figure (140.80 ns at ss), though the two agree within 0.06 ns there.
+- The model's standby at ff is 197.05 pA a bit, the worse of clk parked low and high, against 185.9 pA with clk parked from the standby bench on the whole macro, whose ring of dummy cells the model's decks leave out. Its decks hold the periphery alone and one header, one follower and their 32 cells from the settled rail, times eight (model/README.md). We have not split the difference.
+- The model's write time at ss is 101.28 ns against 113.56 ns from the write bench on the whole macro, 10.8% lower. Its column deck replays the wordline edge sampled in the control and decoder deck. No row holds the model's write time or standby, and we have not split these differences either.
 
 ## Runs
 
