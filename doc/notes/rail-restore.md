@@ -23,3 +23,6 @@ The header widths were edited in copies of the sample's write deck and of the st
 Not found. A wider header cuts the droop but raises the rail in sleep, and with it the array's leakage: 16 um a copy brings the sample inside the next edge by 8 ns and puts standby over the goal of 250 pA a bit. The headers stay at 4 um. The cell itself leaves only 5% margin in this sample with vcell on vdd, so a fix belongs with the cell's restore (note "Written high node restored too slowly at ss 0 C"), or with a decoupling capacitance on vcell large enough to carry the 16 cells' current through the 500 ns high phase, which we have not sized.
 
 The slice's 30 samples at ss, which time cell 7_5 only, restored in at most 708.9 ns (mean 596.0 ns, sigma 55.8 ns), so this is a tail that the slice's rows do not see.
+
+## On the extracted array
+With the drawn array the netlist holds the ring of dummy cells, so the three whole-macro samples at ss are new draws. In the CI run of 16e6a86 (extracted array, 6 um write drivers) they restore in 853.6, 910.2 and 830.4 ns, and the nominal ss cell in 646.5 ns, all before the next edge at 1 MHz. Nothing was changed to bring this about, so the tail above still stands; the pending list no longer holds it, since no sample now misses the edge.
