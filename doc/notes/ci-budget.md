@@ -50,5 +50,16 @@ The final fresh-clone run, of 7cb6674, ran the tile hold under mismatch at the f
 The macro's benches now take the extracted array with its ring of 68 dummy cells (note "The macro's benches on the extracted array"). We have no CI run of it yet. From single runs at each bench's hardest corner on a loaded machine, scaled to CI's run counts and to the shares of the CI run of d18a70b (sleep_hold, pattern, retention and hold_one), the whole-macro runs grow from about 96 to about 162 core-minutes, so CI would take about 210 core-minutes before the array's own DRC, LVS and extraction.
 - The ring adds 544 transistors, about a quarter of a whole-macro run's time (read at ss 61.4 s before it, 76.9 s with it on the schematic array).
 - The extraction's 13,877 capacitors add 8 to 78% more by bench (read at ss 118 to 141 s). The largest shares of the rise are pattern (about 15 core-minutes over its five corners), sleep_hold (14), hold_one (7), read (7), retention (5), write (5), model (5) and march (4).
-- One capacitor to vss for each net of the extraction keeps every femtofarad and ran the read at ss in 81.5 s, 1.1% faster than the extraction (140.45 against 142.02 ns). signoff signs off on a netlist of the project's own with `extracted = "path"` if it matches the schematic and holds at least half of Magic's capacitance. This is not adopted.
+- One capacitor to vss for each net of the extraction keeps every femtofarad and ran the read at ss in 81.5 s, 1.1% faster than the extraction (140.45 against 142.02 ns). signoff signs off on a netlist of the project's own with `extracted = "path"` if it matches the schematic and holds at least half of Magic's capacitance.
+
+We adopted a milder form: couplings under 0.1 fF grounded at both nets, the rest kept (note "The macro's benches on the extracted array", section The reduced extraction). The read at ss then took 91.8 s against 116.5 s, side by side.
+
+| Fresh-clone CI run | Core-minutes | Macro | Array | Tile | Wall on 8 cores |
+|---|---|---|---|---|---|
+| 9010a7a, reduced extraction | 220.1 | 213.4 | 2.4 | 2.1 | 39 min |
+| 16e6a86, also 1 us steps in sleep_hold and retention and 200 ns in hold_one | 184.1 | 178.4 | 2.1 | 1.7 | 33 min |
+
+- The longer steps moved no printed figure of those benches beyond the last digits (time-step note). sleep_hold fell from 50.1 to 37.3 core-minutes, retention from 22.2 to 12.6 and hold_one from 15.2 to 7.5.
+- The largest shares of 16e6a86 are sleep_hold 37.3, pattern 22.9, qcrit 13.8 with 1.1 for its fault, retention 12.6, read 12.3 with 1.6 for its fault, slice_read 11.8, slice_write 10.6, write 10.2, model 9.4, wake 7.9, hold_one 7.5 and march 6.5.
+- On a 2-core machine the runs alone would take about 92 minutes at the CPU time that each run took here, with about 4 minutes of install, layout and tests before them. That is inside the 120-minute limit, but not well inside it, and it is still 34 core-minutes over the aim of 150. We did not run CI on a 2-core machine.
 
