@@ -2,7 +2,7 @@
 
 Botkeep is a 256-bit (16 words of 16 bits) near-threshold SRAM macro for an always-on sensor chip on SKY130. It runs on a 0.6 to 0.75 V rail from 0 to 70 C and keeps frame statistics between wake-ups. Its cell is an 8T cell (a 6T latch and a two-transistor read buffer on its own read wordline and read bitline) with a cap_mim_m3_1 capacitor stacked over the cell between its two storage nodes. The capacitor couples the nodes, so a particle strike on one node has to drag the other with it, and it raises the critical charge.
 
-Every block is a hand-written SPICE subcircuit on the kit's transistors. The array, the tile and the whole-macro benches are typed out by short scripts, which are committed beside their output.
+Every block is a hand-written SPICE subcircuit on the kit's transistors. The array, the tile and the whole-macro benches are typed out by short scripts, which are committed beside their output. The cell, the 4 x 3 tile and the 16 x 16 array are drawn by short Magic scripts, and the macro's benches take the array's extraction.
 
 ```
         clk ce we sleep              a[3:0]                 d[15:0]
