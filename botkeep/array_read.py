@@ -292,16 +292,14 @@ def compare(arguments):
         directory.mkdir(parents=True, exist_ok=True)
         (directory / ".spiceinit").write_text(SPICEINIT)
         vdd = corner_vdd(arguments.header)
-        arrays = {"drawn": [arguments.netlist], "schematic": SCHEMATIC}
-        for netlists in arrays.values():
+        arrays = {"drawn": ([arguments.netlist], ""), "schematic": (SCHEMATIC, ""),
+                  "estimate": (SCHEMATIC, estimated_loads())}
+        for netlists in ([arguments.netlist], SCHEMATIC):
             check_nets(subckt_nets(netlists))
         trip = sense_trip(arguments.header, vdd, directory)
-        reads = {}
-        for name, netlists in arrays.items():
-            reads[name] = read_array(name, arguments.header, netlists, vdd, trip,
-                                     arguments.max_step_divisor, directory)
-        reads["estimate"] = read_array("estimate", arguments.header, SCHEMATIC, vdd, trip,
-                                       arguments.max_step_divisor, directory, estimated_loads())
+        reads = {name: read_array(name, arguments.header, netlists, vdd, trip, arguments.max_step_divisor,
+                                  directory, loads)
+                 for name, (netlists, loads) in arrays.items()}
     except (ArrayError, bench.BenchError, QcritError, OSError, ValueError) as error:
         print(f"array_read: {error}", file=sys.stderr)
         return 1
