@@ -72,3 +72,5 @@ The planted fault draws rbl15 from row 0 upwards, so it stops short of the dummy
 
 ## Cost
 The whole configuration took 107 s of CPU (1:33 on 2 cores) on c0cf9f3, of which the bench took 66 s, and 133 s (2:06 on 2 cores) with the estimate's run added. The bench's run of the extracted array held 1.61 GB.
+
+After the tile and the array came to share their wordline and bitline procedures, the GDS was the same shape for shape, but the same bench read 20.207 ns against 20.487 ns on the schematic with the estimate, 1.37% (`signoff sim signoff/botkeep_array.toml array_read --corner ss` on b748035). We take the 0.003 ns to come from the order of the shapes in Magic's extraction.
