@@ -66,7 +66,7 @@ Sources:
 | Slice read access, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 193.3 ns | ss (fs lower) | slice |
 | Slice write, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 130.0 ns | fs (ss 129.1) | slice |
 | Array read bitline, rwl15 at half vdd to the far zero's rbl at the sense trip (own row, array configuration) | at most 60 ns | 20.21 ns | ss | drawn array |
-| The same against the schematic array with its pre-layout wire loads (own row) | within 10% | 1.37% (20.21 against 20.49 ns on the schematic; 11.38 ns on the bare schematic) | ss | drawn array |
+| The same against the schematic array with its pre-layout wire loads (own row) | within 10% | 1.37% (20.21 against 20.49 ns on the schematic; 11.38 ns on the bare schematic; `signoff sim` on b748035, the same layout and bench as the CI run) | ss | drawn array |
 | Tile and array DRC (KLayout and Magic's full rules), LVS, layout faults | clean, match, caught | clean; tile 270 devices and 22 ports, array 2932 devices and 83 ports match; both faults caught by LVS | | drawn tile and array |
 | Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.79 fC (ss) and fails, with the slow read stack read access reads 456.9 ns (ss) and fails | ss | extracted tile, extracted array |
 
