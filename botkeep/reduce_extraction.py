@@ -43,7 +43,7 @@ def reduce(text, threshold=THRESHOLD_F):
     grounded = {}
     kept = []
     for line in lines[opened[0] + 1:closed[0]]:
-        if not line[:1] in "Cc":
+        if not line.startswith(("C", "c")):
             kept.append(line)
             continue
         fields = line.split()
@@ -74,7 +74,7 @@ def load(text):
     """Each net's whole capacitance in farads, with vdd and vss counted as ground."""
     totals = {}
     for line in text.splitlines():
-        if line[:1] in "Cc":
+        if line.startswith(("C", "c")):
             _, first, second, value = line.split()
             for net in (first, second):
                 if net not in QUIET and first != second:
@@ -97,7 +97,7 @@ def main(argv=None):
         text = source.read_text()
         reduced = reduce(text, arguments.threshold_ff * 1e-15)
         before, after = load(text), load(reduced)
-        counts = [sum(1 for line in body.splitlines() if line[:1] in "Cc") for body in (text, reduced)]
+        counts = [sum(1 for line in body.splitlines() if line.startswith(("C", "c"))) for body in (text, reduced)]
         Path(arguments.out).write_text(reduced)
     except (ReduceError, OSError) as error:
         print(f"reduce_extraction: {error}", file=sys.stderr)

@@ -77,3 +77,9 @@ def test_command_prints_both_counts(tmp_path):
                                 str(tmp_path / "out.spice")], cwd=ROOT, capture_output=True, text=True)
     assert completed.returncode == 0, completed.stderr
     assert completed.stdout.startswith("7 capacitors") and "4 after" in completed.stdout
+
+
+def test_blank_lines_are_not_capacitors():
+    text = (CASES / "small.spice").read_text().replace("C2 a c", "\nC2 a c")
+    assert capacitors(reduction.reduce(text)) == capacitors(reduction.reduce((CASES / "small.spice").read_text()))
+    assert reduction.load(text)["a"] == pytest.approx(1.54e-15)
