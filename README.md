@@ -66,7 +66,7 @@ Sources:
 | Slice read access, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 193.3 ns | ss (fs lower) | slice |
 | Slice write, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 130.0 ns | fs (ss 129.1) | slice |
 | Array read bitline, rwl15 at half vdd to the far zero's rbl at the sense trip (own row, array configuration) | at most 60 ns | 20.21 ns | ss | drawn array |
-| The same against the schematic array with its pre-layout wire loads (own row) | within 10% | 1.37% (20.21 against 20.49 ns on the schematic; 11.38 ns on the bare schematic; `signoff sim` on b748035, the same layout and bench as the CI run) | ss | drawn array |
+| The same against the schematic array with its pre-layout wire loads (own row) | within 10% | 1.37% (20.21 against 20.49 ns on the schematic; 11.38 ns on the bare schematic; the same in the fresh-clone CI run of fd59fe1) | ss | drawn array |
 | Tile and array DRC (KLayout and Magic's full rules), LVS, layout faults | clean, match, caught | clean; tile 270 devices and 22 ports, array 2932 devices and 83 ports match; both faults caught by LVS | | drawn tile and array |
 | Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.79 fC (ss) and fails, with the slow read stack read access reads 456.9 ns (ss) and fails | ss | extracted tile, extracted array |
 
@@ -79,7 +79,7 @@ The macro's own rows hold the whole-macro mismatch samples 10% inside the specif
 - The wake bench printed, at the first edge after each wake, a least high node of 0.598 V (fs) to 0.650 V (tt), and 0.728 V at ff.
 - In the 200 us reads of ones an rbl holding a one fell by at most 0.0044 mV over the last 20 us (sf, 0.75 V), and by 6.2 mV in all at sf, 0.6 V.
 - The three whole-macro write samples at ss restore a cell to 0.9 vdd in 830.4 to 910.2 ns, before the next edge at 1 MHz. They are new draws; with the schematic array one sample took 1079.5 ns (note "Write restore under mismatch with the cell rail").
-- The CI run took 184.1 core-minutes of CPU against the aim of 150 for a 2-core machine, which CI prints and does not judge, and 33 minutes on 8 cores. Its largest run held 1998 MB against a goal of 1 GB (pending, doc/notes/run-memory.md). On a 2-core machine its runs alone would take about 92 minutes at the same CPU time a run (doc/notes/ci-budget.md).
+- The CI run took 184.1 core-minutes of CPU against the aim of 150 for a 2-core machine, which CI prints and does not judge, and 33 minutes on 8 cores. A second fresh-clone run, of fd59fe1 after two small code mends, gave every row the same figure in 168.2 core-minutes and 30 minutes. Its largest run held 1998 MB against a goal of 1 GB (pending, doc/notes/run-memory.md). On a 2-core machine its runs alone would take about 92 minutes at the same CPU time a run (doc/notes/ci-budget.md).
 - The extracted array against the schematic array, one read bench at ss with its three samples each (`make array-cost` on 9010a7a): 375.1 s of CPU against 314.2 s (19.4% more), largest run 1768 MB against 1767 MB.
 
 ## Running it

@@ -63,3 +63,5 @@ We adopted a milder form: couplings under 0.1 fF grounded at both nets, the rest
 - The largest shares of 16e6a86 are sleep_hold 37.3, pattern 22.9, qcrit 13.8 with 1.1 for its fault, retention 12.6, read 12.3 with 1.6 for its fault, slice_read 11.8, slice_write 10.6, write 10.2, model 9.4, wake 7.9, hold_one 7.5 and march 6.5.
 - On a 2-core machine the runs alone would take about 92 minutes at the CPU time that each run took here, with about 4 minutes of install, layout and tests before them. That is inside the 120-minute limit, but not well inside it, and it is still 34 core-minutes over the aim of 150. We did not run CI on a 2-core machine.
 
+
+A second fresh-clone run, of fd59fe1 (two small code mends, no circuit or bench change), gave every row the same figure and took 168.2 core-minutes and 30 minutes on 8 cores, so the same work varied by 9% between the two runs.
