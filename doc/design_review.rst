@@ -8,7 +8,7 @@ netlists and waveforms. Rows 21 to 30 come from a reading of the built macro aga
 netlists, benches and model, and of the plan for the sleep pin, deep retention, the CI budget
 and the floorplan. Rows 31 to 35 come from a second reading of the first plan. Rows 36 to 40
 come from a review of the modes, which reran CI in a fresh clone and stretched the wake and
-hold_one benches past what they ran. Where the design changed after the review, the fix column
+hold_one benches past what they ran. Row 41 comes from a run at sf when cold. Where the design changed after the review, the fix column
 says what was built.
 
 .. list-table::
@@ -89,7 +89,8 @@ says what was built.
      - Read access at ss 0 C estimated above 200 ns with pfet_01v8 rising stages.
      - serious
      - Rising stages on the access path are lvt on vact. The read stack is nfet_01v8_lvt at 0.25 um.
-       The output pull-up is pfet_01v8_lvt at 1.5 x 2 um on vdd (doc/notes/output-driver.md).
+       The output pull-up is pfet_01v8_lvt at 3 x 2 um on vdd (doc/notes/output-driver.md,
+       doc/notes/output-keeper-sf.md).
      - read bench at ss
    * - 11
      - Planted fault "MIM between q and vss" would not fail qcrit.
@@ -339,3 +340,10 @@ says what was built.
        and puts it first on PATH.
      - .ci/run with Debian's python3 first on PATH, run once while the fix was written; the
        fresh-clone CI run
+   * - 41
+     - A read of a one after a zero at sf, 0 C. The keeper's nfet_01v8 stack held q at 0.02 V
+       against the weak lvt pull-up.
+     - serious
+     - The stack's foot is gated by pull_up_gate, and the pull-up is 3 um wide
+       (doc/notes/output-keeper-sf.md).
+     - sense bench at every corner, 0 and 70 C, 0.6 and 0.75 V (sense_turnover)

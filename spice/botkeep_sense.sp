@@ -32,8 +32,9 @@ xset_n2 set_mid sensed_bar vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.5
 
 * OUTPUT DRIVER
 * q holds through sleep on vdd. A long lvt pull-up keeps its current as q rises, where a short
-* pfet_01v8 loses most of it to DIBL, and leaks about 0.6 nA at ff 70 C with q low.
-xout_p q pull_up_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* pfet_01v8 loses most of it to DIBL. It is weakest at sf 0 C, where 3 um sets q in 89 ns at
+* 0.6 V (sense bench) and 1.5 um took 160 ns; it leaks about 0.7 nA at ff 70 C with q low.
+xout_p q pull_up_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * sensed drives the pull-down stack itself, a stage sooner than a gate would; rclk at the
 * bottom arrives first and keeps a sense node that rises outside a read away from q
 xout_n1 q sensed out_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -43,10 +44,13 @@ xout_n2 out_mid rclk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0
 * q_bar carries only small gates, so the forward inverter follows q within tens of ns at ss 0 C
 xkeep_fwd_p q_bar q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkeep_fwd_n q_bar q vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* weak back inverter, so either driver overrides it; the NMOS is a stack because nfet_01v8 gets
-* stronger with length up to about 1 um
+* weak back PMOS, which the 3 um pull-down stack overrides at every corner
 xkeep_back_p q q_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The back NMOS stack lets go of q whenever the pull-up drives it: its foot is gated by
+* pull_up_gate, so no ratio decides a read of a one. A ratioed stack held q at 0.02 V at sf 0 C,
+* where the lvt pull-up is about nine times weaker than at tt and nfet_01v8 three times stronger.
+* It is a stack because nfet_01v8 gets stronger with length up to about 1 um.
 xkeep_back_n1 q q_bar keep_mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkeep_back_n2 keep_mid1 q_bar keep_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkeep_back_n3 keep_mid2 q_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeep_back_n3 keep_mid2 pull_up_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends botkeep_sense

@@ -8,7 +8,7 @@ In the read bench at ss, 0 C and 0.6 V, a read of an all-ones word after an all-
 - The keeper's back NMOS, nfet_01v8 at 0.42 x 1 um, took 14 nA. In this kit nfet_01v8 gets stronger from 0.18 to 1 um of length (63 to 129 nA/um at ss 0 C), so the long keeper device was not weak.
 
 ## Fix
-- The output pull-up is now pfet_01v8_lvt, 1.5 um wide and 2 um long, which gives about 105 nA with little DIBL. It leaks about 0.6 nA with q low at ff 70 C.
+- The output pull-up became pfet_01v8_lvt, 1.5 um wide and 2 um long, which gives about 105 nA with little DIBL. It leaked about 0.6 nA with q low at ff 70 C. It is 3 um wide since the note "Reads of a one after a zero returned zero at sf when cold".
 - The keeper's back NMOS is 8 um long.
 - The set NAND's NMOS pair is 2 um wide, to drive the larger gate.
 
