@@ -823,15 +823,15 @@ def asleep_timeline():
     return timeline
 
 
-def settled_sleep_start(output, level="{vdd}"):
+def settled_sleep_start(output, level="{vdd}", words=INITIAL):
     """.ic lines for the operating point in sleep: every cell's low node, the latches of sleep and ce, and q.
 
-    level is the supply at the start.
+    level is the supply at the start, and words the data that the cells hold.
     """
     lines = ["\n* SETTLED SLEEP START\n",
              "* .ic without uic holds these nodes for the operating point only; the high nodes and vcell\n",
              "* are left free, so the operating point puts them on the settled rail\n"]
-    for row, word in enumerate(INITIAL):
+    for row, word in enumerate(words):
         low = [cell_node(row, bit, "qb" if (word >> bit) & 1 else "q") for bit in range(BITS)]
         lines.append(".ic " + " ".join(f"{node}=0" for node in low) + "\n")
     lines.append(dummy_conditions(settled=True))
@@ -844,12 +844,12 @@ def settled_sleep_start(output, level="{vdd}"):
     return "".join(lines)
 
 
-def settled_sleep(text, output, level="{vdd}"):
+def settled_sleep(text, output, level="{vdd}", words=INITIAL):
     """A deck from deck() turned into one that starts from the operating point in sleep."""
     start = initial_conditions()
     if text.count(start) != 1 or text.count(" uic\n") != 1:
         raise ValueError("deck has no single written start and uic transient")
-    return text.replace(start, settled_sleep_start(output, level)).replace(" uic\n", "\n")
+    return text.replace(start, settled_sleep_start(output, level, words)).replace(" uic\n", "\n")
 
 
 def rail_level_checks(times):
@@ -973,6 +973,73 @@ def retention_bench():
     return settled_sleep(text.replace(BANNER, BANNER + header, 1), INITIAL_OUTPUT, "{vhold}")
 
 
+# DATA HELD IN SLEEP UNDER MISMATCH
+# A checkerboard held 500 us asleep with clk low, then 10 us with the clock running and 40 us with
+# it parked high, and a wake-up. The weakest of 256 cells under mismatch sets the rail that the
+# cells need, so the bench counts the cells whose nodes left their data, and reads every word.
+SLEEP_MISMATCH = 500_000.0
+SLEEP_RUNNING = 10_000.0
+SLEEP_PARKED_HIGH = 40_000.0
+CHECKERBOARD = [0x5555 if row % 2 == 0 else 0xAAAA for row in range(WORDS)]
+
+
+def hold_checks(times, words):
+    """Cells whose nodes hold the opposite of their word at each of the given times, the most of them,
+    and the least split of any cell in the direction of its word (negative where one is lost)."""
+    return "".join([
+        "\n* CELLS THAT LOST THEIR DATA\n",
+        text_list("hold_times", [nanoseconds(time) for time in times]),
+        text_list("hold_rows", range(len(words))),
+        text_list("hold_words", words),
+        "let cells_lost = 0\n",
+        "let least_held_v = 1e9\n",
+        loop("moment", len(times)),
+        "  let lost = 0\n",
+        "  " + loop("index", len(words)),
+        "    set row = $hold_rows[$index]\n",
+        "    let word = $hold_words[$index]\n",
+        "    " + BIT_LOOP,
+        "      let difference = v(xmacro.xarray.q_{$row}_$bit) - v(xmacro.xarray.qb_{$row}_$bit)\n",
+        "      meas tran held{$moment}_{$row}_$bit find difference at=$hold_times[$moment]\n",
+        f"      let sign = 2*({expected_bit()}) - 1\n",
+        "      let held = sign*held{$moment}_{$row}_$bit\n",
+        "      let lost = lost + (held lt 0)\n",
+        keep_worst("least_held_v", "held", larger=False, indent="      "),
+        "      unlet difference\n",
+        "    end\n  end\n",
+        "  echo \"cells_lost_$moment = $&lost\"\n",
+        keep_worst("cells_lost", "lost", indent="  "),
+        "end\n",
+        "echo \"cells_lost = $&cells_lost\"\n",
+        "echo \"least_held_v = $&least_held_v\"\n"])
+
+
+def sleep_mismatch_bench():
+    timeline = asleep_timeline()
+    timeline.memory = dict(enumerate(CHECKERBOARD))
+    # the clock runs with ce low, then parks high; sleep falls a period before clk does
+    edge = SLEEP_MISMATCH + PERIOD / 2
+    while edge < SLEEP_MISMATCH + SLEEP_RUNNING:
+        timeline.pulse(edge)
+        edge += PERIOD
+    timeline.pulse(edge, high=SLEEP_PARKED_HIGH)
+    wake = edge + SLEEP_PARKED_HIGH
+    exit_time = wake - PERIOD
+    timeline.set("sleep", 0, exit_time)
+    timeline.sleeps.append((0.0, exit_time, wake, "high"))
+    timeline.ready = wake + WAKE - WAKE_MARGIN
+    timeline.time = wake + HOLD + PERIOD / 4
+    for address in range(WORDS):
+        timeline.read(address)
+    stop = timeline.finish()
+    holds = [SLEEP_MISMATCH - EDGE, wake - EDGE, timeline.reads[0][0] - LEAD]
+    measures = (rail_level_checks([SETTLE, SLEEP_MISMATCH - EDGE]) + hold_checks(holds, CHECKERBOARD)
+                + bit_checks(timeline))
+    text = deck("Botkeep data held in sleep under mismatch bench", timeline, stop, measures,
+                max_step=SLEEP_MAX_STEP)
+    return settled_sleep(text, INITIAL_OUTPUT, words=CHECKERBOARD)
+
+
 LONG_HIGH = 2_000.0   # a high phase that the datasheet allows, over the fall of sleep
 
 
@@ -1040,6 +1107,7 @@ BENCHES = {
     "wake_half": wake_half_bench,
     "hold_one": hold_one_bench,
     "sleep_hold": sleep_hold_bench,
+    "sleep_mismatch": sleep_mismatch_bench,
 }
 
 

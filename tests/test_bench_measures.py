@@ -483,6 +483,76 @@ def test_least_split_with_a_missing_cell_fails(tmp_path, absent):
     assert any(absent in text for text in trouble(completed))
 
 
+# CELLS THAT LOST THEIR DATA
+def flipped(row, bit, split):
+    """A cell written at its initial bit until 90 ns, then split the other way by split V from 100 ns."""
+    one = (INITIAL[row] >> bit) & 1
+    high, low = (VDD, 0.0) if one else (0.0, VDD)
+    middle = VDD / 2
+    late = (middle - split / 2, middle + split / 2) if one else (middle + split / 2, middle - split / 2)
+    return {"q": [(0.0, high), (90.0, high), (100.0, late[0])], "qb": [(0.0, low), (90.0, low), (100.0, late[1])]}
+
+
+def run_hold(folder, times, words=INITIAL, values=None, absent=None):
+    return run_deck(folder, 600, {}, benches.hold_checks(times, words), subckts=split_macro(values, absent))
+
+
+def test_held_array_loses_nothing(tmp_path):
+    values = clean_figures(run_hold(tmp_path, [50.0, 300.0]))
+    assert values["cells_lost"] == 0
+    assert values["least_held_v"] == pytest.approx(VDD, abs=1e-3)
+
+
+@pytest.mark.parametrize("times", [(50.0, 300.0), (300.0, 50.0)])
+def test_lost_cells_are_counted_at_their_time(tmp_path, times):
+    # two cells flip at 100 ns, by 0.4 and 0.2 V, and a third closes to 0.1 V without flipping
+    cells = {(0, 0): flipped(0, 0, 0.4), (15, 15): flipped(15, 15, 0.2), (7, 9): flipped(7, 9, -0.1)}
+    values = clean_figures(run_hold(tmp_path, list(times), values=cells))
+    late = 1 + times.index(300.0)
+    assert values[f"cells_lost_{late}"] == 2
+    assert values[f"cells_lost_{3 - late}"] == 0
+    assert values["cells_lost"] == 2
+    assert values["least_held_v"] == pytest.approx(-0.4, abs=2e-3)
+
+
+def test_closing_cell_is_held(tmp_path):
+    values = clean_figures(run_hold(tmp_path, [300.0], values={(7, 9): flipped(7, 9, -0.1)}))
+    assert values["cells_lost"] == 0
+    assert values["least_held_v"] == pytest.approx(0.1, abs=2e-3)
+
+
+def test_cells_are_judged_against_the_given_words(tmp_path):
+    # row 4 held at its initial word is lost against that word's complement, in both directions
+    words = list(INITIAL)
+    words[4] ^= 0xFFFF
+    values = clean_figures(run_hold(tmp_path, [300.0], words=words))
+    assert values["cells_lost"] == BITS
+    assert values["least_held_v"] == pytest.approx(-VDD, abs=1e-3)
+
+
+@pytest.mark.parametrize("absent", ["q_0_0", "qb_9_14"])
+def test_hold_with_a_missing_cell_fails(tmp_path, absent):
+    completed = run_hold(tmp_path, [300.0], absent=absent)
+    assert failed(completed, "cells_lost")
+    assert any(absent in text for text in trouble(completed))
+
+
+def test_sleep_mismatch_clock_runs_then_parks_high_before_the_wake():
+    text = benches.BENCHES["sleep_mismatch"]()
+    clk = source_points(text, "clk")
+    edges = rising_edges(clk)
+    asleep = benches.SLEEP_MISMATCH
+    assert min(edges) > asleep
+    assert len([edge for edge in edges if edge < asleep + benches.SLEEP_RUNNING]) == benches.SLEEP_RUNNING / PERIOD
+    longest = max(end - start for (start, high), (end, _) in zip(clk, clk[1:]) if high)
+    assert longest == pytest.approx(benches.SLEEP_PARKED_HIGH - benches.EDGE, abs=0.1)
+    parked = next(edge for edge in edges if edge > asleep + benches.SLEEP_RUNNING)
+    sleep = source_points(text, "sleep")
+    falls = [(start + end) / 2 for (start, high), (end, low) in zip(sleep, sleep[1:]) if high and not low]
+    assert len(falls) == 1 and parked < falls[0] < parked + benches.SLEEP_PARKED_HIGH
+    assert "cells_lost" in text and "bit_errors" in text
+
+
 # BIT CHECKS
 def test_right_words_give_no_errors(tmp_path):
     line = timeline(("write", 1, FIRST), ("write", 2, SECOND), ("read", 1), ("read", 3), ("read", 2))
@@ -970,7 +1040,7 @@ def test_maximum_step_is_divided(tmp_path, divisor):
     assert clean_figures(completed)["largest_step_ns"] == pytest.approx(10 / divisor, rel=1e-3)
 
 
-SETTLED_SLEEP = {"standby", "sleep_hold", "retention"}
+SETTLED_SLEEP = {"standby", "sleep_hold", "retention", "sleep_mismatch"}
 
 
 def test_every_bench_names_its_maximum_step_and_the_divisor():
@@ -1211,7 +1281,8 @@ def test_sleep_benches_pin_only_each_low_node(name):
     text = benches.BENCHES[name]()
     pinned = pinned_nodes(text)
     expected = {}
-    for row, word in enumerate(INITIAL):
+    words = benches.CHECKERBOARD if name == "sleep_mismatch" else INITIAL
+    for row, word in enumerate(words):
         for bit in range(BITS):
             expected[f"{'qb' if (word >> bit) & 1 else 'q'}_{row}_{bit}"] = "0"
     for name in benches.dummy_names():
