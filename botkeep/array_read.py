@@ -12,7 +12,8 @@ from botkeep.qcrit import SPICEINIT, QcritError, corner_vdd
 ROOT = bench.ROOT
 ROWS, COLUMNS = bench.netlists.ROWS, bench.netlists.COLUMNS
 ARRAY = "botkeep_array"
-SCHEMATIC = [ROOT / "spice" / "botkeep_array.sp", ROOT / "spice" / "botkeep_bitcell.sp"]
+SCHEMATIC = [ROOT / "spice" / "botkeep_array.sp", ROOT / "spice" / "botkeep_bitcell.sp",
+             ROOT / "spice" / "botkeep_dummy.sp"]
 PERIPHERY = [ROOT / "spice" / "botkeep_column.sp", ROOT / "spice" / "botkeep_sense.sp"]
 
 # READ
@@ -186,15 +187,13 @@ def subckt_nets(paths, name=ARRAY):
 
 
 def storage_state():
-    """(net, high) for both nodes of every cell and dummy, row 15's zeros and ones elsewhere."""
+    """(net, high) for both nodes of every cell, row 15's zeros and ones elsewhere. The ring's
+    dummies are unpowered and hold nothing."""
     state = []
-    for row in range(-1, ROWS + 1):
-        for column in range(-1, COLUMNS + 1):
-            dummy = not (0 <= row < ROWS and 0 <= column < COLUMNS)
-            place = f"{row}_{column}".replace("-", "m")
-            one = dummy or row != READ_ROW or column not in ZERO_COLUMNS
-            prefix = "dummy_" if dummy else ""
-            state += [(f"{prefix}q_{place}", one), (f"{prefix}qb_{place}", not one)]
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            one = row != READ_ROW or column not in ZERO_COLUMNS
+            state += [(f"q_{row}_{column}", one), (f"qb_{row}_{column}", not one)]
     return state
 
 

@@ -254,12 +254,11 @@ def array(nets):
 
 
 def array_state(words):
-    """.ic lines for every cell of the array at the given word of each row, its dummies and its rail."""
+    """.ic lines for every cell of the array at the given word of each row, and its rail."""
     lines = []
     for row, word in enumerate(words):
         lines.append(benches.written(word, lambda bit, row=row: f"v(xarray.q_{row}_{bit})",
                                      lambda bit, row=row: f"v(xarray.qb_{row}_{bit})"))
-    lines.append(benches.dummy_conditions(array="xarray"))
     lines.append(".ic v(xarray.vcell)={vdd}\n")
     return "".join(lines)
 
@@ -620,7 +619,6 @@ def macro_deck(header, netlist, divisor):
     lines.append(".ic v(xmacro.vact)={vdd} v(xmacro.xctrl.ce_node)={vdd} " + awake("xmacro.xctrl.", "xmacro.")
                  + "\n")
     lines.append(f".ic {benches.CELL_RAIL}={{vdd}}\n")
-    lines.append(benches.dummy_conditions())
     for row in range(WORDS):
         word = {ZERO_WORD: 0x0000, ONE_WORD: 0xFFFF}.get(row, benches.INITIAL[row])
         lines.append(benches.written(word, lambda bit, row=row: benches.cell_node(row, bit),

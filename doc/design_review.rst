@@ -8,7 +8,7 @@ netlists and waveforms. Rows 21 to 30 come from a reading of the built macro aga
 netlists, benches and model, and of the plan for the sleep pin, deep retention, the CI budget
 and the floorplan. Rows 31 to 35 come from a second reading of the first plan. Rows 36 to 40
 come from a review of the modes, which reran CI in a fresh clone and stretched the wake and
-hold_one benches past what they ran. Row 41 comes from a run at sf when cold. Where the design changed after the review, the fix column
+hold_one benches past what they ran. Rows 41 and 42 come from runs at sf when cold and at fs 70 C under mismatch. Where the design changed after the review, the fix column
 says what was built.
 
 .. list-table::
@@ -347,3 +347,10 @@ says what was built.
      - The stack's foot is gated by pull_up_gate, and the pull-up is 3 um wide
        (doc/notes/output-keeper-sf.md).
      - sense bench at every corner, 0 and 70 C, 0.6 and 0.75 V (sense_turnover)
+   * - 42
+     - Sleep at fs 70 C, 0.6 V, three mismatch samples. The ring's dummy latches pulled vcell to
+       0.355 V and samples lost 1 and 2 cells.
+     - serious
+     - Dummy pull-up drains apart from their nodes, headers 0.9 um long; vcell 0.41 V
+       (doc/notes/sleep-mismatch-fs.md).
+     - sleep_mismatch bench (sleep_hold_mismatch_fs_hot)

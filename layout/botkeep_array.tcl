@@ -2,6 +2,8 @@
 set rows 16
 set columns 16
 set pairs 8
+# the header's length sets its leakage in sleep, which holds the cells' rail up
+set header_length 0.9
 set out build/layout
 
 # RAILS
@@ -37,7 +39,7 @@ proc tap {type x y} {
 
 # WIRING
 proc wiring {} {
-    global rows columns pairs width height straps spine_offset spine_width spine_pitch
+    global rows columns pairs width height straps spine_offset spine_width spine_pitch header_length
     set bottom [expr {-$height - 0.33}]
     set ring_left [expr {-1.5 * $width}]
     set ring_right [expr {($columns + 0.5) * $width}]
@@ -85,12 +87,13 @@ proc wiring {} {
     # source vcell, on the substrate.
     for {set pair 0} {$pair < $pairs} {incr pair} {
         set y [expr {2 * $pair * $height}]
-        device xheader_$pair sky130_fd_pr__pfet_01v8_lvt $header [expr {$y + 2.9}] w 4 l 1
+        device xheader_$pair sky130_fd_pr__pfet_01v8_lvt $header [expr {$y + 2.9}] w 4 l $header_length
         rect nwell [expr {$header - 2.4}] [expr {$y + 0.4}] [expr {$header + 0.97}] [expr {$y + 5.4}]
         tap n [expr {$header - 1.9}] [expr {$y + 4.54}]
         stack [expr {$header - 1.9}] [expr {$y + 4.54}] [expr {$y + 4.54}]
-        stack [expr {$header - 0.645}] [expr {$y + 4.54}] [expr {$y + 4.54}]
-        stack [expr {$header + 0.645}] [expr {$y + 3.84}] [expr {$y + 3.84}]
+        set contact [expr {$header_length / 2 + 0.145}]
+        stack [expr {$header - $contact}] [expr {$y + 4.54}] [expr {$y + 4.54}]
+        stack [expr {$header + $contact}] [expr {$y + 3.84}] [expr {$y + 3.84}]
         rail_via $asleep [expr {$y + 0.43}] [expr {$y + 0.73}]
         rect m1 $asleep [expr {$y + 0.465}] $header [expr {$y + 0.695}]
 

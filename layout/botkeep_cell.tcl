@@ -65,7 +65,8 @@ proc device {name type x y args} {
 # BIT CELL
 # The q half lies left of the axis and the qb half mirrors it. The read stack sits on the axis.
 # The dummy variant has no wordline or bitline pads. Its access gates and drains are tied to
-# vss in local interconnect, so real lines can cross it on their own tracks.
+# vss in local interconnect, so real lines can cross it on their own tracks. Its pull-up drains
+# are not joined to its storage nodes, so it draws nothing from the cells' rail in sleep.
 proc bitcell {name dummy} {
     global width
     load $name
@@ -115,8 +116,10 @@ proc bitcell {name dummy} {
     # LOCAL INTERCONNECT
     foreach sign {-1 1} {
         set inner [expr {$sign * 1.105}]
-        # storage node: access, pull-down and pull-up drains
-        rect li [expr {$sign * 2.73}] 2.3 [expr {$sign * 2.445}] 3.68
+        # storage node: access, pull-down and pull-up drains; in the dummy it stops short of the
+        # pull-up drain, above the cross-coupling contact of its side
+        set top [expr {$dummy ? ($sign < 0 ? 2.75 : 3.04) : 3.68}]
+        rect li [expr {$sign * 2.73}] 2.3 [expr {$sign * 2.445}] $top
         rect li [expr {$sign * 2.615}] 1.9 [expr {$sign * 1.81}] 2.1
         # gate strip from pull-down to pull-up, in poly with a landing for the cross-coupling
         rect poly [expr {$sign * 1.75}] 2.6 [expr {$sign * 1.25}] 3.15

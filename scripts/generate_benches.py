@@ -235,32 +235,6 @@ def cell_node(row, bit, side="q"):
     return f"v(xmacro.xarray.{side}_{row}_{bit})"
 
 
-# DUMMY RING
-# The array's ring of dummy cells, rows and columns -1 and 16 with m for the minus sign, holds
-# its latches on vcell with every access line on vss. Each dummy starts holding one.
-def dummy_names():
-    names = []
-    for row in range(-1, WORDS + 1):
-        for column in range(-1, BITS + 1):
-            if 0 <= row < WORDS and 0 <= column < BITS:
-                continue
-            names.append(f"{row}_{column}".replace("-", "m"))
-    return names
-
-
-def dummy_node(name, side="q", array="xmacro.xarray"):
-    return f"v({array}.dummy_{side}_{name})"
-
-
-def dummy_conditions(level="{vdd}", settled=False, array="xmacro.xarray"):
-    """.ic lines for the dummy ring: q high and qb low, or only qb low for the settled sleep."""
-    terms = [f"{dummy_node(name, 'qb', array)}=0" if settled
-             else f"{dummy_node(name, 'q', array)}={level} {dummy_node(name, 'qb', array)}=0"
-             for name in dummy_names()]
-    step = 16 if settled else 8
-    return "".join(".ic " + " ".join(terms[k:k + step]) + "\n" for k in range(0, len(terms), step))
-
-
 def written(word, true_node, false_node, level="{vdd}"):
     """An .ic line that puts each bit of word on a latch, its true node high for a one."""
     terms = []
@@ -272,11 +246,13 @@ def written(word, true_node, false_node, level="{vdd}"):
 
 
 def initial_conditions():
-    """Every cell at its word of INITIAL, the cells' rail awake and every output keeper at INITIAL_OUTPUT."""
+    """Every cell at its word of INITIAL, the cells' rail awake and every output keeper at INITIAL_OUTPUT.
+
+    The dummies of the ring are unpowered and hold nothing, so they start where ngspice puts them.
+    """
     lines = ["\n* WRITTEN START\n"]
     for row, word in enumerate(INITIAL):
         lines.append(written(word, lambda bit: cell_node(row, bit), lambda bit: cell_node(row, bit, "qb")))
-    lines.append(dummy_conditions())
     # an unset node starts at 0 V under uic, and every high node would drain into vcell
     lines.append(f".ic {CELL_RAIL}={{vdd}}\n")
     lines.append(written(INITIAL_OUTPUT, lambda bit: f"v(q{bit})", lambda bit: f"v(xmacro.xsense{bit}.q_bar)"))
@@ -834,7 +810,6 @@ def settled_sleep_start(output, level="{vdd}", words=INITIAL):
     for row, word in enumerate(words):
         low = [cell_node(row, bit, "qb" if (word >> bit) & 1 else "q") for bit in range(BITS)]
         lines.append(".ic " + " ".join(f"{node}=0" for node in low) + "\n")
-    lines.append(dummy_conditions(settled=True))
     lines.append(f".ic v(xmacro.asleep)={level} v(xmacro.xctrl.asleep_bar)=0 v(xmacro.xctrl.sleep_node)={level}"
                  " v(xmacro.xctrl.sleep_node_bar)=0 v(xmacro.xctrl.ce_node)=0\n")
     lines.append(written(output, lambda bit: f"v(q{bit})", lambda bit: f"v(xmacro.xsense{bit}.q_bar)", level))

@@ -9,7 +9,7 @@ ROWS, COLUMNS = 16, 16
 # One header and one follower for every 32 cells, as in the deep-retention study's slice, so the
 # array's rail falls in sleep to the level that the study measured.
 RAIL_COPIES = ROWS * COLUMNS // 32
-HEADER_W, HEADER_L = 4, 1
+HEADER_W, HEADER_L = 4, 0.9
 FOLLOWER_W, FOLLOWER_L = 0.42, 1
 
 TILE_ROWS, TILE_COLUMNS = 4, 3
@@ -39,8 +39,10 @@ def rail_devices():
              "* the pull-ups, reverse-biased by their n-wells, leak no more than the headers supply. Where NMOS\n",
              "* leakage draws most of that current (sf), the follower from vdd stops the fall.\n",
              "* The 4 um header keeps a written row's restore at ss 0 C within 10% of a cell on vdd and brings\n",
-             "* vcell back in about 0.65 us at ss; a 1 um header took 1.45 us. The follower is long and narrow,\n",
-             "* so it holds vcell near 0.41 V at sf and barely moves it at ff.\n"]
+             "* vcell back in about 0.65 us at ss; a 1 um header took 1.45 us. Its leakage in sleep is most of\n",
+             "* what holds vcell up where the pull-ups leak most (fs 70 C); at 0.9 um long rather than 1 um\n",
+             "* it holds the rail about 27 mV higher there, above the weakest cell's edge under mismatch. The\n",
+             "* follower is long and narrow, so it holds vcell near 0.41 V at sf and barely moves it at ff.\n"]
     for copy in range(RAIL_COPIES):
         lines.append(rail_pair(f"xheader_{copy}", f"xfollower_{copy}", "vcell", "asleep", "vdd", "vss"))
     return "".join(lines)
@@ -65,13 +67,14 @@ def array_netlist():
 
 def dummy_ring(rows, columns):
     lines = ["\n* DUMMY RING\n",
-             "* access gates and drains tied to vss inside each dummy, so real lines can cross the ring\n"]
+             "* access gates and drains tied to vss inside each dummy, so real lines can cross the ring\n",
+             "* the dummy's pull-up drains are not joined to its storage nodes, so it draws nothing from vcell\n"]
     for r in range(-1, rows + 1):
         for c in range(-1, columns + 1):
             if 0 <= r < rows and 0 <= c < columns:
                 continue
             name = f"{r}_{c}".replace("-", "m")
-            lines.append(f"xdummy_{name} vss vss vss vss vss dummy_q_{name} dummy_qb_{name} vcell vdd vss botkeep_bitcell\n")
+            lines.append(f"xdummy_{name} vss vss vss vss vss dummy_q_{name} dummy_qb_{name} vcell vdd vss botkeep_dummy\n")
     return "".join(lines)
 
 

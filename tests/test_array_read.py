@@ -197,10 +197,10 @@ def test_the_schematic_array_holds_every_storage_net():
 
 def test_a_missing_storage_net_fails(tmp_path):
     text = (ROOT / "spice" / "botkeep_array.sp").read_text()
-    assert " dummy_qb_16_16 " in text
+    assert " qb_15_15 " in text
     path = tmp_path / "botkeep_array.sp"
-    path.write_text(text.replace(" dummy_qb_16_16 ", " dummy_qb_16_x "))
-    with pytest.raises(read.ArrayError, match="dummy_qb_16_16"):
+    path.write_text(text.replace(" qb_15_15 ", " qb_15_x "))
+    with pytest.raises(read.ArrayError, match="qb_15_15"):
         read.check_nets(read.subckt_nets([path]))
 
 
@@ -211,10 +211,10 @@ def test_a_netlist_without_the_array_fails():
 
 def test_written_state():
     state = dict(read.storage_state())
-    assert len(state) == 2 * 18 * 18
+    assert len(state) == 2 * 16 * 16
     assert state["q_15_15"] is False and state["qb_15_15"] is True
     assert state["q_15_14"] is True and state["q_14_15"] is True
-    assert state["dummy_q_m1_16"] is True and state["dummy_qb_16_m1"] is False
+    assert not any(net.startswith("dummy_") for net in state)
     assert sum(not high for net, high in state.items() if net.startswith("q_")) == 8
 
 
@@ -224,7 +224,7 @@ def test_deck_drives_row_15_and_starts_from_written_cells():
     nodes = instance.split()[1:-1]
     assert len(nodes) == 83 and instance.split()[-1] == "botkeep_array"
     assert nodes[31] == "rwl15" and set(nodes[16:31]) == {"0"} and nodes[80:] == ["0", "vdd", "0"]
-    assert "v(xarray.q_15_15)=0 " in text and "v(xarray.dummy_qb_m1_m1)=0" in text
+    assert "v(xarray.q_15_15)=0 " in text and "dummy_" not in text
     assert f" 0 {read.MAX_STEP / 5:.4g}n uic" in text
     assert "wrdata out.dat v(rwl15) v(rbl0)" in text
 

@@ -335,14 +335,14 @@ def test_hold_one_bench_holds_clk_high_for_its_long_read():
 
 # WRITTEN START
 def array_names():
-    return set(re.findall(r"\b((?:dummy_)?qb?_m?\d+_m?\d+)\b", (ROOT / "spice" / "botkeep_array.sp").read_text()))
+    return set(re.findall(r"\b(qb?_\d+_\d+)\b", (ROOT / "spice" / "botkeep_array.sp").read_text()))
 
 
 def test_initial_conditions_name_every_cell_and_keeper():
     text = benches.initial_conditions()
     named = set(re.findall(r"v\(xmacro\.xarray\.(\w+)\)", text))
     assert named == array_names() | {"vcell"}
-    assert len(named) == 2 * (WORDS * BITS + 68) + 1
+    assert len(named) == 2 * WORDS * BITS + 1
     assert re.search(r"^xheader_\d+ vcell ", (ROOT / "spice" / "botkeep_array.sp").read_text(), re.MULTILINE)
     assert "q_bar" in (ROOT / "spice" / "botkeep_sense.sp").read_text()
     assert set(re.findall(r"v\(xmacro\.xsense(\d+)\.q_bar\)", text)) == {str(bit) for bit in range(BITS)}
@@ -367,10 +367,6 @@ def fake_array(values=None, absent=None, caps=False):
                 text = " ".join(f"{time:.3f}n {level:.6f}" for time, level in points)
                 lines.append(f"v{node} {node} 0 pwl({text})\n")
     if caps:
-        for name in benches.dummy_names():
-            for side in ("q", "qb"):
-                node = f"dummy_{side}_{name}"
-                lines.append(f"c{node} {node} 0 1p\nr{node} {node} 0 1G\n")
         lines.append("cvcell vcell 0 1p\nrvcell vcell 0 1G\n")
     lines.append(".ends\n")
     return "".join(lines)
@@ -397,10 +393,7 @@ def test_initial_conditions_write_every_cell(tmp_path):
         "  let value = output$bit\n  let other = keeper$bit\n"
         "  echo \"output_$bit = $&value\"\n  echo \"keeper_$bit = $&other\"\n"
         "end\n"
-        "meas tran rail find v(xmacro.xarray.vcell) at=1n\necho \"rail = $&rail\"\n"
-        + "".join(f"meas tran dummy_{side}_{name} find v(xmacro.xarray.dummy_{side}_{name}) at=1n\n"
-                  f"echo \"dummy_{side}_{name} = $&dummy_{side}_{name}\"\n"
-                  for name in ("m1_m1", "7_16", "16_3") for side in ("q", "qb")))
+        "meas tran rail find v(xmacro.xarray.vcell) at=1n\necho \"rail = $&rail\"\n")
     # the benches run with uic, which takes node voltages from .ic without an operating point
     values = clean_figures(run_deck(tmp_path, 2, {}, measures, subckts=subckts, tran=".tran 0.1n 2n 0 0.1n uic\n"))
     for row in range(WORDS):
@@ -413,22 +406,14 @@ def test_initial_conditions_write_every_cell(tmp_path):
         assert abs(values[f"output_{bit}"] - VDD * one) < 0.01
         assert abs(values[f"keeper_{bit}"] - VDD * (1 - one)) < 0.01
     assert abs(values["rail"] - VDD) < 0.01
-    for name in ("m1_m1", "7_16", "16_3"):
-        assert abs(values[f"dummy_q_{name}"] - VDD) < 0.01
-        assert abs(values[f"dummy_qb_{name}"]) < 0.01
 
 
-def test_dummy_ring_is_the_arrays():
-    names = {f"dummy_{side}_{name}" for name in benches.dummy_names() for side in ("q", "qb")}
-    assert len(benches.dummy_names()) == 68
-    assert names == {name for name in array_names() if name.startswith("dummy_")}
-
-
-def test_settled_sleep_holds_each_dummys_low_node_alone():
-    text = benches.BENCHES["sleep_hold"]()
-    held = re.findall(r"v\(xmacro\.xarray\.dummy_(qb?)_(\w+?)\)=(\S+)", text)
-    assert {name for _, name, _ in held} == set(benches.dummy_names())
-    assert {(side, level) for side, _, level in held} == {("qb", "0")}
+# The ring's dummies are unpowered, so no bench gives their nodes a state.
+def test_no_bench_sets_the_unpowered_ring():
+    assert len(re.findall(r"^xdummy_\S+ (?:vss ){5}dummy_q_\S+ dummy_qb_\S+ vcell vdd vss botkeep_dummy$",
+                          (ROOT / "spice" / "botkeep_array.sp").read_text(), re.MULTILINE)) == 68
+    for name, build in benches.BENCHES.items():
+        assert "dummy_" not in build(), name
 
 
 # LEAST SPLIT
@@ -1285,8 +1270,6 @@ def test_sleep_benches_pin_only_each_low_node(name):
     for row, word in enumerate(words):
         for bit in range(BITS):
             expected[f"{'qb' if (word >> bit) & 1 else 'q'}_{row}_{bit}"] = "0"
-    for name in benches.dummy_names():
-        expected[f"dummy_qb_{name}"] = "0"
     assert pinned == expected
     assert " uic\n" not in text
     assert re.search(r"^vsource_sleep source_sleep 0 pwl\(0\.0n \{vdd\}", text, re.MULTILINE)
@@ -1305,10 +1288,6 @@ def settled_macro():
             for side in ("q", "qb"):
                 node = f"{side}_{row}_{bit}"
                 lines.append(f"r{node} {node} vcell 1G\nc{node} {node} 0 1p\n")
-    for name in benches.dummy_names():
-        for side in ("q", "qb"):
-            node = f"dummy_{side}_{name}"
-            lines.append(f"r{node} {node} vcell 1G\nc{node} {node} 0 1p\n")
     lines.append(".ends\n.subckt fake_sense\ncq_bar q_bar 0 1p\nrq_bar q_bar 0 1G\n.ends\n"
                  ".subckt fake_ctrl\n" + "".join(f"c{node} {node} 0 1p\nr{node} {node} 0 1G\n"
                                                  for node in ("asleep_bar", "sleep_node", "sleep_node_bar", "ce_node"))
@@ -1329,9 +1308,7 @@ def test_settled_sleep_start_puts_the_high_nodes_on_the_rail(tmp_path):
         "    let value = cell{$row}_$bit\n    let other = bar{$row}_$bit\n"
         "    echo \"cell_{$row}_$bit = $&value\"\n    echo \"bar_{$row}_$bit = $&other\"\n"
         "  end\nend\n"
-        "meas tran output find v(q3) at=0\necho \"output = $&output\"\n"
-        + "".join(f"meas tran dummy_{side} find v(xmacro.xarray.dummy_{side}_m1_7) at=0\n"
-                  f"echo \"dummy_{side} = $&dummy_{side}\"\n" for side in ("q", "qb")))
+        "meas tran output find v(q3) at=0\necho \"output = $&output\"\n")
     values = clean_figures(run_deck(tmp_path, 2, {}, measures, subckts=subckts, tran=".tran 0.1n 2n 0 0.1n\n"))
     # a free node sits on the rail, which the pinned nodes pull below half of vdd
     rail = max(values[f"{side}_{row}_{bit}"] for side in ("cell", "bar") for row in range(WORDS) for bit in range(BITS))
@@ -1342,8 +1319,6 @@ def test_settled_sleep_start_puts_the_high_nodes_on_the_rail(tmp_path):
             high, low = ("cell", "bar") if one else ("bar", "cell")
             assert values[f"{low}_{row}_{bit}"] == pytest.approx(0, abs=1e-3)
             assert values[f"{high}_{row}_{bit}"] == pytest.approx(rail, abs=1e-3)
-    assert values["dummy_qb"] == pytest.approx(0, abs=1e-3)
-    assert values["dummy_q"] == pytest.approx(rail, abs=1e-3)
     assert values["output"] == pytest.approx(VDD, abs=1e-3)
 
 

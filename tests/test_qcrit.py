@@ -310,7 +310,7 @@ def test_weak_pull_down_lowers_the_low_node_charge(tmp_path):
     # it is off until qb has risen, so q struck while high hardly moves, and the gap between the
     # two directions of q closes.
     header = kit_header(tmp_path)
-    tile = (ROOT / "spice" / "botkeep_tile.sp").read_text()
+    tile = (ROOT / "spice" / "botkeep_dummy.sp").read_text() + (ROOT / "spice" / "botkeep_tile.sp").read_text()
     nominal = (ROOT / "spice" / "botkeep_bitcell.sp").read_text()
     assert PULL_DOWN_Q in nominal
     figures = {}
@@ -354,9 +354,45 @@ def test_flat_tile_deck_writes_every_latch(tmp_path):
                       "xtile.q_0_1": "0", "xtile.qb_0_1": str(VDD)}
 
 
+# A dummy whose pull-ups draw from no port, its sources on a net of their own or its drains apart
+# from its nodes as drawn, is unpowered and left out, flat and hierarchical alike.
+def test_unpowered_dummy_is_left_out(tmp_path):
+    assert flat_others(CASES / "qcrit_flat_unpowered_tile.sp") == [("q_0_1", "qb_0_1")]
+    assert flat_others(CASES / "qcrit_flat_dummy_tile.sp") == [("q_0_1", "qb_0_1")]
+    twin = tmp_path / "twin.spice"
+    twin.write_text((ROOT / "spice" / "botkeep_bitcell.sp").read_text()
+                    + (CASES / "qcrit_hierarchical_unpowered_tile.sp").read_text())
+    assert flat_others(twin) == [("q_0_1", "qb_0_1")]
+
+
+# Its nodes and its pull-up sources start at 0 V, and a powered tile has no such nets.
+@pytest.mark.parametrize("tile, nets", [
+    ("qcrit_flat_unpowered_tile.sp", ["dummy_q_m1_0", "dummy_qb_m1_0", "xdummy_m1_0_source"]),
+    ("qcrit_flat_dummy_tile.sp", ["dummy_q_m1_0", "dummy_qb_m1_0"]),
+    ("qcrit_flat_tile.sp", []),
+])
+def test_unpowered_nets_start_at_zero(tmp_path, tile, nets):
+    subckts = qcrit.read_subckts(CASES / tile)
+    assert qcrit.unpowered_nets(subckts, "botkeep_tile", "botkeep_bitcell", "strike_q", "strike_qb") == nets
+    ports = qcrit.tile_connections(subckts["botkeep_tile"]["ports"], "strike_q", "strike_qb")
+    deck = qcrit.build_deck("q_low", plain_header(tmp_path), CASES / tile, "botkeep_tile", ports,
+                            [("q_0_1", "qb_0_1")], VDD, unpowered=nets)
+    assert re.findall(r"^\.nodeset v\(xtile\.(\S+)\)=0$", deck, re.MULTILINE) == nets
+
+
+def test_unpowered_nets_of_a_hierarchical_tile(tmp_path):
+    twin = tmp_path / "twin.spice"
+    twin.write_text((ROOT / "spice" / "botkeep_bitcell.sp").read_text()
+                    + (CASES / "qcrit_hierarchical_unpowered_tile.sp").read_text())
+    subckts = qcrit.read_subckts(twin)
+    assert qcrit.unpowered_nets(subckts, "botkeep_tile", "botkeep_bitcell", "strike_q", "strike_qb") == [
+        "dummy_q_m1_0", "dummy_qb_m1_0", "dummy_source_m1_0"]
+
+
 @pytest.mark.parametrize("tile, message", [
     ("qcrit_flat_open_latch_tile.sp", "3 coupling capacitors do not sit on the 2 latches"),
     ("qcrit_flat_unlabelled_tile.sp", "strike_q and strike_qb are not the two nodes of a latch"),
+    ("qcrit_flat_unpowered_struck_tile.sp", "the pull-ups of strike_q and strike_qb draw from no port"),
 ])
 def test_garbled_flat_tile_fails(tmp_path, tile, message):
     completed = run_command(tmp_path, CASES / tile, plain_header(tmp_path), "--cases", "q_high")

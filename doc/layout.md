@@ -47,7 +47,8 @@ The ring is drawn from botkeep_dummy, which the script draws by the same procedu
 
 - It has no wordline pads and no bitline pads. Nothing of it lies on the tracks of wwl and rwl (metal1) or of bl, rbl and blb (metal2), so real lines can cross it.
 - The gate contact and the bitline terminal of each access device are joined in local interconnect and tied to the vss line through one contact. The read access device's gate and rbl terminal are tied the same way.
-- Each dummy therefore holds its state and its capacitor with its gates off. In the tile schematic every dummy is botkeep_bitcell with wwl, rwl, bl, blb and rbl on vss.
+- The local interconnect from each storage node stops short of its pull-up's drain. The pull-up sources keep their contact to the vcell line.
+- Its latch is therefore unpowered and draws nothing from the cells' rail: q and qb sit at vss through the pull-downs and access devices, and each pull-up drain follows vcell through its pull-up. The tile and array schematics take it as botkeep_dummy (spice/botkeep_dummy.sp) with wwl, rwl, bl, blb and rbl on vss.
 
 ## Tile
 
@@ -153,7 +154,7 @@ Each row's band between the MIMs carries three metal4 straps across the whole ar
 
 ### Rail devices
 
-Eight header and follower pairs stand right of the right spines, one pair for every two rows, on the straps of the lower row. The header (pfet_01v8_lvt, 4 / 1 um) sits in its own n-well with an n-tap on vdd. The follower (nfet_01v8_lvt, 0.42 / 1 um) has its gate joined to its drain in metal1 and a substrate tap on vss. The headers' gates join the asleep line through metal1.
+Eight header and follower pairs stand right of the right spines, one pair for every two rows, on the straps of the lower row. The header (pfet_01v8_lvt, 4 / 0.9 um) sits in its own n-well with an n-tap on vdd. The follower (nfet_01v8_lvt, 0.42 / 1 um) has its gate joined to its drain in metal1 and a substrate tap on vss. The headers' gates join the asleep line through metal1.
 
 ### Checks
 

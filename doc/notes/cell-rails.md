@@ -40,7 +40,7 @@ Eight copies, one for every 32 cells, typed out by scripts/generate_netlists.py 
 
 | Device | Type and size (um) | Drain | Gate | Source | Body |
 |---|---|---|---|---|---|
-| xheader_K | pfet_01v8_lvt 4 / 1 | vcell | asleep | vdd | vdd |
+| xheader_K | pfet_01v8_lvt 4 / 0.9 | vcell | asleep | vdd | vdd |
 | xfollower_K | nfet_01v8_lvt 0.42 / 1 | vdd | vdd | vcell | vss |
 
-asleep comes from the control block (spice/botkeep.sp). The rail devices are about 33 um of gate width for the whole array. They are not drawn yet; the drawn tile has the cell's vcell line and brings it out as a port.
+asleep comes from the control block (spice/botkeep.sp). The rail devices are about 33 um of gate width for the whole array, drawn on the array's right edge (layout note, section Array). The headers were 1 um long until the note "Cells lost in sleep at fs 70 C under mismatch". The ring's dummies draw nothing from vcell.

@@ -23,5 +23,5 @@ The tile's sleep rows were set from the former lowest rail: critical charge in s
 ## Attempts
 1. Headers of 5 um instead of 4 (schematic array with its ring, `sleep_hold --corner fs,ff --at vdd=0.6 --schematic`): the rail settled at 0.362 V at ff and 0.365 V at fs 70 C, no higher at ff and lower at fs 0 C (0.383 V). The headers are off in sleep and do not set the level, so this was not kept.
 
-## Fix, not yet built
-The ring needs no supply. A dummy variant without the contact from its pull-up sources to the vcell line leaves its latch unpowered, and the rail sees the 256 cells alone. That changes the tile's ring too, and the tile-hold tool counts the ring's bits, so it waits for its own change. It stands in the pending list as sleep_rail_ring.
+## Fix
+The ring needs no supply. The dummy cell's pull-up drains are not joined to its storage nodes, so its latch draws nothing from vcell and the rail sees the 256 cells alone. A first form without the contact from the pull-up sources to the vcell line left those sources floating, which the tile-hold tool's operating point could not settle at fs 0 C. The ring alone did not leave enough margin under mismatch at fs 70 C, so the headers also became 0.9 um long (note "Cells lost in sleep at fs 70 C under mismatch").
