@@ -46,7 +46,7 @@ Sources:
 | Guaranteed critical charge in sleep, pull-up sources at 0.389 V, n-wells and bitlines at 0.6 V (own row) | at least 8 fC | 10.42 fC (10.42 to 12.44) | ff | extracted tile |
 | Read access, clock edge to the last q at 50% | at most 200 ns | 140.8 ns | ss, 0.6 V, 0 C | extracted array |
 | Write, clock edge to the storage nodes crossing | at most 200 ns | 113.6 ns (restore to 0.9 vdd 646.5 ns) | ss, 0.6 V, 0 C | extracted array |
-| Standby leakage a bit in sleep from the settled cell rail, worst of clk parked low, parked high and running | at most 500 pA | 207.5 pA (185.6 clk low, 185.9 clk high) | ff, 0.75 V, 70 C | extracted array |
+| Standby leakage a bit in sleep from the settled cell rail, every q high, worst of clk parked low, parked high and running | at most 500 pA | 207.5 pA (185.6 clk low, 185.9 clk high) | ff, 0.75 V, 70 C | extracted array |
 | Standby goal (own row) | at most 250 pA | 207.5 pA | ff, 0.75 V, 70 C | extracted array |
 | Cell leakage at standby bias, its rail on vdd (own row) | at most 400 pA | 305.5 pA, of which the off pull-up 273 pA | ff, 0.75 V, 70 C | schematic cell |
 | Average power at 1 MHz, alternating reads and writes, every write flipping its word | at most 1 uW | 0.899 uW | tt, 0.65 V, 25 C | extracted array |
@@ -74,6 +74,7 @@ The macro's own rows hold the whole-macro mismatch samples 10% inside the specif
 
 - On the extracted array fs sample 3 first wrote in 181.9 ns, over its 180 ns row. The column's write drivers went from 4 to 6 um, which keeps every device in its place, so the same draws wrote in 126.7 to 136.8 ns at fs and the slice's mean plus 3 sigma fell from 159.0 to 130.0 ns (note "Write time under mismatch on the extracted array").
 - The drawn ring's 68 dummy cells hold their latches on the cells' rail, so the rail in sleep settles lower than before the array was drawn: 0.352 to 0.572 V over the sleep_hold runs (fs 70 C, 0.6 V, at the end of 400 us, to tt, 0.75 V), against 0.390 to 0.628 V. The tile rows still run at the former 0.389 and 0.339 V, and this stands in the pending list (note "The dummy ring lowers the cells' rail in sleep").
+- With every q low the standby bench reads 264.9 pA a bit at ff, 0.75 V and 70 C (243.0 with clk parked low, 243.3 parked high), over the plan's 250 pA goal and within the specification's 500 pA, because each sense block's output pull-up leaks with q low (own run on commit 982181a, extracted array, the standby bench typed out with every q low outside the project).
 - Standby leakage in sleep at ff splits into the array's eight groups (24.2 nA, one header, one follower and their 32 cells times eight), the control block alone (15.8 nA with clk parked, 21.2 nA with the clock running) and the rest, with the ring's dummy cells (7.7 nA).
 - The pattern bench measured read access of 25.3 ns at tt, 142.1 ns at ss, 9.3 ns at ff, 132.7 ns at sf and 96.3 ns at fs. vact was below 1.1 mV before every wake-up.
 - The wake bench printed, at the first edge after each wake, a least high node of 0.598 V (fs) to 0.650 V (tt), and 0.728 V at ff.
@@ -128,9 +129,10 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 | Setup of ce, we, sleep, a, d before the rising edge of clk | 940 ns used by the benches | inputs change 60 ns after each rising edge |
 | Hold after the rising edge | 60 ns used by the benches | |
 | Read access, rising edge to the last q crossing 50% | see results | q may glitch before its access time |
-| Wake-up, from the latched sleep falling to the first rising edge with ce high | 2 us, stated | the latched sleep falls with the later of sleep falling and the next falling edge of clk; the wake bench runs it at every corner, once with sleep falling inside a 2 us high phase |
+| Wake-up, from the latched sleep falling to the first rising edge with ce high | 2 us, stated, at the five sign-off corners; 3 us at sf, 0.6 V, 0 C | the latched sleep falls with the later of sleep falling and the next falling edge of clk; the wake bench runs it at every corner, once with sleep falling inside a 2 us high phase |
 
 - t_wake_ns, which the wake bench prints, is this stated 2 us, the setting that the bench runs, and not a measurement. The bench places each first edge 20 ns inside it. The wake_time row holds the measured time from the latched sleep falling to vact at 95% of vdd under the stated 2 us: 54.4 ns at ff to 1053.6 ns at ss (own runs on commit 1c90796, schematic, datasheet section "Wake-up").
+- At sf, 0.6 V and 0 C the lvt header of vact is at its weakest. There a first write 2 us after the latched sleep falls is lost: the wake bench found vact at 0.520 and 0.531 V at its first edges and at 95% of vdd only 2439.7 ns after the latched sleep fell, and read 48 of 80 bits wrong. The same bench with its first edges 3 us after the latched sleep fell wrote and read every bit, with vact at 95% of vdd within 2218.9 ns (own runs on commit 982181a, extracted array, `signoff sim` at sf with temp=0, the 3 us copy typed out from scripts/generate_benches.py outside the project).
 - A keeper in each sense block holds a read bitline that holds a one, so a clock stopped high after a read keeps q. The hold_one bench holds clk high for 200 us on a read of ones at sf, ff and fs 70 C, and rbl fell by less than 0.01 mV over the last 20 us at each (own runs on commit 1c90796, schematic, in the note "An rbl holding a one droops 109 mV at sf over a 20 us high phase").
 
 ## Modes
@@ -145,8 +147,8 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 - sleep is latched while clk is low, as the other inputs are. With clk low it acts at once. With clk high it acts when clk falls, so a sleep edge never acts as a clock edge and never cuts an access short.
 - With clk stopped high the macro stays in the access of that edge whatever sleep does. After a read, q keeps the word read through the stopped phase and through the sleep that starts when clk falls. The pattern bench runs this with a word of ones and clk parked high for 8 us (own runs on commit 1c90796, schematic, 0 of 432 bits wrong at each of the five corners).
 - In sleep the header of vact is off and a drain NMOS empties vact within about 10 us. The array's eight headers turn off, and the cells' rail vcell falls until the pull-ups, reverse-biased by their n-wells on vdd, leak no more than the headers supply (0.39 to 0.63 V over the corners and supplies, sleep_hold bench). Every wordline is low, every bitline is precharged, and the latches and q hold. clk may run, park high or park low, and ce, we, a and d are ignored.
-- The wake-up counts from the later of sleep falling and the next falling edge of clk. The first rising edge with ce high may come 2 us after that, and edges before it must have ce low. A sleep pin that falls inside a high phase therefore adds the rest of that phase to the wake-up.
-- Data is undefined after power-up until it is written.
+- The wake-up counts from the later of sleep falling and the next falling edge of clk. The first rising edge with ce high may come 2 us after that at the five sign-off corners and 3 us after it at sf, 0.6 V, 0 C, and edges before it must have ce low. A sleep pin that falls inside a high phase therefore adds the rest of that phase to the wake-up.
+- Data is undefined after power-up until it is written. After power-up the sleep latch may be set, so the first rising edge with ce high comes a wake-up time after clk is first low with sleep low.
 
 ## Design notes
 

@@ -26,7 +26,7 @@ The clock runs from a stopped clock to 1 MHz and may stop high or low. The setup
 | Hold after the rising edge | 60 ns | |
 | Read access, rising edge to the last q at 50% | 136.0 ns (read bench, own run on commit 2250c8d, schematic; 136.9 ns with the maximum step divided by five), limit 200 ns | ss, 0.6 V, 0 C |
 | Write, rising edge to the storage nodes crossing | 104.4 ns (CI run, schematic), limit 200 ns | ss, 0.6 V, 0 C |
-| Wake-up, from the latched sleep falling to the first rising edge with ce high | 2 us | the latched sleep falls with the later of sleep falling and the next falling edge of clk |
+| Wake-up, from the latched sleep falling to the first rising edge with ce high | 2 us at the five sign-off corners, 3 us at sf, 0.6 V, 0 C | the latched sleep falls with the later of sleep falling and the next falling edge of clk |
 
 ### Wake-up
 
@@ -51,6 +51,8 @@ Own runs on commit 1c90796, schematic, one run a corner:
 - With the maximum step divided by five (max_step_divisor=5) the wake bench at ss gave 1043.6 ns to vact at 95% and 0 bits wrong, and the wake_half bench 0 bits wrong with vact at 0.547 V at its first edge (own runs on commit 1c90796).
 - At half the stated time at ss the first write still held, but it took 236.5 ns to the crossing against 105.8 ns at the stated time, and vact reached 95% of vdd 1126 ns after the latched sleep fell, later than the 1054 ns of a wake with no access, since the first edge draws on it. So at ss the stated 2 us is about twice what function needs, and at 1 us an access is not yet at full speed.
 
+The five sign-off corners run sf only at 70 C. At sf, 0.6 V and 0 C the lvt header of vact is at its weakest, and 2 us is not enough. The wake bench there found vact at 0.520 and 0.531 V at its first edges and at 95% of vdd 2439.7 ns after the latched sleep fell, and the first write of each wake was lost (48 of 80 bits wrong). With its first edges 3 us after the latched sleep fell the same bench wrote and read every bit, vact reached 95% of vdd within 2218.9 ns and the first write crossed in 118.8 ns (own runs on commit 982181a, extracted array; the 3 us copy of the bench was typed out from scripts/generate_benches.py outside the project).
+
 ### Read output window
 
 - q is valid from the read access time after the rising edge of a read until the rising edge of the next read. Idle cycles and writes leave q unchanged.
@@ -62,14 +64,14 @@ Own runs on commit 1c90796, schematic, one run a corner:
 |---|---|---|---|---|
 | Access | 0 | 1 | everything | one cycle |
 | Idle | 0 | 0 | everything, no wordline rises | the next edge |
-| Sleep | 1 | any | cells' pull-ups on vcell, which falls to its settled level (0.39 to 0.63 V), output keepers on vdd, vact off and drained | 2 us after the latched sleep falls |
+| Sleep | 1 | any | cells' pull-ups on vcell, which falls to its settled level (0.39 to 0.63 V), output keepers on vdd, vact off and drained | the wake-up time after the latched sleep falls |
 
 - A cycle whose latched ce is low neither reads nor writes, whatever we, a and d do. Idle cycles run at any count and any clock rate, and the next cycle with ce high works at full speed.
 - sleep is latched while clk is low. With clk low it acts at once, and with clk high it acts when clk falls, so a sleep edge never acts as a clock edge and never cuts an access short.
 - With clk stopped high the macro stays in the access of that edge whatever sleep does, and a read keeps driving q. The pattern bench reads a word of ones, parks clk high for 8 us with sleep raised 50 ns after the edge, lets clk fall so that sleep acts, and wakes 8 us later. q held the ones through the parked phase, the sleep and the wake-up, and the next read worked (pattern bench, own runs on commit 1c90796 at the five corners, schematic, 0 of 432 bits wrong at each).
 - In sleep clk may run, park high or park low, and ce, we, a and d are ignored. vact drains to a few mV within 8 us.
-- The wake-up counts from the latched sleep falling, the later of sleep falling and the next falling edge of clk. Rising edges within 2 us of it must have ce low, and the first rising edge with ce high may come 2 us after it.
-- Data is undefined after power-up until it is written.
+- The wake-up counts from the latched sleep falling, the later of sleep falling and the next falling edge of clk. Rising edges within the wake-up time of it must have ce low, and the first rising edge with ce high may come the wake-up time after it: 2 us at the five sign-off corners and 3 us at sf, 0.6 V, 0 C.
+- Data is undefined after power-up until it is written. After power-up the sleep latch may be set, so the first rising edge with ce high comes a wake-up time after clk is first low with sleep low.
 
 ## Operating conditions
 
@@ -79,7 +81,7 @@ Own runs on commit 1c90796, schematic, one run a corner:
 | Supply for holding data | 0.6 to 0.75 V | in sleep, from the settled cell rail (sleep_hold bench). At 0.5 V and 70 C the data is held at tt, ss, ff and sf but lost at fs (note "Data lost at fs 70 C with the supply held at 0.5 V in sleep") |
 | Temperature | 0 to 70 C | |
 | Clock | stopped to 1 MHz | high phase of 500 ns to 200 us run |
-| Wake-up | 2 us | from the later of sleep falling and the next falling edge of clk |
+| Wake-up | 2 us at the five sign-off corners, 3 us at sf, 0.6 V, 0 C | from the later of sleep falling and the next falling edge of clk (section Wake-up) |
 | Output load | 10 fF and one kit inverter on each q | as in every bench |
 
 ## Results
@@ -96,7 +98,8 @@ The signed-off figures come from `bash .ci/run` in a fresh clone of commit 16e6a
 | Write to the storage nodes crossing | ss, 0.6 V, 0 C | 113.6 ns | CI run | extracted array |
 | Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 646.5 ns (550.5 ns on the schematic array, 508 ns before the cell rail) | CI run | extracted array |
 | Write restore, 3 mismatch samples | ss, 0.6 V, 0 C | 853.6, 910.2 and 830.4 ns, before the next edge; new draws, one of which took 1079.5 ns on the schematic array (note "Write restore under mismatch with the cell rail") | CI run | extracted array |
-| Standby leakage a bit in sleep, worst of clk parked low, parked high and running at 1 MHz, from the settled cell rail | ff, 0.75 V, 70 C | 207.5 pA (185.6 clk low, 185.9 clk high) | CI run | extracted array |
+| Standby leakage a bit in sleep, every q high, worst of clk parked low, parked high and running at 1 MHz, from the settled cell rail | ff, 0.75 V, 70 C | 207.5 pA (185.6 clk low, 185.9 clk high) | CI run | extracted array |
+| Standby leakage a bit in sleep, every q low, the same clock cases | ff, 0.75 V, 70 C | 264.9 pA (243.0 clk low, 243.3 clk high), over the plan's 250 pA goal, since the output pull-ups leak with q low | own run on 982181a, the standby bench typed out with every q low | extracted array |
 | Cell leakage at standby bias with its rail on vdd, mean of the two states | ff, 0.75 V, 70 C | 305.5 pA, of which the off pull-up 273 pA | CI run | schematic cell |
 | Average power, alternating reads and writes, every write flipping its word | tt, 0.65 V, 25 C, 1 MHz | 0.899 uW | CI run | extracted array |
 | March, every word in both polarities | tt | 0 of 512 bits wrong | CI run | extracted array |
