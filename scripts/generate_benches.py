@@ -908,12 +908,14 @@ def standby_bench():
 SLEEP_HOLD = 400_000.0
 
 
-def wake_and_read(timeline, exit_time):
-    """sleep falls at exit_time with clk parked low, and every word is read after the wake-up."""
+def wake_and_read(timeline, exit_time, wake=None, clock="low"):
+    """sleep falls at exit_time, the macro wakes then or at wake where clk is parked high until it,
+    and every word is read after the wake-up."""
+    wake = exit_time if wake is None else wake
     timeline.set("sleep", 0, exit_time)
-    timeline.sleeps.append((0.0, exit_time, exit_time, "low"))
-    timeline.ready = exit_time + WAKE - WAKE_MARGIN
-    timeline.time = exit_time + HOLD + PERIOD / 4
+    timeline.sleeps.append((0.0, exit_time, wake, clock))
+    timeline.ready = wake + WAKE - WAKE_MARGIN
+    timeline.time = wake + HOLD + PERIOD / 4
     for address in range(WORDS):
         timeline.read(address)
     return timeline.finish()
@@ -999,14 +1001,7 @@ def sleep_mismatch_bench():
         edge += PERIOD
     timeline.pulse(edge, high=SLEEP_PARKED_HIGH)
     wake = edge + SLEEP_PARKED_HIGH
-    exit_time = wake - PERIOD
-    timeline.set("sleep", 0, exit_time)
-    timeline.sleeps.append((0.0, exit_time, wake, "high"))
-    timeline.ready = wake + WAKE - WAKE_MARGIN
-    timeline.time = wake + HOLD + PERIOD / 4
-    for address in range(WORDS):
-        timeline.read(address)
-    stop = timeline.finish()
+    stop = wake_and_read(timeline, wake - PERIOD, wake, "high")
     holds = [SLEEP_MISMATCH - EDGE, wake - EDGE, timeline.reads[0][0] - LEAD]
     measures = (rail_level_checks([SETTLE, SLEEP_MISMATCH - EDGE]) + hold_checks(holds, CHECKERBOARD)
                 + bit_checks(timeline))
