@@ -143,12 +143,24 @@ def tile_connections(ports, node_q, node_qb):
     return connections
 
 
-def other_storage_nets(subckts, cell, bitcell, node_q, node_qb):
+def storage_nets(subckts, cell, bitcell, node_q, node_qb):
+    """The other powered latches as (q, qb) pairs, and the nets of the unpowered ones with their
+    pull-up sources."""
     instances = subckts[cell]["instances"]
     models = {model for _, _, model in instances}
     if bitcell in models:
         return bitcell_storage_nets(subckts, cell, bitcell, node_q, node_qb)
     return flat_storage_nets(instances, subckts[cell]["ports"], node_q, node_qb)
+
+
+def other_storage_nets(subckts, cell, bitcell, node_q, node_qb):
+    return storage_nets(subckts, cell, bitcell, node_q, node_qb)[0]
+
+
+# The unpowered latches have no path to a rail but leakage, so a deck starts them at 0 V; without
+# that, the operating point falls back to gmin stepping and loses the written state.
+def unpowered_nets(subckts, cell, bitcell, node_q, node_qb):
+    return storage_nets(subckts, cell, bitcell, node_q, node_qb)[1]
 
 
 # A latch whose pull-ups draw from no port of the tile, such as a dummy of the ring, is unpowered
@@ -163,6 +175,7 @@ def bitcell_storage_nets(subckts, cell, bitcell, node_q, node_qb):
         raise QcritError(f"bit cell {bitcell} has no port vcell")
     tile_ports = subckts[cell]["ports"]
     pairs = []
+    unpowered = set()
     for name, nets, model in subckts[cell]["instances"]:
         if model != bitcell:
             continue
@@ -171,12 +184,14 @@ def bitcell_storage_nets(subckts, cell, bitcell, node_q, node_qb):
                              f"not {len(bitcell_ports)}")
         q = nets[bitcell_ports.index("q")]
         qb = nets[bitcell_ports.index("qb")]
-        if nets[bitcell_ports.index("vcell")] not in tile_ports:
+        supply = nets[bitcell_ports.index("vcell")]
+        if supply not in tile_ports:
             if {q, qb} == {node_q, node_qb}:
                 raise QcritError(f"the pull-ups of {node_q} and {node_qb} draw from no port")
+            unpowered |= {q, qb, supply}
         elif {q, qb} != {node_q, node_qb}:
             pairs.append((q, qb))
-    return pairs
+    return pairs, sorted(unpowered)
 
 
 # An extracted tile is flat, so its latches are found as pairs of nets that gate each other's
@@ -184,6 +199,7 @@ def bitcell_storage_nets(subckts, cell, bitcell, node_q, node_qb):
 def flat_storage_nets(instances, ports, node_q, node_qb):
     gates = {}
     supplied = set()
+    sources = {}
     capacitors = []
     for name, nets, model in instances:
         if MIM_MODEL in model:
@@ -200,11 +216,13 @@ def flat_storage_nets(instances, ports, node_q, node_qb):
                     supplied.add(drain)
                 if drain in ports:
                     supplied.add(source)
+                sources.setdefault(drain, set()).add(source)
+                sources.setdefault(source, set()).add(drain)
                 continue
             for node in (drain, source):
                 gates.setdefault(node, set()).add(gate)
     if not gates and not capacitors:
-        return []
+        return [], []
     others = set(ports) - {node_q, node_qb}
     pairs = set()
     for node, gated in gates.items():
@@ -224,7 +242,9 @@ def flat_storage_nets(instances, ports, node_q, node_qb):
     powered = {pair for pair in pairs if pair <= supplied}
     if struck not in powered:
         raise QcritError(f"the pull-ups of {node_q} and {node_qb} draw from no port")
-    return sorted(tuple(sorted(pair)) for pair in powered - {struck})
+    unpowered = {node for pair in pairs - powered for node in pair}
+    unpowered |= {net for node in set(unpowered) for net in sources.get(node, ()) if net not in ports}
+    return sorted(tuple(sorted(pair)) for pair in powered - {struck}), sorted(unpowered)
 
 
 # HEADER
@@ -279,7 +299,8 @@ def read_tau(text):
 
 # DECK
 def build_deck(case, header, netlist, cell, ports, other_nets, vdd, node_q="strike_q",
-               node_qb="strike_qb", upper_fc=UPPER_FC, halvings=HALVINGS, tau=TAU, vcell=None):
+               node_qb="strike_qb", upper_fc=UPPER_FC, halvings=HALVINGS, tau=TAU, vcell=None,
+               unpowered=()):
     vcell = vdd if vcell is None else vcell
     struck, state = case.split("_")
     struck_node = node_q if struck == "q" else node_qb
@@ -300,6 +321,7 @@ def build_deck(case, header, netlist, cell, ports, other_nets, vdd, node_q="stri
         initial.append(f"v(xtile.{q})={vcell if high else 0!r}")
         initial.append(f"v(xtile.{qb})={0 if high else vcell!r}")
     initial_lines = "\n".join(f".ic {entry}" for entry in initial)
+    initial_lines += "".join(f"\n.nodeset v(xtile.{net})=0" for net in unpowered)
 
     threshold = SETTLED_FRACTION * vcell
     return f"""* qcrit {case}, tau {tau!r} s
@@ -558,13 +580,13 @@ def run_case(case, header, netlist, cell, bitcell, node_q, node_qb, directory,
     if cell not in subckts:
         raise QcritError(f"netlist {netlist} has no subckt {cell}")
     ports = tile_connections(subckts[cell]["ports"], node_q, node_qb)
-    other_nets = other_storage_nets(subckts, cell, bitcell, node_q, node_qb)
+    other_nets, unpowered = storage_nets(subckts, cell, bitcell, node_q, node_qb)
     vdd = read_vdd(header)
     vcell = read_vcell(vcell, vdd)
     if vcell != vdd and "vcell" not in subckts[cell]["ports"]:
         raise QcritError(f"tile {cell} has no port vcell for a cell rail of {vcell!r} V")
     deck = build_deck(case, header, netlist, cell, ports, other_nets, vdd, node_q, node_qb,
-                      upper_fc, halvings, tau, vcell)
+                      upper_fc, halvings, tau, vcell, unpowered)
     directory = Path(directory)
     (directory / ".spiceinit").write_text(SPICEINIT)
     deck_path = directory / f"qcrit_{case}.sp"

@@ -19,11 +19,13 @@ ORDERS = ("data", "complement")
 RECORD_PATTERN = re.compile(r"^tile_hold: cell (\S+) (\S+) split (\S+)$")
 
 
-def build_deck(header, netlist, cell, ports, pairs, vcell, window=WINDOW):
-    """pairs is a list of (high node, low node) in the order of the written data."""
+def build_deck(header, netlist, cell, ports, pairs, vcell, window=WINDOW, unpowered=()):
+    """pairs is a list of (high node, low node) in the order of the written data, and unpowered
+    the nets of the latches that hold nothing."""
     nodesets = []
     for high, low in pairs:
         nodesets.append(f".nodeset v({high})={vcell!r} v({low})=0")
+    nodesets += [f".nodeset v(xtile.{net})=0" for net in unpowered]
     saves = " ".join(f"v({node})" for pair in pairs for node in pair)
     checks = []
     for high, low in pairs:
@@ -109,10 +111,11 @@ def run(header, netlist, cell, bitcell, directory, vcell_text, window=WINDOW):
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text(qcrit.SPICEINIT)
     splits = []
+    unpowered = qcrit.unpowered_nets(subckts, cell, bitcell, "strike_q", "strike_qb")
     for order in ORDERS:
         pairs = storage_pairs(subckts, cell, bitcell, order)
         deck_path = directory / f"tile_hold_{order}.sp"
-        deck_path.write_text(build_deck(header, netlist, cell, ports, pairs, vcell, window))
+        deck_path.write_text(build_deck(header, netlist, cell, ports, pairs, vcell, window, unpowered))
         completed = qcrit.subprocess.run(["ngspice", "-b", str(deck_path)], cwd=directory,
                                          stdin=qcrit.subprocess.DEVNULL, capture_output=True, text=True,
                                          errors="replace")

@@ -365,6 +365,30 @@ def test_unpowered_dummy_is_left_out(tmp_path):
     assert flat_others(twin) == [("q_0_1", "qb_0_1")]
 
 
+# Its nodes and its pull-up sources start at 0 V, and a powered tile has no such nets.
+@pytest.mark.parametrize("tile, nets", [
+    ("qcrit_flat_unpowered_tile.sp", ["dummy_q_m1_0", "dummy_qb_m1_0", "xdummy_m1_0_source"]),
+    ("qcrit_flat_dummy_tile.sp", ["dummy_q_m1_0", "dummy_qb_m1_0"]),
+    ("qcrit_flat_tile.sp", []),
+])
+def test_unpowered_nets_start_at_zero(tmp_path, tile, nets):
+    subckts = qcrit.read_subckts(CASES / tile)
+    assert qcrit.unpowered_nets(subckts, "botkeep_tile", "botkeep_bitcell", "strike_q", "strike_qb") == nets
+    ports = qcrit.tile_connections(subckts["botkeep_tile"]["ports"], "strike_q", "strike_qb")
+    deck = qcrit.build_deck("q_low", plain_header(tmp_path), CASES / tile, "botkeep_tile", ports,
+                            [("q_0_1", "qb_0_1")], VDD, unpowered=nets)
+    assert re.findall(r"^\.nodeset v\(xtile\.(\S+)\)=0$", deck, re.MULTILINE) == nets
+
+
+def test_unpowered_nets_of_a_hierarchical_tile(tmp_path):
+    twin = tmp_path / "twin.spice"
+    twin.write_text((ROOT / "spice" / "botkeep_bitcell.sp").read_text()
+                    + (CASES / "qcrit_hierarchical_unpowered_tile.sp").read_text())
+    subckts = qcrit.read_subckts(twin)
+    assert qcrit.unpowered_nets(subckts, "botkeep_tile", "botkeep_bitcell", "strike_q", "strike_qb") == [
+        "dummy_q_m1_0", "dummy_qb_m1_0", "dummy_source_m1_0"]
+
+
 @pytest.mark.parametrize("tile, message", [
     ("qcrit_flat_open_latch_tile.sp", "3 coupling capacitors do not sit on the 2 latches"),
     ("qcrit_flat_unlabelled_tile.sp", "strike_q and strike_qb are not the two nodes of a latch"),

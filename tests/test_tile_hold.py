@@ -118,13 +118,17 @@ def test_missing_or_garbled_split_fails(output):
 
 
 # UNPOWERED LATCHES
-# A latch whose pull-ups draw from no port holds nothing, so it is neither written nor counted.
-def test_unpowered_dummy_is_neither_written_nor_counted():
-    subckts = qcrit.read_subckts(CASES / "qcrit_flat_dummy_tile.sp")
+# A latch whose pull-ups draw from no port holds nothing: it is neither written nor counted, and
+# the deck starts its nets at 0 V.
+def test_unpowered_dummy_is_neither_written_nor_counted(tmp_path):
+    subckts = qcrit.read_subckts(CASES / "qcrit_flat_unpowered_tile.sp")
     pairs = tile_hold.storage_pairs(subckts, "botkeep_tile", "botkeep_bitcell")
     assert pairs == [("strike_q", "strike_qb"), ("xtile.q_0_1", "xtile.qb_0_1")]
     ports = qcrit.tile_connections(subckts["botkeep_tile"]["ports"], "strike_q", "strike_qb")
-    deck = tile_hold.build_deck("header.spice", CASES / "qcrit_flat_dummy_tile.sp", "botkeep_tile", ports,
-                                pairs, 0.4)
-    assert not re.search(r"^\.nodeset .*dummy", deck, re.MULTILINE)
+    unpowered = qcrit.unpowered_nets(subckts, "botkeep_tile", "botkeep_bitcell", "strike_q", "strike_qb")
+    deck = tile_hold.build_deck("header.spice", CASES / "qcrit_flat_unpowered_tile.sp", "botkeep_tile", ports,
+                                pairs, 0.4, unpowered=unpowered)
+    assert re.findall(r"^\.nodeset v\(xtile\.(dummy\S+|xdummy\S+)\)=(\S+)$", deck, re.MULTILINE) == [
+        ("dummy_q_m1_0", "0"), ("dummy_qb_m1_0", "0"), ("xdummy_m1_0_source", "0")]
     assert deck.count("echo tile_hold: cell") == 2
+
