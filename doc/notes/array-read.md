@@ -74,3 +74,5 @@ The planted fault draws rbl15 from row 0 upwards, so it stops short of the dummy
 The whole configuration took 107 s of CPU (1:33 on 2 cores) on c0cf9f3, of which the bench took 66 s, and 133 s (2:06 on 2 cores) with the estimate's run added. The bench's run of the extracted array held 1.61 GB.
 
 After the tile and the array came to share their wordline and bitline procedures, the GDS was the same shape for shape, but the same bench read 20.207 ns against 20.487 ns on the schematic with the estimate, 1.37% (`signoff sim signoff/botkeep_array.toml array_read --corner ss` on b748035). We take the 0.003 ns to come from the order of the shapes in Magic's extraction.
+
+With the dummy's pull-up drains apart from its nodes and the headers 0.9 um long, the bench read 20.958 ns on the drawn array, 11.825 ns on the bare schematic and 21.356 ns on the schematic with the estimate, 1.87% (`signoff run signoff/botkeep_array.toml` on 982181a). All three rose by 3.7 to 4.2%. In the schematic the dummies touch no line of the read, so the shorter headers are the likely cause: a copy of the bench's schematic deck run by hand outside the tool read 1.3% more with 0.9 um headers than with 1 um ones. We did not find why a header that is on moves the read, and the figure stays far inside its 60 ns and its 10%.

@@ -24,6 +24,8 @@ The output keeper's back NMOS stack (three nfet_01v8 of 0.42 x 0.5 um on q_bar) 
 | Whole-macro read access, sf 0 C 0.6 V | no value | 201.4 ns | 134.4 ns |
 | Whole-macro read access, ss 0 C 0.6 V | 140.8 ns | 140.8 ns | 142.3 ns |
 
+The wider pull-up costs standby only with q low. With every q low the standby bench (typed out with every q low outside the project, own run on 982181a, extracted array) read 264.9 pA a bit at ff, 0.75 V and 70 C, over the plan's 250 pA goal and within the specification's 500 pA; with every q high it reads 211.0 pA. With the 1.5 um pull-up the q-low figure would be about 21 pA lower, by the 0.34 nA a sense block above, but that case was not run.
+
 The sense bench now runs every corner at 0 and 70 C and at 0.6 and 0.75 V under the row sense_turnover, and every point sets and holds q. The 3 um pull-up also passed the sense bench at 0, 25, 40, 55 and 70 C at every corner and both rail ends (50 runs, slowest set 89.4 ns at sf 0 C 0.6 V). The whole-macro runs above are `signoff sim signoff/botkeep.toml read --corner ss` and `read --corner sf --at temp=0 --at vdd=0.6,0.75` (extracted array, schematic periphery). With the gated keeper and the 1.5 um pull-up, hold_one at sf 70 C held every q through its 200 us high phase at 0.6 and 0.75 V, and standby at ff read 207.5 pA a bit as before.
 
 At sf, 0.6 V and 0 C the wake bench still finds 48 bits wrong, because its first write after each wake-up is lost: vact reaches 95% of vdd only 2440 ns after the latched sleep falls, later than the stated 2 us (`signoff sim signoff/botkeep.toml wake --corner sf --at temp=0 --at vdd=0.6`, with the 3 um pull-up). That is the wake-up time at sf when cold, not the sense block.
