@@ -29,13 +29,13 @@ Every block is a hand-written SPICE subcircuit on the kit's transistors. The arr
 
 ## Results
 
-Run: `bash .ci/run` in a fresh clone of commit 16e6a86 with an empty HOME, beside the locked limits (the CI run). It runs `signoff run` on the three configurations and passed, with lock passed in each. The tile's and the array's configurations end in SIGNOFF PASS. The macro's ends in SIGNOFF OPEN, because its own row tile_hold_mismatch_fs_hot is missed and stands in signoff/pending.
+Run: `bash .ci/run` in a fresh clone of commit b941390 with an empty HOME, beside the locked limits (the CI run). It runs `signoff run` on the three configurations and passed, with lock passed in each. The tile's and the array's configurations end in SIGNOFF PASS. The macro's ends in SIGNOFF OPEN, because its own row tile_hold_mismatch_fs_hot is missed and stands in signoff/pending. The commits after b941390 change documents and notes only.
 
 Sources:
 - extracted tile: critical charge and the tile's hold, on the drawn 4 x 3 tile.
 - extracted array: the macro's benches take the drawn 16 x 16 array with its ring of 68 dummy cells, extracted with capacitance only, its couplings under 0.1 fF grounded at both nets (`make extraction`). The control, decoder, column and sense blocks are not drawn yet and are schematics (transistors with junction areas).
 - drawn array: the array's own configuration, on Magic's extraction.
-- The slice (doc/slice.md) is a schematic of one column and one row whose lines carry the extracted array's loads.
+- The slice (doc/slice.md) and the sense bench are schematics of one column whose lines carry the extracted array's loads.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -44,43 +44,46 @@ Sources:
 | Critical-charge spread, 30 fixed-seed samples | at most 10% | 1.96% | tt | extracted tile |
 | Guaranteed critical charge (own row, datasheet) | at least 8 fC | 16.50 fC | sf | extracted tile |
 | Guaranteed critical charge in sleep, pull-up sources at 0.389 V, n-wells and bitlines at 0.6 V (own row) | at least 8 fC | 10.42 fC (10.42 to 12.44) | ff | extracted tile |
-| Read access, clock edge to the last q at 50% | at most 200 ns | 140.8 ns | ss, 0.6 V, 0 C | extracted array |
-| Write, clock edge to the storage nodes crossing | at most 200 ns | 113.6 ns (restore to 0.9 vdd 646.5 ns) | ss, 0.6 V, 0 C | extracted array |
-| Standby leakage a bit in sleep from the settled cell rail, every q high, worst of clk parked low, parked high and running | at most 500 pA | 207.5 pA (185.6 clk low, 185.9 clk high) | ff, 0.75 V, 70 C | extracted array |
-| Standby goal (own row) | at most 250 pA | 207.5 pA | ff, 0.75 V, 70 C | extracted array |
+| Read access, clock edge to the last q at 50% | at most 200 ns | 142.3 ns | ss, 0.6 V, 0 C | extracted array |
+| Write, clock edge to the storage nodes crossing | at most 200 ns | 113.6 ns (restore to 0.9 vdd 642.6 ns) | ss, 0.6 V, 0 C | extracted array |
+| Standby leakage a bit in sleep from the settled cell rail, every q high, worst of clk parked low, parked high and running | at most 500 pA | 211.0 pA (189.1 clk low, 189.4 clk high) | ff, 0.75 V, 70 C | extracted array |
+| Standby goal, every q high (own row) | at most 250 pA | 211.0 pA | ff, 0.75 V, 70 C | extracted array |
 | Cell leakage at standby bias, its rail on vdd (own row) | at most 400 pA | 305.5 pA, of which the off pull-up 273 pA | ff, 0.75 V, 70 C | schematic cell |
-| Average power at 1 MHz, alternating reads and writes, every write flipping its word | at most 1 uW | 0.899 uW | tt, 0.65 V, 25 C | extracted array |
+| Average power at 1 MHz, alternating reads and writes, every write flipping its word | at most 1 uW | 0.934 uW | tt, 0.65 V, 25 C | extracted array |
 | March, every word both polarities | 0 bit errors | 0 of 512 | tt | extracted array |
 | Pattern with idle cycles, sleep with the clock running, parked low and parked high, a read of ones with clk parked high into sleep, and wake-ups | 0 bit errors | 0 of 432 at each corner | five corners | extracted array |
+| Sense block turning q over, zero after one and one after zero, q at the end of each high and low phase (own row) | 0 bit errors | 0 of 8 at each of 20 points | five corners at 0 and 70 C, 0.6 and 0.75 V | schematic column |
 | Data held in sleep, 400 us from the settled cell rail, then every word read (own rows) | 0 bit errors | 0 of 256 at each | five corners and fs 70 C, at 0.6 and 0.75 V | extracted array |
+| Data held in sleep under mismatch: a checkerboard 500 us asleep, 10 us with the clock running, 40 us parked high, a wake-up, 3 samples (own rows) | 0 cells lost, 0 bit errors | 0 and 0 in each sample, least held split 0.394 V | fs, 0.6 V, 70 C | extracted array |
 | Tile hold, rail at 0.339 V, 50 mV below the lowest settled level before the array was drawn, both values, 30 samples (own row) | 0 bits lost | 0 in every sample, 150 in all | five corners | extracted tile |
-| The same at fs 70 C (own row) | 0 bits lost | missed: values lost in 15 of 30 samples, at most 33 of 60, pending | fs, 70 C | extracted tile |
+| The same at fs 70 C (own row) | 0 bits lost | missed: values lost in 11 of 30 samples, at most 8 of 24, pending | fs, 70 C | extracted tile |
 | Wake-up, first write and read after two wakes, one from a sleep falling inside a 2 us high phase (own row) | 0 bit errors | 0 of 80 | five corners | extracted array |
-| Wake-up, latched sleep falling to vact at 95% of vdd (own row) | within 2000 ns | 54.6 (ff) to 1060.7 ns (ss) | five corners | extracted array |
-| Wake-up with the first edge at half the stated time (own row) | 0 bit errors | 0 of 48, first write 255.5 ns | ss | extracted array |
+| Wake-up, latched sleep falling to vact at 95% of vdd (own row) | within 2000 ns | 54.6 (ff) to 1060.3 ns (ss) | five corners | extracted array |
+| Wake-up with the first edge at half the stated time (own row) | 0 bit errors | 0 of 48, first write 255.0 ns | ss | extracted array |
 | Read of ones with a 200 us high phase (own rows) | 0 bit errors | 0 of 48 at each | ff and sf 70 C at 0.6 and 0.75 V, fs 70 C | extracted array |
-| Retention at 0.5 V and 70 C (stretch) | 0 bit errors | 0 of 256 at tt, ss, ff and sf; missed at fs, 128 of 256 | five corners | extracted array |
-| Model read access against the transistors | at most 15% | 2.57% at ss (137.23 against 140.85 ns), 0.55 to 2.38% at the other corners | five corners | model against extracted array |
-| Read access, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 98.8 to 175.2 ns | ss and fs | extracted array |
-| Write, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 119.3 to 136.8 ns | ss and fs | extracted array |
-| Slice read access, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 193.3 ns | ss (fs lower) | slice |
-| Slice write, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 130.0 ns | fs (ss 129.1) | slice |
-| Array read bitline, rwl15 at half vdd to the far zero's rbl at the sense trip (own row, array configuration) | at most 60 ns | 20.21 ns | ss | drawn array |
-| The same against the schematic array with its pre-layout wire loads (own row) | within 10% | 1.37% (20.21 against 20.49 ns on the schematic; 11.38 ns on the bare schematic; the same in the fresh-clone CI run of fd59fe1) | ss | drawn array |
+| Retention at 0.5 V and 70 C (stretch) | 0 bit errors | 0 of 256 at each corner | five corners | extracted array |
+| Model read access against the transistors | at most 15% | 3.07% at tt (23.85 against 24.61 ns), 0.80 to 3.00% at the other corners, 2.80% at ss (138.40 against 142.39 ns) | five corners | model against extracted array |
+| Read access, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 100.4 to 176.7 ns | ss and fs | extracted array |
+| Write, 3 mismatch samples of the whole macro (own row) | at most 180 ns | 126.7 to 179.2 ns | ss and fs | extracted array |
+| Slice read access, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 194.5 ns | ss (fs 128.2) | slice |
+| Slice write, mean plus 3 sigma of 30 samples (own row) | at most 200 ns | 130.7 ns | fs (ss 129.2) | slice |
+| Array read bitline, rwl15 at half vdd to the far zero's rbl at the sense trip (own row, array configuration) | at most 60 ns | 20.96 ns | ss | drawn array |
+| The same against the schematic array with its pre-layout wire loads (own row) | within 10% | 1.87% (20.96 against 21.36 ns on the schematic; 11.83 ns on the bare schematic) | ss | drawn array |
 | Tile and array DRC (KLayout and Magic's full rules), LVS, layout faults | clean, match, caught | clean; tile 270 devices and 22 ports, array 2932 devices and 83 ports match; both faults caught by LVS | | drawn tile and array |
-| Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.79 fC (ss) and fails, with the slow read stack read access reads 456.9 ns (ss) and fails | ss | extracted tile, extracted array |
+| Planted circuit faults: MIM left out, read stack without lvt | caught | both caught: without the MIM the guaranteed row reads 4.79 fC (ss) and fails, with the slow read stack read access reads 459.2 ns (ss) and fails | ss | extracted tile, extracted array |
 
-The macro's own rows hold the whole-macro mismatch samples 10% inside the specification's 200 ns, because new samples move them by 20 ns or more. The ring of dummy cells added devices to the netlist, so every sample is a new draw. The one-column slice (doc/slice.md) gives a figure for the weakest of 256 cells that the netlist order does not reshuffle.
+The macro's own rows hold the whole-macro mismatch samples 10% inside the specification's 200 ns, because new samples move them by 20 ns or more. The one-column slice (doc/slice.md) gives a figure for the weakest of 256 cells that the netlist order does not reshuffle.
 
-- On the extracted array fs sample 3 first wrote in 181.9 ns, over its 180 ns row. The column's write drivers went from 4 to 6 um, which keeps every device in its place, so the same draws wrote in 126.7 to 136.8 ns at fs and the slice's mean plus 3 sigma fell from 159.0 to 130.0 ns (note "Write time under mismatch on the extracted array").
-- The drawn ring's 68 dummy cells hold their latches on the cells' rail, so the rail in sleep settles lower than before the array was drawn: 0.352 to 0.572 V over the sleep_hold runs (fs 70 C, 0.6 V, at the end of 400 us, to tt, 0.75 V), against 0.390 to 0.628 V. The tile rows still run at the former 0.389 and 0.339 V, and this stands in the pending list (note "The dummy ring lowers the cells' rail in sleep").
+- The extraction of the redrawn dummy cells reordered the array's devices, so the whole-macro samples are new draws. fs sample 2 now writes in 179.2 ns, 0.8 ns inside its 180 ns row, and ss sample 2 reads in 176.7 ns. The slice's figures, which the netlist order does not reshuffle, are 130.7 ns (write, fs) and 194.5 ns (read, ss), against 130.0 and 193.3 ns before.
+- The ring's 68 dummy cells draw nothing from the cells' rail, and the eight headers are 0.9 um long, so the rail in sleep settles at 0.410 to 0.645 V over the sleep_hold runs (sf 0.6 V to tt 0.75 V at 1 us; fs 70 C, 0.6 V ends at 0.415 V after 400 us), above the 0.389 V at which the tile's sleep rows run (notes "Cells lost in sleep at fs 70 C under mismatch" and "The dummy ring lowers the cells' rail in sleep").
 - With every q low the standby bench reads 264.9 pA a bit at ff, 0.75 V and 70 C (243.0 with clk parked low, 243.3 parked high), over the plan's 250 pA goal and within the specification's 500 pA, because each sense block's output pull-up leaks with q low (own run on commit 982181a, extracted array, the standby bench typed out with every q low outside the project).
-- Standby leakage in sleep at ff splits into the array's eight groups (24.2 nA, one header, one follower and their 32 cells times eight), the control block alone (15.8 nA with clk parked, 21.2 nA with the clock running) and the rest, with the ring's dummy cells (7.7 nA).
-- The pattern bench measured read access of 25.3 ns at tt, 142.1 ns at ss, 9.3 ns at ff, 132.7 ns at sf and 96.3 ns at fs. vact was below 1.1 mV before every wake-up.
+- Standby leakage in sleep at ff splits into the array's eight groups (26.9 nA, one header, one follower and their 32 cells times eight), the control block alone (21.2 nA with the clock running) and the rest (5.9 nA).
+- Average power rose from 0.899 to 0.934 uW with the 3 um output pull-ups and the 0.9 um headers.
+- The pattern bench measured read access of 25.6 ns at tt, 147.3 ns at ss, 6.9 ns at ff, 33.2 ns at sf and 94.2 ns at fs. vact was below 1.1 mV before every wake-up.
 - The wake bench printed, at the first edge after each wake, a least high node of 0.598 V (fs) to 0.650 V (tt), and 0.728 V at ff.
-- In the 200 us reads of ones an rbl holding a one fell by at most 0.0044 mV over the last 20 us (sf, 0.75 V), and by 6.2 mV in all at sf, 0.6 V.
-- The three whole-macro write samples at ss restore a cell to 0.9 vdd in 830.4 to 910.2 ns, before the next edge at 1 MHz. They are new draws; with the schematic array one sample took 1079.5 ns (note "Write restore under mismatch with the cell rail").
-- The CI run took 184.1 core-minutes of CPU against the aim of 150 for a 2-core machine, which CI prints and does not judge, and 33 minutes on 8 cores. A second fresh-clone run, of fd59fe1 after two small code mends, gave every row the same figure in 168.2 core-minutes and 30 minutes. Its largest run held 1998 MB against a goal of 1 GB (pending, doc/notes/run-memory.md). On a 2-core machine its runs alone would take about 92 minutes at the same CPU time a run (doc/notes/ci-budget.md).
+- In the 200 us reads of ones an rbl holding a one fell by at most 0.0028 mV over the last 20 us (sf, 0.6 V), and by 6.2 mV in all at sf, 0.6 V.
+- The three whole-macro write samples at ss restore a cell to 0.9 vdd in 803.1 to 945.3 ns, before the next edge at 1 MHz (note "Write restore under mismatch with the cell rail").
+- The CI run took 275.4 core-minutes of CPU on this machine against the aim of 150 for a 2-core machine, which CI prints and does not judge, and 49 minutes on 8 cores. The slice and the critical charge, which the changes of this CI run barely touched, took 1.25 to 1.36 times what they took in the run of 16e6a86 on its machine, so much of the rise is the machine (doc/notes/ci-budget.md). The new sleep_mismatch bench took 13.4 core-minutes and the sense bench 0.9. The largest run held 1998 MB against a goal of 1 GB (pending, doc/notes/run-memory.md).
 - The extracted array against the schematic array, one read bench at ss with its three samples each (`make array-cost` on 9010a7a): 375.1 s of CPU against 314.2 s (19.4% more), largest run 1768 MB against 1767 MB.
 
 ## Running it
@@ -146,7 +149,7 @@ The project needs the sign-off command `signoff`, which is installed on the proj
 - A cycle whose latched ce is low is idle at any count and any clock rate. It neither reads nor writes, whatever we, a and d do, and q keeps the last word read. The next cycle with ce high works at full speed.
 - sleep is latched while clk is low, as the other inputs are. With clk low it acts at once. With clk high it acts when clk falls, so a sleep edge never acts as a clock edge and never cuts an access short.
 - With clk stopped high the macro stays in the access of that edge whatever sleep does. After a read, q keeps the word read through the stopped phase and through the sleep that starts when clk falls. The pattern bench runs this with a word of ones and clk parked high for 8 us (own runs on commit 1c90796, schematic, 0 of 432 bits wrong at each of the five corners).
-- In sleep the header of vact is off and a drain NMOS empties vact within about 10 us. The array's eight headers turn off, and the cells' rail vcell falls until the pull-ups, reverse-biased by their n-wells on vdd, leak no more than the headers supply (0.39 to 0.63 V over the corners and supplies, sleep_hold bench). Every wordline is low, every bitline is precharged, and the latches and q hold. clk may run, park high or park low, and ce, we, a and d are ignored.
+- In sleep the header of vact is off and a drain NMOS empties vact within about 10 us. The array's eight headers turn off, and the cells' rail vcell falls until the pull-ups, reverse-biased by their n-wells on vdd, leak no more than the headers supply (0.41 to 0.64 V over the corners and supplies, sleep_hold bench). The ring's dummy cells draw nothing from vcell. Every wordline is low, every bitline is precharged, and the latches and q hold. clk may run, park high or park low, and ce, we, a and d are ignored.
 - The wake-up counts from the later of sleep falling and the next falling edge of clk. The first rising edge with ce high may come 2 us after that at the five sign-off corners and 3 us after it at sf, 0.6 V, 0 C, and edges before it must have ce low. A sleep pin that falls inside a high phase therefore adds the rest of that phase to the wake-up.
 - Data is undefined after power-up until it is written. After power-up the sleep latch may be set, so the first rising edge with ce high comes a wake-up time after clk is first low with sleep low.
 

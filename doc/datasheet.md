@@ -64,7 +64,7 @@ The five sign-off corners run sf only at 70 C. At sf, 0.6 V and 0 C the lvt head
 |---|---|---|---|---|
 | Access | 0 | 1 | everything | one cycle |
 | Idle | 0 | 0 | everything, no wordline rises | the next edge |
-| Sleep | 1 | any | cells' pull-ups on vcell, which falls to its settled level (0.39 to 0.63 V), output keepers on vdd, vact off and drained | the wake-up time after the latched sleep falls |
+| Sleep | 1 | any | cells' pull-ups on vcell, which falls to its settled level (0.41 to 0.64 V), output keepers on vdd, vact off and drained | the wake-up time after the latched sleep falls |
 
 - A cycle whose latched ce is low neither reads nor writes, whatever we, a and d do. Idle cycles run at any count and any clock rate, and the next cycle with ce high works at full speed.
 - sleep is latched while clk is low. With clk low it acts at once, and with clk high it acts when clk falls, so a sleep edge never acts as a clock edge and never cuts an access short.
@@ -78,7 +78,7 @@ The five sign-off corners run sf only at 70 C. At sf, 0.6 V and 0 C the lvt head
 | Condition | Range | Note |
 |---|---|---|
 | Supply for reads and writes | 0.6 to 0.75 V | reads and writes fail at ss and 0.55 V |
-| Supply for holding data | 0.6 to 0.75 V | in sleep, from the settled cell rail (sleep_hold bench). At 0.5 V and 70 C the data is held at tt, ss, ff and sf but lost at fs (note "Data lost at fs 70 C with the supply held at 0.5 V in sleep") |
+| Supply for holding data | 0.6 to 0.75 V | in sleep, from the settled cell rail (sleep_hold bench), and at fs 70 C, 0.6 V under mismatch (sleep_mismatch bench, three samples). At 0.5 V and 70 C the data is held at all five corners (retention bench, stretch row) |
 | Temperature | 0 to 70 C | |
 | Clock | stopped to 1 MHz | high phase of 500 ns to 200 us run |
 | Wake-up | 2 us at the five sign-off corners, 3 us at sf, 0.6 V, 0 C | from the later of sleep falling and the next falling edge of clk (section Wake-up) |
@@ -86,7 +86,7 @@ The five sign-off corners run sf only at 70 C. At sf, 0.6 V and 0 C the lvt head
 
 ## Results
 
-The signed-off figures come from `bash .ci/run` in a fresh clone of commit 16e6a86, which runs `signoff run` on the macro's, the tile's and the array's configurations and passed (the CI run). Figures that CI does not print come from own `signoff sim` runs on the commit named in the Run column, each in its own folder. Critical charge and the tile's hold come from the extracted tile, drawn with its vcell line. The macro's figures come from the extracted array (the drawn 16 x 16 array with its ring of dummy cells, capacitance only, couplings under 0.1 fF grounded at both nets) with the other blocks as schematics, transistors and junction areas on every device. Rows marked schematic ran before the array was drawn. The model's figures are in "Model" below.
+The signed-off figures come from `bash .ci/run` in a fresh clone of commit b941390, which runs `signoff run` on the macro's, the tile's and the array's configurations and passed (the CI run). Figures that CI does not print come from own `signoff sim` runs on the commit named in the Run column, each in its own folder. Critical charge and the tile's hold come from the extracted tile, drawn with its vcell line. The macro's figures come from the extracted array (the drawn 16 x 16 array with its ring of dummy cells, capacitance only, couplings under 0.1 fF grounded at both nets) with the other blocks as schematics, transistors and junction areas on every device. Rows marked schematic ran before the array was drawn. The model's figures are in "Model" below.
 
 | Figure | Condition | Value | Run | Source |
 |---|---|---|---|---|
@@ -94,29 +94,31 @@ The signed-off figures come from `bash .ci/run` in a fresh clone of commit 16e6a
 | Critical-charge spread, sigma over mean of 30 samples | tt, 0.6 V | 1.96% | CI run | extracted tile |
 | Guaranteed critical charge, weakest of four cases | 500 ps, 0.6 V, five corners | 16.50 fC (sf), at least 8 fC guaranteed | CI run | extracted tile |
 | Guaranteed critical charge in sleep, pull-up sources at the lowest settled rail (0.389 V), n-wells and bitlines at 0.6 V | 500 ps, five corners | 10.42 fC (ff), up to 12.44 fC, at least 8 fC guaranteed | CI run | extracted tile |
-| Read access | ss, 0.6 V, 0 C | 140.8 ns | CI run | extracted array |
+| Read access | ss, 0.6 V, 0 C | 142.3 ns | CI run | extracted array |
+| Read access of a one after a zero | sf, 0 C, 0.6 V | 134.4 ns; with the keeper gated and a 1.5 um output pull-up, a trial, 201.4 ns; with the ratioed keeper of 47ad10a q stayed low | own runs on 2452549 and the trial (note "Reads of a one after a zero returned zero at sf when cold") | extracted array |
 | Write to the storage nodes crossing | ss, 0.6 V, 0 C | 113.6 ns | CI run | extracted array |
-| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 646.5 ns (550.5 ns on the schematic array, 508 ns before the cell rail) | CI run | extracted array |
-| Write restore, 3 mismatch samples | ss, 0.6 V, 0 C | 853.6, 910.2 and 830.4 ns, before the next edge; new draws, one of which took 1079.5 ns on the schematic array (note "Write restore under mismatch with the cell rail") | CI run | extracted array |
-| Standby leakage a bit in sleep, every q high, worst of clk parked low, parked high and running at 1 MHz, from the settled cell rail | ff, 0.75 V, 70 C | 207.5 pA (185.6 clk low, 185.9 clk high) | CI run | extracted array |
+| Write restore of the new high node to 0.9 vdd | ss, 0.6 V, 0 C | 642.6 ns (550.5 ns on the schematic array, 508 ns before the cell rail) | CI run | extracted array |
+| Write restore, 3 mismatch samples | ss, 0.6 V, 0 C | 803.1, 945.3 and 932.9 ns, before the next edge; new draws, one of which took 1079.5 ns on the schematic array (note "Write restore under mismatch with the cell rail") | CI run | extracted array |
+| Standby leakage a bit in sleep, every q high, worst of clk parked low, parked high and running at 1 MHz, from the settled cell rail | ff, 0.75 V, 70 C | 211.0 pA (189.1 clk low, 189.4 clk high) | CI run | extracted array |
 | Standby leakage a bit in sleep, every q low, the same clock cases | ff, 0.75 V, 70 C | 264.9 pA (243.0 clk low, 243.3 clk high), over the plan's 250 pA goal, since the output pull-ups leak with q low | own run on 982181a, the standby bench typed out with every q low | extracted array |
 | Cell leakage at standby bias with its rail on vdd, mean of the two states | ff, 0.75 V, 70 C | 305.5 pA, of which the off pull-up 273 pA | CI run | schematic cell |
-| Average power, alternating reads and writes, every write flipping its word | tt, 0.65 V, 25 C, 1 MHz | 0.899 uW | CI run | extracted array |
+| Average power, alternating reads and writes, every write flipping its word | tt, 0.65 V, 25 C, 1 MHz | 0.934 uW | CI run | extracted array |
 | March, every word in both polarities | tt | 0 of 512 bits wrong | CI run | extracted array |
 | Pattern with idle cycles, sleep with the clock running, parked low and parked high, a read of ones with clk parked high into sleep, and wake-ups | five corners | 0 of 432 bits wrong at each | CI run | extracted array |
 | Wake-up, first write and read 2 us after the latched sleep falls with vact drained, twice, once with sleep falling inside a 2 us high phase | five corners | 0 of 80 bits wrong at each | CI run | extracted array |
-| Latched sleep falling to vact at 95% of vdd, worse of the two wakes | five corners | 54.6 ns (ff) to 1060.7 ns (ss) | CI run | extracted array |
-| Wake-up with the first edge at half the stated time | ss, 0.6 V, 0 C | 0 of 48 bits wrong, first write 255.5 ns | CI run | extracted array |
-| Read of ones with a 200 us high phase | ff and sf 70 C at 0.6 and 0.75 V, fs 70 C | 0 of 48 bits wrong at each; rbl fell at most 0.0044 mV over the last 20 us (sf, 0.75 V) | CI run | extracted array |
-| Data held in sleep, 400 us from the settled cell rail, then every word read | five corners and fs at 70 C, 0.6 and 0.75 V | 0 of 256 bits wrong at each; vcell settles at 0.352 to 0.572 V with the drawn ring on it (0.390 to 0.628 V before) | CI run | schematic |
-| Retention, 400 us asleep with the supply at 0.5 V | 70 C, five corners | 0 of 256 bits wrong at tt, ss, ff and sf; 128 of 256 at fs | CI run | extracted array |
-| Bits lost with the cell rail at 0.339 V, 50 mV below its lowest settled level before the array was drawn, both values, 30 mismatch samples | five corners | 0 of 60 in every sample | tile_hold run on f6997fc (150 samples) | extracted tile |
-| The same at fs 70 C | fs, 70 C, vcell 0.339, 0.36 and 0.39 V | lost in 15, 3 and 0 of 30 samples (0.339 V in the CI run, the others tile_hold runs on da8fa57) | CI run, own runs | extracted tile |
-| Read access, 3 mismatch samples | ss and fs | 98.8 to 175.2 ns | CI run | extracted array |
-| Write, 3 mismatch samples | ss and fs | 119.3 to 136.8 ns | CI run | extracted array |
-| Slice read access, mean plus 3 sigma of 30 samples | ss | 193.3 ns | CI run | slice, lines loaded as the extracted array |
-| Slice write, mean plus 3 sigma of 30 samples | fs | 130.0 ns with the 6 um write drivers (159.0 ns with 4 um; ss 129.1 ns) | CI run | slice, lines loaded as the extracted array |
-| Model read access against the transistors | five corners | 2.57% at ss, at most 2.38% elsewhere | CI run | model against extracted array |
+| Latched sleep falling to vact at 95% of vdd, worse of the two wakes | five corners | 54.6 ns (ff) to 1060.3 ns (ss) | CI run | extracted array |
+| Wake-up with the first edge at half the stated time | ss, 0.6 V, 0 C | 0 of 48 bits wrong, first write 255.0 ns | CI run | extracted array |
+| Read of ones with a 200 us high phase | ff and sf 70 C at 0.6 and 0.75 V, fs 70 C | 0 of 48 bits wrong at each; rbl fell at most 0.0028 mV over the last 20 us (sf, 0.6 V) | CI run | extracted array |
+| Data held in sleep, 400 us from the settled cell rail, then every word read | five corners and fs at 70 C, 0.6 and 0.75 V | 0 of 256 bits wrong at each; vcell settles at 0.410 to 0.645 V, the ring's dummies drawing nothing from it | CI run | extracted array |
+| Data held in sleep under mismatch, a checkerboard 500 us asleep, 10 us with the clock running, 40 us parked high, then a wake-up and every word read | fs, 0.6 V, 70 C, 3 samples | 0 cells lost and 0 bits wrong in each; vcell 0.413 to 0.421 V, least held split 0.394 V | CI run | extracted array |
+| Retention, 400 us asleep with the supply at 0.5 V | 70 C, five corners | 0 of 256 bits wrong at each; vcell 0.316 V (ff) to 0.393 V (ss), least split 0.213 V (fs) | CI run | extracted array |
+| Bits lost with the cell rail at 0.339 V, 50 mV below its lowest settled level before the array was drawn, both values, 30 mismatch samples | five corners | 0 of 24 in every sample, the unpowered ring not counted | CI run (150 samples) | extracted tile |
+| The same at fs 70 C | fs, 70 C, vcell 0.339 V | lost in 11 of 30 samples, at most 8 of 24 values (before the ring was unpowered, 15, 3 and 0 of 30 at 0.339, 0.36 and 0.39 V in tile_hold runs on da8fa57) | CI run, own runs | extracted tile |
+| Read access, 3 mismatch samples | ss and fs | 100.4 to 176.7 ns | CI run | extracted array |
+| Write, 3 mismatch samples | ss and fs | 126.7 to 179.2 ns, new draws | CI run | extracted array |
+| Slice read access, mean plus 3 sigma of 30 samples | ss | 194.5 ns | CI run | slice, lines loaded as the extracted array |
+| Slice write, mean plus 3 sigma of 30 samples | fs | 130.7 ns with the 6 um write drivers (159.0 ns with 4 um; ss 129.2 ns) | CI run | slice, lines loaded as the extracted array |
+| Model read access against the transistors | five corners | 3.07% at tt, 2.80% at ss, 0.80 to 3.00% elsewhere | CI run | model against extracted array |
 | Critical charge with the MIM removed from the extraction | 500 ps, 0.6 V, five corners | 6.55 fC (ss), up to 8.86 fC | make qcrit-without-mim | extracted tile, MIM removed |
 | Critical charge of the cell drawn without its MIM | 500 ps, 0.6 V, five corners | 4.79 fC (ss), up to 7.12 fC | make qcrit-drawn-without-mim | extracted tile, drawn without MIM |
 | Critical charge against strike time constant | tt, 0.6 V, 250 to 750 ps | 17.53 to 18.46 fC | make datasheet-runs | extracted tile |
@@ -190,7 +192,7 @@ The tile's layout is shown in "Tile layout".
 
 ## Guaranteed critical charge
 
-We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps strike at 0.6 V, on the extracted tile, awake and in sleep. These are own sign-off rows of the critical-charge bench: qcrit_guaranteed with the cells' rail on vdd, and qcrit_sleep with the pull-up sources at 0.389 V, the lowest level at which the rail settled in sleep before the array was drawn (ff 70 C, 0.6 V, sleep_hold bench), while the n-wells and bitlines stay at 0.6 V. With the drawn array's ring of dummy cells the rail settles lower, down to 0.352 V at fs 70 C (below).
+We guarantee a critical charge of at least 8 fC at every corner, with a 500 ps strike at 0.6 V, on the extracted tile, awake and in sleep. These are own sign-off rows of the critical-charge bench: qcrit_guaranteed with the cells' rail on vdd, and qcrit_sleep with the pull-up sources at 0.389 V, the lowest level at which the rail settled in sleep before the array was drawn (ff 70 C, 0.6 V, sleep_hold bench), while the n-wells and bitlines stay at 0.6 V. The drawn array's rail now settles at 0.410 V or higher at every corner (sleep_hold, CI run), so 0.389 V lies below it.
 
 | Corner | Awake (fC) | In sleep, vcell 0.389 V (fC) |
 |---|---|---|
@@ -204,7 +206,7 @@ Run: `signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs --samples 0
 
 - Awake, the weakest corner holds 16.50 fC (sf), twice the guarantee. In sleep it holds 10.42 fC (ff), 2.4 fC above it. Every corner runs at the lowest rail, so at corners whose rail settles higher the figure understates their own.
 - At fs and 70 C the same bias gives 12.24 fC (run on 9540705).
-- With the drawn ring on the cells' rail, the lowest settled rail is 0.352 V (fs 70 C, 0.6 V, sleep_hold on the extracted array, CI run of 9010a7a). At 0.352 V the tile holds 9.29 to 10.09 fC at tt, ff, sf and fs (`signoff sim signoff/botkeep.toml qcrit --corner tt,ss,ff,sf,fs --at vdd=0.6 --at vcell=0.352 --samples 0` on 42392a6, extracted tile). At ss 0 C the search ended undecided, so we have no figure there and the guarantee in sleep stands only at 0.389 V until the ring is taken off the rail (pending, note "The dummy ring lowers the cells' rail in sleep").
+- While the ring's dummy latches drew on the cells' rail, it settled down to 0.352 V at fs 70 C, below the row's 0.389 V. The dummies now draw nothing from it and the headers are 0.9 um long, and the lowest settled rail is 0.410 V (sf, 0.6 V, sleep_hold on the extracted array, CI run), so the row's rail is below every settled level (note "Cells lost in sleep at fs 70 C under mismatch").
 - The cell drawn without its MIM falls below 8 fC at all five corners (4.79 to 7.12 fC), so the row fails for a cell whose capacitor is missing, which the specification's 2.0 fC row cannot see. The sign-off plants this as a fault and checks that the row fails.
 - With only the MIM device removed from the extraction and its plates' wiring kept, ff and fs still hold 8.86 and 8.09 fC. The guarantee has 0.9 fC of margin over a cell drawn without its MIM at ff.
 
@@ -214,15 +216,15 @@ The macro has a real-number SystemVerilog model, module botkeep in model/botkeep
 
 | Corner | Model access | Transistor access | Error | Model write | Model standby a bit |
 |---|---|---|---|---|---|
-| tt, 0.65 V, 25 C | 23.44 ns | 24.01 ns | 2.38% | 19.25 ns | 4.40 pA |
-| ss, 0.6 V, 0 C | 137.23 ns | 140.85 ns | 2.57% | 101.28 ns | 4.77 pA |
-| ff, 0.75 V, 70 C | 9.15 ns | 9.20 ns | 0.55% | 6.17 ns | 197.05 pA |
-| sf, 0.6 V, 70 C | 137.62 ns | 136.51 ns | 0.81% | 28.66 ns | 55.18 pA |
-| fs, 0.6 V, 0 C | 89.22 ns | 91.30 ns | 2.27% | 91.61 ns | 11.20 pA |
+| tt, 0.65 V, 25 C | 23.85 ns | 24.61 ns | 3.07% | 19.25 ns | 4.52 pA |
+| ss, 0.6 V, 0 C | 138.40 ns | 142.39 ns | 2.80% | 101.28 ns | 4.68 pA |
+| ff, 0.75 V, 70 C | 6.62 ns | 6.83 ns | 3.00% | 6.18 ns | 218.14 pA |
+| sf, 0.6 V, 70 C | 31.70 ns | 32.18 ns | 1.46% | 28.66 ns | 55.40 pA |
+| fs, 0.6 V, 0 C | 92.66 ns | 93.40 ns | 0.80% | 91.61 ns | 12.97 pA |
 
-- Every figure comes from the CI run, with the whole macro on the extracted array. The specification holds the model within 15% of the transistors, and the worst corner is ss at 2.57%. The model's column run takes the wire of the array's most loaded bitlines from the same netlist, so it carries the drawn loads but not their coupling.
-- The transistor access here is the model bench's own whole-macro read of two words, so it is not the read-access row's figure (140.80 ns at ss), though the two agree within 0.06 ns there.
-- The model's standby at ff is 197.05 pA a bit, the worse of clk parked low and high, against 185.9 pA with clk parked from the standby bench on the whole macro, whose ring of dummy cells the model's decks leave out. Its decks hold the periphery alone and one header, one follower and their 32 cells from the settled rail, times eight (model/README.md). We have not split the difference.
+- Every figure comes from the CI run, with the whole macro on the extracted array. The specification holds the model within 15% of the transistors, and the worst corner is tt at 3.07%. The read at sf 70 C fell from 136.5 to 32.2 ns on the transistors when the output keeper stopped fighting the pull-up there. The model's column run takes the wire of the array's most loaded bitlines from the same netlist, so it carries the drawn loads but not their coupling.
+- The transistor access here is the model bench's own whole-macro read of two words, so it is not the read-access row's figure (142.34 ns at ss), though the two agree within 0.06 ns there.
+- The model's standby at ff is 218.14 pA a bit, the worse of clk parked low and high, against 189.4 pA with clk parked from the standby bench on the whole macro, whose ring of dummy cells the model's decks leave out. Its decks hold the periphery alone and one header, one follower and their 32 cells from the settled rail, times eight (model/README.md). We have not split the difference.
 - The model's write time at ss is 101.28 ns against 113.56 ns from the write bench on the whole macro, 10.8% lower. Its column deck replays the wordline edge sampled in the control and decoder deck. No row holds the model's write time or standby, and we have not split these differences either.
 
 ## Runs

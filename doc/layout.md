@@ -60,13 +60,13 @@ Rows run upwards and columns to the right. The core holds rows 0 to 3 and column
 
 ## Checks
 
-Run: `signoff run signoff/botkeep_tile.toml` on the redrawn cell (extracted tile, capacitance only), SIGNOFF PASS.
+Run: `signoff run signoff/botkeep_tile.toml` in the CI run of b941390 (extracted tile, capacitance only), SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 270 devices and 22 ports match |
-| PEX | 325.4 fF of wiring |
+| PEX | 324.9 fF of wiring |
 | Layout fault, the via3 from qb to the top plate left out | caught by LVS, every top plate floats |
 | Critical charge, five corners | met, worst 16.50 fC at sf |
 
@@ -158,18 +158,18 @@ Eight header and follower pairs stand right of the right spines, one pair for ev
 
 ### Checks
 
-Run: `signoff run signoff/botkeep_array.toml -j 2` on 4129805 (extracted array, capacitance only).
+Run: `signoff run signoff/botkeep_array.toml` in the CI run of b941390 (extracted array, capacitance only), SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 2932 devices and 83 ports match |
-| PEX | 5101 fF of wiring |
+| PEX | 5099 fF of wiring |
 | Area | 138.8 x 88.37 um, 12,266 um2, 47.9 um2 a bit with the ring, spines and rail devices |
 
-The configuration has no row of its own yet, so its spec check stops with an error and the run ends in SIGNOFF FAIL. The 256 cells alone take 107.2 x 78.4 um (8,404 um2).
+The configuration's rows hold the read bench of the array (note "Array read: the drawn array's rbl against the schematic's"): 20.96 ns from rwl15 to the far zero's rbl at the sense trip, 1.87% from the schematic with its pre-layout loads. The 256 cells alone take 107.2 x 78.4 um (8,404 um2).
 
-`signoff extract signoff/botkeep_array.toml botkeep_array` writes 2932 devices (2608 transistors and 324 MIMs) and 13,877 capacitors. Wire capacitance of the last line of each kind, coupling to every other net included:
+`signoff extract signoff/botkeep_array.toml botkeep_array` writes 2932 devices (2608 transistors and 324 MIMs) and 14,787 capacitors (13,877 on 4129805, before the dummy's pull-up drains were parted from its nodes). Wire capacitance of the last line of each kind on 4129805, coupling to every other net included:
 
 | Net | Extracted (fF) | Tile's share of a cell, times 16 (fF) |
 |---|---|---|

@@ -101,17 +101,17 @@ Each deck saves only the vectors that its measures read (.save), since ngspice a
 
 ## Results
 
-Every figure here comes from the model against the schematic blocks and macro, in the CI run: `bash .ci/run` in a fresh clone of commit d18a70b, with the cells' rail and the rbl keeper. The figures are the last lines of spec/model/CORNER/command.log in its run folder. tests/cases/model_params_tt.txt was written by the same bench at tt on commit 1fa1910, whose tt figures were 22.996, 23.307 and 1.33%.
+Every figure here comes from the model against the schematic blocks and the macro on the extracted array, in the CI run: `bash .ci/run` in a fresh clone of commit b941390, with the output keeper that lets go of q while the pull-up sets it, the 3 um output pull-up and the unpowered dummy ring. The figures are the last lines of spec/model/CORNER/command.log in its run folder. tests/cases/model_params_tt.txt was written by the same bench at tt on commit 1fa1910, whose tt figures were 22.996, 23.307 and 1.33%.
 
 | Corner | t_access_model_ns | t_access_transistors_ns | read_error_pct | t_rbl_model_ns | t_rbl_column_ns | t_write_model_ns | standby_pa_per_bit_model |
 |---|---|---|---|---|---|---|---|
-| tt, 0.65 V, 25 C | 23.132 | 23.518 | 1.64 | 7.752 | 8.017 | 19.040 | 4.62 |
-| ss, 0.6 V, 0 C | 138.272 | 136.067 | 1.62 | 48.452 | 49.285 | 97.808 | 4.41 |
-| ff, 0.75 V, 70 C | 9.151 | 9.206 | 0.60 | 2.199 | 2.518 | 5.988 | 195.57 |
-| sf, 0.6 V, 70 C | 137.715 | 136.519 | 0.88 | 11.055 | 11.266 | 27.512 | 53.19 |
-| fs, 0.6 V, 0 C | 89.868 | 89.640 | 0.25 | 18.034 | 18.942 | 109.191 | 11.14 |
+| tt, 0.65 V, 25 C | 23.850 | 24.605 | 3.07 | 8.000 | 8.234 | 19.250 | 4.52 |
+| ss, 0.6 V, 0 C | 138.403 | 142.390 | 2.80 | 49.805 | 50.609 | 101.282 | 4.68 |
+| ff, 0.75 V, 70 C | 6.622 | 6.827 | 3.00 | 2.258 | 2.532 | 6.175 | 218.14 |
+| sf, 0.6 V, 70 C | 31.704 | 32.175 | 1.46 | 11.279 | 11.484 | 28.655 | 55.40 |
+| fs, 0.6 V, 0 C | 92.655 | 93.403 | 0.80 | 18.784 | 19.454 | 91.608 | 12.97 |
 
-The CI run of 11390a5, before the cells' rail and the keeper, gave 1.67, 1.42, 0.61, 0.81 and 0.37% at the same corners, and 408.15 pA a bit of standby at ff with the cells on vdd.
+The CI run of d18a70b, with the cells' rail and the rbl keeper on the schematic array, gave 1.64, 1.62, 0.60, 0.88 and 0.25% at the same corners; at sf its reads of a one were slow (136.5 ns on the transistors), as the output keeper then fought the pull-up. The CI run of 11390a5, before the cells' rail and the keeper, gave 1.67, 1.42, 0.61, 0.81 and 0.37%, and 408.15 pA a bit of standby at ff with the cells on vdd.
 
 On 7f1163a the same bench gave 22.920, 23.868 and 3.97% at tt, and 136.51, 134.70 and 1.34% at ss. At tt the transistors' access fell by 0.56 ns with the sleep-pin netlists while the model's rose by 0.08 ns. We have not traced the transistors' change. On 4dd3ed4 the tt run gave the same access figures within 0.01 ns and 13.17 pA a bit of standby, which the long ce-enable PMOS of 1fa1910 brought to 9.18.
 

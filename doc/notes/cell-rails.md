@@ -6,7 +6,7 @@ The array has a rail of its own for the pull-up sources, vcell. The cell's n-wel
 
 | Rail | Carries | Level awake | Level in sleep |
 |---|---|---|---|
-| vcell | sources of xpull_up_q and xpull_up_qb | vdd, through the array headers | 0.390 to 0.628 V, by corner and supply (sleep_hold bench) |
+| vcell | sources of xpull_up_q and xpull_up_qb | vdd, through the array headers | 0.410 to 0.645 V, by corner and supply (sleep_hold bench, CI run of b941390) |
 | vdd | n-well taps only (pull-up bodies) | vdd | vdd |
 | vss | NMOS sources, substrate taps | 0 V | 0 V |
 
@@ -32,7 +32,7 @@ The bitlines stay precharged from vdd in sleep, as today, so the access and read
 - The off pull-up leaks 273 pA, 88% of a cell's 305 pA at ff (`signoff sim signoff/botkeep.toml cell_leakage --corner ff`, schematic), so only a rail that reaches the pull-up's body cuts standby.
 - The bitlines feed 27 pA a bit at ff through the access device on the low node (17.7 pA) and the read stack (12 to 13 pA). A lowered vcell does not touch that.
 - The headers cost write restore: one whole-macro mismatch sample at ss restores a cell 79 ns after the next edge (note "Write restore under mismatch with the cell rail").
-- At fs 70 C the rail settles at 0.390 V, and the tile under mismatch holds there but loses values 30 mV lower (note "Data lost at fs 70 C with the supply held at 0.5 V in sleep").
+- At fs 70 C the rail settles at 0.415 V, and three whole-macro mismatch samples keep every cell there over 500 us asleep (sleep_mismatch bench, CI run of b941390). It settled at 0.390 V before the array was drawn and at about 0.355 V while the ring's dummies drew on it (note "Cells lost in sleep at fs 70 C under mismatch").
 
 ## What the array has besides the cell
 

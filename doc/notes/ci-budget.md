@@ -65,3 +65,12 @@ We adopted a milder form: couplings under 0.1 fF grounded at both nets, the rest
 
 
 A second fresh-clone run, of fd59fe1 (two small code mends, no circuit or bench change), gave every row the same figure and took 168.2 core-minutes and 30 minutes on 8 cores, so the same work varied by 9% between the two runs.
+
+## The sense and sleep-under-mismatch benches
+The fresh-clone CI run of b941390 took 275.4 core-minutes and 49 minutes on 8 cores (macro configuration 268.2, array 2.7, tile 2.2, tests 2.0), on another machine than the runs above. The slice and the critical charge, which these changes barely touched, took 1.25 to 1.36 times what they took in the run of 16e6a86 (slice_read 14.8 against 11.8, slice_write 14.4 against 10.6, qcrit 17.6 against 13.8), so most of the rise is the machine.
+- The new sleep_mismatch bench took 13.4 core-minutes (three samples) and the sense bench 0.9 (20 runs).
+- The largest shares were sleep_hold 57.1, pattern 36.1, retention 23.6, qcrit 17.6 with 1.4 for its fault, read 16.7 with 2.1 for its fault, slice_read 14.8, slice_write 14.4, model 13.8, sleep_mismatch 13.4 and write 12.2.
+- A settled-sleep run spends most of its CPU time in the operating point, which ends in gmin stepping: one sleep_hold deck at ff stopped after 2 us of transient took 318 s by hand, against 250 s for the whole 418 us run in CI (own runs on this machine, not side by side). The sleep_hold, retention, standby and sleep_mismatch runs are 21 such operating points. Pinning the ring's nodes at 0 V for it did not shorten it (326 s).
+- An earlier fresh-clone run, of 834270f, took 293.9 core-minutes and failed the tile hold at tt, sample 15, because the tile-hold tool no longer started the ring's nodes at 0 V; b941390 restored that.
+- At this machine's speed a 2-core machine would need about 135 minutes for the runs, over CI's 120-minute limit. We did not run CI on a 2-core machine. The pending row run_cpu holds this.
+

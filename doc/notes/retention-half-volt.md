@@ -43,3 +43,6 @@ We tried a follower four times as wide (1.68 x 1 um a copy, edited in copies of 
 | 1.68 x 1 um | 0.3916 V | 0.3058 V | 128 of 256 | 201.8 pA a bit |
 
 The cells draw a current from vcell that rises so steeply with it at fs 70 C that four times the follower's current lifts the rail by 1.2 to 1.7 mV. A fix needs the cell's hold at fs 70 C (its standard-threshold pull-down against the lvt access device's leakage), or a floor for vcell that does not cost standby at ff; neither has been tried.
+
+## With the ring off the rail and 0.9 um headers
+The dummies no longer draw on vcell and the headers leak 22% more in sleep (note "Cells lost in sleep at fs 70 C under mismatch"). In the CI run of b941390 the retention bench held every bit at 0.5 V and 70 C at all five corners, fs included: vcell settled at 0.326 V at fs with a least split of 0.213 V, and at 0.316 to 0.393 V at the other corners. The stretch row is met, and the pending row retention_stretch_fs is gone.
