@@ -5,8 +5,8 @@
 xpull_down_q  q  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpull_down_qb qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The pull-up drains are not joined to the storage nodes, so the latch draws nothing from vcell
-* in sleep and every node is held by a device: q and qb sit at vss, each drain follows vcell
-* through its pull-up, which q and qb keep on.
+* in sleep. q and qb sit at vss through off devices, and each drain follows vcell through its
+* pull-up, which q and qb keep on.
 xpull_up_q  pull_up_q  qb vcell vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpull_up_qb pull_up_qb q  vcell vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

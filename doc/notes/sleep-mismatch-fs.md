@@ -21,7 +21,7 @@ The header's leakage against its size, one device at fs 70 C with 0.39 V on its 
 
 1. The ring off the rail, each dummy's pull-up sources on a net of their own (schematic array, `signoff sim signoff/botkeep.toml sleep_mismatch --corner fs --at temp=70 --at vdd=0.6 --samples 3 --schematic`): vcell 0.392, 0.388 and 0.386 V, no cell lost.
 2. The same with headers of 4 / 0.9 um: vcell 0.419, 0.415 and 0.413 V, no cell lost. Standby at ff, 0.75 V and 70 C read 211.1 pA a bit (schematic), against 207.5 before.
-3. The floating sources of attempt 1 made the tile-hold tool's operating point unreliable: at fs 0 C, 22 of 30 samples ended in gmin stepping and the rest lost 12 to 23 of 24 values, every cell in the state it preferred. Starting the ring's nets at 0 V mended ff but not fs 0 C, where the cold junctions leave the floating sources with no defined level. The dummy therefore keeps its sources on vcell and leaves its pull-up drains apart from its storage nodes, so every node is held by a device and the latch still draws nothing from vcell.
+3. The floating sources of attempt 1 made the tile-hold tool's operating point unreliable: at fs 0 C, 22 of 30 samples ended in gmin stepping and the rest lost 12 to 23 of 24 values, every cell in the state it preferred. Starting the ring's nets at 0 V mended ff but not fs 0 C, where the cold junctions leave the floating sources with no defined level. The dummy therefore keeps its sources on vcell and leaves its pull-up drains apart from its storage nodes, so the drains follow vcell through their pull-ups and the latch still draws nothing from vcell. Its q and qb reach vss only through off devices, and a tool that solves an operating point must still start them at 0 V: without that, the CI run of 834270f left most cells of the tile at tt, sample 15, near their balance point (20 of 24 values lost).
 
 ## Fix
 - The dummy (spice/botkeep_dummy.sp, and botkeep_dummy in the layout) has the cell's devices and MIM, but the local interconnect from each storage node stops short of its pull-up's drain. q and qb sit at vss through the pull-downs and access devices, and each drain follows vcell through its pull-up, which they keep on.
