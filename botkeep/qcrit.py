@@ -198,7 +198,6 @@ def bitcell_storage_nets(subckts, cell, bitcell, node_q, node_qb):
 # pull-downs. Ports are rails and lines, never storage nodes, except the struck pair.
 def flat_storage_nets(instances, ports, node_q, node_qb):
     gates = {}
-    supplied = set()
     sources = {}
     capacitors = []
     for name, nets, model in instances:
@@ -211,11 +210,7 @@ def flat_storage_nets(instances, ports, node_q, node_qb):
                 raise QcritError(f"transistor {name} has {len(nets)} nets, not 4")
             drain, gate, source, _ = nets
             if "pfet" in model:
-                # a pull-up supplies its node from a port
-                if source in ports:
-                    supplied.add(drain)
-                if drain in ports:
-                    supplied.add(source)
+                # each net a PMOS joins to another, so a pull-up's node is supplied from a port
                 sources.setdefault(drain, set()).add(source)
                 sources.setdefault(source, set()).add(drain)
                 continue
@@ -239,6 +234,7 @@ def flat_storage_nets(instances, ports, node_q, node_qb):
     if capacitors and sorted(map(sorted, capacitors)) != sorted(map(sorted, pairs)):
         raise QcritError(f"{len(capacitors)} coupling capacitors do not sit on the "
                          f"{len(pairs)} latches")
+    supplied = {node for node, nets in sources.items() if nets & set(ports)}
     powered = {pair for pair in pairs if pair <= supplied}
     if struck not in powered:
         raise QcritError(f"the pull-ups of {node_q} and {node_qb} draw from no port")
