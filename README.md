@@ -29,7 +29,7 @@ Every block is a hand-written SPICE subcircuit on the kit's transistors. The arr
 
 ## Results
 
-Run: `bash .ci/run` in a fresh clone of commit b941390 with an empty HOME, beside the locked limits (the CI run). It runs `signoff run` on the three configurations and passed, with lock passed in each. The tile's and the array's configurations end in SIGNOFF PASS. The macro's ends in SIGNOFF OPEN, because its own row tile_hold_mismatch_fs_hot is missed and stands in signoff/pending. The commits after b941390 change documents, notes, one comment in spice/botkeep_dummy.sp and the wording of signoff/pending only.
+Run: `bash .ci/run` in a fresh clone of commit b941390 with an empty HOME, beside the locked limits (the CI run). It runs `signoff run` on the three configurations and passed, with lock passed in each. The tile's and the array's configurations end in SIGNOFF PASS. The macro's ends in SIGNOFF OPEN, because its own row tile_hold_mismatch_fs_hot is missed and stands in signoff/pending. The commits after b941390 change documents, notes, one comment in spice/botkeep_dummy.sp, the wording of signoff/pending, and one refactor of the critical-charge tool that gives the same latches on the extracted tile and passes its tests.
 
 Sources:
 - extracted tile: critical charge and the tile's hold, on the drawn 4 x 3 tile.
